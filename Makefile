@@ -1,0 +1,60 @@
+# KAMSA read sense amplifier: tables, sizing, simulation, tests.
+#
+#   make tables L="0.13 0.5 2"       gm/ID tables of sg13_lv nmos and pmos, and the StrongARM delay table
+#   make size                        each device's W, L and gm/ID from the blocks' design targets
+#   make sim CORNER=slow VDD=1.08 T=-40   the whole path, with the calibration FSM under Verilator
+#   make test                        the project's own tests (pytest)
+#
+# make sim and make test install what they need: a venv with numpy, scipy, pytest, gdstk and matplotlib,
+# and the Verilator library of the FSM for ngspice's d_cosim, built with ngspice's vlnggen script.
+
+SHELL := /bin/bash
+ROOT := $(abspath .)
+PYTHON_BASE ?= python3
+VENV := $(ROOT)/.venv
+PY := $(VENV)/bin/python
+BUILD := $(ROOT)/build
+
+CORNER ?= tt
+VDD ?=
+T ?=
+L ?= 0.13 0.5 2
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all venv tables size sim test cosim layout mc datasheet clean
+
+all: test
+
+# --- environment -------------------------------------------------------------------------------
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+include mk/cosim.mk
+
+# --- tables and sizes --------------------------------------------------------------------------
+tables: venv
+	$(PY) -m kamsa.tables --corner $(CORNER) --lengths "$(L)"
+
+size: venv
+	$(PY) -m kamsa.size
+
+# --- whole path ------------------------------------------------------------------------------
+sim: venv cosim
+	$(PY) -m kamsa.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T))
+
+# --- tests -------------------------------------------------------------------------------------
+test: venv cosim
+	$(PY) -m pytest -q tests
+
+# --- not built yet -----------------------------------------------------------------------------
+layout mc datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
+
+clean:
+	rm -rf $(BUILD)

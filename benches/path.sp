@@ -1,0 +1,56 @@
+KAMSA path: the whole column with its calibration FSM, from VDD = 0 to reads at 0 to 0.35 V
+* VDD ramps from 0 to {vdd} in 1 us; RST_N is released at VDD's 90 % crossing (0.9 us). The FSM
+* (rtl/kamsa_cal.sv, under Verilator through d_cosim) calibrates with the inputs shorted to VCAL, then
+* every strobe reads +3 or -3 mV, alternating, at common modes 0.35, 0, 0.35, 0.175 and 0 V
+* (benches/path_stim.spice; the first read after done is at 0.35 V, and every read after a change of
+* common mode counts). The waveforms go to path.txt; kamsa/path_post.py judges every read (DR8) and
+* prints fails, errors, t_dec_ns, reads and t_cal_us. The deck prints idd_ua and code.
+*
+* Bench sources are outside the column, each with a real source impedance and real edges
+* (benches/inc/sources.spice); the FSM's hook-up is benches/inc/fsm.spice.
+
+.include $ROOT/circuits/kamsa_col.spice
+.include $ROOT/benches/path_stim.spice
+.include $ROOT/benches/inc/sources.spice
+.include $ROOT/benches/inc/fsm.spice
+* reltol 1e-3 resolves the 36 mV that a 3 mV read puts at the latch; rshunt helps the current-fed nodes
+.option method=gear reltol=1e-3 rshunt=1e12
+
+* supply: 0 to {vdd} in 1 us; the column's pins through ammeters
+VSUP vdd 0 PWL(0 0 1u {vdd})
+VICOL vdd vdd_col 0
+VIBIAS ibias_m ibias 0
+
+* RST_N released at VDD's 90 % crossing, through 1 kOhm and two kit inverters on VDD
+VRSTS rst_s 0 PWL(0 0 0.9u 0 0.9001u {vdd})
+XRRST rst_s rst_r 0 rppd w=0.5u l=1.8u
+XIR1 rst_b rst_r vdd 0 sg13g2_inv_1
+XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
+
+XCOL vdd_col 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
+
+.control
+save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 sat vicol#branch vibias#branch
+tran 1n 8.05u
+* supply current of the column (VDD pin and IBIAS) over ten reads at 0.175 V, 20 MHz strobe
+meas tran i_col avg i(vicol) from=7.212u to=7.712u
+meas tran i_bias avg i(vibias) from=7.212u to=7.712u
+let idd_ua = (i_col + i_bias) * 1e6
+* the trim code that the FSM left: sign-magnitude from the buffered pins
+meas tran ts_end find v(ts) at=8.0u
+meas tran m4 find v(tm4) at=8.0u
+meas tran m3 find v(tm3) at=8.0u
+meas tran m2 find v(tm2) at=8.0u
+meas tran m1 find v(tm1) at=8.0u
+meas tran m0 find v(tm0) at=8.0u
+meas tran sat_end find v(sat) at=8.0u
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let code = (1 - 2 * (ts_end gt half)) * (16 * (m4 gt half) + 8 * (m3 gt half) + 4 * (m2 gt half) + 2 * (m1 gt half) + (m0 gt half))
+let sat_flag = sat_end gt half
+print idd_ua code sat_flag
+let vin = v(bl_s) - v(blr_s)
+set wr_singlescale
+set wr_vecnames
+wrdata path.txt v(vdd) v(strobe) v(dout) v(done) v(rst_n) vin
+.endc
+.end

@@ -1,0 +1,55 @@
+* kamsa_preamp: folded-cascode preamplifier of the KAMSA sense path (hand-written).
+* A PMOS pair deep in weak inversion, its n-well on VDD, takes an input common mode down to 0 V; NMOS sinks
+* at low overdrive fold its currents into NMOS cascodes; triode PMOS loads, whose gate a common-mode
+* loop sets, hold the outputs about 0.15 V under VDD for the StrongARM latch. FP and FN are the folding
+* nodes, where the trim DAC injects its current. INP above INN gives OUTP above OUTN.
+* CMO (the CM amplifier's output) and CMG (the loads' gates) are one net, joined by the level above: the
+* pair of pins is the CM loop's break point, where the cmfb bench measures its loop gain.
+* Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA.
+.subckt kamsa_preamp VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMO CMG
+* tail: 4 uA, twice the bias block's 4/2 VBP diode (2 um fingers as it); gm/ID about 11 keeps VSD(sat)
+* near 0.15 V at slow
+XMT S VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=4
+* input pair: 2 uA a side at gm/ID 28 (IC about 0.15); W/L 60 with L = 1.3 um gives WL = 101 um2 a side
+* (0.3 mV of offset for the pair); n-well on VDD raises |VT| so that the pair keeps VSD >= 130 mV at CM 0 V.
+* Two instances a side for a common-centroid layout (ABBA).
+XM1A FN INP S VDD sg13_lv_pmos w=39u l=1.3u ng=4
+XM1B FN INP S VDD sg13_lv_pmos w=39u l=1.3u ng=4
+XM2A FP INN S VDD sg13_lv_pmos w=39u l=1.3u ng=4
+XM2B FP INN S VDD sg13_lv_pmos w=39u l=1.3u ng=4
+* sinks: 3 uA at gm/ID 13 (moderate inversion, low gm against the pair's); L = 6 um, WL = 40 um2, so
+* their mismatch stays near 0.6 mV input-referred; three 2.2 um fingers, as the bias diode's two
+XM3 FP VBN VSS VSS sg13_lv_nmos w=6.6u l=6u ng=3
+XM4 FN VBN VSS VSS sg13_lv_nmos w=6.6u l=6u ng=3
+* cascodes: 1 uA in weak inversion (low VGS, so the folding nodes sit low); small drain for the output pole
+XM5 OUTP VBNC FP VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XM6 OUTN VBNC FN VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* loads: triode PMOS on CMG, 1 uA at VSD = 0.15 V with overdrive about 0.45 V: about 190 kOhm, gain about 11
+XM7 OUTP CMG VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1
+XM8 OUTN CMG VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1
+* CM reference: a triode PMOS (gate on VSS) over a 0.5 uA sink sets VREF about 0.2 V under VDD; it tracks
+* the loads' mobility, so the loads' VSD and the gain hold over temperature. 0.5/16 um, drawn as two
+* 0.5/8 um devices in series (the kit's devices stop at L = 10 um).
+XMR1 RM VSS VDD VDD sg13_lv_pmos w=0.5u l=7u ng=1
+XMR2 VREF VSS RM VDD sg13_lv_pmos w=0.5u l=7u ng=1
+XMRS XR VBN VSS VSS sg13_lv_nmos w=1.1u l=6u ng=1
+* its drain held near 0.15 V, as the sinks' and the bias diode's: 0.5 uA whatever VREF's level
+XMRSC VREF VBN XR VSS sg13_lv_nmos w=10u l=1u ng=2
+* CM amplifier: two NMOS pairs in weak inversion compare OUTP and OUTN with VREF (0.5 uA tails, sink
+* density); PMOS diodes X and Y; X copied onto CMO, Y copied through an NMOS mirror: CM up -> CMO up ->
+* loads weaker -> CM down
+XMTA TA VBN VSS VSS sg13_lv_nmos w=1.1u l=6u ng=1
+XMTB TB VBN VSS VSS sg13_lv_nmos w=1.1u l=6u ng=1
+XMA1 X OUTP TA VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMA2 Y VREF TA VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMB1 X OUTN TB VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMB2 Y VREF TB VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMX X X VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMY Y Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMOX CMO X VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMOY Z Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+XMZ Z Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+XMOZ CMO Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
+* dominant pole of the CM loop on CMO, to VDD so that the loads' VSG holds under supply ripple
+XCG CMO VDD cap_cmim w=10u l=10u
+.ends kamsa_preamp

@@ -1,0 +1,95 @@
+"""Figures of the path and ripple benches, from the waveforms that their decks write.
+
+The deck writes FILE (path.txt or ripple.txt) in its run folder with the columns v(vdd), v(strobe),
+v(dout), v(done), v(rst_n) and vin (BL - BLREF at the sources). This script prints
+
+    t_cal_us   RST_N's rise (50 % of VDD) to DONE's rise, us (no value when done never rose)
+    reads      reads judged: every STROBE edge after DONE rose (and after --start), up to --stop, or
+               exactly --count of them
+    errors     wrong decisions (kamsa.reads)
+    late       reads slower than 3 ns, or that left DOUT where it was (DR8)
+    t_dec_ns   worst decision time of the reads, STROBE pin to DOUT, ns
+    fails      errors + late, + 1 when calibration did not finish, + 1 when fewer reads than `--reads`
+
+    python -m kamsa.path_post [DIR] [--file path.txt] [--stop 8.0e-6] [--reads 40] [--count N] [--start T]
+
+DIR defaults to $SIGNOFF_DIR, the run folder that sign-off gives a bench's post script. A missing or
+unreadable file is an error (exit 1), never a pass.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kamsa import reads, waves
+
+
+def figures(path, stop, least_reads, count=None, start=0.0):
+    data = waves.read(path, "v(vdd)", "v(strobe)", "v(dout)", "v(done)", "v(rst_n)", "vin")
+    time, supply = data["time"], data["v(vdd)"]
+    if time[-1] < stop:
+        raise waves.WaveError(f"{path}: the run ends at {time[-1] * 1e6:.4g} us, before the reads end at {stop * 1e6:.4g} us")
+    # While VDD is still low, the kit cells' outputs follow it up and down: edges count from the time
+    # at which VDD first reaches 80 % of the lowest supply of the run's second half. (Not of its final
+    # value: in the shift bench the supply moves from 1.11 to 1.29 V after calibration, and 80 % of
+    # 1.29 V comes after RST_N's release at 90 % of 1.11 V.)
+    held = supply[time >= time[-1] / 2].min()
+    powered = waves.crossings(time, supply - 0.8 * held, 0.0, rising=True)
+    if held <= 0 or powered.size == 0:
+        raise waves.WaveError(f"{path}: VDD never reached 80 % of the supply that it holds")
+    released = waves.crossings(time, data["v(rst_n)"] - supply / 2, 0.0, rising=True)
+    released = released[released >= powered[0]]
+    if released.size == 0:
+        raise waves.WaveError(f"{path}: RST_N never rose after VDD came up")
+    done = waves.crossings(time, data["v(done)"] - supply / 2, 0.0, rising=True)
+    done = done[done > released[0]]
+    found = {}
+    if done.size == 0:
+        # calibration did not finish: one failure for it and one for the reads that never came
+        found.update(t_cal_us=math.nan, reads=0, errors=0, late=0, t_dec_ns=math.nan, fails=2)
+        return found
+    found["t_cal_us"] = (done[0] - released[0]) * 1e6
+    first = max(done[0], start)
+    if count is not None:
+        # exactly `count` reads after done: the window ends half a period after the count-th edge
+        edges = waves.crossings(time, data["v(strobe)"] - supply / 2, 0.0, rising=True)
+        edges = edges[edges > first]
+        if edges.size < count:
+            found.update(reads=int(edges.size), errors=0, late=0, t_dec_ns=math.nan, fails=1)
+            return found
+        stop = min(stop, float(edges[count - 1]) + 25e-9)
+    judged = reads.check(time, data["v(strobe)"], data["v(dout)"], data["vin"], supply, first, stop)
+    found.update(reads=judged.reads, errors=judged.errors, late=judged.late, t_dec_ns=judged.t_dec_ns)
+    found["fails"] = judged.fails + (judged.reads < (count if count is not None else least_reads))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the path and ripple benches")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--file", default="path.txt")
+    parser.add_argument("--stop", type=float, default=8.0e-6, help="reads are judged up to this time, s")
+    parser.add_argument("--reads", type=int, default=40, help="fewer judged reads than this is a failure")
+    parser.add_argument("--count", type=int, help="judge exactly this many reads after done (fewer is a failure)")
+    parser.add_argument("--start", type=float, default=0.0, help="judge no read before this time, s")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("error: no run folder (give DIR or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        found = figures(Path(args.folder) / args.file, args.stop, args.reads, args.count, args.start)
+    except waves.WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us"):
+        value = found[name]
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+"""The pieces of the offset and psrr benches that are plain arithmetic (kamsa.trim)."""
+
+import math
+
+import pytest
+
+from kamsa import trim
+
+
+def test_code_bits_sign_magnitude():
+    assert dict(trim.code_bits(-22)) == {"c_s": 1, "c_h": 0, "c_m4": 1, "c_m3": 0, "c_m2": 1, "c_m1": 1, "c_m0": 0}
+    assert dict(trim.code_bits(5, half=True)) == {"c_s": 0, "c_h": 1, "c_m4": 0, "c_m3": 0, "c_m2": 1, "c_m1": 0, "c_m0": 1}
+    assert dict(trim.code_bits(0))["c_s"] == 0
+    with pytest.raises(ValueError):
+        trim.code_bits(32)
+
+
+def test_supplies_stay_in_range_60_mv_apart():
+    assert trim.supplies(1.2) == (1.17, 1.23)
+    assert trim.supplies(1.08) == (1.08, 1.14)
+    assert trim.supplies(1.32) == (1.26, 1.32)
+
+
+def test_psrr_known_change_in_both_orders_and_zero():
+    value, change, bound = trim.psrr_figure(0.10e-3, 0.16e-3, 0.06)      # 60 uV over 60 mV: 60 dB
+    assert value == pytest.approx(60.0, abs=1e-6) and change == pytest.approx(60e-6) and not bound
+    value2, change2, _ = trim.psrr_figure(0.16e-3, 0.10e-3, 0.06)        # the other sign, same rejection
+    assert value2 == pytest.approx(60.0, abs=1e-6) and change2 == pytest.approx(-60e-6)
+    value3, _, bound3 = trim.psrr_figure(0.1e-3, 0.1e-3, 0.06)           # below resolution: the bound
+    assert bound3 and value3 == pytest.approx(20 * math.log10(0.06 / 2e-6))
+    assert trim.psrr_figure(0.0, 6e-6, 0.06)[0] == pytest.approx(80.0)    # a factor of 2 would give 74 or 86
+    with pytest.raises(ValueError):
+        trim.psrr_figure(0.0, 1e-6, 0.0)
+
+
+def test_staircase_reads_each_value_in_its_window():
+    stim, windows, stop = trim.staircase([(0.0, [-1e-4, 0.0, 1e-4]), (0.35, [2e-4])])
+    assert len(windows) == 2
+    (a0, a1), (b0, b1) = windows
+    # each segment: LEAD strobes at its first value, then its values, one a strobe
+    assert a1 - a0 == pytest.approx(3 * trim.PERIOD) and b1 - b0 == pytest.approx(1 * trim.PERIOD)
+    assert b0 == pytest.approx(a1 + trim.LEAD * trim.PERIOD)
+    assert stop > b1
+    assert stim.count("PWL(") == 2 and "VBLS bl_s 0" in stim and "VBLRS blr_s 0" in stim
+    # at 0 V common mode a negative difference lifts BLREF, never pulls BL below 0 V
+    assert " -" not in stim.replace("PWL(", "")
+
+
+def test_ramp_is_centred_and_inclusive():
+    values = trim.ramp(0.5e-3, 1.3e-3, 0.05e-3)
+    assert len(values) == 53
+    assert values[0] == pytest.approx(-0.8e-3) and values[-1] == pytest.approx(1.8e-3)

@@ -1,0 +1,124 @@
+# Design failures
+
+Each failure met while building the first cut, its cause and its fix. Figures are from the schematic
+(ngspice, sg13_lv models) unless a line says otherwise.
+
+## Circuits
+
+**Preamplifier gain 4.3 instead of 10 to 20.** The triode loads' reference (the replica that sets the
+loads' gate through the CM loop) dropped too little voltage, so the loads sat at a small VSD and a low
+resistance. Fix: a longer reference device (XMR1 and XMR2, 0.5u/7u in series with the gate on VSS)
+over a 0.5 uA sink, so that VDD - VREF is 0.15 to 0.25 V and tracks the loads' mobility.
+
+**Gain and bandwidth fell apart at fast.** The loads were near saturation there, and the CM loop's sense
+pair was too small to hold them. Fix: fixed triode loads of 0.6u/4u and a larger CM sense stage.
+
+**No place to break the CM loop for its stability bench.** The loop was closed inside the cell. Fix: the
+preamplifier brings the loop's two ends out as CMO and CMG; circuits/kamsa_col.spice ties them, and
+benches/cmfb.sp breaks the loop there.
+
+**A device of L = 16 um.** The kit's MOS models stop at L = 10 um. Fix: two devices in series (XMR1,
+XMR2; the DAC unit is three 10 um devices in series for the same reason).
+
+**Start-up took 3.2 us (limit 2 us).** The VBP leg's 1 uA had to charge the DAC's 3.7 pF of gate
+capacitance, through an RC filter. Fix: a 2 uA VBP leg, a start-up kick (XKD, XKL, XKIN, XKIP, XKK) that
+pulls VBP down until a detector sees it near its final value, and no RC on VBP (the MIM to VDD stays).
+Now 0.86 us at tt (benches/startup.sp).
+
+**Preamplifier gain jumped from 13 to 35 between two sizings.** The NMOS mirrors' channel-length
+modulation and narrow-width effect made the copies differ from the diode. Fix: equal finger widths in
+the diode and its copies, wide weak-inversion devices stacked on the diodes (XMB1C, XMB2C, XMRSC) so
+that their VDS matches the sinks', a cascoded reference sink, and XMR 2 x 7 um.
+
+**The bias locked at zero current.** A cascoded diode has a second stable point with no current. Fix:
+the plain diode XMB1 with a self-stacked device above it, and the start-up kick.
+
+**VBNC's start-up kick put spikes on the outputs.** The settle figures were read at arbitrary times and
+caught the spikes. Fix: kamsa/settle.py samples every quantity at the STROBE edges, as the latch sees it.
+
+**StrongARM start-up state depended on the ramp's speed.** The SR latch is a plain cross-coupled pair
+while VDD ramps; Q = 1 at 10 and 100 ns ramps, Q = 0 at 1 us. Fix: a MOS capacitor from NB to VDD (XKB)
+and a wider pull-up on NB (XBP2); XKA on NA keeps the loads equal.
+
+**About 9 mV of latch hysteresis.** With OM at the top of the SR latch's NMOS stack, OM's load depended
+on the last decision. Fix: OM and OP drive the bottom devices of the stacks.
+
+**The latch rested with its pair fully on for 25 ns.** Its gate charge then kicked back into the
+preamplifier at the reset. Fix: a self-timed end of evaluation (flag F drops EN once Q shows the
+decision), so the StrongARM precharges about 0.3 ns after it decides.
+
+**DAC steering switches leaked into the folding nodes at fast.** An off switch with its source at 0 V
+leaks its whole VGS = 0 current. Fix: disabled units go to a DUMP node held at 0.11 V or more by an NMOS
+diode with a keeper of about 4 units, so every off switch sits at VGS <= -0.11 V (0.025 nA at fast).
+
+**Calibration switch leakage counted wrong.** The closed series switches' gate current (2.9 nA at fast)
+was first taken as off-switch leakage. Fix: the two are measured and reported apart; the off paths are
+T-switches and stacks of two minimum devices (0.37 nA into the input at fast).
+
+## Benches and measurements
+
+**The whole-path run took 6 minutes.** Fix: `.option method=gear reltol=1e-3 rshunt=1e12` in the path,
+ripple and shift decks (2.5 to 4 minutes).
+
+**The trip-point decks stopped with "timestep too small" at reltol 1e-3.** Fix: reltol 1e-4 in
+benches/trip.sp, which needs the accuracy anyway.
+
+**Runs stopped with "timestep too small" on some mismatch samples.** In a sign-off run, the calibration
+deck (gear, reltol 1e-3) stopped at 4.16 us on fast sample 3, as the FSM changed the code, on a node
+between the series devices of the DAC's half unit; a trip deck (gear, reltol 1e-4) stopped the same way
+on tt sample 2 and on the CAL pin's node on slow sample 5; the shift deck stopped during the supply ramp
+on tt sample 4. Each bench then had no figure for that sample. Rerun alone, the calibration deck went
+through at reltol 1e-4, and the trip deck with trap integration or with chgtol = 1e-16 (the same trip
+point); maxord = 2 and itl4 = 50 did not help. Fix: chgtol = 1e-16 in the calibration, trip and shift
+decks, and reltol 1e-4 in the calibration deck. Cost: those benches run about three times longer (see
+the README's times).
+
+**The supply-rejection bench's fine ramp found no trip point.** Near its trip point the path alternates
+1, 0, 1, 0 over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V (decision memory), and
+the fine ramp, five 2 uV steps beyond the coarse ramp's bracket, ended inside the band. Fix: the trip
+point is the centre of such a band (the middle of the thresholds that misclassify fewest), and the fine
+ramp spans the whole band that the coarse ramp saw, one coarse step beyond each end (kamsa/offset.py,
+kamsa/trim.py, tests/test_offset.py).
+
+**The shift bench's reads were judged as "RST_N never rose".** kamsa/path_post.py counted edges from
+VDD's crossing of 80 % of its final value; trimmed at 1.11 V and moved to 1.29 V, that crossing comes
+after RST_N's release. Fix: 80 % of the lowest supply of the run's second half (tests/test_path_post.py
+covers both directions of the move).
+
+**The start-up bench had no figure under sign-off.** It computed an unused vector from a subcircuit's
+port name (v(xcol.xbi.ibias)), which ngspice does not keep. Fix: the line is gone.
+
+**The noise bench's operating point failed at slow.** Fix: rshunt = 1e12, as in the CM loop bench.
+
+**A deck ran with no FSM library and printed figures.** An include with $ROOT was not expanded and the
+missing shared library only gave a warning. Fix: kamsa/spice.py inlines the project's includes, and
+"Cannot open shared library" is an error pattern.
+
+**The calibration deck and the ramp decks simulated different samples.** ngspice draws each device's
+mismatch in netlist order. Fix: the column XCOL is every deck's first instance, and kamsa/trim.py
+refuses a deck where it is not.
+
+**PWL times were rounded.** The ramp's steps landed off the strobe grid. Fix: times written with eight
+significant digits in nanoseconds.
+
+**The CM loop bench printed a passing 232 degrees on a loop with positive feedback.** The phase was
+unwrapped without looking at the sign of the DC loop gain. Fix: a loop gain below 1 or of the wrong sign
+at DC gives pm_deg = -180 (tests/test_cmfb.py); the planted fault cm_sense_inverted now fails cmfb_pm.
+
+**The CM loop bench's operating point failed at slow.** Fix: rshunt in the deck.
+
+## Logic and co-simulation
+
+**vlnggen named the library after the wrong source.** It takes the first ".v" file's name. Fix: the
+wrapper rtl/kamsa_cal_cosim.v goes first (mk/cosim.mk).
+
+**The FSM's state before its first reset was left to Verilator's defaults.** Verilator is two-state,
+so an unknown becomes whatever its options say. Fix: --x-assign 0 --x-initial 0 (mk/cosim.mk) and an
+explicit reset state in rtl/kamsa_cal.sv.
+
+**The reset test's unknown check missed unknowns.** Icarus 13 gives a wrong $isunknown of a
+concatenation. Fix: tests/tb_kamsa_cal.sv reduces the ten outputs with XOR and compares the result with
+1'bx (===), on every output change and at every reset check from the first reset on.
+
+**The DAC bench's operating point fell back to slow gmin stepping.** Fix: itl2 = 8 in benches/dac.sp,
+which converges sooner with the same figures.
