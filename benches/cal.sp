@@ -5,9 +5,10 @@ KAMSA cal: the FSM calibrates the column from VDD = 0, and the deck prints the t
 * signed trim code), sat_flag and t_done_us.
 
 .include $ROOT/circuits/kamsa_col.spice
-* reltol 1e-4 and chgtol 1e-16: with reltol 1e-3 alone one fast mismatch sample stopped with "timestep
-* too small" inside the DAC's half unit as a code changed (docs/failures.md); trip.sp and shift.sp too
-.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+* reltol 1e-4: at 1e-3 one fast mismatch sample stopped with "timestep too small" inside the DAC's half
+* unit as a code changed (docs/failures.md). A deck that still stops so is run again by kamsa/trim.py
+* with chgtol = 1e-16 added to this line (three times slower, so not used on every run)
+.option method=gear reltol=1e-4 rshunt=1e12
 * the column first: its devices then take the same mismatch draws in every deck of a sample
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice

@@ -4,14 +4,17 @@ KAMSA shift: trimmed at one end of the supply range, reading +-3 mV at the other
 * when the rail drifts after power-up. Then +3 and -3 mV reads, alternating at common modes 0.35, 0, 0.35,
 * 0.175 and 0 V (benches/shift_stim.spice), must all be right within 3 ns: the trimmed offset must stay
 * small enough when the supply moves by 180 mV. kamsa/path_post.py --start 6.3e-6 judges the reads from
-* 6.3 us on; the deck prints code.
+* 6.3 us on; the deck prints code. It runs under kamsa/shift.py, which runs it again with chgtol = 1e-16
+* added to the .option line if it stops with "timestep too small" (one tt mismatch sample did so on the
+* supply ramp at the default chgtol; docs/failures.md).
 
 .include $ROOT/circuits/kamsa_col.spice
+* the column first: its devices take their mismatch draws before any other device's
+XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/shift_stim.spice
 .include $ROOT/benches/inc/sources.spice
 .include $ROOT/benches/inc/fsm.spice
-* chgtol 1e-16: without it one mismatch sample stopped with "timestep too small" on the supply ramp
-.option method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16
+.option method=gear reltol=1e-3 rshunt=1e12
 
 VSUP vdd 0 PWL(0 0 1u {vdd} 5.75u {vdd} 6.25u {2.4 - vdd})
 VIBIAS ibias_m ibias 0
@@ -20,8 +23,6 @@ VRSTS rst_s 0 PWL(0 0 0.9u 0 0.9001u {vdd})
 XRRST rst_s rst_r 0 rppd w=0.5u l=1.8u
 XIR1 rst_b rst_r vdd 0 sg13g2_inv_1
 XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
-
-XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 
 .control
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0

@@ -6,8 +6,9 @@ KAMSA trip: trip points of the column on slow ramps of input difference, at a he
 * kamsa/offset.py finds each ramp's trip point.
 
 .include $ROOT/circuits/kamsa_col.spice
-* chgtol 1e-16: without it some mismatch samples stopped with "timestep too small" (docs/failures.md)
-.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+* a deck that stops with "timestep too small" on some mismatch samples is run again by kamsa/trim.py
+* with chgtol = 1e-16 added to this line (docs/failures.md)
+.option method=gear reltol=1e-4 rshunt=1e12
 * the column first: its devices then take the same mismatch draws in every deck of a sample
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice

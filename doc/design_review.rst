@@ -32,7 +32,7 @@ supply where it had trimmed.
 
 *Now:* the read budget counts this term, and the design aims at 52 dB or more between 1.11 and 1.29 V, so
 that the term stays below 0.45 mV. A mismatch run trims at one end and reads +-3 mV at the other, in both
-directions (``benches/shift.sp``).
+directions (``benches/shift.sp``, run by ``kamsa/shift.py``).
 
 *Row:* ``supply_shift`` (5 samples at typical; the other corners follow when the corners are closed).
 The measured rejection is the ``psrr`` row.

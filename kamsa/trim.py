@@ -15,6 +15,10 @@ Each is a command bench of sign-off: one run per corner and mismatch sample. A r
              step on each side (DR7); prints psrr_db, dvos_mv, code.
              A change below the 2 uV resolution prints the bound that it gives (as_printed in the bench).
 
+Numerics: gear at reltol 1e-4 and the default chgtol; the fine ramps at chgtol 1e-15, which their 2 uV
+resolution needs. A deck that stops with "timestep too small" (some mismatch samples do, as a code
+changes) is run again once with chgtol 1e-16, and the bench's output says so.
+
 Under sign-off the decks include $SIGNOFF_HEADER (models, seed, temperature, supply) and
 $SIGNOFF_NETLIST (the cells), and run in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
 [--seed N]) the same decks take kamsa.spice's header and the schematics in circuits/.
@@ -41,6 +45,7 @@ FINE, COARSE, WIDE = 2e-6, 50e-6, 200e-6
 SPAN, WIDE_SPAN = 1.3e-3, 8e-3
 RESOLUTION = FINE
 LSB = 0.25e-3            # the design's trim step, input-referred, at 27 C
+FINE_CHGTOL = "1e-15"    # the fine ramps' charge tolerance (refined, below)
 
 
 class BenchError(RuntimeError):
@@ -61,17 +66,17 @@ class Setup:
                    float(os.environ["SIGNOFF_VDD"]), spice.stdcells())
 
     @classmethod
-    def standalone(cls, corner, seed, folder):
+    def standalone(cls, corner, seed, folder, vdd=None):
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        where = spice.corner(corner)
+        where = spice.corner(corner, vdd)
         (folder / "header.spice").write_text(spice.header(where, seed))
         cells = "\n".join((spice.ROOT / "circuits" / f"{name}.spice").read_text() for name in CELLS)
         (folder / "cells.spice").write_text(cells)
         spice.spiceinit(folder)
         return cls(folder, folder / "header.spice", folder / "cells.spice", where["vdd"], spice.stdcells())
 
-    def deck(self, template, params=(), tran=None, stim=None):
+    def deck(self, template, params=(), tran=None, stim=None, chgtol=None):
         """A runnable deck from a template in benches/: the header, the cells, the column's wiring."""
         # the column's wiring in place of its file, whose includes of the leaf cells would bring the
         # schematics in beside the cells that $SIGNOFF_NETLIST gives; then the bench's own includes
@@ -99,10 +104,26 @@ class Setup:
         head = f".include {self.header}\n.include {self.netlist}\n.include {self.stdcells}\n"
         extra = "".join(f".param {key}={value}\n" for key, value in params)
         body = re.sub(r"(?im)^\.end\s*$", "", body)
-        (self.folder / f"{name}.sp").write_text(f"{title}\n{head}{body}\n{extra}.end\n")
+        text = f"{title}\n{head}{body}\n{extra}.end\n"
+        if chgtol is not None:
+            text = with_chgtol(text, chgtol, template)
+        (self.folder / f"{name}.sp").write_text(text)
         return name
 
     def run(self, name):
+        """Run a deck; one that stops with "timestep too small" is run once more with chgtol = 1e-16."""
+        try:
+            return self._ngspice(name)
+        except Stalled as first:
+            tight = tightened(self.folder / f"{name}.sp")
+            # said on the bench's output, so that the run's log shows which decks needed it
+            print(f"* {name}: timestep too small at the default chgtol; run again as {tight.stem} with chgtol 1e-16")
+            try:
+                return self._ngspice(tight.stem)
+            except Stalled as second:
+                raise BenchError(str(second)) from None
+
+    def _ngspice(self, name):
         env = dict(os.environ, OMP_NUM_THREADS="1")
         if "SPICE_USERINIT_DIR" not in env:
             env["SPICE_USERINIT_DIR"] = str(self.folder)
@@ -111,8 +132,40 @@ class Setup:
         (self.folder / f"{name}.log").write_text(text)
         bad = [line for line in text.split("\n") if spice.ERROR.search(line)]
         if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed on {self.folder / name}.sp: {'; '.join(bad[:2]) or done.returncode}")
+            message = f"ngspice failed on {self.folder / name}.sp: {'; '.join(bad[:2]) or done.returncode}"
+            raise (Stalled if STALL.search(text) else BenchError)(message)
         return spice.figures(text)
+
+
+class Stalled(BenchError):
+    """ngspice stopped with "timestep too small"."""
+
+
+STALL = re.compile(r"Timestep too small")
+OPTION = re.compile(r"(?im)^\.options?\b[^\n]*$")
+
+
+def with_chgtol(text, value, name="deck"):
+    """A deck's text with chgtol = value on its one .option line (an earlier chgtol there is replaced)."""
+    lines = OPTION.findall(text)
+    if len(lines) != 1:
+        raise BenchError(f"{name}: {len(lines)} .option lines, not one, so chgtol can't be set")
+    line = re.sub(r"(?i)\s+chgtol\s*=\s*\S+", "", lines[0]) + f" chgtol={value}"
+    return text.replace(lines[0], line)
+
+
+def tightened(path):
+    """A copy of a deck (NAME_tight.sp beside it) with chgtol = 1e-16 on its .option line.
+
+    Some mismatch samples stop with "timestep too small" at the default chgtol (1e-14 C) as a code
+    changes, on the nodes between the series devices of the DAC's half unit or on the CAL pin's node; at
+    1e-16 they go through, but every run takes two to three times longer, so only a deck that stopped is
+    run again that way. The circuit, the sample and the stimulus are the same.
+    """
+    path = Path(path)
+    tight = path.with_name(f"{path.stem}_tight.sp")
+    tight.write_text(with_chgtol(path.read_text(), "1e-16", path.name))
+    return tight
 
 
 def code_bits(code, half=False):
@@ -178,10 +231,11 @@ def ramp(center, span, step):
     return [center - span + k * step for k in range(count)]
 
 
-def trips(setup, code, segments, vsup, half=False):
-    """Trip points (offset.Trip) of each segment of one ramp run."""
+def trips(setup, code, segments, vsup, half=False, chgtol=None):
+    """Trip points (offset.Trip) of each segment of one ramp run (chgtol: for the fine ramps)."""
     stim, windows, stop = staircase(segments)
-    name = setup.deck("trip.sp", params=[("vsup", vsup), *code_bits(code, half)], tran=f"1n {stop * 1e6:.6g}u", stim=stim)
+    name = setup.deck("trip.sp", params=[("vsup", vsup), *code_bits(code, half)], tran=f"1n {stop * 1e6:.6g}u", stim=stim,
+                      chgtol=chgtol)
     setup.run(name)
     path = setup.folder / "trip.txt"
     renamed = setup.folder / f"{name}.txt"
@@ -246,7 +300,9 @@ def refined(setup, code, vsup):
     # ends in steady decisions on both sides.
     low = min(coarse.low, coarse.first_one) - COARSE
     high = max(coarse.high, coarse.last_zero) + COARSE
-    fine = trips(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup)[0]
+    # chgtol 1e-15 on the fine ramp: at the default (1e-14 C) one tt sample's fine trip point lay 14 uV
+    # from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, for two thirds of the time
+    fine = trips(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup, chgtol=FINE_CHGTOL)[0]
     if not isinstance(fine, offset.Trip):
         raise BenchError(f"the fine ramp missed the trip point at {vsup:g} V: {fine}")
     return fine

@@ -50,3 +50,69 @@ def test_ramp_is_centred_and_inclusive():
     values = trim.ramp(0.5e-3, 1.3e-3, 0.05e-3)
     assert len(values) == 53
     assert values[0] == pytest.approx(-0.8e-3) and values[-1] == pytest.approx(1.8e-3)
+
+
+DECK = "KAMSA trip\nX1 a b c\n.option method=gear reltol=1e-4 rshunt=1e12\n.control\ntran 1n 1u\n.endc\n.end\n"
+
+
+def test_tightened_adds_chgtol_to_the_one_option_line(tmp_path):
+    deck = tmp_path / "trip3.sp"
+    deck.write_text(DECK)
+    tight = trim.tightened(deck)
+    assert tight.name == "trip3_tight.sp"
+    text = tight.read_text()
+    assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16\n" in text
+    assert text.replace(" chgtol=1e-16", "") == DECK                 # nothing else changes
+    deck.write_text(DECK.replace("rshunt=1e12", "chgtol=1e-14 rshunt=1e12"))
+    assert trim.tightened(deck).read_text().count("chgtol") == 1       # an earlier chgtol is replaced
+
+
+@pytest.mark.parametrize("text", [DECK.replace(".option method=gear reltol=1e-4 rshunt=1e12\n", ""),
+                                  DECK.replace(".control", ".options gmin=1e-12\n.control")])
+def test_tightened_refuses_a_deck_without_exactly_one_option_line(tmp_path, text):
+    deck = tmp_path / "trip3.sp"
+    deck.write_text(text)
+    with pytest.raises(trim.BenchError):
+        trim.tightened(deck)
+
+
+class Fake(trim.Setup):
+    """A Setup whose ngspice is a list of outcomes, one a call: a figures dict or an exception."""
+
+    def __init__(self, folder, outcomes):
+        super().__init__(folder, None, None, 1.2, None)
+        self.outcomes, self.ran = list(outcomes), []
+
+    def _ngspice(self, name):
+        self.ran.append(name)
+        outcome = self.outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+
+def test_run_retries_a_stalled_deck_once_with_chgtol(tmp_path, capsys):
+    (tmp_path / "trip2.sp").write_text(DECK)
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), {"x": [1.0]}])
+    assert setup.run("trip2") == {"x": [1.0]}
+    assert setup.ran == ["trip2", "trip2_tight"]
+    assert "chgtol=1e-16" in (tmp_path / "trip2_tight.sp").read_text()
+    out = capsys.readouterr().out
+    assert "trip2_tight" in out and "=" not in out                   # no line that reads as a figure
+
+
+def test_run_fails_when_the_retry_stalls_too_or_the_error_is_another(tmp_path):
+    (tmp_path / "trip2.sp").write_text(DECK)
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), trim.Stalled("Timestep too small")])
+    with pytest.raises(trim.BenchError):
+        setup.run("trip2")
+    other = Fake(tmp_path, [trim.BenchError("singular matrix")])
+    with pytest.raises(trim.BenchError):
+        other.run("trip2")
+    assert other.ran == ["trip2"]                                     # no retry for another error
+
+
+def test_with_chgtol_sets_the_value_given():
+    assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15\n" in trim.with_chgtol(DECK, "1e-15")
+    assert trim.STALL.search('doAnalyses: TRAN:  Timestep too small; time = 9.1e-07, timestep = 1.25e-21')
+    assert not trim.STALL.search("Warning: singular matrix")

@@ -69,9 +69,18 @@ between the series devices of the DAC's half unit; a trip deck (gear, reltol 1e-
 on tt sample 2 and on the CAL pin's node on slow sample 5; the shift deck stopped during the supply ramp
 on tt sample 4. Each bench then had no figure for that sample. Rerun alone, the calibration deck went
 through at reltol 1e-4, and the trip deck with trap integration or with chgtol = 1e-16 (the same trip
-point); maxord = 2 and itl4 = 50 did not help. Fix: chgtol = 1e-16 in the calibration, trip and shift
-decks, and reltol 1e-4 in the calibration deck. Cost: those benches run about three times longer (see
-the README's times).
+point); maxord = 2 and itl4 = 50 did not help. First fix: chgtol = 1e-16 in the calibration, trip and
+shift decks, and reltol 1e-4 in the calibration deck. Cost: those benches ran about three times longer,
+and the whole sign-off run took 99 minutes.
+
+**Sign-off took 99 minutes with chgtol = 1e-16 on every run.** Trap integration was tried in its place
+(offset runs in 5 instead of 17 minutes), but a psrr fine-ramp deck on tt sample 2 then stopped with
+"timestep too small" on a node of the DAC's half unit, and trap with xmu = 0.4 on the CAL switches'
+node. On that deck, the fine ramp's trip point was 119 uV at chgtol 1e-16 (317 s), 121 uV at 1e-15 (224
+s), 117 uV with trap at 1e-16, and 133 uV at the default 1e-14 (137 s). Fix: the default chgtol
+everywhere, 1e-15 on the psrr bench's fine ramps (their 2 uV resolution needs it), and a deck that stops
+with "timestep too small" is run once more with chgtol = 1e-16 (kamsa/trim.py, tests/test_trim.py); the
+shift bench became a command bench (kamsa/shift.py) so that it gets the same retry.
 
 **The supply-rejection bench's fine ramp found no trip point.** Near its trip point the path alternates
 1, 0, 1, 0 over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V (decision memory), and
