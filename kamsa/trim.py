@@ -12,7 +12,8 @@ Each is a command bench of sign-off: one run per corner and mismatch sample. A r
              vos_raw_mv, code
     psrr     trips at two DC supplies 60 mV apart inside the range (0.15 V), each refined by a fine ramp
              (2 uV a strobe) across the band of unsteady decisions that the coarse ramp saw and one coarse
-             step on each side (DR7); prints psrr_db, dvos_mv, code.
+             step on each side (DR7), run again wider while it does not end in steady decisions at both
+             ends; prints psrr_db, dvos_mv, code.
              A change below the 2 uV resolution prints the bound that it gives (as_printed in the bench).
 
 Numerics: gear at reltol 1e-4 and the default chgtol; the fine ramps at chgtol 1e-15, which their 2 uV
@@ -34,6 +35,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kamsa import offset, spice, waves
 
 BENCHES = spice.ROOT / "benches"
@@ -46,6 +49,8 @@ SPAN, WIDE_SPAN = 1.3e-3, 8e-3
 RESOLUTION = FINE
 LSB = 0.25e-3            # the design's trim step, input-referred, at 27 C
 FINE_CHGTOL = "1e-15"    # the fine ramps' charge tolerance (refined, below)
+STEADY = 5               # a fine ramp must end in this many steady decisions at each end
+WIDEN = 3                # at most this many wider reruns of a fine ramp
 
 
 class BenchError(RuntimeError):
@@ -231,8 +236,8 @@ def ramp(center, span, step):
     return [center - span + k * step for k in range(count)]
 
 
-def trips(setup, code, segments, vsup, half=False, chgtol=None):
-    """Trip points (offset.Trip) of each segment of one ramp run (chgtol: for the fine ramps)."""
+def decided(setup, code, segments, vsup, half=False, chgtol=None):
+    """(input differences, decisions) of each segment of one ramp run (chgtol: for the fine ramps)."""
     stim, windows, stop = staircase(segments)
     name = setup.deck("trip.sp", params=[("vsup", vsup), *code_bits(code, half)], tran=f"1n {stop * 1e6:.6g}u", stim=stim,
                       chgtol=chgtol)
@@ -240,14 +245,22 @@ def trips(setup, code, segments, vsup, half=False, chgtol=None):
     path = setup.folder / "trip.txt"
     renamed = setup.folder / f"{name}.txt"
     path.replace(renamed)
+    try:
+        data = waves.read(renamed, "v(vdd)", "v(strobe)", "v(dout)", "vin")
+        return [offset.decisions(data["time"], data["v(strobe)"], data["v(dout)"], data["vin"], data["v(vdd)"], start, end)
+                for start, end in windows]
+    except (waves.WaveError, offset.TripError) as error:
+        raise BenchError(f"{renamed.name}: {error}") from None
+
+
+def trips(setup, code, segments, vsup, half=False, chgtol=None):
+    """Trip points (offset.Trip) of each segment of one ramp run, or the TripError of a segment."""
     found = []
-    for start, stop_window in windows:
+    for values, ones in decided(setup, code, segments, vsup, half, chgtol):
         try:
-            found.append(offset.from_file(renamed, start, stop_window))
+            found.append(offset.trip(values, ones))
         except offset.TripError as error:
             found.append(error)
-        except waves.WaveError as error:
-            raise BenchError(str(error)) from None
     return found
 
 
@@ -289,23 +302,45 @@ def offset_bench(setup):
     return 0
 
 
+def steady_ends(values, ones, count=STEADY):
+    """(low end steady, high end steady): the `count` lowest decisions of a ramp all 0, the highest all 1."""
+    values, ones = np.asarray(values, dtype=float), np.asarray(ones, dtype=bool)
+    if values.size != ones.size or values.size < 2 * count:
+        raise BenchError(f"{values.size} decisions on the fine ramp: too few to see {count} steady ones at each end")
+    ones = ones[np.argsort(values, kind="stable")]
+    return (not ones[:count].any()), bool(ones[-count:].all())
+
+
 def refined(setup, code, vsup):
-    """A trip point refined to 2 uV: the coarse ramp, then a fine ramp across its bracketing step."""
+    """A trip point refined to 2 uV: the coarse ramp, then a fine ramp across its band of unsteady decisions."""
     coarse = trip_with_fallback(setup, code, 0.15, vsup)
     if coarse is None:
         raise BenchError(f"no trip point within +-{WIDE_SPAN * 1e3:g} mV at {vsup:g} V")
     # A path with decision memory alternates 1, 0, 1, 0 over a band around its trip point (about 50 uV
     # wide at tt, over 100 uV at fast and 1.32 V). The fine ramp spans the whole band that the coarse
-    # ramp saw, from its lowest 1 to its highest 0, and one coarse step beyond each end, so that it
-    # ends in steady decisions on both sides.
+    # ramp saw, from its lowest 1 to its highest 0, and one coarse step beyond each end. The band on a
+    # fine ramp can reach further than the coarse ramp showed (slow sample 3 at 1.14 V: a clean step
+    # from -250 to -200 uV on the coarse ramp, alternation from -212 uV past -150 uV on the fine one), so
+    # a fine ramp that does not end in STEADY steady decisions at each end is run again, two coarse
+    # steps wider on each unsteady side, up to WIDEN times.
     low = min(coarse.low, coarse.first_one) - COARSE
     high = max(coarse.high, coarse.last_zero) + COARSE
-    # chgtol 1e-15 on the fine ramp: at the default (1e-14 C) one tt sample's fine trip point lay 14 uV
-    # from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, for two thirds of the time
-    fine = trips(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup, chgtol=FINE_CHGTOL)[0]
-    if not isinstance(fine, offset.Trip):
-        raise BenchError(f"the fine ramp missed the trip point at {vsup:g} V: {fine}")
-    return fine
+    for _ in range(WIDEN + 1):
+        # chgtol 1e-15 on the fine ramp: at the default (1e-14 C) one tt sample's fine trip point lay
+        # 14 uV from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, in two thirds of the time
+        values, ones = decided(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup,
+                               chgtol=FINE_CHGTOL)[0]
+        low_steady, high_steady = steady_ends(values, ones)
+        if low_steady and high_steady:
+            try:
+                return offset.trip(values, ones)
+            except offset.TripError as error:
+                raise BenchError(f"the fine ramp missed the trip point at {vsup:g} V: {error}") from None
+        print(f"* the fine ramp at {vsup:g} V from {low * 1e6:.0f} to {high * 1e6:.0f} uV ends in unsteady decisions:"
+              " run again wider")
+        low -= 0 if low_steady else 2 * COARSE
+        high += 0 if high_steady else 2 * COARSE
+    raise BenchError(f"the fine ramp at {vsup:g} V found no steady decisions at its ends after {WIDEN} widenings")
 
 
 def supplies(vdd):

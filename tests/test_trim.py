@@ -116,3 +116,57 @@ def test_with_chgtol_sets_the_value_given():
     assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15\n" in trim.with_chgtol(DECK, "1e-15")
     assert trim.STALL.search('doAnalyses: TRAN:  Timestep too small; time = 9.1e-07, timestep = 1.25e-21')
     assert not trim.STALL.search("Warning: singular matrix")
+
+
+# The fine ramp of psrr's slow sample 3 at 1.14 V (a sign-off run of this work): -300 to -150 uV in 2 uV
+# steps, alternating from -212 uV to the ramp's end.
+SLOW3 = "0" * 44 + "10" * 16
+
+
+def test_steady_ends_known_sequences_in_both_orders():
+    values = [-300e-6 + 2e-6 * k for k in range(len(SLOW3))]
+    ones = [c == "1" for c in SLOW3]
+    assert trim.steady_ends(values, ones) == (True, False)
+    assert trim.steady_ends(values[::-1], ones[::-1]) == (True, False)       # time order does not matter
+    flipped = [not one for one in ones[::-1]]                                # unsteady at the low end
+    assert trim.steady_ends(values, flipped) == (False, True)
+    clean = [value > -200e-6 for value in values]
+    assert trim.steady_ends(values, clean) == (True, True)
+    with pytest.raises(trim.BenchError):
+        trim.steady_ends(values[:9], clean[:9])                              # fewer than 2 x 5
+    with pytest.raises(trim.BenchError):
+        trim.steady_ends(values, clean[:-1])                                 # unequal lengths
+
+
+def test_refined_widens_only_the_unsteady_side(monkeypatch):
+    coarse = trim.offset.Trip(-225e-6, -250e-6, -200e-6, 0, 53, -200e-6, -250e-6)
+    monkeypatch.setattr(trim, "trip_with_fallback", lambda *args: coarse)
+    spans = []
+
+    def decided(setup, code, segments, vsup, chgtol=None):
+        values = segments[0][1]
+        spans.append((round(values[0] * 1e6), round(values[-1] * 1e6)))
+        # decisions of a path that trips at -181 uV and alternates from -212 to -150 uV
+        ones = [(v > -150e-6) or (v > -212e-6 and k % 2 == 0) for k, v in enumerate(values)]
+        return [(values, ones)]
+
+    monkeypatch.setattr(trim, "decided", decided)
+    found = trim.refined(None, 0, 1.14)
+    assert spans == [(-300, -150), (-300, -50)]                             # the high side widened by 100 uV
+    assert found.trip == pytest.approx(-181e-6, abs=4e-6)                   # the band's centre
+
+
+def test_refined_gives_up_after_its_widenings(monkeypatch):
+    coarse = trim.offset.Trip(-225e-6, -250e-6, -200e-6, 0, 53, -200e-6, -250e-6)
+    monkeypatch.setattr(trim, "trip_with_fallback", lambda *args: coarse)
+    calls = []
+
+    def decided(setup, code, segments, vsup, chgtol=None):
+        values = segments[0][1]
+        calls.append(1)
+        return [(values, [k % 2 == 0 for k in range(len(values))])]        # never steady
+
+    monkeypatch.setattr(trim, "decided", decided)
+    with pytest.raises(trim.BenchError):
+        trim.refined(None, 0, 1.14)
+    assert len(calls) == trim.WIDEN + 1

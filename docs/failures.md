@@ -89,6 +89,13 @@ point is the centre of such a band (the middle of the thresholds that misclassif
 ramp spans the whole band that the coarse ramp saw, one coarse step beyond each end (kamsa/offset.py,
 kamsa/trim.py, tests/test_offset.py).
 
+**A fine ramp ended inside the band of alternating decisions.** In the first sign-off run with chgtol
+1e-15 on the fine ramps, psrr's slow sample 3 had no figure: at 1.14 V its coarse ramp stepped cleanly
+from 0 at -250 uV to 1 at -200 uV, so the fine ramp ran from -300 to -150 uV, but on the fine ramp the
+decisions alternated from -212 uV to its end, and the extractor found no trip point. Fix: a fine ramp
+that does not end in five steady decisions at each end is run again two coarse steps wider on each
+unsteady side, up to three times (kamsa/trim.py, tests/test_trim.py with this sample's decisions).
+
 **The shift bench's reads were judged as "RST_N never rose".** kamsa/path_post.py counted edges from
 VDD's crossing of 80 % of its final value; trimmed at 1.11 V and moved to 1.29 V, that crossing comes
 after RST_N's release. Fix: 80 % of the lowest supply of the run's second half (tests/test_path_post.py

@@ -13,5 +13,5 @@ means a row of `signoff run signoff/kamsa.toml`; figures come from the schematic
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
 | DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. Carry DNL, worst of 20 seeds: 0.12 LSB at tt, 0.15 at slow, 0.10 at fast (limit 0.25); unit sigma 1.05 % at tt (budget 1.5 %). Run by hand, outside CI. The model's count of wrong votes is not built. |
 | DR6 | CI time budget did not close | The README records the time of each bench and of the whole CI run. | Recorded; see the README. The aim of 30 minutes is not met yet (pending). |
-| DR7 | supply-rejection bench cannot resolve a good sample | psrr bench: each trip point is refined to 2 uV by a fine ramp across the coarse ramp's bracketing step; below that it prints the bound (as_printed). tests/test_trim.py covers a known change, both orders, and zero. | Built; runs in CI. The path shows decision memory: near the trip point its decisions alternate over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V; the trip point is the band's centre (kamsa/offset.py, tests/test_offset.py), and the fine ramp spans the band. |
+| DR7 | supply-rejection bench cannot resolve a good sample | psrr bench: each trip point is refined to 2 uV by a fine ramp across the coarse ramp's bracketing step; below that it prints the bound (as_printed). tests/test_trim.py covers a known change, both orders, and zero. | Built; runs in CI. The path shows decision memory: near the trip point its decisions alternate over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V; the trip point is the band's centre (kamsa/offset.py, tests/test_offset.py), and the fine ramp spans the band, run again wider while it does not end in steady decisions (kamsa/trim.py, tests/test_trim.py). |
 | DR8 | a held output hides missing decisions and gives no decision time | Reads alternate +3 and -3 mV on every strobe. kamsa/reads.py checks that each read toggles DOUT to the expected level within 3 ns. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign and garbled files. The path bench prints errors and t_dec_ns. | Built. |
