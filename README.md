@@ -48,10 +48,10 @@ here comes from a model: the model is not built yet.
 | t_decide: decision time, strobe pin to DOUT, 3 mV | 3 ns | 1.20 ns | slow | met |
 | t_cal: calibration time after reset release | 5 us | 3.74 us | slow | met |
 | idd: supply current, 20 MHz strobe | 50 uA | 16.8 uA | tt | met |
-| offset: after calibration, worst of CM 0, 0.175, 0.35 V | 1.2 mV | 0.175 mV | fast, sample 2 of 5 | met |
+| offset: after calibration, worst of CM 0, 0.175, 0.35 V | 1.2 mV | 0.175 mV | fast, samples 1 and 2 of 5 | met |
 | offset_raw: before trim (reported) | none | 0.075 to 1.925 mV | 15 samples | printed |
 | ripple: 60 mVpp 33 MHz ripple, calibration and 100 reads | 0 | 0 | 30 runs (3 corners, 1.11 and 1.29 V, 5 samples) | met |
-| psrr: DC supply to input-referred offset | 40 dB | 53.8 dB | tt, sample 2 | met |
+| psrr: DC supply to input-referred offset | 40 dB | 53.4 dB | slow, sample 2 (15 samples: 53.4 to 75.6 dB) | met |
 | cmfb_pm: phase margin of the CM loop | 45 deg | 52.3 deg | fast | met |
 | startup: bias and preamplifier settled after VDD rises | 2 us | 0.91 us | slow | met |
 | noise (stretch): input-referred, estimate from .noise | 0.3 mV rms | 0.229 mV rms | fast | met |
@@ -109,23 +109,25 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 
 ## Bench and CI times
 
-From the `.ci/run` above, on 8 cores (2026-12-25): `make test` took 60 s, the whole run 5938 s (99
-minutes, against an aim of 30 minutes; pending as ci_time). Time of each ngspice run of the sign-off
-benches, one thread each:
+From the `.ci/run` above, on 8 cores (2026-12-25): `make test` took 63 s, the whole run 3189 s (53
+minutes, against an aim of 30 minutes; pending as ci_time). Time of each run of the sign-off benches
+(one ngspice thread at a time; sign-off runs up to 8 at once), from the run folders' file times:
 
 | bench | runs | median | longest | all runs together |
 |---|---|---|---|---|
-| path | 3 | 2.7 min | 2.9 min | 8 min |
-| offset | 15 | 17.3 min | 18.7 min | 260 min |
-| ripple | 30 | 3.9 min | 4.4 min | 117 min |
-| psrr | 15 | 19.3 min | 22.5 min | 297 min |
-| shift | 10 | 7.5 min | 7.8 min | 74 min |
-| startup | 3 | 1.5 min | 2.1 min | 5 min |
+| path | 3 | 2.5 min | 2.5 min | 7 min |
+| offset | 15 | 6.0 min | 6.4 min | 91 min |
+| ripple | 30 | 3.7 min | 3.9 min | 110 min |
+| psrr | 15 | 9.5 min | 13.4 min | 147 min |
+| shift | 10 | 2.5 min | 7.2 min | 29 min |
+| startup | 3 | 1.3 min | 1.9 min | 4 min |
 | cmfb, noise, headroom | 3 each | under 0.1 min | 0.1 min | 1 min |
 
-The offset, psrr and shift benches got about three times slower when their decks took chgtol = 1e-16 to
-stop "timestep too small" failures on some mismatch samples (docs/failures.md); an earlier sign-off run
-without it took about 51 minutes. `make sim` takes about 3 minutes a corner.
+The offset, psrr and shift benches run at ngspice's default chgtol, the psrr bench's fine ramps at 1e-15;
+a deck that stops with "timestep too small" is run once more at 1e-16 (in this run one shift deck, tt,
+1.29 V, sample 1: hence its 7.2 minutes). Two psrr samples (slow 2 and 3) ran a fine ramp a second time,
+wider, because the first ended in alternating decisions. An earlier run with chgtol = 1e-16 on every
+deck took 99 minutes (docs/failures.md). `make sim` takes about 3 minutes a corner.
 
 ## Documents
 
