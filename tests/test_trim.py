@@ -138,7 +138,10 @@ def test_steady_ends_known_sequences_in_both_orders():
         trim.steady_ends(values, clean[:-1])                                 # unequal lengths
 
 
-def test_refined_widens_only_the_unsteady_side(monkeypatch):
+def fine_ramps(monkeypatch, decide):
+    """refined() after a clean coarse step from -250 to -200 uV, its fine ramps decided by decide(values).
+
+    Returns the list of (first, last) values in uV of each fine ramp run."""
     coarse = trim.offset.Trip(-225e-6, -250e-6, -200e-6, 0, 53, -200e-6, -250e-6)
     monkeypatch.setattr(trim, "trip_with_fallback", lambda *args: coarse)
     spans = []
@@ -146,27 +149,23 @@ def test_refined_widens_only_the_unsteady_side(monkeypatch):
     def decided(setup, code, segments, vsup, chgtol=None):
         values = segments[0][1]
         spans.append((round(values[0] * 1e6), round(values[-1] * 1e6)))
-        # decisions of a path that trips at -181 uV and alternates from -212 to -150 uV
-        ones = [(v > -150e-6) or (v > -212e-6 and k % 2 == 0) for k, v in enumerate(values)]
-        return [(values, ones)]
+        return [(values, decide(values))]
 
     monkeypatch.setattr(trim, "decided", decided)
+    return spans
+
+
+def test_refined_widens_only_the_unsteady_side(monkeypatch):
+    # a path that trips at -181 uV and alternates from -212 to -150 uV
+    spans = fine_ramps(monkeypatch, lambda values: [(v > -150e-6) or (v > -212e-6 and k % 2 == 0)
+                                                    for k, v in enumerate(values)])
     found = trim.refined(None, 0, 1.14)
     assert spans == [(-300, -150), (-300, -50)]                             # the high side widened by 100 uV
     assert found.trip == pytest.approx(-181e-6, abs=4e-6)                   # the band's centre
 
 
 def test_refined_gives_up_after_its_widenings(monkeypatch):
-    coarse = trim.offset.Trip(-225e-6, -250e-6, -200e-6, 0, 53, -200e-6, -250e-6)
-    monkeypatch.setattr(trim, "trip_with_fallback", lambda *args: coarse)
-    calls = []
-
-    def decided(setup, code, segments, vsup, chgtol=None):
-        values = segments[0][1]
-        calls.append(1)
-        return [(values, [k % 2 == 0 for k in range(len(values))])]        # never steady
-
-    monkeypatch.setattr(trim, "decided", decided)
+    spans = fine_ramps(monkeypatch, lambda values: [k % 2 == 0 for k in range(len(values))])   # never steady
     with pytest.raises(trim.BenchError):
         trim.refined(None, 0, 1.14)
-    assert len(calls) == trim.WIDEN + 1
+    assert len(spans) == trim.WIDEN + 1
