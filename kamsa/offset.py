@@ -89,12 +89,16 @@ def trip(values, ones):
                 float(values[ones].min()), float(values[~ones].max()))
 
 
-def from_file(path, start=0.0, stop=np.inf, vdd=None):
+def file_decisions(path, start=0.0, stop=np.inf, vdd=None):
+    """decisions() of the edges in [start, stop) of a wrdata file (its v(vdd) column, or vdd)."""
     names = ["v(strobe)", "v(dout)", "vin"] + ([] if vdd is not None else ["v(vdd)"])
     data = waves.read(path, *names)
     supply = vdd if vdd is not None else data["v(vdd)"]
-    values, ones = decisions(data["time"], data["v(strobe)"], data["v(dout)"], data["vin"], supply, start, stop)
-    return trip(values, ones)
+    return decisions(data["time"], data["v(strobe)"], data["v(dout)"], data["vin"], supply, start, stop)
+
+
+def from_file(path, start=0.0, stop=np.inf, vdd=None):
+    return trip(*file_decisions(path, start, stop, vdd))
 
 
 def main(argv=None):

@@ -123,10 +123,7 @@ class Setup:
             tight = tightened(self.folder / f"{name}.sp")
             # said on the bench's output, so that the run's log shows which decks needed it
             print(f"* {name}: timestep too small at the default chgtol; run again as {tight.stem} with chgtol 1e-16")
-            try:
-                return self._ngspice(tight.stem)
-            except Stalled as second:
-                raise BenchError(str(second)) from None
+            return self._ngspice(tight.stem)        # a second stall is a BenchError too: no figure
 
     def _ngspice(self, name):
         env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -246,9 +243,7 @@ def decided(setup, code, segments, vsup, half=False, chgtol=None):
     renamed = setup.folder / f"{name}.txt"
     path.replace(renamed)
     try:
-        data = waves.read(renamed, "v(vdd)", "v(strobe)", "v(dout)", "vin")
-        return [offset.decisions(data["time"], data["v(strobe)"], data["v(dout)"], data["vin"], data["v(vdd)"], start, end)
-                for start, end in windows]
+        return [offset.file_decisions(renamed, start, end) for start, end in windows]
     except (waves.WaveError, offset.TripError) as error:
         raise BenchError(f"{renamed.name}: {error}") from None
 
@@ -327,7 +322,7 @@ def refined(setup, code, vsup):
     high = max(coarse.high, coarse.last_zero) + COARSE
     for _ in range(WIDEN + 1):
         # chgtol 1e-15 on the fine ramp: at the default (1e-14 C) one tt sample's fine trip point lay
-        # 14 uV from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, in two thirds of the time
+        # 14 uV from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, in 224 s against 317 s
         values, ones = decided(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup,
                                chgtol=FINE_CHGTOL)[0]
         low_steady, high_steady = steady_ends(values, ones)
