@@ -20,10 +20,14 @@ VDD ?=
 T ?=
 L ?= 0.13 0.5 2
 
-export PDK_ROOT ?= /opt/pdk
+# The kit's folder comes from the caller: an unset PDK_ROOT is an error, not a guess.
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tables size sim test cosim layout mc datasheet clean
+.PHONY: all venv tables size sim test cosim mc datasheet clean
 
 all: test
 
@@ -36,6 +40,8 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 include mk/cosim.mk
+include mk/layout.mk
+include mk/blocks.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
@@ -53,7 +59,7 @@ test: venv cosim
 	$(PY) -m pytest -q tests
 
 # --- not built yet -----------------------------------------------------------------------------
-layout mc datasheet:
+mc datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 clean:
