@@ -121,9 +121,56 @@ def deck_text(deck, where, seed=None, params=()):
     return f"{title}\n{header(where, seed)}{cells}{body}\n{extra}.end\n"
 
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
-                   r"[Cc]annot open shared library|[Cc]ould not find include file", re.M)
+# What an ngspice log may not hold, in four kinds. Each rule names a kind and a line of ngspice's own
+# wording, as ngspice 45 prints it (tests/test_spice_log.py runs a small deck that shows each one). A
+# line that matches any rule makes the run worthless.
+LOG_RULES = (
+    ("failed measure", re.compile(r"^\s*error:\s*measure\b", re.I)),      # "Error: measure y when(WHEN) : out of interval"
+    ("error", re.compile(r"^\s*error\b", re.I)),                         # "Error: ...", "ERROR: fatal ...", "Error on line"
+    ("error", re.compile(r"simulation interrupted|no simulations run|simulation\(s\) aborted", re.I)),
+    ("error", re.compile(r"timestep too small", re.I)),
+    ("error", re.compile(r"no such command|unimplemented dot command|unknown subckt", re.I)),
+    ("error", re.compile(r"could not find|can't find|cannot open|unable to open|cannot compute", re.I)),
+    ("error", re.compile(r"^\s*too (few|many) parameters", re.I)),
+    ("ignored", re.compile(r"\bignored\b", re.I)),                       # a model parameter or a line dropped
+    ("undefined", re.compile(r"undefined parameter|is not available or has zero length", re.I)),
+    ("failed measure", re.compile(r"^\s*meas\S*\s.*\bfailed!?\s*$", re.I)),
+)
+
+
+def log_faults(text):
+    """[(kind, line)] of every line of an ngspice log that one of LOG_RULES finds, in order."""
+    found = []
+    for line in text.split("\n"):
+        for kind, rule in LOG_RULES:
+            if rule.search(line):
+                found.append((kind, line.strip()))
+                break
+    return found
+
+
+def check_log(text, expected=(), returncode=0, name="ngspice"):
+    """The figures of a log that holds no fault and every expected figure; else SimError.
+
+    Faults are any error, any line that ngspice ignored, any undefined parameter or vector, any failed
+    measure (LOG_RULES), a non-zero exit code, and an expected figure ("name = number") that the log
+    does not print, or prints as nan.
+    """
+    faults = [f"{kind}: {line}" for kind, line in log_faults(text)]
+    if returncode != 0:
+        faults.insert(0, f"exit code {returncode}")
+    found = figures(text)
+    for key in expected:
+        values = found.get(key.lower())
+        if not values:
+            faults.append(f"missing figure: {key}")
+        elif any(math.isnan(value) for value in values):
+            faults.append(f"figure {key} is nan")
+    if faults:
+        raise SimError(f"{name}: " + "; ".join(faults[:4]) + (f"; and {len(faults) - 4} more" if len(faults) > 4 else ""))
+    return found
+
+
 VALUE = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER}|nan|inf|-inf)\b", re.M)
 
 
@@ -135,8 +182,10 @@ def figures(text):
     return found
 
 
-def run(deck, where, out, seed=None, params=(), timeout=1800):
-    """Run a deck at a corner in the folder out; returns the log's text. Raises SimError on any error."""
+def run(deck, where, out, seed=None, params=(), timeout=1800, expected=()):
+    """Run a deck at a corner in the folder out; returns the log's text.
+
+    Raises SimError on any fault of the log (check_log), and when an expected figure is missing."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     spiceinit(out)
@@ -149,9 +198,7 @@ def run(deck, where, out, seed=None, params=(), timeout=1800):
         raise SimError(f"ngspice took more than {timeout} s on {path}") from error
     text = done.stdout + done.stderr
     (out / "run.log").write_text(text)
-    bad = [line for line in text.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimError(f"ngspice failed on {path} (exit {done.returncode}): {'; '.join(bad[:3])}")
+    check_log(text, expected, done.returncode, f"ngspice on {path}")
     return text
 
 

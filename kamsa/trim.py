@@ -132,11 +132,10 @@ class Setup:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=env, capture_output=True, text=True)
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
-        bad = [line for line in text.split("\n") if spice.ERROR.search(line)]
-        if done.returncode != 0 or bad:
-            message = f"ngspice failed on {self.folder / name}.sp: {'; '.join(bad[:2]) or done.returncode}"
-            raise (Stalled if STALL.search(text) else BenchError)(message)
-        return spice.figures(text)
+        try:
+            return spice.check_log(text, returncode=done.returncode, name=f"ngspice on {self.folder / name}.sp")
+        except spice.SimError as error:
+            raise (Stalled if STALL.search(text) else BenchError)(str(error)) from error
 
 
 class Stalled(BenchError):

@@ -67,7 +67,7 @@ def test_build_is_up_to_date_after_make(library):
 def test_fresh_build_gives_the_same_library(library, tmp_path):
     home = tmp_path / "home"
     home.mkdir()
-    env = {"PATH": os.environ["PATH"], "HOME": str(home)}
+    env = {"PATH": os.environ["PATH"], "HOME": str(home), "PDK_ROOT": os.environ["PDK_ROOT"]}
     done = make("cosim", f"BUILD={tmp_path / 'build'}", env=env)
     assert done.returncode == 0, f"fresh make cosim failed:\n{done.stdout[-3000:]}{done.stderr[-3000:]}"
     fresh = tmp_path / "build" / "cosim" / "kamsa_cal_cosim.so"
