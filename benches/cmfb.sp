@@ -13,7 +13,9 @@ KAMSA cmfb: loop gain and phase margin of the preamplifier's common-mode loop
 *
 * Each block is loaded as in the column: the calibration switches on the inputs (CAL = 1, inputs at
 * VCAL = 0.15 V), the trim DAC at code 0 on the folding nodes, the latch on the outputs (STROBE low,
-* its reset phase) and the column's estimated wire loads.
+* its reset phase, its output Q driving a kit buffer as DOUT does in the column) and the column's
+* estimated wire loads, the inputs' included. The bitlines come through 10 kOhm onto 100 fF, as in every
+* column bench.
 
 * --- circuit ------------------------------------------------------------------------------------
 .include $ROOT/circuits/kamsa_bias.spice
@@ -29,8 +31,10 @@ XMPO ibias pref vdd vdd sg13_lv_pmos w=2u l=2u
 VCALS vcal_s 0 0.15
 XRCAL vcal_s vcal 0 rppd w=0.5u l=1.8u
 VBLS bl_s 0 0.15
-XRBL bl_s bl 0 rppd w=0.5u l=35u
-XRBLR bl_s blr 0 rppd w=0.5u l=35u
+XRBL bl_s bl 0 rppd w=0.5u l=17.7u
+XCBL bl 0 cap_cmim w=8.2u l=8.2u
+XRBLR bl_s blr 0 rppd w=0.5u l=17.7u
+XCBLR blr 0 cap_cmim w=8.2u l=8.2u
 * control pins from tie levels through kit buffers: CAL = 1, code 0, TH = 0, STROBE = 0
 XTHI hi vdd 0 sg13g2_tiehi
 XTLO lo vdd 0 sg13g2_tielo
@@ -41,6 +45,9 @@ XBI vdd 0 ibias vbn vbnc vbp kamsa_bias
 XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmo cmg kamsa_preamp
 XDA vdd 0 vbp code0 code0 code0 code0 code0 code0 code0 fp fn kamsa_trimdac
 XLA vdd 0 outp outn code0 q qb kamsa_latch
+XLDQ q_l q vdd 0 sg13g2_buf_1
+CWINP inp 0 4f
+CWINN inn 0 4f
 CWOUTP outp 0 3f
 CWOUTN outn 0 3f
 CWFP fp 0 6f

@@ -4,7 +4,9 @@ KAMSA noise: input-referred noise of the preamplifier with the latch as its load
 * loads the outputs), output noise v(outp, outn) integrated from 100 Hz to 10 GHz (the preamplifier's
 * own bandwidth limits it; the latch samples the outputs at the strobe), divided by the low-frequency
 * gain from the bitline difference. The latch's own noise during its decision is not in it. The bitlines
-* come from 1 kOhm sources (kit rppd), so that the bench's source resistance adds little of its own.
+* come through 10 kOhm onto 100 fF (kit rppd and MIM), as in every column bench: the kit's rppd makes
+* thermal noise in .noise (tests/test_noise.py), so the figure includes the bitline's own resistance
+* noise as the preamplifier's bandwidth passes it. DOUT drives a kit buffer, as in the decks with the FSM.
 * Prints vn_rms_mv (input-referred, rms), gain and the output noise.
 
 .include $ROOT/circuits/kamsa_col.spice
@@ -17,9 +19,9 @@ XMPR pref pref vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO ibias pref vdd vdd sg13_lv_pmos w=2u l=2u
 VBLS bl_s 0 DC 0.15 AC 0.5
 VBLRS blr_s 0 DC 0.15 AC -0.5
-XRBL bl_s bl 0 rppd w=0.5u l=1.8u
+XRBL bl_s bl 0 rppd w=0.5u l=17.7u
 XCBL bl 0 cap_cmim w=8.2u l=8.2u
-XRBLR blr_s blr 0 rppd w=0.5u l=1.8u
+XRBLR blr_s blr 0 rppd w=0.5u l=17.7u
 XCBLR blr 0 cap_cmim w=8.2u l=8.2u
 VCALS vcal_s 0 0.15
 XRCAL vcal_s vcal 0 rppd w=0.5u l=1.8u
@@ -27,6 +29,7 @@ XCCAL vcal 0 cap_cmim w=26u l=26u
 XTLO lo vdd 0 sg13g2_tielo
 XBLO zero lo vdd 0 sg13g2_buf_1
 XCOL vdd 0 ibias bl blr vcal zero zero zero zero zero zero zero zero zero dout doutb kamsa_col
+XLDOUT dout_l dout vdd 0 sg13g2_buf_1
 
 .control
 op

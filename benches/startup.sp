@@ -15,12 +15,13 @@ BIREF pref 0 I = {2u} * min(1, max(0, v(vdd) / 0.9))
 XMPR pref pref vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO ibias pref vdd vdd sg13_lv_pmos w=2u l=2u
 
-* bitlines: 0.1515 and 0.1485 V through 20 kOhm onto 100 fF; VCAL 0.15 V through 1 kOhm onto 1 pF
+* bitlines: 0.1515 and 0.1485 V through 10 kOhm onto 100 fF (as every column bench: kit rppd and MIM);
+* VCAL 0.15 V through 1 kOhm onto 1 pF
 VBLS bl_s 0 0.1515
 VBLRS blr_s 0 0.1485
-XRBL bl_s bl 0 rppd w=0.5u l=35u
+XRBL bl_s bl 0 rppd w=0.5u l=17.7u
 XCBL bl 0 cap_cmim w=8.2u l=8.2u
-XRBLR blr_s blr 0 rppd w=0.5u l=35u
+XRBLR blr_s blr 0 rppd w=0.5u l=17.7u
 XCBLR blr 0 cap_cmim w=8.2u l=8.2u
 VCALS vcal_s 0 0.15
 XRCAL vcal_s vcal 0 rppd w=0.5u l=1.8u
@@ -36,6 +37,8 @@ XTLO lo vdd 0 sg13g2_tielo
 XBLO zero lo vdd 0 sg13g2_buf_1
 
 XCOL vdd 0 ibias bl blr vcal strobe zero zero zero zero zero zero zero zero dout doutb kamsa_col
+* DOUT drives its next stage, a kit buffer, as in the decks with the FSM
+XLDOUT dout_l dout vdd 0 sg13g2_buf_1
 
 .control
 save vdd strobe xcol.vbn xcol.vbp xcol.vbnc xcol.outp xcol.outn ibias xcol.xbi.k

@@ -11,10 +11,13 @@ which it stays within its band of its final value (the mean of its last `--tail`
 each sampled at the rising STROBE edges, where the latch decides: the latch's kick on the outputs (and,
 through the cascodes, on VBNC) dies out within a strobe period and is not the settling of the bias.
 
+The file must reach the deck's stop time (`--stop`, within 1 ns): a record cut short, even on a row
+boundary, would take its "final" values from wherever it ends, and a drifting node would seem settled.
+
 t_settle_us is the latest of these; the time of each is printed too. A quantity that is still outside its
 band in the final window, or a file that can't be read, is an error.
 
-    python -m kamsa.settle [DIR] [--input 3e-3] [--tail 0.5e-6]
+    python -m kamsa.settle [DIR] --stop 5e-6 [--input 3e-3] [--tail 0.5e-6]
 """
 
 import argparse
@@ -55,9 +58,17 @@ def named(name, function, *args):
         raise SettleError(f"{name}: {error}") from None
 
 
-def figures(path, difference, tail):
+STOP_SLACK = 1e-9
+
+
+def figures(path, difference, tail, stop):
     data = waves.read(path, "v(vdd)", "v(strobe)", "vbn", "vbp", "vbnc", "outp", "outn")
     time, supply = data["time"], data["v(vdd)"]
+    if not stop > 0:
+        raise waves.WaveError(f"{path}: the stop time must be given and positive, not {stop!r}")
+    if abs(time[-1] - stop) > STOP_SLACK:
+        raise waves.WaveError(f"{path}: the record ends at {time[-1] * 1e6:.6g} us, not at the deck's stop time "
+                              f"{stop * 1e6:.6g} us")
     top = float(np.mean(supply[time >= time[-1] - tail]))
     crossed = waves.crossings(time, supply, 0.9 * top, rising=True)
     if crossed.size == 0:
@@ -91,12 +102,13 @@ def main(argv=None):
     parser.add_argument("--file", default="startup.txt")
     parser.add_argument("--input", type=float, default=3e-3, help="the input difference, V")
     parser.add_argument("--tail", type=float, default=0.5e-6, help="the final window, s")
+    parser.add_argument("--stop", type=float, required=True, help="the deck's stop time, s: the record must end there")
     args = parser.parse_args(argv)
     if not args.folder:
         print("error: no run folder (give DIR or set SIGNOFF_DIR)", file=sys.stderr)
         return 1
     try:
-        found = figures(Path(args.folder) / args.file, args.input, args.tail)
+        found = figures(Path(args.folder) / args.file, args.input, args.tail, args.stop)
     except (waves.WaveError, SettleError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
