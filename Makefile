@@ -3,6 +3,7 @@
 #   make tables L="0.13 0.5 2"       gm/ID tables of sg13_lv nmos and pmos, and the StrongARM delay table
 #   make size                        each device's W, L and gm/ID from the blocks' design targets
 #   make sim CORNER=slow VDD=1.08 T=-40   the whole path, with the calibration FSM under Verilator
+#   make sim SEED=3                  the same on one mismatch sample (the trim then has an offset to cancel)
 #   make test                        the project's own tests (pytest)
 #
 # make sim and make test install what they need: a venv with numpy, scipy, pytest, gdstk and matplotlib,
@@ -19,6 +20,7 @@ CORNER ?= tt
 VDD ?=
 T ?=
 L ?= 0.13 0.5 2
+SEED ?=
 
 # The kit's folder comes from the caller: an unset PDK_ROOT is an error, not a guess.
 ifeq ($(strip $(PDK_ROOT)),)
@@ -45,6 +47,8 @@ include mk/blocks.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
+	@echo "$(L)" | grep -Eq '^ *[0-9]*\.?[0-9]+( +[0-9]*\.?[0-9]+)* *$$' \
+	    || { echo "make tables: L=\"$(L)\" is not a list of lengths in um, such as L=\"0.13 0.5 2\"" >&2; exit 2; }
 	$(PY) -m kamsa.tables --corner $(CORNER) --lengths "$(L)"
 
 size: venv
@@ -52,7 +56,7 @@ size: venv
 
 # --- whole path ------------------------------------------------------------------------------
 sim: venv cosim
-	$(PY) -m kamsa.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T))
+	$(PY) -m kamsa.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) $(if $(SEED),--seed $(SEED))
 
 # --- tests -------------------------------------------------------------------------------------
 test: venv cosim

@@ -1,18 +1,55 @@
-"""`make sim`: the whole path (benches/path.sp) at one corner, with its figures.
+"""`make sim`: the whole path (benches/path.sp) at one corner, with its figures and a verdict.
 
     python -m kamsa.sim [--corner tt] [--vdd V] [--temp C] [--seed N]
 
 Runs the path deck through kamsa.spice (the schematics in circuits/, the FSM under Verilator through
-d_cosim), then judges its reads with kamsa.path_post, and prints the figures that the path rows name:
-fails, errors, t_dec_ns, t_cal_us, idd_ua and code, with late and reads. The run folder is
-build/sim/path-CORNER-VDD-TEMP[-sSEED]/. A failed simulation or an unreadable waveform exits non-zero.
+d_cosim), then judges its reads with kamsa.path_post. Each figure of the path rows (fails, errors,
+t_dec_ns, t_cal_us, idd_ua) is printed with its meaning, its limit from signoff/kamsa.limits.toml and a
+verdict, then the trim code that calibration chose and a last verdict line. Without --seed the devices
+have no mismatch, so the code is 0 or near it; a seed draws one mismatch sample, which the trim cancels.
+The run folder is build/sim/path-CORNER-VDD-TEMP[-sSEED]/. A supply or temperature outside the
+specification's range (1.08 to 1.32 V, -40 to 105 C) is refused at once. A failed simulation or an
+unreadable waveform exits non-zero; a figure beyond its limit exits 3.
 """
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from kamsa import path_post, spice, waves
+
+VDD_RANGE = (1.08, 1.32)          # V, the specification's supply range
+TEMP_RANGE = (-40.0, 105.0)       # C, the specification's temperature range
+
+# the path bench's figures, with the rows of the specification that judge them
+ROWS = {"fails": "function", "errors": "decide", "t_dec_ns": "t_decide", "t_cal_us": "t_cal", "idd_ua": "idd"}
+
+
+def limits():
+    """{figure: (about, unit, min, max)} of the path rows in the locked limits file."""
+    table = tomllib.loads((spice.ROOT / "signoff" / "kamsa.limits.toml").read_text())
+    rows = {row["name"]: row for row in table.get("spec", [])}
+    found = {}
+    for figure, name in ROWS.items():
+        if name not in rows:
+            raise spice.SimError(f"signoff/kamsa.limits.toml has no row {name}")
+        row = rows[name]
+        found[figure] = (row.get("about", name), row.get("unit", ""), row.get("min"), row.get("max"))
+    return found
+
+
+def check_range(vdd, temp):
+    """None, or the one-line reason why a supply or temperature is refused."""
+    if vdd is not None and not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        return f"VDD = {vdd:g} V is outside the specification's range, {VDD_RANGE[0]:g} to {VDD_RANGE[1]:g} V"
+    if temp is not None and not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        return f"T = {temp:g} C is outside the specification's range, {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C"
+    return None
+
+
+def verdict(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
 
 
 def main(argv=None):
@@ -22,32 +59,56 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--seed", type=int)
     args = parser.parse_args(argv)
+    refused = check_range(args.vdd, args.temp)
+    if args.seed is not None and args.seed < 1:
+        refused = f"SEED = {args.seed} must be a positive integer (a seed selects one mismatch sample)"
+    if refused:
+        print(f"error: {refused}", file=sys.stderr)
+        return 2
     try:
         where = spice.corner(args.corner, args.vdd, args.temp)
+        rows = limits()
     except spice.SimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     name = f"path-{args.corner}-{where['vdd']:g}V-{where['temp']:g}C" + (f"-s{args.seed}" if args.seed else "")
     out = spice.ROOT / "build" / "sim" / name
     print(f"# path at {args.corner}: {where['process']}, {where['vdd']:g} V, {where['temp']:g} C, res {where['res']}, "
-          f"cap {where['cap']}" + (f", mismatch seed {args.seed}" if args.seed else ", no mismatch")
-          + "; schematic netlists (circuits/), FSM under Verilator")
+          f"cap {where['cap']}" + (f", mismatch sample of seed {args.seed}" if args.seed else ", no mismatch")
+          + "; schematic netlists (circuits/), FSM under Verilator; about 3 minutes")
     try:
         log = spice.run(spice.ROOT / "benches" / "path.sp", where, out, args.seed)
         found = path_post.figures(Path(out) / "path.txt", 8.0e-6, 40)
     except (spice.SimError, waves.WaveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    printed = {name: values[-1] for name, values in spice.figures(log).items()}
+    printed = {key: values[-1] for key, values in spice.figures(log).items()}
     for key in ("idd_ua", "code", "sat_flag"):
         if key not in printed:
             print(f"error: the deck printed no {key}; see {out}/run.log", file=sys.stderr)
             return 1
     found.update(idd_ua=printed["idd_ua"], code=int(printed["code"]), sat=int(printed["sat_flag"]))
-    for key in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us", "idd_ua", "code", "sat"):
+    failed = []
+    for key, (about, unit, low, high) in rows.items():
         value = found[key]
-        print(f"{key} = {value:.5g}" if isinstance(value, float) else f"{key} = {value}")
+        bound = " and ".join(part for part in (f"at least {low:g}" if low is not None else "",
+                                                f"at most {high:g}" if high is not None else "") if part)
+        ok = verdict(value, low, high)
+        if not ok:
+            failed.append(key)
+        shown = f"{value:.4g}" if isinstance(value, float) else f"{value}"
+        print(f"{key} = {shown}  # {about}; {bound} {unit}: {'met' if ok else 'NOT MET'}")
+    print(f"code = {found['code']}  # the trim code that calibration chose, -31 to 31 (an LSB is about 0.33 mV at typical)")
+    print(f"sat = {found['sat']}  # 1 when the code ended at +-31: an offset beyond the trim's range")
+    print(f"late = {found['late']}  # reads whose DOUT came later than the limit")
+    print(f"reads = {found['reads']}  # reads taken after DONE")
     print(f"# run folder: {out}")
+    if failed:
+        print(f"verdict: NOT MET ({', '.join(failed)}) at {args.corner}, {where['vdd']:g} V, {where['temp']:g} C "
+              "(one run of the schematic; not a sign-off)")
+        return 3
+    print(f"verdict: every path row met at {args.corner}, {where['vdd']:g} V, {where['temp']:g} C "
+          "(one run of the schematic; not a sign-off: signoff run signoff/kamsa.toml is)")
     return 0
 
 
