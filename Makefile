@@ -4,6 +4,7 @@
 #   make size                        each device's W, L and gm/ID from the blocks' design targets
 #   make sim CORNER=slow VDD=1.08 T=-40   the whole path, with the calibration FSM under Verilator
 #   make sim SEED=3                  the same on one mismatch sample (the trim then has an offset to cancel)
+#   make offset CORNER=slow SEED=2   the offset before and after the trim, on one mismatch sample
 #   make test                        the project's own tests (pytest)
 #
 # make sim and make test install what they need: a venv with numpy, scipy, pytest, gdstk and matplotlib,
@@ -29,7 +30,7 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tables size sim test cosim mc datasheet clean
+.PHONY: all venv tables size sim offset test cosim mc datasheet clean
 
 all: test
 
@@ -57,6 +58,9 @@ size: venv
 # --- whole path ------------------------------------------------------------------------------
 sim: venv cosim
 	$(PY) -m kamsa.sim --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) $(if $(SEED),--seed $(SEED))
+
+offset: venv cosim
+	$(PY) -m kamsa.sim --bench offset --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) $(if $(SEED),--seed $(SEED))
 
 # --- tests -------------------------------------------------------------------------------------
 test: venv cosim

@@ -1,6 +1,11 @@
 """`make sim`: the whole path (benches/path.sp) at one corner, with its figures and a verdict.
 
     python -m kamsa.sim [--corner tt] [--vdd V] [--temp C] [--seed N]
+    python -m kamsa.sim --bench offset [--corner tt] [--seed N]
+
+With --bench offset (`make offset`) it runs the offset bench (kamsa.trim offset) on one mismatch sample
+at the corner's own supply and temperature, and prints the input-referred offset before the trim and
+after it (worst of the three common modes), with the trim code, the offset row's limit and a verdict.
 
 Runs the path deck through kamsa.spice (the schematics in circuits/, the FSM under Verilator through
 d_cosim), then judges its reads with kamsa.path_post. Each figure of the path rows (fails, errors,
@@ -13,6 +18,7 @@ unreadable waveform exits non-zero; a figure beyond its limit exits 3.
 """
 
 import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -52,8 +58,61 @@ def verdict(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
+def offset_limit():
+    table = tomllib.loads((spice.ROOT / "signoff" / "kamsa.limits.toml").read_text())
+    for row in table.get("spec", []):
+        if row["name"] == "offset":
+            return row["max"]
+    raise spice.SimError("signoff/kamsa.limits.toml has no row offset")
+
+
+def offset_main(args):
+    """make offset: the offset before and after the trim, on one sample."""
+    if args.vdd is not None or args.temp is not None:
+        print("error: make offset runs at the corner's own supply and temperature: give CORNER, not VDD or T",
+              file=sys.stderr)
+        return 2
+    try:
+        where = spice.corner(args.corner)
+        limit = offset_limit()
+    except spice.SimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    out = spice.ROOT / "build" / "sim" / (f"offset-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
+    print(f"# offset at {args.corner}: {where['process']}, {where['vdd']:g} V, {where['temp']:g} C, "
+          + (f"mismatch sample of seed {args.seed}" if args.seed else "no mismatch (give SEED=N for a sample)")
+          + "; schematic netlists (circuits/), FSM under Verilator; several minutes")
+    command = [sys.executable, "-m", "kamsa.trim", "offset", "--corner", args.corner, "--out", str(out)]
+    if args.seed:
+        command += ["--seed", str(args.seed)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=spice.ROOT)
+    (out / "offset.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "offset.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        print(f"error: the offset bench failed (exit {done.returncode}); see {out}/offset.log", file=sys.stderr)
+        return 1
+    found = {key: values[-1] for key, values in spice.figures(done.stdout).items()}
+    missing = [key for key in ("vos_raw_mv", "vos_cal_mv") if key not in found]
+    if missing:
+        print(f"error: the offset bench printed no {', '.join(missing)}; see {out}/offset.log", file=sys.stderr)
+        return 1
+    print(f"vos_raw_mv = {found['vos_raw_mv']:.4g}  # offset before the trim, input-referred, worst of CM 0, "
+          "0.175 and 0.35 V (reported; no limit)")
+    ok = found["vos_cal_mv"] <= limit
+    print(f"vos_cal_mv = {found['vos_cal_mv']:.4g}  # offset after the trim, the same way; at most {limit:g} mV: "
+          + ("met" if ok else "NOT MET"))
+    for key, value in found.items():
+        if key.startswith("code"):
+            print(f"{key} = {value:g}  # the trim code that calibration chose")
+    print(f"# run folder: {out}")
+    print(("verdict: offset row met" if ok else "verdict: offset row NOT MET")
+          + f" at {args.corner} on this sample (one run of the schematic; not a sign-off)")
+    return 0 if ok else 3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the whole KAMSA path at one corner")
+    parser.add_argument("--bench", choices=("path", "offset"), default="path")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
@@ -65,6 +124,8 @@ def main(argv=None):
     if refused:
         print(f"error: {refused}", file=sys.stderr)
         return 2
+    if args.bench == "offset":
+        return offset_main(args)
     try:
         where = spice.corner(args.corner, args.vdd, args.temp)
         rows = limits()

@@ -38,3 +38,10 @@ def test_limits_come_from_the_locked_rows():
 def test_verdict_in_both_directions():
     assert sim.verdict(2.9, None, 3.0) and not sim.verdict(3.1, None, 3.0)
     assert sim.verdict(50, 45, None) and not sim.verdict(40, 45, None)
+
+
+def test_offset_refuses_a_supply_or_temperature(capsys, monkeypatch):
+    monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: pytest.fail("no simulation may run"))
+    assert sim.main(["--bench", "offset", "--vdd", "1.2"]) == 2
+    assert sim.main(["--bench", "offset", "--temp", "300"]) == 2
+    assert sim.offset_limit() == 1.2
