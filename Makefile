@@ -5,6 +5,7 @@
 #   make sim CORNER=slow VDD=1.08 T=-40   the whole path, with the calibration FSM under Verilator
 #   make sim SEED=3                  the same on one mismatch sample (the trim then has an offset to cancel)
 #   make offset CORNER=slow SEED=2   the offset before and after the trim, on one mismatch sample
+#   make ripple-phases               the ripple bench at all 20 phases, slow 1.11 V and fast 1.29 V (JOBS=2)
 #   make test                        the project's own tests (pytest)
 #
 # make sim and make test install what they need: a venv with numpy, scipy, pytest, gdstk and matplotlib,
@@ -30,7 +31,7 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all venv tables size sim offset test cosim mc datasheet clean
+.PHONY: all venv tables size sim offset ripple-phases test cosim mc datasheet clean
 
 all: test
 
@@ -61,6 +62,10 @@ sim: venv cosim
 
 offset: venv cosim
 	$(PY) -m kamsa.sim --bench offset --corner $(CORNER) $(if $(VDD),--vdd $(VDD)) $(if $(T),--temp $(T)) $(if $(SEED),--seed $(SEED))
+
+JOBS ?= 2
+ripple-phases: venv cosim
+	$(PY) -m kamsa.ripple_phases --jobs $(JOBS)
 
 # --- tests -------------------------------------------------------------------------------------
 test: venv cosim

@@ -1,0 +1,64 @@
+"""The read margin on each plateau of the ripple (kamsa.ripple_phases) on synthetic waveforms."""
+
+import numpy as np
+import pytest
+
+from kamsa import ripple_phases, waves
+
+STEP = 0.05e-9
+
+
+def write(path, offset_high, offset_low, gain=12.0, t_end=3e-6, columns=True):
+    time = np.arange(0, t_end, STEP)
+    ripple_high = np.mod(time - 3e-9, 30.3e-9) < 15.15e-9
+    vdd = 1.11 + np.where(ripple_high, 0.03, -0.03)
+    phase = np.mod(time - 10e-9, 50e-9)
+    strobe = np.where(phase < 25e-9, vdd, 0.0)
+    # the input changes sign a strobe at a time, half a period before each rising edge
+    index = np.floor((time - 10e-9 + 25e-9) / 50e-9).astype(int)
+    vin = np.where(np.mod(index * 7 + index // 3, 2) == 0, 3e-3, -3e-3)
+    offset = np.where(ripple_high, offset_high, offset_low)
+    diff = gain * (vin + offset)
+    names = ["time", "v(vdd)", "v(strobe)", "vin", "v(xcol.outp)", "v(xcol.outn)"]
+    data = [time, vdd, strobe, vin, 0.6 + diff / 2, 0.6 - diff / 2]
+    if not columns:
+        names, data = names[:-1], data[:-1]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in zip(*data):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def test_known_margins_on_each_plateau(tmp_path):
+    found = ripple_phases.plateau_margins(write(tmp_path / "a.txt", 0.5e-3, -0.3e-3), 0.1e-6, stop=3e-6)
+    assert found["high"][0] == pytest.approx(2.5, abs=0.01)
+    assert found["low"][0] == pytest.approx(2.7, abs=0.01)
+    assert found["high"][2] == pytest.approx(12, rel=0.01)
+
+
+def test_plateaus_in_the_other_order(tmp_path):
+    found = ripple_phases.plateau_margins(write(tmp_path / "b.txt", -0.3e-3, 0.9e-3, gain=6.0), 0.1e-6, stop=3e-6)
+    assert found["high"][0] == pytest.approx(2.7, abs=0.01)
+    assert found["low"][0] == pytest.approx(2.1, abs=0.01)
+    assert found["low"][2] == pytest.approx(6, rel=0.01)
+
+
+def test_a_wrong_read_gives_a_negative_margin(tmp_path):
+    found = ripple_phases.plateau_margins(write(tmp_path / "c.txt", 3.5e-3, 0.0), 0.1e-6, stop=3e-6)
+    assert found["high"][0] == pytest.approx(-0.5, abs=0.01)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(waves.WaveError):
+        ripple_phases.plateau_margins(write(tmp_path / "d.txt", 0, 0, columns=False), 0.1e-6, stop=3e-6)
+    with pytest.raises(waves.WaveError):
+        ripple_phases.plateau_margins(tmp_path / "none.txt", 0.1e-6)
+    with pytest.raises(ripple_phases.PhaseError):
+        ripple_phases.plateau_margins(write(tmp_path / "e.txt", 0, 0), 5e-6)
+
+
+def test_the_deck_takes_the_phase():
+    text = ripple_phases.deck(0.35)
+    assert ".param ripple_phase = 0.35" in text and "aunif" not in text.split(".param ripple_phase")[1].split("\n")[0]
+    assert "v(xcol.outp) v(xcol.outn)" in text
