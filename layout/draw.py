@@ -10,7 +10,8 @@
 # track; Metal4 tracks run horizontally, one a net in each channel, in the order that the block's table
 # gives (nets of the row under the channel lowest, nets of both rows in the middle). A net in more than
 # one channel is joined by a Metal3 spine, placed where it clears every column, near the middle of the
-# net's columns. Ports are labelled on their Metal4 track (pin and text layers). Each Metal3 column
+# net's columns; a block's spine_pairs are placed first, two nets' spines mirrored about the rows'
+# middle (matched nets crossing a matched pair's tracks). Ports are labelled on their Metal4 track (pin and text layers). Each Metal3 column
 # takes the first free x of its candidates (the terminal's own strips, then places over a Metal2 jog);
 # a terminal with none free stops the script with an error.
 import argparse
@@ -109,6 +110,7 @@ class Block:
         self.m3 = []                # (net, x0, y0, x1, y1) for the column checks
         self.gap = GAP              # between neighbouring devices; a wider gap gives more columns
         self.ends = []              # (net, x, y) of the vias at the ends of the columns
+        self.spine_pairs = []       # (net a, net b, wanted x of a's spine from the rows' middle)
 
     def row(self, polarity, devices, flip=False):
         """A row of devices, left to right; flip=True draws it upside down."""
@@ -325,6 +327,7 @@ class Block:
         # rows centred on the widest, so that a block's middle lines up from row to row
         widths = [sum(self.extent(d)[1] - self.extent(d)[0] for d in devs) + self.gap * (len(devs) - 1)
                   for _, devs in self.rows]
+        middle = x_rows + max(widths) / 2
         width = x_rows
         for r, (pol, devs) in enumerate(self.rows):
             x = snap(x_rows + (max(widths) - widths[r]) / 2)
@@ -371,7 +374,35 @@ class Block:
         # middle of its net's columns; failing that, beyond the rows at the right.
         self.spine_x = {}
         right = self.width
-        for n in multi:
+        # pairs of spines drawn as mirror images about the rows' middle (the table's spine_pairs), at
+        # the first offset from the wanted one where both clear every column; then all the others
+        placed = {}
+        for a, bn, off in self.spine_pairs:
+            ka = [(c, m) for c in range(nrow + 1) for m in chan[c] if base(m) == a]
+            kb = [(c, m) for c in range(nrow + 1) for m in chan[c] if base(m) == bn]
+            ya = [track_y[k] for k in ka]
+            yb = [track_y[k] for k in kb]
+            for i in range(1200):
+                xa = snap(middle + off + (i // 2 + 0.0) * 0.05 * (1 if i % 2 else -1))
+                xb = snap(2 * middle - xa)
+                ra = (xa - COL_W / 2, min(ya) - 0.145, xa + COL_W / 2, max(ya) + 0.145)
+                rb = (xb - COL_W / 2, min(yb) - 0.145, xb + COL_W / 2, max(yb) + 0.145)
+                if not self.clash(ra, a) and not self.clash(rb, bn) and not close(ra, rb, SPACE3):
+                    placed[a], placed[bn] = xa, xb
+                    break
+            else:
+                sys.exit(f'draw: {self.name}: no mirrored place for the spines of {a} and {bn}')
+            for n, sx, ks, ys in ((a, xa, ka, ya), (bn, xb, kb, yb)):
+                r = (sx - COL_W / 2, min(ys) - 0.145, sx + COL_W / 2, max(ys) + 0.145)
+                self.m3.append((n, *r))
+                self.spine_x[n] = sx
+                self.ends += [(n, sx, y) for y in ys]
+                self.rect(M3, *r)
+                for k in ks:
+                    self.stack(sx, track_y[k], M3, M4)
+                    spans[k][0] = min(spans[k][0], sx)
+                    spans[k][1] = max(spans[k][1], sx)
+        for n in [n for n in multi if n not in placed]:
             keys = [(c, m) for c in range(nrow + 1) for m in chan[c] if base(m) == n]
             ys = [track_y[k] for k in keys]
             xs = [x for k in keys if k in spans for x in spans[k]]

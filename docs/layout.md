@@ -20,7 +20,9 @@ docs/layout_latch.png and docs/layout_bias.png from them.
 - Layers, one job each: Metal1 inside a device; Metal2 joins drain fingers and makes short jogs inside a
   device's extent; Metal3 runs vertically from a terminal to its net's track; Metal4 tracks run
   horizontally, one a net in each channel. A net in more than one channel is joined by a Metal3 spine,
-  placed where it clears every column, near the middle of the net's columns. Each MIM's top plate leaves
+  placed where it clears every column, near the middle of the net's columns; a block may name pairs
+  of spines that are placed first as mirror images about the rows' middle (the latch's EN and ISB, OM
+  and OP, OMB and OPB). Each MIM's top plate leaves
   on TopMetal1 through TopVia1 onto a Metal5 island.
 - Matched nets get tracks of equal length (the table's equal groups) with empty track slots beside them,
   so that both see the same neighbours at the same distances and little coupling.
@@ -41,13 +43,18 @@ pair is. FP and FN meet in one channel (pair drains down, sink drains and cascod
 of equal length with two empty slots between them and one outside each; OUTP and OUTN likewise. Dummies
 have all terminals on one supply.
 
-kamsa_latch (66.6 um x 61.1 um; 3854 um2), rows from the bottom: precharge of X, CS and Y; the StrongARM
-NMOS (XOMN XM3 | XM1A XM2A | tail | XM2B XM1B | XM4 XOPN, the right half the left mirrored, the pair ABBA
-about the tail); the StrongARM PMOS with the hold capacitors and input switches (XCHP XIP XOMP XP1 XM5 |
-XM6 XP2 XOPP XIN XCHN, mirrored), upside down so that its gates share a channel with the NMOS row's;
-then the strobe buffer, enable, switch control, SR latch, output buffers and flag in a PMOS row and an
-upside-down NMOS row that share their gates' channel, the SR latch in the middle over the StrongARM. GP,
-OM, OP and GN run in one channel in that order, with empty slots beside each.
+kamsa_latch (48.0 um x 69.3 um as drawn; 3123 um2 as signoff's lvs measures it), rows from the
+bottom: the logic NMOS and, upside down, the logic PMOS (strobe buffer, enable and switch control with
+the enable's NOR in the middle, under the StrongARM; flag, keeper and delay), sharing their gates'
+channel; the precharge of X, CS and Y; the StrongARM NMOS (XM1A XM2A XM3 | tail | XM4 XM2B XM1B, the
+right half the left mirrored, the pair ABBA about the tail, the cross-coupled NMOS beside the tail);
+the StrongARM PMOS with the hold capacitors and input switches, upside down (XCHP XIP XP1 XM5 | XM6 XP2
+XIN XCHN, mirrored); then the SR latch, the OM/OP inverters and the output buffers in a PMOS row and an
+upside-down NMOS row over the StrongARM (A side left, B side mirrored right). The channel between the
+StrongARM's rows holds, bottom first, VSS, GP, GN, a VSS shield, EN, OM, OP and ISB, with empty slots
+between GP and GN, EN and OM, OM and OP, OP and ISB: GP and GN see the same neighbours, and OM and OP
+see EN and ISB (which rise together at the start of an evaluation) at the same distance. The spines of
+EN and ISB, OM and OP, OMB and OPB cross that channel as mirrored pairs.
 
 kamsa_bias (73.7 um x 80.4 um; 5582 um2), rows from the bottom: the three 4.4/6 sinks and the two wide
 stacked devices; the VBNC diode and the start-up kick's NMOS; the PMOS (VBP diode, VBNC leg, detector,
@@ -58,13 +65,13 @@ take most of the area.
 
 All from `signoff run signoff/kamsa_<block>.toml` on the GDS of `make layout` (2026-12-26), the netlists
 in circuits/ as frozen for this cut; the figures of the block benches come from the extracted netlists
-(Magic, capacitance only) at the three locked corners. Each configuration's whole run took under a
-minute on this machine (DRC about 16 s, LVS and extraction about 2 s, the block bench three short runs).
+(Magic, capacitance only) at the three locked corners. Each configuration's whole run took about a
+minute on this machine (DRC 16 to 27 s, LVS and extraction about 2 s, the block bench three short runs).
 
 | block | drc (kit deck) | lvs | wiring (signoff pex) | block row | verdict |
 |---|---|---|---|---|---|
 | kamsa_preamp | no violation | 28 devices, 13 ports match | 226 fF | preamp_gain 11.93 to 13.44 V/V (limits 10, 20) | PASS |
-| kamsa_latch | no violation | 62 devices, 7 ports match | 237 fF | latch_t_dec 2.10 (fast) to 3.69 ns (slow), limit 1.5 ns: missed | FAIL |
+| kamsa_latch | no violation | 62 devices, 7 ports match | 212 fF | latch_t_dec 1.67 (fast) to 3.00 ns (slow), limit 1.5 ns: missed | FAIL |
 | kamsa_bias | no violation | 18 devices, 6 ports match | 125 fF | bias_startup 0.85 to 0.91 us (limit 2 us) | PASS |
 
 Each configuration also runs kamsa/rules.py on its GDS: rules.lub_violations = 0 and
@@ -77,7 +84,7 @@ Wiring on the nets that matter, from the extracted netlists of those runs (fF, t
 | block | nets |
 |---|---|
 | kamsa_preamp | FP 16.7, FN 16.6 (2.0 between them); OUTP 11.6, OUTN 11.1 (1.9 between them); INP 22.1, INN 22.1; CMO 13.4 |
-| kamsa_latch | OM 26.2, OP 24.8 (6.4 between them); GP 8.7, GN 9.4; EN 24.8; NA 20.5, NB 20.5; X 5.6, Y 5.1 |
+| kamsa_latch | OM 14.7, OP 17.0 (3.7 between them); GP 10.4, GN 11.2 (1.6 between them); EN 17.8; NA 12.6, NB 12.4 (3.3 between them); X 4.9, Y 5.4; Q 13.4, QB 18.8 (11.7 of it to OMB, whose spine runs beside it) |
 | kamsa_bias | VBN 8.3, VBNC 9.9, VBP 20.5, IBIAS 54.1 |
 
 Against the schematic (`signoff sim signoff/kamsa_<block>.toml BENCH --corner C [--schematic]`):
@@ -87,12 +94,17 @@ Against the schematic (`signoff sim signoff/kamsa_<block>.toml BENCH --corner C 
   the architecture's budget of 15 MHz at tt and fast. The folding nodes carry most of it: the ABBA pair and
   the interleaved sinks spread FP and FN over about 45 um.
 - kamsa_latch, benches/blk_latch.sp (36 mV, a 3 mV read after the gain): 0.89, 1.27 and 0.75 ns on the
-  schematic at tt, slow and fast; 2.52, 3.69 and 2.10 ns extracted. OM and OP carry 25 fF each where the schematic has a
-  few fF, EN 25 fF, NA and NB 20 fF: the channel wiring spreads the decision path over the whole block.
-  Two earlier floorplans of the latch decided wrongly at 36 mV once extracted: unequal coupling of the
-  hold nodes GP and GN to EN and ISB (2.1 and 2.5 fF on one side, 0.4 fF on the other) kicked them apart
-  by more than the input; a third, with the logic rows' drains all in one channel, did so again at tt.
-  The latch needs a compact layout of its own (shared diffusion, devices of the decision path side by
-  side, local Metal1 and Metal2) before the column simulates it extracted.
+  schematic at tt, slow and fast; 2.04, 3.00 and 1.67 ns extracted from the floorplan above (the first
+  cut, with the SR latch and the logic in two shared rows over the StrongARM, gave 2.52, 3.69 and 2.10
+  ns). Moving the logic under the precharge row and giving the SR latch rows of its own halved NA and NB
+  (20.5 to 12.6 fF) and took OM and OP to 15 to 17 fF, EN to 18 fF; the row is still missed. What is left
+  is the channel router's own: each terminal reaches its net's track by a Metal3 column across the
+  channel, so the cross-coupled devices' gate and drain columns run side by side for several um, and
+  every net of the decision path has a Metal4 track as long as its terminals' spread. Meeting 1.5 ns
+  needs the decision path drawn without channels (shared diffusion, Metal1 and Metal2 inside each half).
+  Two of the floorplans on the way decided wrongly at 36 mV once extracted, each from unequal coupling
+  onto a matched pair: EN's track beside GN alone (1.7 fF against 0.1 fF on GP), and EN's track beside
+  OP alone (2.6 against 1.1 fF on OM). Earlier still, two floorplans of the first cut failed the same
+  way through EN and ISB onto GP and GN.
 - kamsa_bias, benches/blk_bias.sp: start-up 0.86, 0.91 and 0.89 us at tt, slow and fast extracted;
   0.85 and 0.91 us on the schematic at tt and slow.
