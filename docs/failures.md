@@ -138,3 +138,41 @@ concatenation. Fix: tests/tb_kamsa_cal.sv reduces the ten outputs with XOR and c
 
 **The DAC bench's operating point fell back to slow gmin stepping.** Fix: itl2 = 8 in benches/dac.sp,
 which converges sooner with the same figures.
+
+## Layout
+
+Figures in this section come from the extracted layouts (`signoff extract` and `signoff run` on
+signoff/kamsa_preamp.toml, kamsa_latch.toml and kamsa_bias.toml, capacitance only) unless a line says
+otherwise.
+
+**First preamplifier extraction: f-3dB 8.2 MHz against 28 MHz on the schematic.** The metal spines sat at
+the block's edge, and the FP and FN tracks ran 70 um side by side with 12 fF between them. Fix: spines
+near their nets, empty slots between FP and FN, the cascodes in the middle of the sink row. Now 14.1 MHz
+at tt, 15.5 at slow, 12.7 at fast (benches/blk_preamp.sp), still below the architecture's 15 MHz budget
+at tt and fast (pending).
+
+**First LVS shorted FP to FN.** The 0.75 um Metal3 end pads of neighbouring tracks overlapped. Fix: 0.29 um
+pads, and the script's column check covers both ends of a track.
+
+**DRC NBL.a.** The kit's ntap1 PCell's nBuLay beside the well's generated buried layer left slivers under
+1 um. Fix: the tie is drawn without its nBuLay.
+
+**DRC TM1.a at small MIMs.** The PCell's top plate is 1.26 um wide. Fix: the TopMetal1 strip covers the
+whole plate.
+
+**Drawn latch decided wrongly at 36 mV (Q never toggled), in three floorplans.** Its hold nodes GP and GN
+(about 10 fF each) coupled unequally to the nets beside them: EN's track beside GN alone (1.7 fF against
+0.1 fF on GP), then OMB/OPB spines off the middle (1.5 against 0.5 fF), then EN beside OP alone (2.6
+against 1.1 fF on OM). Fix: the switches and hold capacitors in the StrongARM PMOS row, GP and GN in one
+channel on equal tracks with shields, the spines that cross that channel (EN/ISB, OM/OP, OMB/OPB) placed
+as mirrored pairs, and EN and ISB, which rise together, on both sides of OM/OP. Every floorplan since
+decides right at 36 mV at the three corners.
+
+**Drawn latch too slow: 2.04 / 3.00 / 1.67 ns (tt / slow / fast) against its 1.5 ns budget.** Seven
+recorded floorplans (docs/layout.md) brought it down from 2.52 / 3.69 / 2.10 ns; the schematic gives
+0.89 / 1.27 / 0.75 ns. Cause: the script routes every terminal through a channel of tracks, so each node
+of the decision path (OM/OP 15 to 17 fF, EN 18 fF, NA/NB 12.5 fF) carries a track as long as its devices
+are spread. In the column at slow (a trial configuration naming the three layouts, `signoff sim ... path
+--corner slow`), it gave t_decide 3.02 ns (limit 3) and 16 late reads. Not fixed: the StrongARM and its
+SR latch need a layout without channels (shared diffusion, Metal1 and Metal2 inside each half). Until
+then signoff/kamsa.toml simulates the latch's schematic, and the drawn latch's rows are pending.
