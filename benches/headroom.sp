@@ -16,6 +16,8 @@ VBLS bl_s 0 {cm}
 VBLRS blr_s 0 {cm}
 XTLO lo vdd 0 sg13g2_tielo
 XBLO zero lo vdd 0 sg13g2_buf_1
+* DOUT's load in the product: the FSM's input buffer (benches/inc/fsm.spice)
+XBDL dout_l dout vdd 0 sg13g2_buf_1
 
 .control
 save all

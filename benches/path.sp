@@ -1,8 +1,8 @@
 KAMSA path: the whole column with its calibration FSM, from VDD = 0 to reads at 0 to 0.35 V
 * VDD ramps from 0 to {vdd} in 1 us; RST_N is released at VDD's 90 % crossing (0.9 us). The FSM
 * (rtl/kamsa_cal.sv, under Verilator through d_cosim) calibrates with the inputs shorted to VCAL, then
-* every strobe reads +3 or -3 mV, alternating, at common modes 0.35, 0, 0.35, 0.175 and 0 V
-* (benches/path_stim.spice; the first read after done is at 0.35 V, and every read after a change of
+* every strobe reads +3 or -3 mV, in a fixed pseudo-random order with runs of at most four of one sign, at
+* common modes 0.35, 0, 0.35, 0.175 and 0 V (benches/path_stim.spice; the first read after done is at 0.35 V, and every read after a change of
 * common mode counts). The waveforms go to path.txt; kamsa/path_post.py judges every read (DR8) and
 * prints fails, errors, t_dec_ns, reads and t_cal_us. The deck prints idd_ua and code.
 *
@@ -31,7 +31,8 @@ XCOL vdd_col 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb
 
 .control
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 sat vicol#branch vibias#branch
-tran 1n 8.05u
+* largest step 5 ns: at tt the same figures as with 1 ns (t_dec_ns 0.85006 against 0.85007), 9 % faster
+tran 1n 8.05u 0 5n
 * supply current of the column (VDD pin and IBIAS) over ten reads at 0.175 V, 20 MHz strobe
 meas tran i_col avg i(vicol) from=7.212u to=7.712u
 meas tran i_bias avg i(vibias) from=7.212u to=7.712u

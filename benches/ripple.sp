@@ -3,7 +3,7 @@ KAMSA ripple: calibration and 100 reads under a 60 mVpp, 33 MHz supply ripple wi
 * carries a square wave of +-30 mV at 33 MHz with 0.5 ns edges (a pulse source in series with the ramp).
 * The ripple's phase against the strobe is drawn from the mismatch sample's seed (uniform over one ripple
 * period). RST_N is released at VDD's 90 % crossing; the FSM calibrates under the ripple; then the 100
-* reads after done, +3 and -3 mV alternating at common modes that step between 0, 0.175 and 0.35 V
+* reads after done, +3 and -3 mV in a fixed pseudo-random order (runs of at most four) at common modes that step between 0, 0.175 and 0.35 V
 * (benches/ripple_stim.spice), must all be right within 3 ns: kamsa/path_post.py --count 100 prints fails,
 * errors, t_dec_ns and t_cal_us. The deck prints code and the ripple's phase.
 

@@ -1,7 +1,7 @@
 KAMSA shift: trimmed at one end of the supply range, reading +-3 mV at the other
 * The column calibrates at VDD = {vdd} (1.11 or 1.29 V, 30 mV inside the range), and after calibration
 * the supply moves slowly (0.5 us, from 5.75 us) to the other end, 2.4 V - {vdd}, with no new trim, as
-* when the rail drifts after power-up. Then +3 and -3 mV reads, alternating at common modes 0.35, 0, 0.35,
+* when the rail drifts after power-up. Then +3 and -3 mV reads (a fixed pseudo-random order, runs of at most four) at common modes 0.35, 0, 0.35,
 * 0.175 and 0 V (benches/shift_stim.spice), must all be right within 3 ns: the trimmed offset must stay
 * small enough when the supply moves by 180 mV. kamsa/path_post.py --start 6.3e-6 judges the reads from
 * 6.3 us on; the deck prints code. It runs under kamsa/shift.py, which runs it again with chgtol = 1e-16

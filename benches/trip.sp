@@ -1,54 +1,84 @@
-KAMSA trip: trip points of the column on slow ramps of input difference, at a held trim code
-* Used by the offset and psrr benches (kamsa/trim.py), which write the ramp (trip_stim.spice: a staircase
-* of input differences, one step a strobe, switched 2 ns after each rising edge) and set the parameters:
-* vsup (the DC supply), and the code's pins c_s, c_h, c_m4 .. c_m0 (0 or 1). CAL is 0. Each pin is
-* driven from a bench source through 1 kOhm and a kit buffer. The waveforms go to trip.txt, where
-* kamsa/offset.py finds each ramp's trip point.
+KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in one run of one sample
+* The deck of the offset and psrr benches (kamsa/trim.py), which runs it in one ngspice process (pipe
+* mode) for each corner and mismatch sample: the mismatch drawn at the start holds through the whole
+* run. VDD ramps from 0 to {vdd} in 1 us; RST_N is released at VDD's 90 % crossing; the bitlines sit
+* at 0.15 V while the FSM calibrates (the switches short the inputs to VCAL anyway). kamsa/trim.py
+* pauses the transient at DONE's rise, reads the code and holds it (VHOLD), and then, strobe by strobe,
+* pauses 2 ns after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge,
+* and sets the bitlines for the read at the next edge (trip-point searches, kamsa/trim.py): each value
+* holds from 2 ns after an edge to the next edge (48 ns), as in the path's reads. The sources that it
+* alters are DC sources:
+*   VBLS, VBLRS   the bitline sources (through the bench's 10 kOhm and 100 fF, benches/inc/sources.spice)
+*   VSTEP         a step of the supply, in series with its ramp (the psrr bench's two supplies)
+*   VHOLD         1 V: the trim pins CAL, TS, TH and TM4..TM0 follow VH* (0 or the supply) in place of
+*                 the FSM's outputs, so that a code is held (the calibrated one, or 0 for the raw
+*                 offset), and the FSM's clock stops (it holds its state; its events would cost time
+*                 steps on every edge)
+*   IPLANT        a planted offset: a DC current out of the folding node FP (sign: a plant that trim
+*                 code n undoes is n x the DAC's unit current; see kamsa/trim.py)
+* DOUT drives the FSM's input buffer, its load in the product. The waveforms go to trip.txt at the end.
 
 .include $ROOT/circuits/kamsa_col.spice
-* a deck that stops with "timestep too small" on some mismatch samples is run again by kamsa/trim.py
-* with chgtol = 1e-16 added to this line (docs/failures.md)
+* reltol 1e-4: the searches resolve 2 to 5 uV at the input; at 1e-3 (same sample) the band of decision
+* memory read 42 to 53 uV where 1e-4 reads 28 to 33 uV. (An `option reltol` sent after the calibration
+* does not reach the running transient: its time points stayed at 1e-3's count.) A run that stops with
+* "timestep too small" is run again by kamsa/trim.py with chgtol = 1e-16 added to this line
+* (docs/failures.md)
 .option method=gear reltol=1e-4 rshunt=1e12
-* the column first: its devices then take the same mismatch draws in every deck of a sample
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice
-.include trip_stim.spice
 
-.param vsup=1.2 c_s=0 c_h=0 c_m4=0 c_m3=0 c_m2=0 c_m1=0 c_m0=0
-VSUP vdd 0 {vsup}
+VSUP vdd_r 0 PWL(0 0 1u {vdd})
+VSTEP vdd vdd_r DC 0
 VIBIAS ibias_m ibias 0
-VCALPIN cal_s 0 0
-VTS ts_s 0 {c_s * vsup}
-VTH th_s 0 {c_h * vsup}
-VTM4 tm4_s 0 {c_m4 * vsup}
-VTM3 tm3_s 0 {c_m3 * vsup}
-VTM2 tm2_s 0 {c_m2 * vsup}
-VTM1 tm1_s 0 {c_m1 * vsup}
-VTM0 tm0_s 0 {c_m0 * vsup}
-XRCA cal_s cal_r 0 rppd w=0.5u l=1.8u
-XRTS ts_s ts_r 0 rppd w=0.5u l=1.8u
-XRTH th_s th_r 0 rppd w=0.5u l=1.8u
-XRT4 tm4_s tm4_r 0 rppd w=0.5u l=1.8u
-XRT3 tm3_s tm3_r 0 rppd w=0.5u l=1.8u
-XRT2 tm2_s tm2_r 0 rppd w=0.5u l=1.8u
-XRT1 tm1_s tm1_r 0 rppd w=0.5u l=1.8u
-XRT0 tm0_s tm0_r 0 rppd w=0.5u l=1.8u
-XBCA cal cal_r vdd 0 sg13g2_buf_1
-XBTS ts ts_r vdd 0 sg13g2_buf_1
-XBTH th th_r vdd 0 sg13g2_buf_1
-XBT4 tm4 tm4_r vdd 0 sg13g2_buf_1
-XBT3 tm3 tm3_r vdd 0 sg13g2_buf_1
-XBT2 tm2 tm2_r vdd 0 sg13g2_buf_1
-XBT1 tm1 tm1_r vdd 0 sg13g2_buf_1
-XBT0 tm0 tm0_r vdd 0 sg13g2_buf_1
+VBLS bl_s 0 DC 0.15
+VBLRS blr_s 0 DC 0.15
+IPLANT xcol.fp 0 DC 0
+VRSTS rst_s 0 PWL(0 0 0.9u 0 0.9001u {vdd})
+XRRST rst_s rst_r 0 rppd w=0.5u l=1.8u
+XIR1 rst_b rst_r vdd 0 sg13g2_inv_1
+XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 
+* The FSM as in benches/inc/fsm.spice, with a hold multiplexer between its outputs and the pins' buffers,
+* and its clock stopped while a code is held
+XBDEC dec_a dout vdd 0 sg13g2_buf_1
+BSTF strobe_f 0 V = v(hold) > 0.5 ? 0 : v(strobe)
+Aadc [dec_a rst_n strobe_f] [dec_d rst_d clk_d] adc_mid
+.model adc_mid adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+Acal [dec_d rst_d clk_d] [cal_d done_d sat_d ts_d th_d tm4_d tm3_d tm2_d tm1_d tm0_d] kamsa_cal_dut
+.model kamsa_cal_dut d_cosim simulation="$ROOT/build/cosim/kamsa_cal_cosim.so" delay=200p
+Adac [cal_d done_d sat_d ts_d th_d tm4_d tm3_d tm2_d tm1_d tm0_d]
++ [cal_x done_x sat_x ts_x th_x tm4_x tm3_x tm2_x tm1_x tm0_x] dac_rail
+.model dac_rail dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+VHOLD hold 0 DC 0
+VHCAL cal_h 0 DC 0
+VHTS ts_h 0 DC 0
+VHTH th_h 0 DC 0
+VHTM4 tm4_h 0 DC 0
+VHTM3 tm3_h 0 DC 0
+VHTM2 tm2_h 0 DC 0
+VHTM1 tm1_h 0 DC 0
+VHTM0 tm0_h 0 DC 0
+BMCAL cal_m 0 V = v(hold) > 0.5 ? v(cal_h) : v(cal_x)
+BMTS ts_m 0 V = v(hold) > 0.5 ? v(ts_h) : v(ts_x)
+BMTH th_m 0 V = v(hold) > 0.5 ? v(th_h) : v(th_x)
+BMTM4 tm4_m 0 V = v(hold) > 0.5 ? v(tm4_h) : v(tm4_x)
+BMTM3 tm3_m 0 V = v(hold) > 0.5 ? v(tm3_h) : v(tm3_x)
+BMTM2 tm2_m 0 V = v(hold) > 0.5 ? v(tm2_h) : v(tm2_x)
+BMTM1 tm1_m 0 V = v(hold) > 0.5 ? v(tm1_h) : v(tm1_x)
+BMTM0 tm0_m 0 V = v(hold) > 0.5 ? v(tm0_h) : v(tm0_x)
+XBCAL cal cal_m vdd 0 sg13g2_buf_1
+XBTS ts ts_m vdd 0 sg13g2_buf_1
+XBTH th th_m vdd 0 sg13g2_buf_1
+XBTM4 tm4 tm4_m vdd 0 sg13g2_buf_1
+XBTM3 tm3 tm3_m vdd 0 sg13g2_buf_1
+XBTM2 tm2 tm2_m vdd 0 sg13g2_buf_1
+XBTM1 tm1 tm1_m vdd 0 sg13g2_buf_1
+XBTM0 tm0 tm0_m vdd 0 sg13g2_buf_1
+XBDONE done done_x vdd 0 sg13g2_buf_1
+XBSAT sat sat_x vdd 0 sg13g2_buf_1
 
 .control
-save vdd strobe dout bl_s blr_s
-tran 1n 1u
-let vin = v(bl_s) - v(blr_s)
-set wr_singlescale
-set wr_vecnames
-wrdata trip.txt v(vdd) v(strobe) v(dout) vin
+save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0
 .endc
 .end

@@ -89,6 +89,31 @@ def trip(values, ones):
                 float(values[ones].min()), float(values[~ones].max()))
 
 
+def turn(values, ones, rising=True):
+    """(near, far): on a ramp in read order, the last value decided on the near side before the first one
+    decided on the far side (rising: near 0 and far 1, on increasing values; falling: near 1 and far 0, on
+    decreasing values). The trip point approached from that side lies midway between them.
+
+    A ramp that starts on the far side, never reaches it, runs the wrong way, or holds a value that is not
+    a finite number raises TripError."""
+    values, ones = np.asarray(values, dtype=float), np.asarray(ones)
+    if values.ndim != 1 or values.size < 2 or values.size != ones.size:
+        raise TripError(f"{values.size} values and {ones.size} decisions: not a ramp")
+    if not np.all(np.isfinite(values)) or ones.dtype != bool:
+        raise TripError("a value is not a finite number, or a decision not a boolean")
+    steps = np.diff(values)
+    if not (np.all(steps > 0) if rising else np.all(steps < 0)):
+        raise TripError(f"the values do not {'rise' if rising else 'fall'} along the ramp")
+    far = bool(rising)
+    if ones[0] == far:
+        raise TripError(f"the ramp starts on its far side at {values[0] * 1e3:.4g} mV")
+    hits = np.flatnonzero(ones == far)
+    if hits.size == 0:
+        raise TripError(f"the ramp never turns between {values[0] * 1e3:.4g} and {values[-1] * 1e3:.4g} mV")
+    j = int(hits[0])
+    return float(values[j - 1]), float(values[j])
+
+
 def file_decisions(path, start=0.0, stop=np.inf, vdd=None):
     """decisions() of the edges in [start, stop) of a wrdata file (its v(vdd) column, or vdd)."""
     names = ["v(strobe)", "v(dout)", "vin"] + ([] if vdd is not None else ["v(vdd)"])

@@ -6,10 +6,11 @@ v(dout), v(done), v(rst_n) and vin (BL - BLREF at the sources). This script prin
     t_cal_us   RST_N's rise (50 % of VDD) to DONE's rise, us (no value when done never rose)
     reads      reads judged: every STROBE edge after DONE rose (and after --start), up to --stop, or
                exactly --count of them
-    errors     wrong decisions (kamsa.reads)
-    late       reads slower than 3 ns, or that left DOUT where it was (DR8)
+    errors     wrong decisions (kamsa.reads), and every read missing from the ones expected (`--reads`
+               or `--count`): all of them when DONE never rose
+    late       reads slower than 3 ns, or that left DOUT where it was at a change of sign (DR8)
     t_dec_ns   worst decision time of the reads, STROBE pin to DOUT, ns
-    fails      errors + late, + 1 when calibration did not finish, + 1 when fewer reads than `--reads`
+    fails      errors + late, + 1 when calibration did not finish
 
     python -m kamsa.path_post [DIR] [--file path.txt] [--stop 8.0e-6] [--reads 40] [--count N] [--start T]
 
@@ -47,24 +48,27 @@ def figures(path, stop, least_reads, count=None, start=0.0):
         raise waves.WaveError(f"{path}: RST_N never rose after VDD came up")
     done = waves.crossings(time, data["v(done)"] - supply / 2, 0.0, rising=True)
     done = done[done > released[0]]
+    expected = count if count is not None else least_reads
     found = {}
     if done.size == 0:
-        # calibration did not finish: one failure for it and one for the reads that never came
-        found.update(t_cal_us=math.nan, reads=0, errors=0, late=0, t_dec_ns=math.nan, fails=2)
+        # calibration did not finish: one failure for it, and every expected read is missing, so wrong
+        found.update(t_cal_us=math.nan, reads=0, errors=expected, late=0, t_dec_ns=math.nan, fails=expected + 1)
         return found
     found["t_cal_us"] = (done[0] - released[0]) * 1e6
     first = max(done[0], start)
     if count is not None:
-        # exactly `count` reads after done: the window ends half a period after the count-th edge
+        # exactly `count` reads after done: the window ends half a period after the count-th edge (or
+        # after the last edge there is, when fewer came: the missing ones count as wrong below)
         edges = waves.crossings(time, data["v(strobe)"] - supply / 2, 0.0, rising=True)
-        edges = edges[edges > first]
-        if edges.size < count:
-            found.update(reads=int(edges.size), errors=0, late=0, t_dec_ns=math.nan, fails=1)
+        edges = edges[(edges > first) & (edges + 25e-9 <= time[-1])]
+        if edges.size == 0:
+            found.update(reads=0, errors=count, late=0, t_dec_ns=math.nan, fails=count)
             return found
-        stop = min(stop, float(edges[count - 1]) + 25e-9)
+        stop = min(stop, float(edges[min(count, edges.size) - 1]) + 25e-9)
     judged = reads.check(time, data["v(strobe)"], data["v(dout)"], data["vin"], supply, first, stop)
-    found.update(reads=judged.reads, errors=judged.errors, late=judged.late, t_dec_ns=judged.t_dec_ns)
-    found["fails"] = judged.fails + (judged.reads < (count if count is not None else least_reads))
+    missing = max(expected - judged.reads, 0)
+    found.update(reads=judged.reads, errors=judged.errors + missing, late=judged.late, t_dec_ns=judged.t_dec_ns)
+    found["fails"] = found["errors"] + judged.late
     return found
 
 

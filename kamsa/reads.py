@@ -10,9 +10,11 @@ the sign of the input difference (BL - BLREF) at that edge: 1 when BL is above B
   instead of deciding);
 - correct otherwise. Its decision time runs from the STROBE edge to DOUT's 50 % crossing.
 
-The first read of a window, and a read after a wrong one, may find DOUT already at its level; a read after
-a correct read of the other sign must toggle DOUT (the benches alternate +3 and -3 mV on every strobe). Figures: reads, errors, late, t_dec_ns (the worst decision time of the reads that
-toggled; nan if none did).
+The first read of a window, a read after a wrong one, and a read of the same sign as the correct one before
+it find DOUT already at its level: they are held, and judged by the level held. A read after a correct
+read of the other sign must toggle DOUT within 3 ns. The benches' signs follow a fixed pseudo-random order
+with runs of at most four of one sign (benches/gen_stim.py), so that both kinds of read occur. Figures:
+reads, errors, late, t_dec_ns (the worst decision time of the reads that toggled; nan if none did).
 """
 
 import dataclasses

@@ -1,28 +1,44 @@
-"""The offset and psrr benches: the FSM's calibration, then trip points on slow ramps at the held code.
+"""The offset, psrr and lsb benches: the FSM's calibration, then trip-point searches, in one ngspice run.
 
-Each is a command bench of sign-off: one run per corner and mismatch sample. A run
-1. calibrates the column with the FSM from VDD = 0 (benches/cal.sp) and reads the code that it set;
-2. holds that code on the column's pins and ramps the input difference across the trip point that the
-   code predicts (zero), 0.05 mV a strobe over +-1.3 mV (benches/trip.sp), at each condition;
-3. finds each trip point with kamsa.offset, from the waveforms that ngspice wrote; a ramp that misses
-   the trip point is run again over +-8 mV at 0.2 mV a strobe.
+Each is a command bench of sign-off: one run per corner and mismatch sample, and each run is ONE ngspice
+process (pipe mode) on benches/trip.sp, so that calibration and every trip point see one and the same
+mismatch sample (ngspice keeps a run's draws; nothing is shared through the netlist's order). A run
+1. calibrates the column with the FSM from VDD = 0, and pauses at DONE's rise to read the code;
+2. then holds that code on the pins (the FSM's clock stopped) and drives one read a strobe: it pauses
+   2 ns after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge, and sets
+   the bitlines for the read at the next edge with `alter` (each input holds for 48 ns before its edge,
+   as the path's reads);
+3. finds each trip point by bisection (Searcher.side), from below and from above: each trial read
+   follows a context read on its side (below the bracket, decided 0, for the trip point approached from
+   below; above it, decided 1, from above), so that the decision before the trial is known and the input
+   step into it small. The trip point is the mean of the two; the band of decision memory is their
+   distance (hysteresis, or a band of alternating decisions). About 40 reads a trip point at 5 uV,
+   against some 60 strobes of a 50 uV ramp;
+4. writes the waveforms (trip.txt) and reads every decision again from them with kamsa.offset; a
+   decision that differs from the one the search used fails the run.
 
-    offset   trips at common modes 0, 0.175 and 0.35 V (supply {vdd}); and the raw offset: code 0, 0.15 V
+    offset   trip points at common modes 0, 0.175 and 0.35 V at the calibrated code (5 uV), and the raw
+             offset: code 0 held, 0.15 V (20 uV, approached from below only: a reported figure)
              prints vos_cal_mv (worst |offset| of the three), vos_cm0_mv, vos_cm175_mv, vos_cm350_mv,
-             vos_raw_mv, code
-    psrr     trips at two DC supplies 60 mV apart inside the range (0.15 V), each refined by a fine ramp
-             (2 uV a strobe) across the band of unsteady decisions that the coarse ramp saw and one coarse
-             step on each side (DR7), run again wider while it does not end in steady decisions at both
-             ends; prints psrr_db, dvos_mv, code.
-             A change below the 2 uV resolution prints the bound that it gives (as_printed in the bench).
+             band_uv (the widest band of the three), vos_raw_mv, code, sat_flag, t_done_us
+    psrr     at the calibrated code, the supply stepped to two DC levels 60 mV apart inside the range
+             (0.15 V; 2 uV, DR7); prints psrr_db, dvos_mv, vos_lo_mv, vos_hi_mv, vdd_lo_v,
+             vdd_hi_v (the supply's mean over each search, which must lie within 1 mV of its set value)
+             and code. A change below the 2 uV resolution prints the bound that it gives (as_printed).
+    lsb      the trim step: codes -1, 0 and +1 held, 0.15 V (5 uV); prints lsb_mv (half the
+             distance of the trip points at -1 and +1), lsb_neg_mv, lsb_pos_mv
 
-Numerics: gear at reltol 1e-4 and the default chgtol; the fine ramps at chgtol 1e-15, which their 2 uV
-resolution needs. A deck that stops with "timestep too small" (some mismatch samples do, as a code
-changes) is run again once with chgtol 1e-16, and the bench's output says so.
+A planted offset (sign-off's at = {plant_lsb = [...]}, SIGNOFF_PLANT_LSB; --plant outside it) is a DC
+current out of the folding node FP of plant_lsb DAC units (UNIT_NA at the corner's process): the
+calibration must then end near code plant_lsb. It is set on the bench's own source IPLANT, never in the
+product's netlists.
 
-Under sign-off the decks include $SIGNOFF_HEADER (models, seed, temperature, supply) and
-$SIGNOFF_NETLIST (the cells), and run in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
-[--seed N]) the same decks take kamsa.spice's header and the schematics in circuits/.
+Numerics: gear at reltol 1e-4, the default chgtol, steps of at most 5 ns. A run that stops with "timestep too small" is run
+again once, whole, with chgtol 1e-16, and the bench's output says so.
+
+Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
+$SIGNOFF_NETLIST (the cells), and runs in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
+[--seed N]) it takes kamsa.spice's header and the schematics in circuits/.
 The offset of the path is minus its trip point (offset.py): an offset of +x mV makes the path read 1
 from an input of -x mV up.
 """
@@ -35,22 +51,24 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from kamsa import offset, spice, waves
 
 BENCHES = spice.ROOT / "benches"
 CELLS = ["kamsa_bias", "kamsa_preamp", "kamsa_trimdac", "kamsa_calsw", "kamsa_latch"]
-T0, PERIOD, SWITCH = 10e-9, 50e-9, 2e-9
-SETTLE = 0.5e-6          # op and bias settling before the first ramp
-LEAD = 6                 # strobes at each ramp's first value before it is read (CM change, settling)
-FINE, COARSE, WIDE = 2e-6, 50e-6, 200e-6
-SPAN, WIDE_SPAN = 1.3e-3, 8e-3
-RESOLUTION = FINE
-LSB = 0.25e-3            # the design's trim step, input-referred, at 27 C
-FINE_CHGTOL = "1e-15"    # the fine ramps' charge tolerance (refined, below)
-STEADY = 5               # a fine ramp must end in this many steady decisions at each end
-WIDEN = 3                # at most this many wider reruns of a fine ramp
+T0, PERIOD = 10e-9, 50e-9
+PAUSE = 2e-9             # the pause after each rising STROBE edge, where the next input is set
+CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 0.9 us end at 5.66 us)
+LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
+SUPPLY_LEAD = 10         # strobes after a step of the supply before its search begins
+MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
+LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
+UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
+# Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
+# trial lies on the step's grid), moved outward when the trip point lies beyond it.
+OFFSET_STEP, OFFSET_WIDTH = 5e-6, 5e-6 * 2 ** 6           # +-0.32 mV to 5 uV: 7 halvings
+RAW_STEP, RAW_WIDTH = 20e-6, 20e-6 * 2 ** 5               # +-0.64 mV to 20 uV: 6 halvings
+RESOLUTION, PSRR_WIDTH = 2e-6, 2e-6 * 2 ** 7              # the psrr bench's: +-0.256 mV to 2 uV: 8 halvings
+REACH = 8e-3             # a search gives up beyond +-8 mV of its first guess
 
 
 class BenchError(RuntimeError):
@@ -60,18 +78,20 @@ class BenchError(RuntimeError):
 class Setup:
     """Where a run's decks come from: sign-off's header and netlist, or this project's own."""
 
-    def __init__(self, folder, header, netlist, vdd, stdcells):
+    def __init__(self, folder, header, netlist, vdd, stdcells, process="tt", plant=0.0):
         self.folder, self.header, self.netlist, self.vdd, self.stdcells = Path(folder), header, netlist, vdd, stdcells
+        self.process, self.plant = process, float(plant)
         self.count = 0
 
     @classmethod
     def from_signoff(cls):
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         return cls(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                   float(os.environ["SIGNOFF_VDD"]), spice.stdcells())
+                   float(os.environ["SIGNOFF_VDD"]), spice.stdcells(), os.environ["SIGNOFF_PROCESS"],
+                   planted(os.environ.get("SIGNOFF_PLANT_LSB", os.environ.get("SIGNOFF_plant_lsb", "0"))))
 
     @classmethod
-    def standalone(cls, corner, seed, folder, vdd=None):
+    def standalone(cls, corner, seed, folder, vdd=None, plant=0.0):
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         where = spice.corner(corner, vdd)
@@ -79,10 +99,23 @@ class Setup:
         cells = "\n".join((spice.ROOT / "circuits" / f"{name}.spice").read_text() for name in CELLS)
         (folder / "cells.spice").write_text(cells)
         spice.spiceinit(folder)
-        return cls(folder, folder / "header.spice", folder / "cells.spice", where["vdd"], spice.stdcells())
+        return cls(folder, folder / "header.spice", folder / "cells.spice", where["vdd"], spice.stdcells(),
+                   where["process"], plant)
 
-    def deck(self, template, params=(), tran=None, stim=None, chgtol=None):
-        """A runnable deck from a template in benches/: the header, the cells, the column's wiring."""
+    @property
+    def plant_amps(self):
+        """The planted current out of FP, A: plant x the DAC's unit current at this process."""
+        if self.process not in UNIT_NA:
+            raise BenchError(f"no DAC unit current known for the process {self.process!r}")
+        return self.plant * UNIT_NA[self.process] * 1e-9
+
+    def plant_lines(self):
+        """The element line of a planted offset, for the decks that have no IPLANT of their own."""
+        return [f"IPLANT xcol.fp 0 DC {self.plant_amps:.6g}"] if self.plant else []
+
+    def deck(self, template, params=(), lines=(), chgtol=None):
+        """A runnable deck from a template in benches/: the header, the cells, the column's wiring, and
+        extra .params and element lines (a planted offset's source) before its .end."""
         # the column's wiring in place of its file, whose includes of the leaf cells would bring the
         # schematics in beside the cells that $SIGNOFF_NETLIST gives; then the bench's own includes
         column = (spice.ROOT / "circuits" / "kamsa_col.spice").read_text()
@@ -92,22 +125,10 @@ class Setup:
         if found != 1:
             raise BenchError(f"{template}: no single .include of circuits/kamsa_col.spice")
         title, body = spice.expand(text).split("\n", 1)
-        if tran:
-            body, found = re.subn(r"(?m)^tran .*$", f"tran {tran}", body)
-            if found != 1:
-                raise BenchError(f"{template}: no single tran line to set")
-        outside = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*", "", body)
-        first = re.search(r"(?m)^([XxMmRrCcVvIiBbAa]\S*\s|\.include\s)", outside)
-        if not first or not outside[first.start():].startswith("XCOL "):
-            # ngspice draws each device's mismatch in netlist order: the column must come first, so
-            # that the calibration deck and the ramp decks simulate one and the same sample
-            raise BenchError(f"{template}: the column XCOL must be the deck's first instance")
         self.count += 1
         name = f"{Path(template).stem}{self.count}"
-        if stim is not None:
-            (self.folder / "trip_stim.spice").write_text(stim)
         head = f".include {self.header}\n.include {self.netlist}\n.include {self.stdcells}\n"
-        extra = "".join(f".param {key}={value}\n" for key, value in params)
+        extra = "".join(f".param {key}={value}\n" for key, value in params) + "".join(f"{line}\n" for line in lines)
         body = re.sub(r"(?im)^\.end\s*$", "", body)
         text = f"{title}\n{head}{body}\n{extra}.end\n"
         if chgtol is not None:
@@ -169,6 +190,19 @@ def tightened(path):
     return tight
 
 
+
+
+def planted(text):
+    """A planted offset in DAC units from its text (sign-off's SIGNOFF_PLANT_LSB), within the DAC's range."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"a planted offset must be a number of DAC units, not {text!r}") from None
+    if not math.isfinite(value) or abs(value) > 40:
+        raise BenchError(f"a planted offset of {value:g} units lies outside -40 .. +40")
+    return value
+
+
 def code_bits(code, half=False):
     """The pin levels of a signed trim code (sign-magnitude; TS = 1 for a negative code)."""
     magnitude = abs(int(code))
@@ -179,168 +213,403 @@ def code_bits(code, half=False):
     return params
 
 
-def calibrate(setup):
-    """Run the FSM's calibration; returns (code, sat)."""
-    found = setup.run(setup.deck("cal.sp"))
-    try:
-        if found["done_flag"][-1] != 1:
-            raise BenchError("calibration did not finish (DONE never rose)")
-        return int(round(found["code"][-1])), int(found["sat_flag"][-1])
-    except KeyError as error:
-        raise BenchError(f"the calibration deck printed no {error}") from None
+# The lines that a pause of the transient prints (`stop when` met, then `resume`): the pause itself is
+# no fault, and nothing else is taken out of the log.
+PAUSE_LINES = re.compile(r"(?m)^\s*(?:\d+: condition met: stop\s+when .*|doAnalyses: pause requested|"
+                         r"(?:tran )?simulation interrupted)\s*$\n?")
+MARK = "@@kamsa-trim@@"
 
 
-def staircase(segments):
-    """The ramp stimulus and each segment's read window.
-
-    segments: [(common mode, [input differences])]. Returns (PWL text, [(start, stop)]): the window of a
-    segment covers the STROBE edges at which its values are read, after LEAD strobes at its first value.
-    """
-    first_edge = math.ceil((SETTLE - T0) / PERIOD)
-    levels, windows, edge = [], [], first_edge
-    for common, values in segments:
-        values = [values[0]] * LEAD + list(values)
-        windows.append((T0 + (edge + LEAD) * PERIOD - 5e-9, T0 + (edge + len(values)) * PERIOD - 5e-9))
-        levels += [(common, value) for value in values]
-        edge += len(values)
-    stop = T0 + edge * PERIOD + 5e-9
-
-    def lines(common, value):
-        # the lower line at the common mode (not below 0 V), the upper one |value| above it
-        return (common + max(value, 0.0), common + max(-value, 0.0))
-
-    rows = {0: [], 1: []}
-    for n, (common, value) in enumerate(levels):
-        when = 0.0 if n == 0 else T0 + (first_edge + n - 1) * PERIOD + SWITCH
-        for index in (0, 1):
-            level = lines(common, value)[index]
-            if n == 0:
-                rows[index].append((0.0, level))
-            elif level != rows[index][-1][1]:
-                rows[index] += [(when, rows[index][-1][1]), (when + 0.1e-9, level)]
-    text = []
-    for source, node, index in (("VBLS", "bl_s", 0), ("VBLRS", "blr_s", 1)):
-        words = " ".join(f"{t * 1e9:.8g}n {v:.9g}" for t, v in rows[index]).split(" ")
-        text.append(f"{source} {node} 0 PWL(")
-        text += ["+ " + " ".join(words[n:n + 12]) for n in range(0, len(words), 12)]
-        text[-1] += ")"
-    return "\n".join(text) + "\n", windows, stop
+def without_pauses(text):
+    """A log's text without the lines that a `stop when` pause prints."""
+    return PAUSE_LINES.sub("", text)
 
 
-def ramp(center, span, step):
-    count = int(round(2 * span / step)) + 1
-    return [center - span + k * step for k in range(count)]
+class Session:
+    """One ngspice process in pipe mode on one deck: one mismatch sample, kept through the whole run."""
 
+    def __init__(self, setup, name):
+        self.setup, self.name, self.text = setup, name, []
+        self.log = (setup.folder / f"{name}.log").open("w")       # written as the run goes
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        env.setdefault("SPICE_USERINIT_DIR", str(setup.folder))
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=setup.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        bufsize=1)
+        self.send()
 
-def decided(setup, code, segments, vsup, half=False, chgtol=None):
-    """(input differences, decisions) of each segment of one ramp run (chgtol: for the fine ramps)."""
-    stim, windows, stop = staircase(segments)
-    name = setup.deck("trip.sp", params=[("vsup", vsup), *code_bits(code, half)], tran=f"1n {stop * 1e6:.6g}u", stim=stim,
-                      chgtol=chgtol)
-    setup.run(name)
-    path = setup.folder / "trip.txt"
-    renamed = setup.folder / f"{name}.txt"
-    path.replace(renamed)
-    try:
-        return [offset.file_decisions(renamed, start, end) for start, end in windows]
-    except (waves.WaveError, offset.TripError) as error:
-        raise BenchError(f"{renamed.name}: {error}") from None
-
-
-def trips(setup, code, segments, vsup, half=False, chgtol=None):
-    """Trip points (offset.Trip) of each segment of one ramp run, or the TripError of a segment."""
-    found = []
-    for values, ones in decided(setup, code, segments, vsup, half, chgtol):
+    def send(self, *commands):
+        """Run commands; returns their output, or raises Stalled or BenchError on any fault in it."""
         try:
-            found.append(offset.trip(values, ones))
-        except offset.TripError as error:
-            found.append(error)
-    return found
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass                 # ngspice ended: its output says why
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.text.append("".join(lines))
+                self.log.write("".join(lines))
+                self.close()
+                raise BenchError(f"ngspice on {self.setup.folder / self.name}.sp ended early (exit code "
+                                 f"{self.process.returncode}): {''.join(lines)[-300:]}")
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        out = "".join(lines)
+        self.text.append(out)
+        self.log.write(out)
+        self.log.flush()
+        faults = spice.log_faults(without_pauses(out))
+        if faults:
+            self.close()
+            message = f"ngspice on {self.setup.folder / self.name}.sp: " + "; ".join(f"{kind}: {line}" for kind, line in faults[:4])
+            raise (Stalled if STALL.search(out) else BenchError)(message)
+        return out
 
-
-def trip_with_fallback(setup, code, common, vsup, center=0.0):
-    """One trip point: the coarse ramp, and the wide one if the coarse ramp misses it."""
-    result = trips(setup, code, [(common, ramp(center, SPAN, COARSE))], vsup)[0]
-    if isinstance(result, offset.Trip):
-        return result
-    result = trips(setup, code, [(common, ramp(center, WIDE_SPAN, WIDE))], vsup)[0]
-    if isinstance(result, offset.Trip):
-        return result
-    return None
-
-
-def offset_bench(setup):
-    code, sat = calibrate(setup)
-    print(f"code = {code}")
-    print(f"sat_flag = {sat}")
-    commons = (0.0, 0.175, 0.35)
-    results = trips(setup, code, [(common, ramp(0.0, SPAN, COARSE)) for common in commons], setup.vdd)
-    worst = 0.0
-    for common, result in zip(commons, results):
-        if not isinstance(result, offset.Trip):
-            result = trip_with_fallback(setup, code, common, setup.vdd)
-        if result is None:
-            # beyond the wide ramp: print its edge, a bound that fails the row
-            value = WIDE_SPAN * 1e3
-            print(f"* no trip point within +-{WIDE_SPAN * 1e3:g} mV at {common:g} V: the bound is printed")
-        else:
-            value = abs(result.offset) * 1e3
-        print(f"vos_cm{int(round(common * 1000))}_mv = {value:.5g}")
-        worst = max(worst, value)
-    print(f"vos_cal_mv = {worst:.5g}")
-    # the raw trip point lies where the code puts it: code x LSB (0.25 mV at 27 C)
-    raw = trip_with_fallback(setup, 0, 0.15, setup.vdd, center=code * LSB)
-    if raw is None:
-        print(f"* no raw trip point within +-{WIDE_SPAN * 1e3:g} mV: the bound is printed")
-    print(f"vos_raw_mv = {(abs(raw.offset) * 1e3 if raw else WIDE_SPAN * 1e3):.5g}")
-    return 0
-
-
-def steady_ends(values, ones, count=STEADY):
-    """(low end steady, high end steady): the `count` lowest decisions of a ramp all 0, the highest all 1."""
-    values, ones = np.asarray(values, dtype=float), np.asarray(ones, dtype=bool)
-    if values.size != ones.size or values.size < 2 * count:
-        raise BenchError(f"{values.size} decisions on the fine ramp: too few to see {count} steady ones at each end")
-    ones = ones[np.argsort(values, kind="stable")]
-    return (not ones[:count].any()), bool(ones[-count:].all())
-
-
-def refined(setup, code, vsup):
-    """A trip point refined to 2 uV: the coarse ramp, then a fine ramp across its band of unsteady decisions."""
-    coarse = trip_with_fallback(setup, code, 0.15, vsup)
-    if coarse is None:
-        raise BenchError(f"no trip point within +-{WIDE_SPAN * 1e3:g} mV at {vsup:g} V")
-    # A path with decision memory alternates 1, 0, 1, 0 over a band around its trip point (about 50 uV
-    # wide at tt, over 100 uV at fast and 1.32 V). The fine ramp spans the whole band that the coarse
-    # ramp saw, from its lowest 1 to its highest 0, and one coarse step beyond each end. The band on a
-    # fine ramp can reach further than the coarse ramp showed (slow sample 3 at 1.14 V: a clean step
-    # from -250 to -200 uV on the coarse ramp, alternation from -212 uV past -150 uV on the fine one), so
-    # a fine ramp that does not end in STEADY steady decisions at each end is run again, two coarse
-    # steps wider on each unsteady side, up to WIDEN times.
-    low = min(coarse.low, coarse.first_one) - COARSE
-    high = max(coarse.high, coarse.last_zero) + COARSE
-    for _ in range(WIDEN + 1):
-        # chgtol 1e-15 on the fine ramp: at the default (1e-14 C) one tt sample's fine trip point lay
-        # 14 uV from the one at 1e-16; at 1e-15 it lay 2 uV (one fine step) away, in 224 s against 317 s
-        values, ones = decided(setup, code, [(0.15, ramp((low + high) / 2, (high - low) / 2, FINE))], vsup,
-                               chgtol=FINE_CHGTOL)[0]
-        low_steady, high_steady = steady_ends(values, ones)
-        if low_steady and high_steady:
+    def close(self):
+        """End the process and keep its log (NAME.log); its exit code must be 0."""
+        if self.process.poll() is None:
             try:
-                return offset.trip(values, ones)
-            except offset.TripError as error:
-                raise BenchError(f"the fine ramp missed the trip point at {vsup:g} V: {error}") from None
-        print(f"* the fine ramp at {vsup:g} V from {low * 1e6:.0f} to {high * 1e6:.0f} uV ends in unsteady decisions:"
-              " run again wider")
-        low -= 0 if low_steady else 2 * COARSE
-        high += 0 if high_steady else 2 * COARSE
-    raise BenchError(f"the fine ramp at {vsup:g} V found no steady decisions at its ends after {WIDEN} widenings")
+                rest, _ = self.process.communicate("quit\n", timeout=60)
+                self.text.append(rest or "")
+                self.log.write(rest or "")
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.communicate()
+        self.log.close()
+        return self.process.returncode
+
+    def figures(self, *commands):
+        """The figures ("name = value") that commands print, their last values."""
+        return {name: values[-1] for name, values in spice.figures(self.send(*commands)).items()}
+
+
+class Beyond(BenchError):
+    """A search found no trip point within REACH of its first guess."""
+
+
+class Read:
+    """One read: its STROBE edge's number, common mode, input difference, decision (None until known)."""
+
+    __slots__ = ("edge", "common", "value", "one", "tag")
+
+    def __init__(self, edge, common, value, tag):
+        self.edge, self.common, self.value, self.one, self.tag = edge, common, value, None, tag
+
+
+class Found:
+    """A trip point found by Searcher.locate: from below, from above (V) and the finest step."""
+
+    def __init__(self, below, above, step):
+        self.below, self.above, self.step = below, above, step
+
+    @property
+    def trip(self):
+        return 0.5 * (self.below + self.above) if self.above is not None else self.below
+
+    @property
+    def offset(self):
+        return -self.trip
+
+    @property
+    def band(self):
+        return abs(self.below - self.above) if self.above is not None else math.nan
+
+
+class Searcher:
+    """Drives the column's reads after calibration, one a strobe, in a Session on benches/trip.sp."""
+
+    def __init__(self, session, vdd, plant_amps=0.0):
+        self.session, self.vdd = session, vdd
+        self.reads, self.pending, self.edge = [], None, None
+        self.supply, self.margins = vdd, {}
+        session.send("save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0 xcol.xpa.s xcol.fp xcol.fn",
+                     f"alter iplant dc = {plant_amps:.6g}")
+
+    @staticmethod
+    def edge_time(number):
+        return T0 + number * PERIOD
+
+    def calibrate(self):
+        """Run from VDD = 0 to DONE's rise, then hold the code that the FSM set on the pins (its clock
+        stopped); returns (code, sat, t_done_us). A calibration that does not finish by CAL_END fails."""
+        found = self.session.figures(
+            "stop when v(done) > 0.9", f"stop when time > {CAL_END:.6g}", f"tran 1n 1m 0 {MAX_STEP}",
+            "let last = length(time) - 1", "let tnow = time[last]", "let half = v(vdd)[last] / 2",
+            "let done_flag = v(done)[last] gt half",
+            "let code = (1 - 2 * (v(ts)[last] gt half)) * (16 * (v(tm4)[last] gt half) + 8 * (v(tm3)[last] gt half)"
+            " + 4 * (v(tm2)[last] gt half) + 2 * (v(tm1)[last] gt half) + (v(tm0)[last] gt half))",
+            "let sat_flag = v(sat)[last] gt half", "print tnow done_flag code sat_flag", "delete all")
+        for key in ("tnow", "done_flag", "code", "sat_flag"):
+            if key not in found:
+                raise BenchError(f"the calibration printed no {key}")
+        if found["done_flag"] != 1:
+            raise BenchError(f"calibration did not finish by {CAL_END * 1e6:g} us (DONE never rose)")
+        code = int(round(found["code"]))
+        # the first pause: PAUSE after the first edge that follows DONE's rise; from there on the code is
+        # held on the pins with the FSM's clock stopped
+        self.edge = math.ceil((found["tnow"] - T0 - PAUSE) / PERIOD + 1e-6)
+        self.resume_to(self.edge)
+        self.hold_code(code)
+        return code, int(found["sat_flag"]), found["tnow"] * 1e6
+
+    def resume_to(self, number):
+        """Resume to the pause PAUSE after edge `number`; returns the decision that DOUT held 1 ns before
+        that edge (the read at the edge before)."""
+        pause = self.edge_time(number) + PAUSE
+        held = self.edge_time(number) - 1e-9
+        found = self.session.figures(
+            f"stop when time > {pause:.9g}", "resume", "delete all", "let tnow = time[length(time) - 1]",
+            f"meas tran held_dout find v(dout) at={held:.9g}", f"meas tran held_vdd find v(vdd) at={held:.9g}",
+            "print tnow")
+        for key in ("tnow", "held_dout", "held_vdd"):
+            if key not in found:
+                raise BenchError(f"the pause at {pause * 1e9:.6g} ns printed no {key}")
+        if not pause <= found["tnow"] < pause + 1e-9:
+            raise BenchError(f"the run paused at {found['tnow'] * 1e9:.6g} ns, not just after {pause * 1e9:.6g} ns")
+        return found["held_dout"] > found["held_vdd"] / 2
+
+    def step(self, common, value, tag=None):
+        """Set the input of the read at the next edge, run to the pause after that edge, and return the
+        read whose decision this made known (the one set one step earlier), or None."""
+        low = common + max(-value, 0.0)
+        high = common + max(value, 0.0)
+        self.session.send(f"alter vbls dc = {high:.9g}", f"alter vblrs dc = {low:.9g}")
+        read = Read(self.edge + 1, common, value, tag)
+        self.reads.append(read)
+        one = self.resume_to(self.edge + 1)
+        self.edge += 1
+        done, self.pending = self.pending, read
+        if done is not None:
+            done.one = one
+        return done
+
+    def hold(self, common, value, count):
+        for _ in range(count):
+            self.step(common, value)
+
+    def apply(self, common, value):
+        """As step, but return the read just set; its decision is filled in by the next call."""
+        self.step(common, value)
+        return self.pending
+
+    def side(self, common, lo, hi, resolution, above):
+        """The trip point approached from one side, by bisection; returns (lo, hi), at most `resolution`
+        apart, lo decided 0 and hi decided 1 in that side's context.
+
+        Each trial read follows a context read on that side (from below: at or under lo, which decides 0;
+        from above: at or over hi, which decides 1), so that the decision before the trial is that side's
+        and the input step into it is small. Both ends are tried first (the far one, then the near one);
+        an end found on the wrong side moves the bracket outward, twice as wide. A context read that gives
+        the other decision after a read of the other decision (memory, not the end's fault) moves the
+        context reads further out, and its trial is read again. Reads run one strobe ahead of their
+        decisions: a context read is set before the trial before it is decided."""
+        want = bool(above)               # the context reads' decision, and the near end's
+        far_ok = near_ok = False
+        out = 0.0                        # how far beyond the near end the context reads lie
+        trial = None                     # (read before the context, context read, trial read, value, kind)
+        for _ in range(400):
+            before_context = self.pending
+            value = (hi + out) if above else (lo - out)
+            context = self.apply(common, value)
+            if trial is not None:
+                prior, ctx, read, tried, kind = trial
+                span = hi - lo
+                if ctx.one != want and prior is not None and prior.one != want:
+                    out = max(2 * out, 4 * resolution)           # memory: move the context out, try again
+                elif ctx.one != want:
+                    # the context read lies on the wrong side of the trip point in its own context
+                    at = ctx.value
+                    lo, hi = (at, at + 2 * span) if above else (at - 2 * span, at)
+                    far_ok, near_ok, out = True, False, 0.0
+                elif read.one == want and kind == "far":        # the far end lies on the near side
+                    lo, hi = (lo - 2 * span, lo) if above else (hi, hi + 2 * span)
+                    near_ok, far_ok = True, False
+                elif read.one != want and kind == "near":       # the near end lies on the far side
+                    lo, hi = (hi, hi + 2 * span) if above else (lo - 2 * span, lo)
+                    far_ok, near_ok = True, False
+                elif kind == "far":
+                    far_ok = True
+                elif kind == "near":
+                    near_ok = True
+                elif read.one:
+                    hi = tried
+                else:
+                    lo = tried
+                self.check_reach(lo, hi)
+            if far_ok and near_ok and hi - lo <= resolution * (1 + 1e-6):
+                return lo, hi
+            if not far_ok:
+                kind, tried = "far", (lo if above else hi)
+            elif not near_ok:
+                kind, tried = "near", (hi if above else lo)
+            else:
+                kind, tried = "mid", 0.5 * (lo + hi)
+            trial = (before_context, context, self.apply(common, tried), tried, kind)
+        raise BenchError(f"the bisection at {common:g} V did not end within 400 reads")
+
+    def check_reach(self, lo, hi):
+        """A bracket that has run more than REACH from the search's first guess ends the search."""
+        centre = getattr(self, "guess", 0.0)
+        if hi - lo > 2 * REACH or lo < centre - REACH or hi > centre + REACH:
+            raise Beyond(f"the bracket {lo * 1e3:.4g} .. {hi * 1e3:.4g} mV runs beyond {centre * 1e3:.4g} "
+                         f"+-{REACH * 1e3:g} mV")
+
+    def locate(self, common, guess, width, resolution, both=True):
+        """A trip point at a common mode: from below by bisection in guess +- width (moved outward while
+        the trip point lies beyond it), then (both) from above in its result +- 16 resolution steps."""
+        self.guess = guess
+        self.hold(common, guess - width, LEAD)
+        self.margins.setdefault(common, self.headroom())
+        low, high = self.side(common, guess - width, guess + width, resolution, above=False)
+        below = 0.5 * (low + high)
+        if not both:
+            return Found(below, None, resolution)
+        span = 16 * resolution
+        low, high = self.side(common, below - span, below + span, resolution, above=True)
+        return Found(below, 0.5 * (low + high), resolution)
+
+    def headroom(self):
+        """(pair VSD, tail VSD, FP, FN), V, 1 ns before the last edge run: the input pair's smaller VSD
+        (its source to the higher folding node) and the tail's (VDD to the pair's source)."""
+        when = self.edge_time(self.edge) - 1e-9
+        found = self.session.figures(*(f"meas tran hr_{name} find {node} at={when:.9g}" for name, node in
+                                       (("s", "v(xcol.xpa.s)"), ("fp", "v(xcol.fp)"), ("fn", "v(xcol.fn)"), ("vdd", "v(vdd)"))))
+        try:
+            source, fp, fn, vdd = (found[f"hr_{name}"] for name in ("s", "fp", "fn", "vdd"))
+        except KeyError as error:
+            raise BenchError(f"the headroom measurement printed no {error}") from None
+        return source - max(fp, fn), vdd - source, fp, fn
+
+    def hold_code(self, code):
+        """Hold a trim code on the pins in place of the FSM's (CAL = 0), from the next strobe on."""
+        levels = dict(code_bits(code))
+        pins = [("vhcal", 0), ("vhts", levels["c_s"]), ("vhth", 0)] + [(f"vhtm{bit}", levels[f"c_m{bit}"]) for bit in range(4, -1, -1)]
+        self.session.send("alter vhold dc = 1", *(f"alter {name} dc = {level * self.vdd:.6g}" for name, level in pins))
+
+    def set_supply(self, value):
+        """Step the supply to a DC value (VSTEP in series with its ramp)."""
+        self.session.send(f"alter vstep dc = {value - self.vdd:.6g}")
+        self.supply = value
+
+    def mean_supply(self, first_edge, last_edge):
+        """The mean of v(vdd) from the first read's edge to the last one's."""
+        found = self.session.figures(f"meas tran mean_vdd avg v(vdd) from={self.edge_time(first_edge):.9g} "
+                                     f"to={self.edge_time(last_edge):.9g}")
+        if "mean_vdd" not in found:
+            raise BenchError("the mean of v(vdd) was not printed")
+        return found["mean_vdd"]
+
+    def finish(self):
+        """Write the waveforms (trip.txt), read every decision again from them, and end the run."""
+        self.resume_to(self.edge + 1)        # so that the file holds the last known read's whole period
+        self.session.send("let vin = v(bl_s) - v(blr_s)", "set wr_singlescale", "set wr_vecnames",
+                          "wrdata trip.txt v(vdd) v(strobe) v(dout) vin")
+        code = self.session.close()
+        if code != 0:
+            raise BenchError(f"ngspice on {self.session.name}.sp exited with code {code}")
+        known = [read for read in self.reads if read.one is not None]
+        if known:
+            start, stop = self.edge_time(known[0].edge) - 5e-9, self.edge_time(known[-1].edge) + 5e-9
+            try:
+                values, ones = offset.file_decisions(self.session.setup.folder / "trip.txt", start, stop + PERIOD)
+            except (waves.WaveError, offset.TripError) as error:
+                raise BenchError(f"trip.txt: {error}") from None
+            check_decisions(known, values, ones)
+
+
+def check_decisions(known, values, ones):
+    """The search's decisions against those read from the waveforms: each read, its value and decision."""
+    edges = {read.edge: read for read in known}
+    first = known[0].edge
+    count = 0
+    for offset_number, (value, one) in enumerate(zip(values, ones)):
+        read = edges.get(first + offset_number)
+        if read is None:
+            continue
+        count += 1
+        if abs(value - read.value) > 1e-6 or bool(one) != read.one:
+            raise BenchError(f"the read at edge {read.edge} was {read.value * 1e6:.1f} uV decided {int(read.one)} in the "
+                             f"search, but {value * 1e6:.1f} uV decided {int(one)} in trip.txt")
+    if count != len(known):
+        raise BenchError(f"trip.txt holds {count} of the search's {len(known)} reads")
+
+
+def run_bench(setup, body):
+    """Run a bench body on a Session of benches/trip.sp; once more, whole, with chgtol 1e-16 if it stalls."""
+    for chgtol in (None, "1e-16"):
+        name = setup.deck("trip.sp", chgtol=chgtol)
+        session = Session(setup, name)
+        try:
+            searcher = Searcher(session, setup.vdd, setup.plant_amps)
+            lines = body(searcher)
+            searcher.finish()
+        except Stalled:
+            session.close()
+            if chgtol is not None:
+                raise
+            # said on the bench's output, so that the run's log shows which runs needed it
+            print(f"* {name}: timestep too small at the default chgtol; run again whole with chgtol 1e-16")
+            continue
+        except BaseException:
+            session.close()
+            raise
+        for line in lines:
+            print(line)
+        return 0
+    raise BenchError("unreachable")
+
+
+def offset_lines(searcher, setup):
+    code, sat, t_done = searcher.calibrate()
+    lines = [f"code = {code}", f"sat_flag = {sat}", f"t_done_us = {t_done:.5g}"]
+    if setup.plant:
+        lines.insert(0, f"plant_lsb = {setup.plant:g}")
+    worst, band = 0.0, 0.0
+    for common in (0.0, 0.175, 0.35):
+        tag = int(round(common * 1000))
+        try:
+            found = searcher.locate(common, 0.0, OFFSET_WIDTH, OFFSET_STEP)
+            value = abs(found.offset) * 1e3
+            band = max(band, found.band * 1e6)
+            lines += [f"vos_cm{tag}_mv = {value:.5g}", f"band_cm{tag}_uv = {found.band * 1e6:.4g}"]
+        except Beyond as error:
+            # beyond the search's reach: its edge, a bound that fails the row
+            value = REACH * 1e3
+            lines += [f"* no trip point at {common:g} V ({error}): the bound is printed", f"vos_cm{tag}_mv = {value:.5g}"]
+            band = math.inf
+        worst = max(worst, value)
+    lines += [f"vos_cal_mv = {worst:.5g}", f"band_uv = {band:.4g}"]
+    # DR4's margins at the calibrated code (a planted offset's large code included), before each search
+    if 0.0 in searcher.margins and 0.35 in searcher.margins:
+        pair, _, fp, fn = searcher.margins[0.0]
+        tail = searcher.margins[0.35][1]
+        lines += [f"pair_vsd_mv = {pair * 1e3:.4g}", f"tail_vsd_mv = {tail * 1e3:.4g}",
+                  f"fp_cm0_mv = {fp * 1e3:.4g}", f"fn_cm0_mv = {fn * 1e3:.4g}"]
+    # the raw offset: code 0 held; its trip point lies about code x LSB from the calibrated one
+    searcher.hold_code(0)
+    try:
+        raw = abs(searcher.locate(0.15, code * LSB, RAW_WIDTH, RAW_STEP, both=False).offset) * 1e3
+    except Beyond as error:
+        lines.append(f"* no raw trip point ({error}): the bound is printed")
+        raw = (abs(code) * LSB + REACH) * 1e3
+    lines.append(f"vos_raw_mv = {raw:.5g}")
+    return lines
 
 
 def supplies(vdd):
     """Two DC supplies 60 mV apart inside 1.08 .. 1.32 V, around the corner's."""
     low = min(max(vdd - 0.03, 1.08), 1.26)
     return round(low, 4), round(low + 0.06, 4)
+
+
+def supply_check(mean, target, name):
+    """The supply that a search ran at must be the one set: within 1 mV (R11)."""
+    if not (math.isfinite(mean) and abs(mean - target) <= 1e-3):
+        raise BenchError(f"the supply's mean over the {name} search was {mean:.6g} V, not {target:g} V within 1 mV")
+    return mean
 
 
 def psrr_figure(offset_low, offset_high, supply_step):
@@ -352,26 +621,51 @@ def psrr_figure(offset_low, offset_high, supply_step):
     return 20 * math.log10(supply_step / max(abs(change), RESOLUTION)), change, bound
 
 
-def psrr_bench(setup):
-    code, _sat = calibrate(setup)
-    print(f"code = {code}")
+def psrr_lines(searcher, setup):
+    code, _sat, _t = searcher.calibrate()
+    lines = [f"code = {code}"]
     low, high = supplies(setup.vdd)
-    first, second = refined(setup, code, low), refined(setup, code, high)
-    value, change, bound = psrr_figure(first.offset, second.offset, high - low)
-    print(f"vos_lo_mv = {first.offset * 1e3:.6g}")
-    print(f"vos_hi_mv = {second.offset * 1e3:.6g}")
-    print(f"dvos_mv = {change * 1e3:.6g}")
+    found, guess = {}, 0.0
+    for name, level in (("lo", low), ("hi", high)):
+        searcher.set_supply(level)
+        searcher.hold(0.15, guess - PSRR_WIDTH, SUPPLY_LEAD)
+        first = searcher.edge + 1
+        found[name] = searcher.locate(0.15, guess, PSRR_WIDTH, RESOLUTION)
+        mean = supply_check(searcher.mean_supply(first, searcher.edge), level, f"{level:g} V")
+        lines += [f"vdd_{name}_v = {mean:.6g}", f"band_{name}_uv = {found[name].band * 1e6:.4g}"]
+        guess = found[name].trip
+    value, change, bound = psrr_figure(found["lo"].offset, found["hi"].offset, high - low)
+    # rounded to 1 nV: a trip point midway between two grid values may print -2.7e-17 mV otherwise
+    lines += [f"vos_lo_mv = {round(found['lo'].offset * 1e3, 6):.6g}", f"vos_hi_mv = {round(found['hi'].offset * 1e3, 6):.6g}",
+              f"dvos_mv = {round(change * 1e3, 6):.6g}"]
     if bound:
-        print(f"* the change is below the {RESOLUTION * 1e6:g} uV resolution: psrr_db is the bound it gives")
-    print(f"psrr_db = {value:.4g}")
-    return 0
+        lines.append(f"* the change is below the {RESOLUTION * 1e6:g} uV resolution: psrr_db is the bound it gives")
+    lines.append(f"psrr_db = {value:.4g}")
+    return lines
+
+
+def lsb_lines(searcher, setup):
+    """The trim step at code 0: trip points at codes -1, 0 and +1 held, 0.15 V."""
+    searcher.calibrate()
+    trips = {}
+    for code in (-1, 0, 1):
+        searcher.hold_code(code)
+        trips[code] = searcher.locate(0.15, -code * LSB, OFFSET_WIDTH, OFFSET_STEP).trip
+    neg, pos = trips[-1] - trips[0], trips[0] - trips[1]
+    return [f"trip_m1_mv = {trips[-1] * 1e3:.5g}", f"trip_0_mv = {trips[0] * 1e3:.5g}", f"trip_p1_mv = {trips[1] * 1e3:.5g}",
+            f"lsb_neg_mv = {neg * 1e3:.5g}", f"lsb_pos_mv = {pos * 1e3:.5g}", f"lsb_mv = {0.5 * (neg + pos) * 1e3:.5g}"]
+
+
+BENCH_LINES = {"offset": offset_lines, "psrr": psrr_lines, "lsb": lsb_lines}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="offset and psrr command benches")
-    parser.add_argument("bench", choices=("offset", "psrr"))
+    parser = argparse.ArgumentParser(description="offset, psrr and lsb command benches")
+    parser.add_argument("bench", choices=tuple(BENCH_LINES))
     parser.add_argument("--corner", default="tt", help="outside sign-off: the corner")
+    parser.add_argument("--vdd", type=float, help="outside sign-off: the supply")
     parser.add_argument("--seed", type=int, help="outside sign-off: a mismatch sample")
+    parser.add_argument("--plant", default="0", help="outside sign-off: a planted offset, DAC units")
     parser.add_argument("--out", help="outside sign-off: the run folder")
     args = parser.parse_args(argv)
     try:
@@ -379,8 +673,9 @@ def main(argv=None):
             setup = Setup.from_signoff()
         else:
             folder = args.out or spice.ROOT / "build" / "sim" / (f"{args.bench}-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
-            setup = Setup.standalone(args.corner, args.seed, folder)
-        return (offset_bench if args.bench == "offset" else psrr_bench)(setup)
+            setup = Setup.standalone(args.corner, args.seed, folder, args.vdd, planted(args.plant))
+        body = BENCH_LINES[args.bench]
+        return run_bench(setup, lambda searcher: body(searcher, setup))
     except (BenchError, spice.SimError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

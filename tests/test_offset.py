@@ -104,3 +104,29 @@ def test_band_edges_in_either_order():
         assert found.last_zero == pytest.approx(20e-6 + 30e-6, abs=1e-9)
     steady = offset.trip(np.array([-2e-6, 0.0, 2e-6, 4e-6]), np.array([False, False, True, True]))
     assert (steady.first_one, steady.last_zero) == pytest.approx((2e-6, 0.0))
+
+
+def test_turn_of_a_rising_and_a_falling_ramp():
+    up = [-20e-6, -15e-6, -10e-6, -5e-6, 0.0]
+    assert offset.turn(up, [False, False, True, False, True]) == (-15e-6, -10e-6)     # the first 1 counts
+    down = up[::-1]
+    assert offset.turn(down, [True, True, False, True, False], rising=False) == (-5e-6, -10e-6)
+    # the same decisions read the other way round are no ramp of that direction
+    with pytest.raises(offset.TripError, match="do not rise"):
+        offset.turn(down, [False, False, True, True, True])
+    with pytest.raises(offset.TripError, match="do not fall"):
+        offset.turn(up, [True, True, False, False, False], rising=False)
+
+
+def test_turn_refuses_a_ramp_that_starts_far_or_never_turns():
+    values = [0.0, 1e-6, 2e-6]
+    with pytest.raises(offset.TripError, match="starts on its far side"):
+        offset.turn(values, [True, True, True])
+    with pytest.raises(offset.TripError, match="never turns"):
+        offset.turn(values, [False, False, False])
+    with pytest.raises(offset.TripError):
+        offset.turn(values, [False, True])                                           # unequal lengths
+    with pytest.raises(offset.TripError):
+        offset.turn([0.0, float("nan"), 2e-6], [False, False, True])                 # garbled value
+    with pytest.raises(offset.TripError):
+        offset.turn(values, [0, 0, 1])                                               # not decisions

@@ -69,12 +69,31 @@ def test_count_takes_exactly_that_many_reads(tmp_path):
     assert path_post.figures(late_last, 8.25e-6, 40, count=71)["late"] == 1
     assert path_post.figures(run(tmp_path / "q.txt", slow=(159,), end=8.3e-6), 8.25e-6, 40, count=70)["late"] == 1
     short = path_post.figures(late_last, 8.25e-6, 40, count=100)
-    assert short["fails"] >= 1 and short["reads"] < 100
+    # 75 reads came (edges 90 .. 164, the last at 8.21 us); the 25 missing ones are errors, one is late
+    assert (short["reads"], short["errors"], short["late"], short["fails"]) == (75, 25, 1, 26)
 
 
 def test_calibration_that_never_ends_fails(tmp_path):
     found = path_post.figures(run(tmp_path / "p.txt", done_at=9e-6), 8.0e-6, 40)
-    assert found["fails"] == 2 and math.isnan(found["t_cal_us"])
+    # every expected read is missing, so wrong, and the calibration itself fails
+    assert (found["reads"], found["errors"], found["fails"]) == (0, 40, 41) and math.isnan(found["t_cal_us"])
+    found = path_post.figures(run(tmp_path / "q.txt", done_at=12e-6, end=11e-6), 10.8e-6, 40, count=100)
+    assert (found["reads"], found["errors"], found["fails"]) == (0, 100, 101)
+
+
+def test_too_few_reads_before_stop_are_errors(tmp_path):
+    # done at 7.5 us: edges 150 .. 159 (7.51 .. 7.96 us) are judged up to 8 us: 10 reads of the 40 expected
+    found = path_post.figures(run(tmp_path / "p.txt", done_at=7.5e-6), 8.0e-6, 40)
+    assert (found["reads"], found["errors"], found["late"], found["fails"]) == (10, 30, 0, 30)
+    # all 40 there: none missing
+    found = path_post.figures(run(tmp_path / "q.txt", done_at=4.5e-6), 8.0e-6, 40)
+    assert (found["reads"], found["errors"], found["fails"]) == (70, 0, 0)
+
+
+def test_no_read_after_done_with_a_count_is_all_errors(tmp_path):
+    # done rises 10 ns before the file ends: no STROBE edge follows it
+    found = path_post.figures(run(tmp_path / "p.txt", done_at=8.04e-6, end=8.05e-6), 8.0e-6, 40, count=100)
+    assert (found["reads"], found["errors"], found["fails"]) == (0, 100, 100)
 
 
 def test_short_or_garbled_files_fail(tmp_path):

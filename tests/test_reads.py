@@ -75,3 +75,29 @@ def test_supply_waveform_sets_the_threshold():
     supply = np.full(data["time"].shape, 1.2)
     found = reads.check(data["time"], data["v(strobe)"], data["v(dout)"], data["vin"], supply, 0, WINDOW)
     assert found.errors == 0 and found.t_dec_ns == pytest.approx(1.2, abs=0.02)
+
+
+def test_early_toggle_after_a_correct_read_of_the_other_sign_is_late():
+    # read 4 (edge at 200 ns) expects 1 and holds it; read 5 (250 ns) expects 0. Here DOUT falls 0.5 ns
+    # before read 5's edge: read 4 still held its 1 at 249 ns (correct), and read 5 finds DOUT at 0 with no
+    # edge of its own, the branch "held after a correct read of the other sign": late, not an error
+    data = waves.read(CASES / "reads_ok.txt", "v(strobe)", "v(dout)", "vin")
+    time, strobe, dout, vin = data["time"], data["v(strobe)"], data["v(dout)"].copy(), data["vin"]
+    dout[(time >= 249.5e-9) & (time < 300e-9)] = 0.0
+    found = reads.check(time, strobe, dout, vin, 1.2, 0, WINDOW)
+    assert (found.errors, found.late) == (0, 1)
+    assert found.late_at[0] == pytest.approx(250e-9, abs=1e-9)
+
+
+def test_run_of_one_sign_is_held_and_judged_by_its_level():
+    # reads 4, 5 and 6 all +3 mV: DOUT holds 1 from read 4 on, no late read; then DOUT dropping in read 6's
+    # period (a held read that loses its level) is an error
+    data = waves.read(CASES / "reads_ok.txt", "v(strobe)", "v(dout)", "vin")
+    time, strobe, dout, vin = data["time"], data["v(strobe)"], data["v(dout)"].copy(), data["vin"].copy()
+    vin[(time >= 200e-9 + 2.05e-9) & (time < 300e-9 + 2.05e-9)] = 3e-3
+    dout[(time >= 200e-9 + 1.5e-9) & (time < 350e-9 + 1.0e-9)] = 1.2
+    found = reads.check(time, strobe, dout, vin, 1.2, 0, WINDOW)
+    assert (found.errors, found.late) == (0, 0)
+    dout[(time >= 320e-9) & (time < 350e-9)] = 0.0
+    found = reads.check(time, strobe, dout, vin, 1.2, 0, WINDOW)
+    assert found.errors == 1 and found.wrong_at[0] == pytest.approx(300e-9, abs=1e-9)

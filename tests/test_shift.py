@@ -9,13 +9,14 @@ from test_path_post import run
 class Fake(trim.Setup):
     """A Setup whose decks are not simulated: its run returns what it is given, and writes nothing."""
 
-    def __init__(self, folder, printed):
-        super().__init__(folder, None, None, 1.11, None)
-        self.printed = printed
+    def __init__(self, folder, printed, process="tt", plant=0.0, template="shift.sp"):
+        super().__init__(folder, None, None, 1.11, None, process, plant)
+        self.printed, self.template, self.lines = printed, template, None
 
-    def deck(self, template, **_):
-        assert template == "shift.sp"
-        return "shift1"
+    def deck(self, template, lines=(), **_):
+        assert template == self.template
+        self.lines = list(lines)
+        return template.replace(".sp", "1")
 
     def run(self, name):
         return self.printed
@@ -38,3 +39,21 @@ def test_missing_code_or_file_fails(tmp_path):
     (tmp_path / "shift.txt").unlink()
     with pytest.raises(waves.WaveError):
         shift.bench(Fake(tmp_path, {"code": [1.0]}))
+
+
+def test_planted_ripple_run_adds_the_plant_and_counts_its_reads(tmp_path, capsys):
+    # ripple with a plant of +20 units at fast: the deck gets IPLANT (20 x 16.2 nA out of FP); 100 reads
+    # counted after done at 4.5 us, of which none wrong
+    run(tmp_path / "ripple.txt", end=10.85e-6)
+    setup = Fake(tmp_path, {"code": [20.0]}, "ff", 20, "ripple.sp")
+    assert shift.bench(setup, "ripple.sp", "ripple.txt", 0.0, 10.8e-6, 40, 100) == 0
+    assert setup.lines == ["IPLANT xcol.fp 0 DC 3.24e-07"]
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert (out["plant_lsb"], out["reads"], out["fails"], out["code"]) == ("20", "100", "0", "20")
+
+
+def test_unplanted_run_adds_no_line(tmp_path):
+    run(tmp_path / "shift.txt", end=8.55e-6)
+    setup = Fake(tmp_path, {"code": [0.0]})
+    shift.bench(setup)
+    assert setup.lines == []

@@ -33,25 +33,6 @@ def test_psrr_known_change_in_both_orders_and_zero():
         trim.psrr_figure(0.0, 1e-6, 0.0)
 
 
-def test_staircase_reads_each_value_in_its_window():
-    stim, windows, stop = trim.staircase([(0.0, [-1e-4, 0.0, 1e-4]), (0.35, [2e-4])])
-    assert len(windows) == 2
-    (a0, a1), (b0, b1) = windows
-    # each segment: LEAD strobes at its first value, then its values, one a strobe
-    assert a1 - a0 == pytest.approx(3 * trim.PERIOD) and b1 - b0 == pytest.approx(1 * trim.PERIOD)
-    assert b0 == pytest.approx(a1 + trim.LEAD * trim.PERIOD)
-    assert stop > b1
-    assert stim.count("PWL(") == 2 and "VBLS bl_s 0" in stim and "VBLRS blr_s 0" in stim
-    # at 0 V common mode a negative difference lifts BLREF, never pulls BL below 0 V
-    assert " -" not in stim.replace("PWL(", "")
-
-
-def test_ramp_is_centred_and_inclusive():
-    values = trim.ramp(0.5e-3, 1.3e-3, 0.05e-3)
-    assert len(values) == 53
-    assert values[0] == pytest.approx(-0.8e-3) and values[-1] == pytest.approx(1.8e-3)
-
-
 DECK = "KAMSA trip\nX1 a b c\n.option method=gear reltol=1e-4 rshunt=1e12\n.control\ntran 1n 1u\n.endc\n.end\n"
 
 
@@ -118,54 +99,238 @@ def test_with_chgtol_sets_the_value_given():
     assert not trim.STALL.search("Warning: singular matrix")
 
 
-# The fine ramp of psrr's slow sample 3 at 1.14 V (a sign-off run of this work): -300 to -150 uV in 2 uV
-# steps, alternating from -212 uV to the ramp's end.
-SLOW3 = "0" * 44 + "10" * 16
+class FakeSearcher:
+    """A Searcher whose searches are a list of answers (Found or Beyond), one a call of locate."""
+
+    def __init__(self, code, answers):
+        self.code, self.answers, self.located, self.held = code, list(answers), [], []
+        self.edge, self.supply = 100, None
+        self.means, self.margins = [], {}
+
+    def calibrate(self):
+        return self.code, 0, 4.2
+
+    def locate(self, common, guess, width, step, both=True):
+        self.located.append((common, guess))
+        answer = self.answers.pop(0)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    def hold_code(self, code):
+        self.held.append(code)
+
+    def hold(self, common, value, count):
+        self.edge += count
+
+    def set_supply(self, value):
+        self.supply = value
+
+    def mean_supply(self, first, last):
+        return self.means.pop(0) if self.means else self.supply
 
 
-def test_steady_ends_known_sequences_in_both_orders():
-    values = [-300e-6 + 2e-6 * k for k in range(len(SLOW3))]
-    ones = [c == "1" for c in SLOW3]
-    assert trim.steady_ends(values, ones) == (True, False)
-    assert trim.steady_ends(values[::-1], ones[::-1]) == (True, False)       # time order does not matter
-    flipped = [not one for one in ones[::-1]]                                # unsteady at the low end
-    assert trim.steady_ends(values, flipped) == (False, True)
-    clean = [value > -200e-6 for value in values]
-    assert trim.steady_ends(values, clean) == (True, True)
+def found(trip_uv, band_uv=0.0):
+    return trim.Found((trip_uv - band_uv / 2) * 1e-6, (trip_uv + band_uv / 2) * 1e-6, 5e-6)
+
+
+def printed(lines):
+    return {key: value for key, value in (line.split(" = ") for line in lines if not line.startswith("*"))}
+
+
+@pytest.mark.parametrize("order", [(100, -250, 40), (-250, 40, 100), (40, 100, -250)])
+def test_offset_is_the_worst_of_three_common_modes_in_any_order(order):
+    # trip points of +100, -250 and +40 uV: offsets -0.1, +0.25, -0.04 mV; the worst is 0.25 mV, and
+    # each common mode prints its own |offset| (a swapped sign would not change |offset|, but a factor
+    # of 2 or a lost common mode would)
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    searcher = FakeSearcher(3, [found(value, band) for value, band in zip(order, (10, 30, 20))] + [found(-1000)])
+    out = printed(trim.offset_lines(searcher, setup))
+    assert out["vos_cal_mv"] == "0.25"
+    assert [out[f"vos_cm{cm}_mv"] for cm in (0, 175, 350)] == [f"{abs(v) / 1000:.5g}" for v in order]
+    assert out["band_uv"] == "30"                             # the widest band, wherever it was
+    assert out["vos_raw_mv"] == "1" and searcher.held == [0]
+    assert "pair_vsd_mv" not in out                          # no margins measured, none printed
+    # the raw search begins where the code puts the trip point: code x LSB
+    assert searcher.located[-1] == (0.15, pytest.approx(3 * trim.LSB))
+
+
+def test_margins_pair_at_cm0_and_tail_at_cm350():
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    searcher = FakeSearcher(0, [found(1)] * 4)
+    searcher.margins = {0.0: (0.150, 0.700, 0.175, 0.154), 0.175: (0.3, 0.5, 0.2, 0.2), 0.35: (0.480, 0.278, 0.2, 0.2)}
+    out = printed(trim.offset_lines(searcher, setup))
+    assert (out["pair_vsd_mv"], out["tail_vsd_mv"], out["fp_cm0_mv"], out["fn_cm0_mv"]) == ("150", "278", "175", "154")
+
+
+def test_offset_sign_is_minus_the_trip_point():
+    assert found(120).offset == pytest.approx(-120e-6) and found(-80).trip == pytest.approx(-80e-6)
+    # from below at -100 uV, from above at -40 uV: trip -70 uV, band 60 uV, in either order of the two
+    assert trim.Found(-100e-6, -40e-6, 5e-6).trip == pytest.approx(-70e-6)
+    assert trim.Found(-40e-6, -100e-6, 5e-6).band == pytest.approx(60e-6)
+    assert trim.Found(-100e-6, -40e-6, 5e-6).band == pytest.approx(60e-6)
+
+
+def test_offset_beyond_the_reach_prints_a_failing_bound():
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    searcher = FakeSearcher(0, [found(10), trim.Beyond("far"), found(-20), trim.Beyond("far too")])
+    out = printed(trim.offset_lines(searcher, setup))
+    assert float(out["vos_cal_mv"]) == pytest.approx(trim.REACH * 1e3) and out["band_uv"] == "inf"
+    assert float(out["vos_raw_mv"]) >= trim.REACH * 1e3
+
+
+def test_psrr_reads_both_supplies_and_checks_them():
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    searcher = FakeSearcher(1, [found(-100), found(-160)])
+    out = printed(trim.psrr_lines(searcher, setup))
+    # offsets +0.10 and +0.16 mV over 60 mV: 60 dB
+    assert out["psrr_db"] == "60" and out["dvos_mv"] == "0.06"
+    assert (out["vdd_lo_v"], out["vdd_hi_v"]) == ("1.17", "1.23")
+    # the second search starts at the first one's trip point
+    assert searcher.located[1] == (0.15, pytest.approx(-100e-6))
+    bad = FakeSearcher(1, [found(-100), found(-160)])
+    bad.means = [1.17, 1.2315]                           # the high supply 1.5 mV off its set value
+    with pytest.raises(trim.BenchError, match="1 mV"):
+        trim.psrr_lines(bad, setup)
+
+
+def test_supply_check_within_one_millivolt_either_side():
+    assert trim.supply_check(1.1709, 1.17, "low") == 1.1709
+    assert trim.supply_check(1.1691, 1.17, "low") == 1.1691
+    for mean in (1.1712, 1.1688, float("nan")):
+        with pytest.raises(trim.BenchError):
+            trim.supply_check(mean, 1.17, "low")
+
+
+def test_lsb_is_half_the_distance_of_the_trip_points_at_minus_and_plus_one():
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    # trip points +340, +10 and -320 uV at codes -1, 0, +1: steps 0.33 and 0.33 mV
+    searcher = FakeSearcher(0, [found(340), found(10), found(-320)])
+    out = printed(trim.lsb_lines(searcher, setup))
+    assert (out["lsb_neg_mv"], out["lsb_pos_mv"], out["lsb_mv"]) == ("0.33", "0.33", "0.33")
+    assert searcher.held == [-1, 0, 1]
+
+
+def test_planted_offset_text_and_current():
+    assert trim.planted("-31") == -31 and trim.planted("20") == 20
+    for text in ("x", "nan", "64"):
+        with pytest.raises(trim.BenchError):
+            trim.planted(text)
+    setup = trim.Setup("/tmp", None, None, 1.08, None, "ss", -31)
+    assert setup.plant_amps == pytest.approx(-31 * 13.9e-9)
+    assert setup.plant_lines() == ["IPLANT xcol.fp 0 DC -4.309e-07"]
+    assert trim.Setup("/tmp", None, None, 1.2, None).plant_lines() == []
     with pytest.raises(trim.BenchError):
-        trim.steady_ends(values[:9], clean[:9])                              # fewer than 2 x 5
+        trim.Setup("/tmp", None, None, 1.2, None, "nokit", 1).plant_amps
+
+
+PAUSED = """Note: Simulation executed from .control section
+10: condition met: stop  when v(done) > 0.9
+doAnalyses: pause requested
+
+tran simulation interrupted
+x = 1
+"""
+
+
+def test_pause_lines_are_taken_out_and_nothing_else():
+    assert trim.spice.log_faults(PAUSED)                                  # a pause reads as a fault ...
+    assert trim.spice.log_faults(trim.without_pauses(PAUSED)) == []      # ... and is none once taken out
+    stalled = PAUSED + "doAnalyses: TRAN:  Timestep too small; time = 9.1e-07\ntran simulation(s) aborted\n"
+    assert len(trim.spice.log_faults(trim.without_pauses(stalled))) == 2
+    assert trim.spice.log_faults(trim.without_pauses("Error: measure held_dout find(AT) : out of interval\n"))
+
+
+class Known:
+    def __init__(self, edge, value, one):
+        self.edge, self.value, self.one = edge, value, one
+
+
+def test_decisions_read_again_from_the_waveforms_must_match():
+    known = [Known(10, -5e-6, False), Known(11, 0.0, True), Known(13, 5e-6, True)]
+    # the file's edges from 10 on: 10, 11, 12 (a hold read, not in the search's list), 13
+    trim.check_decisions(known, [-5e-6, 0.0, 2e-3, 5e-6], [False, True, False, True])
+    with pytest.raises(trim.BenchError, match="edge 11"):
+        trim.check_decisions(known, [-5e-6, 0.0, 2e-3, 5e-6], [False, False, False, True])    # a decision differs
+    with pytest.raises(trim.BenchError, match="edge 13"):
+        trim.check_decisions(known, [-5e-6, 0.0, 2e-3, 9e-6], [False, True, False, True])     # a value differs
+    with pytest.raises(trim.BenchError, match="holds 2 of"):
+        trim.check_decisions(known, [-5e-6, 0.0], [False, True])                              # the file ends early
+
+
+class Comparator(trim.Searcher):
+    """A Searcher on a model path instead of ngspice: a read decides 1 above a threshold that depends on the
+    decision before it (after_zero, after_one), and each decision is known one step later, as in the run."""
+
+    def __init__(self, after_zero, after_one):
+        self.after_zero, self.after_one = after_zero, after_one
+        self.reads, self.pending, self.edge, self.margins = [], None, 0, {}
+        self.last_one = False
+
+    def step(self, common, value, tag=None):
+        done, self.pending = self.pending, trim.Read(self.edge + 1, common, value, tag)
+        self.reads.append(self.pending)
+        self.edge += 1
+        if done is not None:
+            done.one = done.value > (self.after_one if self.last_one else self.after_zero)
+            self.last_one = done.one
+        return done
+
+    def headroom(self):
+        return (0.2, 0.3, 0.15, 0.15)
+
+
+@pytest.mark.parametrize("after_zero, after_one", [(-212e-6, -150e-6),    # alternation (slow sample 3)
+                                                   (-150e-6, -212e-6),    # hysteresis, the other order
+                                                   (40e-6, 40e-6)])       # no memory
+def test_bisection_finds_each_sides_trip_point(after_zero, after_one):
+    path = Comparator(after_zero, after_one)
+    found = path.locate(0.15, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+    assert found.below == pytest.approx(after_zero, abs=trim.OFFSET_STEP / 2 + 1e-12)
+    assert found.above == pytest.approx(after_one, abs=trim.OFFSET_STEP / 2 + 1e-12)
+    assert found.band == pytest.approx(abs(after_zero - after_one), abs=trim.OFFSET_STEP + 1e-12)
+    assert len(path.reads) < 60                      # a ramp at 5 uV over the same span takes over 150
+
+
+def test_bisection_moves_out_to_a_far_trip_point_and_gives_up_beyond_reach():
+    path = Comparator(2.1e-3, 2.1e-3)                # far above the first bracket of +-0.32 mV
+    found = path.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+    assert found.trip == pytest.approx(2.1e-3, abs=trim.OFFSET_STEP)
+    path = Comparator(-1.3e-3, -1.3e-3)              # and below it
+    assert path.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP).trip == pytest.approx(-1.3e-3, abs=trim.OFFSET_STEP)
+    with pytest.raises(trim.Beyond):
+        Comparator(20e-3, 20e-3).locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+
+
+class Printed:
+    """A Session whose figures are given."""
+
+    def __init__(self, values):
+        self.values, self.sent = values, []
+
+    def figures(self, *commands):
+        self.sent += commands
+        return dict(self.values)
+
+
+@pytest.mark.parametrize("fp, fn", [(0.175, 0.154), (0.154, 0.175)])
+def test_searcher_headroom_takes_the_higher_folding_node_in_either_order(fp, fn):
+    searcher = trim.Searcher.__new__(trim.Searcher)
+    searcher.edge = 120
+    searcher.session = Printed({"hr_s": 0.197, "hr_fp": fp, "hr_fn": fn, "hr_vdd": 1.2})
+    pair, tail, got_fp, got_fn = searcher.headroom()
+    assert pair == pytest.approx(0.022) and tail == pytest.approx(1.003)       # 197 - 175 mV: 22 mV
+    assert (got_fp, got_fn) == (fp, fn)
+    searcher.session = Printed({"hr_s": 0.197, "hr_fp": fp})                   # a figure missing: no figure
     with pytest.raises(trim.BenchError):
-        trim.steady_ends(values, clean[:-1])                                 # unequal lengths
+        searcher.headroom()
 
 
-def fine_ramps(monkeypatch, decide):
-    """refined() after a clean coarse step from -250 to -200 uV, its fine ramps decided by decide(values).
-
-    Returns the list of (first, last) values in uV of each fine ramp run."""
-    coarse = trim.offset.Trip(-225e-6, -250e-6, -200e-6, 0, 53, -200e-6, -250e-6)
-    monkeypatch.setattr(trim, "trip_with_fallback", lambda *args: coarse)
-    spans = []
-
-    def decided(setup, code, segments, vsup, chgtol=None):
-        values = segments[0][1]
-        spans.append((round(values[0] * 1e6), round(values[-1] * 1e6)))
-        return [(values, decide(values))]
-
-    monkeypatch.setattr(trim, "decided", decided)
-    return spans
-
-
-def test_refined_widens_only_the_unsteady_side(monkeypatch):
-    # a path that trips at -181 uV and alternates from -212 to -150 uV
-    spans = fine_ramps(monkeypatch, lambda values: [(v > -150e-6) or (v > -212e-6 and k % 2 == 0)
-                                                    for k, v in enumerate(values)])
-    found = trim.refined(None, 0, 1.14)
-    assert spans == [(-300, -150), (-300, -50)]                             # the high side widened by 100 uV
-    assert found.trip == pytest.approx(-181e-6, abs=4e-6)                   # the band's centre
-
-
-def test_refined_gives_up_after_its_widenings(monkeypatch):
-    spans = fine_ramps(monkeypatch, lambda values: [k % 2 == 0 for k in range(len(values))])   # never steady
-    with pytest.raises(trim.BenchError):
-        trim.refined(None, 0, 1.14)
-    assert len(spans) == trim.WIDEN + 1
+def test_reach_counts_from_the_guess():
+    # the raw search of a planted -31 units at slow starts at -31 x LSB (-8.1 mV) and finds -6 mV; the
+    # same trip point 14 mV from its guess lies beyond the reach
+    path = Comparator(-6.0e-3, -6.0e-3)
+    found = path.locate(0.15, -31 * trim.LSB, trim.RAW_WIDTH, trim.RAW_STEP, both=False)
+    assert found.trip == pytest.approx(-6.0e-3, abs=trim.RAW_STEP)
+    with pytest.raises(trim.Beyond):
+        Comparator(-6.0e-3, -6.0e-3).locate(0.15, 8e-3, trim.RAW_WIDTH, trim.RAW_STEP, both=False)
