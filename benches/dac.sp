@@ -57,7 +57,14 @@ XDUT vdd 0 vbp ts th tm0 tm1 tm2 tm3 tm4 fp fn kamsa_trimdac
 * to gmin stepping: itl2 = 8 gets there sooner (same figures to 1e-5 LSB as the default); the
 * 1 TOhm shunts on every node cost 0.2 pA at a bit node (1e-5 LSB).
 .option rshunt=1e12 itl2=8
+* retry = 1 (kamsa/dacstep.py, after a failed run): itl2 = 50, for a sample whose sweep fails to converge
+* with itl2 = 8 (slow, seed 18 of the trim DAC with its dummy drains: gmin and source stepping failed)
+.param retry=0
+.csparam retryc={retry}
 .control
+if retryc > 0
+  option itl2=50
+end
 save vfp#branch vfn#branch v(vdd) v(code) v(xdut.dump) v(vbp) v(ts) v(tm0) v(tm4)
 * --- TH = 0: every code ---
 alter vthsel dc = 0

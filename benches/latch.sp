@@ -8,7 +8,11 @@ kamsa_latch block bench: decision time, errors, supply current, kickback, start-
 * Parameters: vid = input difference (alternating +vid and -vid at the latch's input nodes), vcm = input
 * common mode (default vdd - 0.15 V, the middle of the preamp's VDD - 0.1 to VDD - 0.25 V), vofs = a
 * fixed difference added to every strobe (0; an offset search runs vid = 0 and moves vofs),
-* nskip = strobes not counted (2: the first follows power-up), ncount = strobes counted (10).
+* nskip = strobes not counted (2: the first follows power-up), ncount = strobes counted (10), per = the
+* strobe period (50 ns), tmax = the transient's largest step (20 ps), ramp = a difference swept
+* linearly over the counted strobes, from -ramp/2 at the first to +ramp/2 at the last (0; the offset
+* search of kamsa/latch_offset.py runs vid = 0, a ramp and a short period, and reads the strobe where
+* Q turns to 1).
 *
 * Figures, over the counted strobes:
 *   t_dec_ns    worst delay, STROBE pin 50 % to Q 50 %, of the strobes that toggled Q correctly
@@ -24,11 +28,13 @@ kamsa_latch block bench: decision time, errors, supply current, kickback, start-
 *   vin_err_mv  worst differential error at the latch inputs at a rising edge: (INP - INN) minus the
 *               sources' difference, i.e. what kickback and settling leave for the decision
 *   q0_v        Q just before the first strobe (after the supply ramp): must be a logic level
+*   dec<k>, vd<k>_mv   with ramp > 0 only: Q (1 or 0) just before STROBE falls on the k-th counted
+*               strobe, and the sources' difference at its rising edge (mV)
 
 .include $ROOT/circuits/kamsa_latch.spice
 
-.param vid=36m vcm={vdd-0.15} vofs=0 nskip=2 ncount=10
-.param t1=200n per=50n tramp=100n
+.param vid=36m vcm={vdd-0.15} vofs=0 nskip=2 ncount=10 ramp=0
+.param t1=200n per=50n tramp=100n tmax=20p
 .param tstop={t1+(nskip+ncount)*per}
 .csparam vddc={vdd}
 .csparam vidc={vid}
@@ -37,7 +43,9 @@ kamsa_latch block bench: decision time, errors, supply current, kickback, start-
 .csparam ncountc={ncount}
 .csparam t1c={t1}
 .csparam perc={per}
+.csparam rampc={ramp}
 .csparam tstopc={tstop}
+.csparam tmaxc={tmax}
 
 * supplies: the bench's cells from VDDB, the block alone from VDDL (its current is idd_ua)
 VDDB vddb 0 {vdd}
@@ -49,8 +57,12 @@ XC1 ckb ck0 vddb 0 sg13g2_inv_1
 XC2 strobe ckb vddb 0 sg13g2_inv_1
 
 * inputs: strobe 1 sees INP below INN, then the sign flips 2 ns after every rising edge
-VSP sp 0 PULSE({vcm+vofs/2-vid/2} {vcm+vofs/2+vid/2} {t1+2n} 0.5n 0.5n {per-0.5n} {2*per})
-VSN sn 0 PULSE({vcm-vofs/2+vid/2} {vcm-vofs/2-vid/2} {t1+2n} 0.5n 0.5n {per-0.5n} {2*per})
+VSP sp0 0 PULSE({vcm+vofs/2-vid/2} {vcm+vofs/2+vid/2} {t1+2n} 0.5n 0.5n {per-0.5n} {2*per})
+VSN sn0 0 PULSE({vcm-vofs/2+vid/2} {vcm-vofs/2-vid/2} {t1+2n} 0.5n 0.5n {per-0.5n} {2*per})
+* the ramp (zero unless ramp is set): half of it on each side, flat outside the counted strobes
+.param ta={t1+nskip*per} tb={t1+(nskip+ncount-1)*per}
+VRP sp sp0 PWL(0 {-ramp/4} {ta} {-ramp/4} {tb} {ramp/4})
+VRN sn sn0 PWL(0 {ramp/4} {ta} {ramp/4} {tb} {-ramp/4})
 * rhigh 0.5 um x 62 um: 200 kOhm at tt (318 kOhm slow, 137 kOhm fast, measured)
 XRP sp inp 0 rhigh w=0.5u l=62u
 XRN sn inn 0 rhigh w=0.5u l=62u
@@ -76,7 +88,7 @@ XREF vddr 0 inpr innr strober qr qbr kamsa_latch
 
 .control
 save v(strobe) v(q) v(inp) v(inn) v(inpr) v(innr) v(sp) v(sn) i(vddl)
-tran 2p $&tstopc 0 20p
+tran 2p $&tstopc 0 $&tmaxc
 let hv = vddc/2
 let npts = length(time)
 let idx = vector(npts)
@@ -129,6 +141,14 @@ while nk le ntot
   if counted
     if qf gt hv
       let nones = nones + 1
+    end
+    if rampc gt 0
+      let kc = nk - nskipc
+      set kcs = "$&kc"
+      let qd = qf gt hv
+      let vdm = vexp * 1e3
+      echo "dec{$kcs} = $&qd"
+      echo "vd{$kcs}_mv = $&vdm"
     end
     let okpre = (want * (qa lt 0.1*vddc)) + ((1 - want) * (qa gt 0.9*vddc))
     let okpost = (want * (qb3 gt 0.9*vddc)) + ((1 - want) * (qb3 lt 0.1*vddc))

@@ -2,8 +2,11 @@
 * IBIAS takes the 2 uA bench current into a long-channel NMOS diode (VBN, the sink gates). A PMOS diode
 * fed from a VBN mirror gives VBP (preamp tail and trim DAC). A narrow NMOS diode stacked on a sink
 * replica gives VBNC (the cascode gates), so the sinks' drains sit a little above saturation.
-* Each bias node leaves through a kit rhigh resistor onto a kit MIM capacitor: VBN and VBNC to VSS, VBP to
-* VDD, so that supply ripple moves VBP with VDD and the sinks' gates stay still.
+* VBN and VBNC leave through a kit rhigh resistor onto a kit MIM capacitor to VSS, so that the sinks' and
+* cascodes' gates stay still under supply ripple. VBP has no rhigh: the PMOS diode's own node carries a
+* kit MIM capacitor to VDD (with the tail's and the trim DAC's gates), so that supply ripple moves VBP
+* with VDD and the PMOS sources' VSG holds; an RC on VBP made start-up too slow (Design failures: start-up
+* took 3.2 us).
 * A start-up kick: while VBP still sits near VDD (its many DAC gates, about 3 pF, hold it there), a
 * detector PMOS on VBP is off, so an NMOS pulls VBP down hard; once VBP's VSG passes about 80 % of its
 * final value, the detector turns the kick off and the VBP diode settles the rest.

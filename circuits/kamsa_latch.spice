@@ -10,13 +10,27 @@
 * strobe's high phase. The StrongARM is then precharged again about 0.3 ns after its decision, instead
 * of resting 25 ns with both input devices in full inversion (VDS = 0, about 13 fF/um2 of gate).
 * So the preamplifier's outputs see the input pair off (drains at VDD, common source floating) for
-* almost all of each cycle, and the charge the pair draws at the decision is returned at the reset
-* (kickback integrates to about zero). A strobe that never decides is reset by STROBE going low, as in
-* a plain StrongARM.
+* almost all of each cycle. A strobe that never decides is reset by STROBE going low, as in a plain
+* StrongARM.
+*
+* Input isolation: the pair's gates GP/GN are not the pins. A small PMOS switch joins each pin to its
+* gate while the StrongARM rests, and opens (ISB high) on the same edge that starts the evaluation; it
+* closes again only after the reset (F delayed by two slow inverters, FD). The pair's channel charge at
+* the decision (an estimate: about 20 fC a side as its drains and source fall to 0 V) is then drawn
+* from GP/GN alone and returned to them at the reset, and the pins see the switches' own charge only.
+* Without the switches the pins gave that charge and the source resistance refilled part of it during
+* the evaluation; the reset then left the refill on the pins (47 mV at tt, settling with the pins' 6 ns
+* time constant). While isolated, a gate's charge is conserved, so it droops as the pair's channel
+* forms: a 10 fF MIM capacitor on each gate holds it up (in a balanced evaluation of the whole path at
+* tt, 6 fF let the gates droop from 1.03 V to 0.47 V, which slowed the regeneration).
+* Measured with benches/latch.sp (36 mV alternating in sign, 200 kOhm and 20 fF an input; schematic),
+* kickback and its settling to 1 mV: 9.4 mV, 3.3 ns at tt; 7.0 mV, 2.4 ns at slow; see Block benches
+* for fast and for the figures before the isolation (401 mV, 26.4 ns at tt).
 *
 * Nodes: SB = STROBE inverted, CK = STROBE buffered, EN = evaluation enable (NOR of SB and F),
-* CS = common source of the pair, X/Y = pair drains, OM/OP = StrongARM outputs (precharged high; OM falls
-* when INP > INN), NA/NB = SR latch (NA = 1 after OM fell), OMB/OPB = OM/OP inverted, FB/F = flag and its
+* GP/GN = the pair's gates behind the isolation switches, ISB = isolation (high: switches open), FD = F
+* delayed, CS = common source of the pair, X/Y = pair drains, OM/OP = StrongARM outputs (precharged
+* high; OM falls when INP > INN), NA/NB = SR latch (NA = 1 after OM fell), OMB/OPB = OM/OP inverted, FB/F = flag and its
 * inverse.
 * Sizes are in um; bulk of every NMOS at VSS, of every PMOS at VDD. No wire loads are estimated here:
 * this is the schematic of the block (a drawn layout would add them).
@@ -35,6 +49,22 @@ XE2P EN SB EN1 VDD sg13_lv_pmos w=1.5u l=0.13u ng=1       ; SB (the timed input)
 XE1N EN F VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1        ; F high ends the evaluation
 XE2N EN SB VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1       ; STROBE low resets
 
+* --- input isolation: ISB = NOR(SB, FD) rises with EN and falls one slow inverter pair after F -------
+* PMOS switches (the pins sit at VDD - 0.1 to VDD - 0.25 V, where an NMOS does not conduct), small: a
+* few kOhm against the preamplifier's 190 kOhm, and little channel charge at each edge
+XIP INP ISB GP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1      ; pin INP to the gate GP while ISB is low
+XIN INN ISB GN VDD sg13_lv_pmos w=0.3u l=0.13u ng=1      ; pin INN to the gate GN, as XIP
+XCHP GP VSS cap_cmim w=2.5u l=2.5u                       ; about 10 fF: holds GP up while isolated (see the header)
+XCHN GN VSS cap_cmim w=2.5u l=2.5u                       ; GN's twin of XCHP
+XI1P ISB1 FD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       ; NOR series pull-up: ISB rises (switches open) as SB falls
+XI2P ISB SB ISB1 VDD sg13_lv_pmos w=1u l=0.13u ng=1       ; SB next to the output, as in EN's NOR
+XI1N ISB FD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; NOR pull-down: ISB falls (switches close) once FD rises
+XI2N ISB SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1      ; STROBE low closes the switches
+XD1N FDB F VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1        ; delay of F: L = 0.5 um, the reset (about 0.3 ns) ends first
+XD1P FDB F VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+XD2N FD FDB VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+XD2P FD FDB VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+
 * --- StrongARM ------------------------------------------------------------------------------------
 * Tail: a long, narrow switch that limits the current to about 25 uA, so that the pair works near
 * moderate inversion (gm/ID about 12 /V) rather than at the 0.6 V overdrive that the 1 V input common
@@ -43,10 +73,10 @@ XMT CS EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 * Input pair: W*L = 2.5 um2 a side gives 3.9 mV*um/sqrt(2.5 um2) * sqrt(2) = 3.5 mV sigma, the main part
 * of the 5 mV latch budget. Two fingers a side (separate instances, each its own mismatch draw) for a
 * common-centroid layout. L = 0.5 um (not minimum) keeps DIBL from turning the X/Y swing into offset.
-XM1A X INP CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
-XM1B X INP CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
-XM2A Y INN CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
-XM2B Y INN CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+XM1A X GP CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+XM1B X GP CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+XM2A Y GN CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
+XM2B Y GN CS VSS sg13_lv_nmos w=2.5u l=0.5u ng=1
 * Cross-coupled NMOS: W*L = 0.4 um2 (8.7 mV sigma as a pair), divided by the pair's gain of about 6
 XM3 OM OP X VSS sg13_lv_nmos w=0.8u l=0.3u ng=1
 XM4 OP OM Y VSS sg13_lv_nmos w=0.8u l=0.3u ng=1

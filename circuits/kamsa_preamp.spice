@@ -12,7 +12,10 @@
 XMT S VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 * input pair: 2 uA a side at gm/ID 28 (IC about 0.15); W/L 60 with L = 1.3 um gives WL = 101 um2 a side
 * (0.3 mV of offset for the pair); n-well on VDD raises |VT| so that the pair keeps VSD >= 130 mV at CM 0 V.
-* Two instances a side for a common-centroid layout (ABBA).
+* Two instances a side for a common-centroid layout (ABBA). Measured in the column at tt (make
+* trimripple, DC, schematic): gm 58.7 uS a side, gm/ID 29, gain 12.6, so one trim LSB (15.3 nA) is
+* 0.26 mV at the input. The trip-point searches through the latch (python -m kamsa.trim lsb, not rerun
+* with this netlist) recorded 0.33 mV; the difference is not explained yet.
 XM1A FN INP S VDD sg13_lv_pmos w=39u l=1.3u ng=4
 XM1B FN INP S VDD sg13_lv_pmos w=39u l=1.3u ng=4
 XM2A FP INN S VDD sg13_lv_pmos w=39u l=1.3u ng=4
@@ -28,8 +31,8 @@ XM6 OUTN VBNC FN VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XM7 OUTP CMG VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1
 XM8 OUTN CMG VDD VDD sg13_lv_pmos w=0.6u l=4u ng=1
 * CM reference: a triode PMOS (gate on VSS) over a 0.5 uA sink sets VREF about 0.2 V under VDD; it tracks
-* the loads' mobility, so the loads' VSD and the gain hold over temperature. 0.5/16 um, drawn as two
-* 0.5/8 um devices in series (the kit's devices stop at L = 10 um).
+* the loads' mobility, so the loads' VSD and the gain hold over temperature. 0.5/14 um, drawn as two
+* 0.5/7 um devices in series (the kit's devices stop at L = 10 um).
 XMR1 RM VSS VDD VDD sg13_lv_pmos w=0.5u l=7u ng=1
 XMR2 VREF VSS RM VDD sg13_lv_pmos w=0.5u l=7u ng=1
 XMRS XR VBN VSS VSS sg13_lv_nmos w=1.1u l=6u ng=1

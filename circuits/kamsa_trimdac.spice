@@ -26,6 +26,17 @@
 * folding node that no enabled unit feeds is 0.025 nA (0.05 nA worst of 20 seeds), against 16 nA
 * for 1 LSB.
 *
+* Balance of the folding nodes: each unit's drain node carries its junction to the n-well (VDD) and its
+* gate-drain capacitance (VBP follows VDD), about 0.3 fF a unit (an estimate), and the enabled units'
+* drain nodes hang on one folding node only. Under supply ripple that gave an input-referred error that
+* grew with the code: the units' own coupling, and the common-mode bounce of FP/FN (the pair's and the
+* tail's junctions to VDD) turned differential by the unequal load. So every unit has a dummy drain: one
+* device of the unit's drain size with gate and source on VDD (no current), switched to the other
+* folding node whenever the unit is switched to one, and to DUMP with it. FP and FN then carry equal
+* capacitance and equal coupling to VDD at every code. Measured with make trimripple (tt, 60 mVpp 33 MHz
+* ripple, schematic): input-referred error at code 31 in the vote 31 uV with the dummies, 480 uV without
+* (code 9: 8.7 and 171 uV); see Block benches, trim error under supply ripple.
+*
 * Digital inputs are CMOS levels (kit buffers outside); the complements are made here by the block's
 * own inverters, and the steering gates by NOR2 gates (all hand-written from sg13_lv devices).
 *
@@ -119,6 +130,67 @@ XSD4 B4 TM4B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
 XSPH BH GPH FP VSS sg13_lv_nmos w=0.3u l=0.13u
 XSNH BH GNH FN VSS sg13_lv_nmos w=0.3u l=0.13u
 XSDH BH THB DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* --- dummy drains: one a unit (and one for the half unit), each the unit's drain device with gate and
+*     source on VDD; switched to the folding node opposite to its unit's, so that FP and FN carry equal
+*     loads at every code ---
+* bit 0: 1 dummies
+XDU0_0 DB0 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* bit 1: 2 dummies
+XDU1_0 DB1 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU1_1 DB1 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* bit 2: 4 dummies
+XDU2_0 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU2_1 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU2_2 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU2_3 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* bit 3: 8 dummies
+XDU3_0 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_1 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_2 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_3 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_4 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_5 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_6 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU3_7 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* bit 4: 16 dummies
+XDU4_0 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_1 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_2 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_3 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_4 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_5 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_6 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_7 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_8 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_9 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_10 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_11 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_12 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_13 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_14 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+XDU4_15 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* half unit: its drain device is the unit's, so one dummy
+XDUH DBH VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+* dummy switches, the steering switches' size: into FP while the unit feeds FN, and the reverse
+XTP0 DB0 GN0 FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTN0 DB0 GP0 FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTD0 DB0 TM0B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP1 DB1 GN1 FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTN1 DB1 GP1 FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTD1 DB1 TM1B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP2 DB2 GN2 FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTN2 DB2 GP2 FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTD2 DB2 TM2B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP3 DB3 GN3 FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTN3 DB3 GP3 FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTD3 DB3 TM3B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP4 DB4 GN4 FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTN4 DB4 GP4 FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTD4 DB4 TM4B DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTPH DBH GNH FP VSS sg13_lv_nmos w=0.3u l=0.13u
+XTNH DBH GPH FN VSS sg13_lv_nmos w=0.3u l=0.13u
+XTDH DBH THB DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * --- dump: NMOS diode 0.5u/2u in weak inversion: 4 to 35.5 units give DUMP = 0.11 to 0.25 V at
 *     fast, 0.22 to 0.33 V at tt, 0.32 to 0.41 V at slow ---

@@ -116,8 +116,15 @@ def seeds(text):
 
 
 def run_seed(where, seed, out):
-    """Run the bench at one seed; returns (figures, 63 currents). Raises on any failure."""
-    text = spice.run(DECK, where, Path(out) / f"s{seed}", seed=seed)
+    """Run the bench at one seed; returns (figures, 63 currents). Raises on any failure.
+
+    A run that fails is run once more with the bench's retry (more Newton iterations a point, for a
+    sweep that does not converge); the retry is announced on stderr, and its failure is final."""
+    try:
+        text = spice.run(DECK, where, Path(out) / f"s{seed}", seed=seed)
+    except spice.SimError as error:
+        print(f"# seed {seed}: {error}; running it again with retry = 1", file=sys.stderr)
+        text = spice.run(DECK, where, Path(out) / f"s{seed}-retry", seed=seed, params=[("retry", 1)])
     figs = spice.figures(text)
     return figs, currents(figs)
 
