@@ -68,7 +68,7 @@ ripple-phases: venv cosim
 	$(PY) -m kamsa.ripple_phases --jobs $(JOBS)
 
 # --- tests -------------------------------------------------------------------------------------
-test: venv cosim
+test: venv cosim layout
 	$(PY) -m pytest -q tests
 
 # --- not built yet -----------------------------------------------------------------------------

@@ -5,7 +5,8 @@
 * TM0..TM4 from outside, through kit buffers; DOUT = 1 means BL above BLREF at the strobe.
 *
 * The capacitors C* below are estimated wire loads, not devices: about 0.2 fF/um of Metal2 over the
-* lengths that a compact floorplan gives each net. They go once the core is drawn and extracted.
+* lengths that a compact floorplan gives each net between the blocks. The routes inside the drawn blocks
+* are in their extracted netlists; these, between the blocks, stay until the column is drawn.
 .include kamsa_bias.spice
 .include kamsa_preamp.spice
 .include kamsa_trimdac.spice

@@ -53,6 +53,9 @@ XMOX CMO X VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XMOY Z Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1
 XMZ Z Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XMOZ CMO Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-* dominant pole of the CM loop on CMO, to VDD so that the loads' VSG holds under supply ripple
-XCG CMO VDD cap_cmim w=10u l=10u
+* dominant pole of the CM loop on CMO, to VDD so that the loads' VSG holds under supply ripple. 26 x 26 um
+* (about 1 pF): at 10 x 10 um the loop's phase margin fell to 10 deg at ss, 1.08 V, 105 C and 17 deg at ff,
+* 1.08 V, 105 C (its gain rises to 38 dB there); 20, 24 and 28 um gave 44, 53 and 60 deg at ss 105 C and
+* 52, 61 and 67 deg at ff 1.08 V (benches/cmfb.sp, schematic). 26 um keeps the start-up at 1.21 us (slow).
+XCG CMO VDD cap_cmim w=26u l=26u
 .ends kamsa_preamp

@@ -80,7 +80,7 @@ def block():
         pmos(4, 1, 1, 'Y', 'Y', 'VDD'),                            # XMY
         ntap(),
     ])
-    b.row('x', [cmim('CMO', 'VDD', 10, 10)])
+    b.row('x', [cmim('CMO', 'VDD', 26, 26)])
     b.order = {1: ['-a', 'OUTP', '-b', 'OUTN', '-c'], 2: ['-a', 'FP', '-b', '-c', 'FN', '-d'],
                3: ['-a', 'OUTP', '-b', 'OUTN', '-c']}
     b.equal = [['FP', 'FN'], ['OUTP', 'OUTN']]
