@@ -125,15 +125,28 @@ def main(argv=None):
     parser.add_argument("--lengths", default="0.13 0.5 2")
     parser.add_argument("--no-latch", action="store_true", help="leave out the StrongARM delay table")
     args = parser.parse_args(argv)
-    lengths = [float(word) for word in args.lengths.split()]
+    try:
+        lengths = [float(word) for word in args.lengths.split()]
+    except ValueError:
+        lengths = []
+    if not lengths or any(not 0.13 <= length <= 10 for length in lengths):
+        print(f"error: --lengths {args.lengths!r} is not a list of lengths from 0.13 to 10 um", file=sys.stderr)
+        return 2
+    steps = 2 * len(lengths) + (0 if args.no_latch else 1)
+    step = 0
     for kind in ("nmos", "pmos"):
         for length in lengths:
+            step += 1
+            print(f"[{step}/{steps}] {kind} L = {length:g} um: sweeping VGS at {args.corner} ...", flush=True)
             rows = sweep(args.corner, kind, length)
             peak = max(row[2] for row in rows)
-            print(f"{kind} L = {length:g} um: {len(rows)} points, peak gm/ID {peak:.1f} /V -> {table_path(args.corner, kind, length)}")
+            print(f"{kind} L = {length:g} um: {len(rows)} points, peak gm/ID {peak:.1f} /V -> {table_path(args.corner, kind, length)}",
+                  flush=True)
     if not args.no_latch:
         from kamsa import latch_table
         out = spice.ROOT / "build" / "tables" / args.corner / "strongarm_delay.csv"
+        print(f"[{steps}/{steps}] StrongARM delay table from the latch's block bench (the longest step, several "
+              "minutes) ...", flush=True)
         latch_table.main(["--corner", args.corner, "--out", str(out)])
     return 0
 

@@ -45,3 +45,10 @@ def test_offset_refuses_a_supply_or_temperature(capsys, monkeypatch):
     assert sim.main(["--bench", "offset", "--vdd", "1.2"]) == 2
     assert sim.main(["--bench", "offset", "--temp", "300"]) == 2
     assert sim.offset_limit() == 1.2
+
+
+@pytest.mark.parametrize("lengths", ["0.13 x", "", "0.05", "12"])
+def test_tables_refuse_a_garbled_or_out_of_range_length(lengths, monkeypatch):
+    from kamsa import tables
+    monkeypatch.setattr(tables, "sweep", lambda *args: pytest.fail("no sweep may run"))
+    assert tables.main(["--lengths", lengths, "--no-latch"]) == 2

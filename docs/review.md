@@ -11,7 +11,37 @@ means a row of `signoff run signoff/kamsa.toml`; figures come from the schematic
 | DR2 | supply ripple error enters twice, in the trim and in the read | ripple bench: calibration and 100 reads under the ripple, with the phase drawn from each sample's seed (row `ripple`). | Built; runs in CI (5 samples, 1.11 and 1.29 V, three corners): no failure in any of the 30 runs of the sign-off run of this work (schematic). Not built: the make target that runs all 20 phases, and a margin figure on each plateau (pending). |
 | DR3 | no settling strobe at the switch-over from calibration to reads | FSM: cal drops on the final code's edge and done rises one strobe later. The path and ripple benches count the first read after done, at CM 0.35 V. | Built. The path is met at typical, slow and fast without mismatch (the path rows of the sign-off run, schematic). |
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
-| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. Carry DNL, worst of 20 seeds: 0.12 LSB at tt, 0.15 at slow, 0.10 at fast (limit 0.25); unit sigma 1.05 % at tt (budget 1.5 %). Run by hand, outside CI. The model's count of wrong votes is not built. |
+| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md): carry DNL 0.123 LSB at tt, 0.149 at slow, 0.103 at fast (limit 0.25); unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Outside CI. The model's count of wrong votes is not built. |
 | DR6 | CI time budget did not close | The README records the time of each bench and of the whole CI run. | Recorded; see the README. The aim of 30 minutes is not met yet (pending). |
 | DR7 | supply-rejection bench cannot resolve a good sample | psrr bench: each trip point is refined to 2 uV by a fine ramp across the coarse ramp's bracketing step; below that it prints the bound (as_printed). tests/test_trim.py covers a known change, both orders, and zero. | Built; runs in CI. The path shows decision memory: near the trip point its decisions alternate over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V; the trip point is the band's centre (kamsa/offset.py, tests/test_offset.py), and the fine ramp spans the band, run again wider while it does not end in steady decisions (kamsa/trim.py, tests/test_trim.py). |
 | DR8 | a held output hides missing decisions and gives no decision time | Reads alternate +3 and -3 mV on every strobe. kamsa/reads.py checks that each read toggles DOUT to the expected level within 3 ns. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign and garbled files. The path bench prints errors and t_dec_ns. | Built. |
+
+
+## Repairs of the review of the first whole path (R1 to R13)
+
+A review of the sign-off of the whole path on schematic transistors found thirteen faults. Each row
+names the test or run that closes it. "Schematic" and "extracted" say which netlists a figure comes
+from; kamsa.toml simulates the drawn kamsa_preamp and kamsa_bias extracted (capacitance only) and the
+other blocks as schematics.
+
+| ID | finding | test or run | status |
+|---|---|---|---|
+| R1 | the trim current moved with VDD while the sinks' mismatch that it cancels did not: about 0.024 mV of error per LSB under the 60 mVpp ripple | `make trimripple` (benches/trimripple.sp, kamsa/trimripple.py, tests/test_trimripple.py), tt, schematic: code 31 gave 480 uV in the vote and 479 uV in the read before, 30.7 and 30.8 uV after; code 9 171 and 8.5 uV. The cause was not VBP (an ideal VBP still gave 759 uV) but the enabled units' drains loading one folding node only; each unit now has a dummy drain switched to the other node (kamsa_trimdac) | Closed by the run (docs/blocks.md). R2's planted rows run the whole path at codes -31 and +19 under the ripple. |
+| R2 | no sample reached the upper DAC bits | own rows with a planted DC current out of FP (IPLANT in benches/trip.sp; kamsa/trim.py, kamsa/shift.py): offset_planted_*, headroom_*_planted_*, ripple_planted_*, supply_shift_slow and _fast, -31 units at slow and +20 at fast | Built; rows of `signoff run signoff/kamsa.toml`. Single runs before the whole CI run (`signoff sim ... --at plant_lsb=...`, extracted preamplifier and bias): offset after trim 0.076 mV at slow (code -31) and 0.121 mV at fast (code 19); pair VSD 369 and 152 mV; ripple at slow 1.11 V 0 failures; shift at fast 1.29 V 0 failures. |
+| R3 | decision memory: decisions alternated over 50 to 100 uV near the trip point; the latch's kickback (390 mV) settled in 27.7 ns against 20 ns | latch: PMOS isolation switches open from evaluation until after reset, with 10 fF on each isolated gate (kamsa_latch); benches/latch.sp: kickback 9.4 / 7.0 / 12.5 mV settled to 1 mV in 3.3 / 2.4 / 5.3 ns (tt / slow / fast, schematic). The offset bench prints band_uv, the trip point approached from below minus from above (kamsa/trim.py, tests/test_trim.py); own row band, at most 20 uV at every corner | The kickback is met. The band is not: 62.5 uV at tt and 97.5 uV at fast in single planted runs with the new latch (pending: band). The latch's own offset bench shows no band any more (`make latch-offset`, 10 seeds at tt: every trip one 1 mV step), so the memory left lies in the path, not in the latch alone. |
+| R4 | size comments that disagreed with their devices | circuits/kamsa_preamp.spice: XMR1/XMR2 0.5/7 um each; kamsa_bias's header no longer claims an rhigh on VBP; the pair's gm/ID measured 29 at DC in the column (make trimripple: gm 58.7 uS a side, gain 12.6, one LSB 15.3 nA = 0.26 mV); kamsa/trim.py: LSB 0.26 mV (python -m kamsa.trim lsb, no mismatch: 0.194 / 0.260 / 0.343 mV at slow / tt / fast) | Corrected from the measured figures. The review's 0.33 mV at typical matches the fast corner's step, not the typical one; the gm/ID of about 23 was not found (29 measured). |
+| R5 | reads alternated +3 and -3 mV, the one pattern that decision memory helps | benches/gen_stim.py: a seeded pseudo-random sign sequence with runs of up to four (tests/test_gen_stim.py); kamsa/reads.py checks the toggle and its time on every read whose sign changes, and the held level on the others (tests/test_reads.py, the branch "held after a correct read of the other sign" included) | Closed by the tests; path, ripple and shift use it. |
+| R6 | DOUT unloaded in trip, startup, noise and headroom; noise bench's 1 kOhm bitlines; cmfb without input wire loads | DOUT drives a kit buffer in trip.sp, startup.sp, noise.sp and headroom.sp, and the latch's Q in cmfb.sp; noise, startup and cmfb take the bitline's 10 kOhm onto 100 fF; cmfb has CWINP/CWINN | Closed. noise 0.234 mV at fast, cmfb 52.3 deg at fast, startup 0.91 us at slow (single runs, schematic, before the CM capacitor grew). |
+| R7 | calibration and the trip ramps ran as separate processes sharing a sample only through netlist order | kamsa/trim.py runs calibration and every search in one ngspice process a sample (pipe mode: pause at DONE, hold the code with alter; tests/test_trim.py) | Closed. |
+| R8 | path_post printed errors = 0 when DONE never rose or reads came up short | kamsa/path_post.py counts every missing read as an error (tests/test_path_post.py) | Closed by the tests. |
+| R9 | the start-up measurement took its final values from wherever a cut-short record ended | kamsa/settle.py requires the deck's stop time (--stop); tests/test_settle.py: a node drifting 2.4 mV/us gives 3.0 us from the whole record, and the same record cut at 2.5 us on a row boundary is refused | Closed by the test. |
+| R10 | the project's log check was a near copy of the sign-off command's own | kamsa/spice.py: LOG_RULES and check_log in the project's own terms: any error, any ignored line, any undefined parameter, any failed measure, every expected figure present (tests/test_spice_log.py runs a small faulty deck for each) | Closed by the tests. |
+| R11 | the psrr bench never checked the supply it simulated | kamsa/trim.py prints vdd_lo_v and vdd_hi_v, the mean of v(vdd) over each search, and fails beyond 1 mV of the set value (tests/test_trim.py) | Closed by the tests. |
+| R12 | missing tests | tests/test_trim.py and tests/test_offset.py: the worst of three common modes in both orders and its sign; idd's sign and scale (tests/test_deck_figures.py); headroom's minimum of two sides in both orders; tests/test_noise.py: the noise bench's own measurement section on a stand-in of known noise (sqrt(2kT/C)/12 = 7.58 uV), and the kit's rppd, rhigh and rsil giving 4kTR in .noise; the read checker's "held after a correct read of the other sign" (tests/test_reads.py) | Closed by the tests. |
+| R13 | make sim could not show a trim; no range checks; make tables silent | `make sim SEED=N` (one mismatch sample; at tt, seed 3: code -6, every path row met); `make offset CORNER= SEED=` prints the offset before and after trim with the row's limit and a verdict; each figure with its meaning, limit and verdict; VDD, T outside the specification and a garbled L or seed refused at once with one line (tests/test_sim.py) | Closed; `make tables` prints each step as it starts (kamsa/tables.py) and refuses lengths outside 0.13 to 10 um. |
+
+The layout: kamsa_preamp (ABBA pair with dummies, sinks interleaved, FP/FN equal and apart), kamsa_bias
+and kamsa_latch (mirrored halves) are drawn by layout/draw.py, each DRC clean and LVS matched in its
+configuration of kind analog (`signoff run signoff/kamsa_preamp.toml`, kamsa_bias.toml,
+kamsa_latch.toml); the project's own LU.b and wide-spacing check (kamsa/rules.py, tests/test_rules.py)
+finds no violation in any of them. The drawn latch misses its decision-time budget (pending).
