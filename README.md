@@ -5,8 +5,11 @@ SG13G2, built from sg13_lv devices. It resolves a 3 mV bitline difference at bit
 0.35 V down to 0 V, on a 1.08 to 1.32 V supply and from -40 to 105 C, and decides on each strobe of a
 20 MHz clock. At every power-up it trims its own offset with a 6-bit signed current DAC at the
 preamplifier's folding nodes, set by a SAR state machine from majority-of-three votes, while the CPU
-switches on the same rail. This is a first cut: every block is transistors (hand-written SPICE) and the
-FSM is synthesisable SystemVerilog; nothing is drawn yet.
+switches on the same rail. Every block is transistors (hand-written SPICE) and the FSM is synthesisable
+SystemVerilog. The core is drawn: kamsa_preamp, kamsa_bias and kamsa_latch (`make layout`, one gdstk
+script on the kit's PCells), each DRC clean and LVS matched; the sign-off of the whole path simulates the
+drawn preamplifier and bias block extracted, and the latch's schematic (its drawn version is still too
+slow: see signoff/pending). The trim DAC and the calibration switches are not drawn yet.
 
 ## Block diagram
 
@@ -68,24 +71,40 @@ item is on signoff/pending, which also lists every part not built yet. Nothing h
 
 ## Commands
 
+    make test                             # the project's own tests (the README's test command); draws the core first
     make sim                              # the whole path at typical (CORNER=tt; VDD and T from the corner)
-    make sim CORNER=slow VDD=1.08 T=-40   # at another corner, supply or temperature
-    make test                             # the project's own tests (the README's test command)
+    make sim CORNER=slow VDD=1.08 T=-40   # at another corner, supply or temperature (within the specification)
+    make sim SEED=3                       # on one mismatch sample: the trim then has an offset to cancel
+    make offset CORNER=slow SEED=2        # the offset before and after the trim, on one sample
+    make layout                           # draws kamsa_preamp, kamsa_bias, kamsa_latch into build/layout/
+    make layout-png                       # the layouts' pictures in docs/
 
-Both install what they need on a fresh machine: a venv (.venv) with numpy, scipy, pytest, gdstk and
-matplotlib, and the FSM as a Verilator library for ngspice's d_cosim, built with ngspice's vlnggen
-(build/cosim/). Other targets: `make tables L="0.13 0.5 2"` (gm/ID tables of sg13_lv nmos and pmos, and
-the StrongARM delay table from the latch's block bench, under build/tables/), `make size` (each device's
-W, L and gm/ID from circuits/targets.toml; tests/test_sizes.py holds the netlists to it). `make layout`,
-`make mc` and `make datasheet` are not built yet: they stop with a message and exit 2.
+Each figure that make sim and make offset print comes with its meaning, its limit and a verdict; a
+supply or temperature outside the specification, a garbled L or a seed that is no sample is refused at
+once with one line. They install what they need on a fresh machine: a venv (.venv) with numpy, scipy,
+pytest, gdstk and matplotlib, and the FSM as a Verilator library for ngspice's d_cosim, built with
+ngspice's vlnggen (build/cosim/). PDK_ROOT must name the folder that holds ihp-sg13g2: unset, make and
+CI stop with an error.
+
+Outside CI, with records in docs/: `make tables L="0.13 0.5 2"` (gm/ID tables and the StrongARM delay
+table, build/tables/), `make size` (each device's W, L and gm/ID from circuits/targets.toml;
+tests/test_sizes.py holds the netlists to it), `make trimripple` (the trim's error under supply ripple
+at codes 0, 9 and 31), `make dac` (the DAC's steps and carry DNL over 20 seeds), `make latch-offset`
+(the latch's own offset over seeds), `make crossings` (each block's shortest bench at the corners
+between and beyond sign-off's three: docs/crossings.md) and `make ripple-phases` (the ripple bench at 20
+phases of the ripple at slow 1.11 V and fast 1.29 V, with the read margin on each plateau). `make mc`
+and `make datasheet` are not built yet: they stop with a message and exit 2.
 
 The project needs these tools of the machine: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus
-Verilog, the IHP SG13G2 kit under $PDK_ROOT, python3 with venv, and `signoff`, the project's sign-off
-command. `signoff run signoff/kamsa.toml` runs every bench at the typical, slow and fast corners, with
-mismatch samples where the rows ask, and holds each figure to the specification. Its last line is the
-verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, signoff/pending, which also lists every part of the specification not built yet. `.ci/run`
-installs, runs `make test`, then `signoff run` on each configuration in signoff/.
+Verilog, KLayout's Python module ($PYTHON_EXE, for the kit's PCells), the IHP SG13G2 kit under
+$PDK_ROOT, python3 with venv, and `signoff`, the project's sign-off command. `signoff run
+signoff/kamsa.toml` runs every bench at the typical, slow and fast corners, with mismatch samples where
+the rows ask, and holds each figure to the specification; signoff/kamsa_preamp.toml, kamsa_bias.toml
+and kamsa_latch.toml sign off each drawn block (DRC, LVS, extraction, one row on the block alone and the
+project's own LU.b and wide-spacing check). The last line of each is the verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending,
+which also lists every part of the specification not built yet. `.ci/run` installs, runs `make test`,
+then `signoff run` on each configuration in signoff/, and prints the pending list.
 
 ## Use
 
@@ -131,6 +150,8 @@ deck took 99 minutes (docs/failures.md). `make sim` takes about 3 minutes a corn
 
 ## Documents
 
-docs/review.md is the design-review table (DR1 to DR8, with the test or run that shows each);
+docs/review.md is the design-review table (DR1 to DR8 of the plan's review and R1 to R13 of the review of
+the first whole path, with the test or run that shows each); docs/layout.md the drawn core; docs/blocks.md
+and docs/crossings.md the block benches' records;
 doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps each design
 failure met, with its cause and fix.
