@@ -139,6 +139,14 @@ concatenation. Fix: tests/tb_kamsa_cal.sv reduces the ten outputs with XOR and c
 **The DAC bench's operating point fell back to slow gmin stepping.** Fix: itl2 = 8 in benches/dac.sp,
 which converges sooner with the same figures.
 
+**CM loop's phase margin 8 to 33 deg at the hot crossings.** `make crossings` (schematic) gave 8.2 deg at
+ss 1.08 V 105 C, 18.8 deg at ff 1.08 V 105 C and 32.7 deg at fs 105 C, against 45 deg; the extracted
+preamplifier gave 6.4 deg at ss 105 C. Cause: the loop's gain rises to 38 dB there (30 dB at the sign-off
+corners), so its crossover moves up towards the outputs' pole, with the dominant pole on CMO (XCG, 10 x
+10 um) unchanged. Fix: XCG 26 x 26 um (about 1 pF); 20, 24 and 28 um gave 44, 53 and 60 deg at ss 105 C
+(schematic, benches/cmfb.sp). Extracted: 51.6 deg at ss 105 C and 59.3 deg at ff 1.08 V 105 C; start-up
+1.21 us at slow (was 0.91 us). The two crossings are own rows of kamsa.toml now.
+
 ## Layout
 
 Figures in this section come from the extracted layouts (`signoff extract` and `signoff run` on

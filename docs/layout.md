@@ -33,11 +33,12 @@ docs/layout_latch.png and docs/layout_bias.png from them.
 
 ## Floorplans
 
-kamsa_preamp (73.7 um x 76.0 um; 5264 um2 as signoff's lvs measures it), rows from the bottom:
+kamsa_preamp (73.7 um x 92.0 um; 6412 um2 as signoff's lvs measures it), rows from the bottom:
 CM amplifier's sinks, pairs and mirror with the CM reference sink; the sinks M3/M4 as six single
 fingers interleaved A B A | B A B between dummies, with the cascodes M5/M6 in the middle; the input pair
 as ABBA (M1A M2A | tie | M2B M1B) between dummies, then the tail; the loads M7/M8 between dummies, the CM
-reference and the CM amplifier's PMOS; the CM loop's MIM on top. The sinks cannot be exactly
+reference and the CM amplifier's PMOS; the CM loop's MIM (26 x 26 um, grown from 10 x 10 um for the CM
+loop's phase margin at the hot crossings: docs/failures.md) on top. The sinks cannot be exactly
 common-centroid in one row with three fingers a side (their centroids lie one finger pitch apart); the
 pair is. FP and FN meet in one channel (pair drains down, sink drains and cascode sources up), on tracks
 of equal length with two empty slots between them and one outside each; OUTP and OUTN likewise. Dummies
@@ -70,7 +71,7 @@ minute on this machine (DRC 16 to 27 s, LVS and extraction about 2 s, the block 
 
 | block | drc (kit deck) | lvs | wiring (signoff pex) | block row | verdict |
 |---|---|---|---|---|---|
-| kamsa_preamp | no violation | 28 devices, 13 ports match | 226 fF | preamp_gain 11.93 to 13.44 V/V (limits 10, 20) | PASS |
+| kamsa_preamp | no violation (again with the 26 um MIM) | 28 devices, 13 ports match (again with the 26 um MIM) | 226 fF (10 um MIM) | preamp_gain 11.93 to 13.44 V/V (limits 10, 20) | PASS |
 | kamsa_latch | no violation | 62 devices, 7 ports match | 212 fF | latch_t_dec 1.67 (fast) to 3.00 ns (slow), limit 1.5 ns: missed | FAIL |
 | kamsa_bias | no violation | 18 devices, 6 ports match | 125 fF | bias_startup 0.85 to 0.91 us (limit 2 us) | PASS |
 
