@@ -147,6 +147,25 @@ corners), so its crossover moves up towards the outputs' pole, with the dominant
 (schematic, benches/cmfb.sp). Extracted: 51.6 deg at ss 105 C and 59.3 deg at ff 1.08 V 105 C; start-up
 1.21 us at slow (was 0.91 us). The two crossings are own rows of kamsa.toml now.
 
+**Trim error grew with the code under supply ripple: 0.48 mV at code 31 (tt, `make trimripple`).** The
+enabled units' drain nodes loaded one folding node only, so their coupling to VDD and the folding nodes'
+common-mode bounce became a differential error that grew with the code. VBP was not the cause: with an
+ideal VBP the error at code 31 was still 759 uV (with the former latch as the load). Fix: each unit has a
+dummy drain switched to the opposite folding node, so that the load is equal at every code; now 31 uV
+at code 31 (docs/blocks.md).
+
+**Latch kickback of 401 mV that settled to 1 mV in 26.4 ns (tt; budget 20 ns).** The input pair's channel
+charge came from the input pins, and the reset left part of the refilled charge on them. Fix: PMOS
+isolation switches that open from the start of evaluation until after the reset, with 10 fF of MIM on
+each isolated gate: 9.4 mV settled in 3.3 ns (benches/latch.sp).
+
+**Isolated gates drooped and the path stopped with "timestep too small" at reltol 1e-3.** With 6 fF and
+0.15 um switches the gates drooped to 0.47 V in a balanced evaluation. Fix: 10 fF and 0.3 um switches;
+the path runs at the three corners.
+
+**The DAC's sweep did not converge at slow, seed 18.** Fix: `make dac` reruns a failed seed once with
+itl2 = 50, and says so.
+
 ## Layout
 
 Figures in this section come from the extracted layouts (`signoff extract` and `signoff run` on
@@ -184,3 +203,25 @@ are spread. In the column at slow (a trial configuration naming the three layout
 --corner slow`), it gave t_decide 3.02 ns (limit 3) and 16 late reads. Not fixed: the StrongARM and its
 SR latch need a layout without channels (shared diffusion, Metal1 and Metal2 inside each half). Until
 then signoff/kamsa.toml simulates the latch's schematic, and the drawn latch's rows are pending.
+
+## Benches and their cost
+
+**The offset and psrr benches stopped giving figures after the strict log check.** A `stop when` pause
+prints "simulation interrupted", which the project's log check (kamsa/spice.py) counts as an error. Fix:
+kamsa/trim.py checks the log with the pause lines taken out (trim.without_pauses), and only those.
+
+**One process a sample did not make the offset bench cheaper.** The FSM's XSPICE bridges in a circuit
+cost about half again its time points on every strobe, even with the FSM idle (small decks, 30 strobes
+in hold: 255 points a strobe with the bridges, 170 without). Calibration and the searches in one process
+brought the bridges into every search strobe, which cancelled what the shorter searches (bisection from
+both sides, about 40 reads a trip point at 5 uV, against about 60 strobes for the former 50 uV ramp)
+saved: offset 439 s before and 442 s after at tt (same sample, schematic); psrr 651 s to 366 s. Not
+fixed: the next step is calibration with the FSM and the searches without it, as two circuits in one
+process with a check that their mismatch agrees.
+
+**reltol 1e-3 moved the band of decision memory.** In the trip searches (same sample) the band read 42 to
+53 uV at 1e-3 where 1e-4 reads 28 to 33 uV, in 205 s instead of 442 s. Kept: 1e-4. An `option reltol`
+sent to a paused transient does not reach it (its time points stayed at 1e-3's count).
+
+**The ripple bench at reltol 2e-3 changed the calibrated code from 4 to 2** (tt, 1.11 V, same sample) for
+no gain in time (250 s against 244 s). Kept: 1e-3.
