@@ -15,7 +15,9 @@ offset, less the residual offset and the ripple's error on that plateau. The lat
 in it. Printed: each run's code and failures, and the least margin on each plateau; a table goes to
 build/ripple_phases/phases.md.
 
-    python -m kamsa.ripple_phases [--jobs 2] [--phases 20]
+The reads are those after DONE's first rise after RST_N's rise (DONE may glitch while VDD ramps up).
+
+    python -m kamsa.ripple_phases [--jobs 2] [--phases 20] [--judge-only]
 """
 
 import argparse
@@ -88,28 +90,56 @@ def plateau_margins(path, first, stop=STOP, input_v=INPUT):
     return result
 
 
+def reads_start(path):
+    """DONE's first rise after RST_N's rise: a glitch of DONE while VDD ramps up is no end of calibration."""
+    data = waves.read(path, "v(done)", "v(rst_n)", "v(vdd)")
+    time, half = data["time"], data["v(vdd)"] / 2
+    released = waves.crossings(time, data["v(rst_n)"] - half, 0.0, rising=True)
+    if released.size == 0:
+        raise PhaseError(f"{path}: RST_N never rose")
+    done = waves.crossings(time, data["v(done)"] - half, 0.0, rising=True)
+    done = done[done > released[0]]
+    if done.size == 0:
+        raise PhaseError(f"{path}: DONE never rose after RST_N did")
+    return float(done[0])
+
+
+def judge(out, corner, vdd, k, printed_code):
+    """The figures of one finished run, from its folder's ripple.txt."""
+    judged = path_post.figures(out / "ripple.txt", STOP, 0, count=COUNT)
+    margins = plateau_margins(out / "ripple.txt", reads_start(out / "ripple.txt"))
+    return dict(corner=corner, vdd=vdd, k=k, code=printed_code, fails=judged["fails"],
+                high=margins["high"][0], low=margins["low"][0], gain=margins["high"][2])
+
+
+def folder(corner, vdd, k):
+    return OUT / f"{corner}-{vdd:g}V-p{k:02d}"
+
+
 def run_one(corner, vdd, k, phases):
     where = spice.corner(corner, vdd)
-    out = OUT / f"{corner}-{vdd:g}V-p{k:02d}"
+    out = folder(corner, vdd, k)
     out.mkdir(parents=True, exist_ok=True)
     template = out / "ripple.sp"
     template.write_text(deck(k / phases))
     log = spice.run(template, where, out, SEED, expected=("code", "phase_deg"))
-    printed = spice.figures(log)
-    judged = path_post.figures(out / "ripple.txt", STOP, 0, count=COUNT)
-    data = waves.read(out / "ripple.txt", "v(done)", "v(vdd)")
-    done = waves.crossings(data["time"], data["v(done)"] - data["v(vdd)"] / 2, 0.0, rising=True)
-    if done.size == 0:
-        raise PhaseError(f"{out}: DONE never rose")
-    margins = plateau_margins(out / "ripple.txt", float(done[0]))
-    return dict(corner=corner, vdd=vdd, k=k, code=int(printed["code"][-1]), fails=judged["fails"],
-                high=margins["high"][0], low=margins["low"][0], gain=margins["high"][2])
+    return judge(out, corner, vdd, k, int(spice.figures(log)["code"][-1]))
+
+
+def rejudge(corner, vdd, k, phases):
+    """A finished run judged again from its folder (its log and waveforms), with no simulation."""
+    out = folder(corner, vdd, k)
+    log = (out / "run.log").read_text() if (out / "run.log").is_file() else ""
+    spice.check_log(log, ("code", "phase_deg"), 0, f"ngspice log of {out}")
+    return judge(out, corner, vdd, k, int(spice.figures(log)["code"][-1]))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the ripple bench at every phase of the ripple")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--phases", type=int, default=20)
+    parser.add_argument("--judge-only", action="store_true",
+                        help="judge the runs already in build/ripple_phases/ again, with no simulation")
     args = parser.parse_args(argv)
     if args.jobs < 1 or args.phases < 1:
         print("error: --jobs and --phases must be positive", file=sys.stderr)
@@ -119,12 +149,13 @@ def main(argv=None):
           f"{len(cases)} runs, {args.jobs} at a time (schematic)", flush=True)
     rows, failed = [], 0
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(run_one, corner, vdd, k, args.phases): (corner, vdd, k) for corner, vdd, k in cases}
+        work = rejudge if args.judge_only else run_one
+        futures = {pool.submit(work, corner, vdd, k, args.phases): (corner, vdd, k) for corner, vdd, k in cases}
         for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             corner, vdd, k = futures[future]
             try:
                 row = future.result()
-            except (spice.SimError, waves.WaveError, PhaseError) as error:
+            except (spice.SimError, waves.WaveError, PhaseError, KeyError) as error:
                 failed += 1
                 print(f"error: {corner} {vdd:g} V phase {k}/{args.phases}: {error}", file=sys.stderr, flush=True)
                 continue

@@ -62,3 +62,19 @@ def test_the_deck_takes_the_phase():
     text = ripple_phases.deck(0.35)
     assert ".param ripple_phase = 0.35" in text and "aunif" not in text.split(".param ripple_phase")[1].split("\n")[0]
     assert "v(xcol.outp) v(xcol.outn)" in text
+
+
+def test_a_done_glitch_while_vdd_ramps_is_not_the_end_of_calibration(tmp_path):
+    time = np.arange(0, 6e-6, 1e-9)
+    vdd = np.minimum(time / 1e-6, 1.0) * 1.29
+    rst_n = np.where(time > 0.9e-6, vdd, 0.0)
+    done = np.where((time > 0.030e-6) & (time < 0.034e-6), vdd, 0.0) + np.where(time > 4.5e-6, vdd, 0.0)
+    path = tmp_path / "r.txt"
+    with open(path, "w") as stream:
+        stream.write("time v(vdd) v(done) v(rst_n)\n")
+        for row in zip(time, vdd, done, rst_n):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    assert ripple_phases.reads_start(path) == pytest.approx(4.5e-6, abs=2e-9)
+    path.write_text(path.read_text().replace("v(rst_n)", "v(rst_x)"))
+    with pytest.raises(waves.WaveError):
+        ripple_phases.reads_start(path)
