@@ -120,3 +120,24 @@ the trip point): the decision memory that the input isolation removed (every ban
 seeds draw different values in the two netlists (the isolation's devices take draws too), so the two
 sigmas compare as samples, not seed by seed. Both are above the 3.5 mV that the latch's comment
 estimates for its pair: not explained yet.
+
+## Ripple phases (DR2)
+
+`make ripple-phases` (kamsa/ripple_phases.py, tests/test_ripple_phases.py) runs the ripple bench
+(benches/ripple.sp: calibration and 100 reads at +-3 mV under a 60 mVpp 33 MHz ripple) with the ripple's
+phase against the strobe set to k/20 of its period, k = 0 to 19, at slow 1.11 V and fast 1.29 V, on the
+mismatch sample of seed 1, schematic netlists (2026-12-26, with the circuits of this record). The read
+margin on a plateau is the least, over the reads whose strobe finds the supply on that plateau, of the
+preamplifier's output difference 0.2 ns before the strobe in the direction of the expected decision,
+over the gain measured on that plateau (mean of the +3 mV reads minus mean of the -3 mV reads, over
+6 mV): 3 mV for a path with no offset, less the residual offset and the ripple's error. The latch's own
+offset is not in it. The runs were judged again with `python -m kamsa.ripple_phases --judge-only` after
+a fix of the reads' start (DONE's first rise after RST_N's; DONE glitches while VDD ramps at fast).
+
+This run is incomplete: the 20 phases at slow and phases 0 to 9 at fast ran; phases 10 to 19 at fast
+were stopped unfinished so that the whole CI run had the machine's cores.
+
+| corner | phases run | failures | codes | least margin, high plateau | least margin, low plateau |
+|---|---|---|---|---|---|
+| slow, 1.11 V | 20 of 20 | 0 | 3, 4 | 2.469 mV (phase 5) | 2.547 mV (phase 0) |
+| fast, 1.29 V | 10 of 20 (0 to 9) | 0 | 1, 2 | 2.340 mV (phase 5) | 2.504 mV (phase 5) |
