@@ -52,3 +52,14 @@ it under mismatch at tt, slow and fast.)
 Met everywhere: the latch (decision time, kickback settling, no wrong decision), the trim DAC's step
 and leakage, the headroom rows (the pair's VSD is closest at ff_lowv_hot: 133 mV), and the bias start-up
 (1.11 us at worst).
+
+## After the CM loop's capacitor grew to 26 x 26 um
+
+The table above was made with the CM loop's capacitor (XCG) at 10 x 10 um. With 26 x 26 um (the
+netlist now), `python -m kamsa.crossings --only preamp --jobs 2` (schematic, 2026-12-26) gives the CM
+loop's phase margin 55.0 deg at ss_hot, 85.1 at ff_cold, 65.9 at ff_lowv_hot, 85.8 at sf_cold, 80.2 at
+sf_hot, 84.0 at fs_cold, 74.4 at fs_hot, 82.2 at tt_wcs and 80.5 at tt_bcs, and the same headroom
+figures: every preamplifier figure met (missed = 0). `python -m kamsa.crossings --only bias` stopped with
+an error: the start-up bench at ff_lowv_hot ends with "timestep too small" at 1.32 us, at the node of
+the bench's own reference current source (pref); the bias block's other crossings were not recorded in
+that run. Not mended yet (signoff/pending).
