@@ -37,37 +37,45 @@ sizes, runs and measures; signoff/ the sign-off configuration and the pending li
 
 ## Results
 
-All figures below come from the schematic netlists (ngspice 45, the kit's sg13_lv models, estimated wire
-loads; nothing is drawn or extracted yet), in one run: `.ci/run` on a clean clone of this work, which ran
-`signoff run signoff/kamsa.toml` (2026-12-25). Corners: tt (27 C, 1.2 V), slow (ss, -40 C, 1.08 V, wcs
-passives), fast (ff, 105 C, 1.32 V, bcs passives). "Samples" are fixed-seed mismatch samples. No figure
-here comes from a model: the model is not built yet.
+Two runs give the figures below (2026-12-26; corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs
+passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples; no figure
+comes from a model, which is not built yet):
 
-| row | limit | worst figure | where | status |
+- **schematic**: `.ci/run` on a clean clone of this work, which runs `signoff run signoff/kamsa.toml` with
+  every block as its schematic netlist (the configuration as committed). The figures here were read from
+  its run folders while it ran; where a row says "in progress", its runs had not finished when this
+  text was written, and the CI log of that run holds them.
+- **extracted**: an earlier whole run with the drawn kamsa_preamp and kamsa_bias extracted (capacitance
+  only) in the column, stopped after about 60 minutes (its path, 15 offset and 18 ripple runs had
+  finished), because each run took about twice as long and the whole run would have come near CI's
+  120-minute stop (signoff/pending: extracted_core, ci_time).
+
+| row | limit | schematic | extracted (preamp, bias) | status |
 |---|---|---|---|---|
-| function_tt: path failures at typical (calibration, then +-3 mV reads at CM 0 to 0.35 V) | 0 | 0 | tt | met |
-| function: path failures | 0 | 0 | tt, slow, fast | met |
-| decide: wrong decisions at +-3 mV | 0 | 0 | tt, slow, fast | met |
-| t_decide: decision time, strobe pin to DOUT, 3 mV | 3 ns | 1.20 ns | slow | met |
-| t_cal: calibration time after reset release | 5 us | 3.74 us | slow | met |
-| idd: supply current, 20 MHz strobe | 50 uA | 16.8 uA | tt | met |
-| offset: after calibration, worst of CM 0, 0.175, 0.35 V | 1.2 mV | 0.175 mV | fast, samples 1 and 2 of 5 | met |
-| offset_raw: before trim (reported) | none | 0.075 to 1.925 mV | 15 samples | printed |
-| ripple: 60 mVpp 33 MHz ripple, calibration and 100 reads | 0 | 0 | 30 runs (3 corners, 1.11 and 1.29 V, 5 samples) | met |
-| psrr: DC supply to input-referred offset | 40 dB | 53.4 dB | slow, sample 2 (15 samples: 53.4 to 75.6 dB) | met |
-| cmfb_pm: phase margin of the CM loop | 45 deg | 52.3 deg | fast | met |
-| startup: bias and preamplifier settled after VDD rises | 2 us | 0.91 us | slow | met |
-| noise (stretch): input-referred, estimate from .noise | 0.3 mV rms | 0.229 mV rms | fast | met |
-| supply_shift (own row): trimmed at 1.11 V, reading at 1.29 V, and back | 0 | 0 | tt, 5 samples | met |
-| headroom_pair (own row, DR4): pair VSD at CM 0 V | 130 mV | 152 mV | fast | met |
-| headroom_tail (own row, DR4): tail VSD at CM 0.35 V | 130 mV | 278 mV | slow | met |
-| model_match, drift (stretch) | 0.3 mV, 1.5 mV | not measured | | the model is not built yet |
-| logic_bench, logic_reset | 0, 0 | not measured as sign-off rows | | pending; the FSM's bench and reset test run in `make test` |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | not measured | | the flow is not built yet |
+| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 at tt, slow, fast | met |
+| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.26 ns (slow) | 1.26 ns (slow) | met |
+| t_cal: calibration after reset release | 5 us | 3.74 us | 3.74 us | met |
+| idd: supply current, 20 MHz strobe, tt | 50 uA | 17.1 uA | 17.1 uA | met |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.154 mV (tt and slow samples read so far) | 0.121 mV (fast, sample 2) | met |
+| offset_raw: before trim (reported) | none | 0.19 to 1.05 mV (so far) | 0.19 to 1.35 mV | printed |
+| band (own row, R3): trip from below minus from above | 20 uV | 47.5 to 72.5 uV (so far) | 37.5 to 127.5 uV | **unmet** (pending) |
+| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | in progress | 0.076 / 0.121 mV (single runs, `signoff sim --at plant_lsb=...`) | met in single runs |
+| headroom_pair_planted (own rows, DR4 at large codes) | 130 mV | in progress | 369 mV slow, 152 mV fast (single runs) | met in single runs |
+| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | in progress | 0 in the 10 runs judged | |
+| ripple_planted_slow (own row) | 0 | in progress | 0 (single run, code -31) | met in a single run |
+| psrr: DC supply to input-referred offset | 40 dB | in progress | not run | |
+| supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | in progress | 0 at slow 1.11 V and fast 1.29 V (single planted runs) | |
+| cmfb_pm: CM loop's phase margin | 45 deg | 78.8 deg worst (single runs of the three corners) | | met |
+| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 53.1, 60.6 deg (single runs) | 51.6, 59.3 deg (single runs) | met in single runs |
+| startup: bias and preamplifier settled | 2 us | 1.21 us at slow (single run) | 1.26 us (slow, `signoff sim ... startup`) | met |
+| noise (stretch) | 0.3 mV rms | 0.234 mV (fast, single run, bitlines 10 kOhm onto 100 fF) | | met |
+| model_match, drift, logic_bench, logic_reset, flow_* | | not built | | pending |
 
-The planted fault cm_sense_inverted (the CM loop's sense inverted, tests/faults/) fails cmfb_pm at every
-corner (-180 deg) and the row passes without it. The verdict of that run is SIGNOFF OPEN: every failing
-item is on signoff/pending, which also lists every part not built yet. Nothing here is signed off.
+The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
+13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
+0.86 to 0.91 us), kamsa_latch SIGNOFF OPEN: DRC and LVS clean, but its decision time at 36 mV is 2.04 /
+3.00 / 1.67 ns (tt / slow / fast) against its 1.5 ns budget (pending). The planted fault
+cm_sense_inverted fails cmfb_pm (-180 deg). Nothing here is signed off.
 
 ## Commands
 
@@ -128,25 +136,26 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 
 ## Bench and CI times
 
-From the `.ci/run` above, on 8 cores (2026-12-25): `make test` took 63 s, the whole run 3189 s (53
-minutes, against an aim of 30 minutes; pending as ci_time). Time of each run of the sign-off benches
-(one ngspice thread at a time; sign-off runs up to 8 at once), from the run folders' file times:
+Times of the sign-off benches' runs (one ngspice thread a run, up to 8 runs at once on 8 cores), from the
+run folders' file times. "Schematic" is the `.ci/run` named above; its offset and path figures were read
+while it ran, the rest are the benches' single runs while working (schematic, one sample) times the
+count of runs; "extracted" is the stopped run with the drawn preamplifier and bias block.
 
-| bench | runs | median | longest | all runs together |
+| bench | runs | schematic, a run | schematic, all runs | extracted, a run |
 |---|---|---|---|---|
-| path | 3 | 2.5 min | 2.5 min | 7 min |
-| offset | 15 | 6.0 min | 6.4 min | 91 min |
-| ripple | 30 | 3.7 min | 3.9 min | 110 min |
-| psrr | 15 | 9.5 min | 13.4 min | 147 min |
-| shift | 10 | 2.5 min | 7.2 min | 29 min |
-| startup | 3 | 1.3 min | 1.9 min | 4 min |
-| cmfb, noise, headroom | 3 each | under 0.1 min | 0.1 min | 1 min |
+| path | 3 | 4.5 min | 14 min | 8.4 min |
+| offset (calibration and searches, one process a sample) | 15 + 2 planted | 10.1 min (14.3 longest) | about 170 min | 19.7 min |
+| ripple + ripple_planted | 30 + 2 | about 4 to 6 min | about 160 min | 8.4 min |
+| psrr | 15 | about 6 to 9 min | about 120 min | not run |
+| shift (tt samples, and the planted rows) | 10 + 4 | about 2.5 to 4 min | about 45 min | not run |
+| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 1.3 min | about 8 min | 1.1 min (startup) |
 
-The offset, psrr and shift benches run at ngspice's default chgtol, the psrr bench's fine ramps at 1e-15;
-a deck that stops with "timestep too small" is run once more at 1e-16 (in this run one shift deck, tt,
-1.29 V, sample 1: hence its 7.2 minutes). Two psrr samples (slow 2 and 3) ran a fine ramp a second time,
-wider, because the first ended in alternating decisions. An earlier run with chgtol = 1e-16 on every
-deck took 99 minutes (docs/failures.md). `make sim` takes about 3 minutes a corner.
+The sum is near 500 core-minutes on a fully loaded machine (about 400 from single runs on a quiet one),
+against the aim of 200 with the drawn blocks in: not met (pending: ci_time). On 2 cores the sign-off
+alone would take over 4 hours, beyond CI's 120-minute stop. The whole `.ci/run` on 8 cores: `make test`
+about 2 minutes (251 tests), then the sign-off runs, about 80 minutes projected from the runs finished
+when this was written. The benches' numerics are recorded in docs/failures.md (Benches and their cost).
+`make sim` takes about 3 minutes a corner.
 
 ## Documents
 
