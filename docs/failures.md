@@ -225,3 +225,9 @@ sent to a paused transient does not reach it (its time points stayed at 1e-3's c
 
 **The ripple bench at reltol 2e-3 changed the calibrated code from 4 to 2** (tt, 1.11 V, same sample) for
 no gain in time (250 s against 244 s). Kept: 1e-3.
+
+**The offset bench timed out in the whole CI run: slow, sample 1.** Its calibration stopped with
+"timestep too small" at 2.01 us, and the second run of the whole deck at chgtol 1e-16 (kamsa/trim.py)
+was still in its searches when the bench's 30 minutes ran out, on a machine running 8 benches at once.
+Fix for now: the offset and psrr benches (the same deck) may take 60 minutes. Not fixed: the cause of
+the stall at 2.01 us in that sample's calibration, and the cost of running the whole deck again.
