@@ -41,10 +41,13 @@ Two runs give the figures below (2026-12-26; corners tt: 27 C, 1.2 V; slow: ss, 
 passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples; no figure
 comes from a model, which is not built yet):
 
-- **schematic**: `.ci/run` on a clean clone of this work, which runs `signoff run signoff/kamsa.toml` with
-  every block as its schematic netlist (the configuration as committed). The figures here were read from
-  its run folders while it ran; where a row says "in progress", its runs had not finished when this
-  text was written, and the CI log of that run holds them.
+- **schematic**: `.ci/run` on a clean clone of this work (the configuration as committed then, every block
+  as its schematic netlist), stopped after 41 minutes of sign-off: its path runs, its 15 offset runs
+  and 17 of its 30 ripple runs had finished, with the figures below, when the offset run of slow sample 1
+  timed out at the bench's 30 minutes (its calibration stalled with "timestep too small" and the whole
+  deck ran again at chgtol 1e-16 on a machine running 8 benches). The offset and psrr benches now have
+  60 minutes; the whole `.ci/run` has not been run again since that change. Rows marked "in progress"
+  had no finished run then.
 - **extracted**: an earlier whole run with the drawn kamsa_preamp and kamsa_bias extracted (capacitance
   only) in the column, stopped after about 60 minutes (its path, 15 offset and 18 ripple runs had
   finished), because each run took about twice as long and the whole run would have come near CI's
@@ -56,12 +59,12 @@ comes from a model, which is not built yet):
 | t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.26 ns (slow) | 1.26 ns (slow) | met |
 | t_cal: calibration after reset release | 5 us | 3.74 us | 3.74 us | met |
 | idd: supply current, 20 MHz strobe, tt | 50 uA | 17.1 uA | 17.1 uA | met |
-| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.154 mV (tt and slow samples read so far) | 0.121 mV (fast, sample 2) | met |
-| offset_raw: before trim (reported) | none | 0.19 to 1.05 mV (so far) | 0.19 to 1.35 mV | printed |
-| band (own row, R3): trip from below minus from above | 20 uV | 47.5 to 72.5 uV (so far) | 37.5 to 127.5 uV | **unmet** (pending) |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.209 mV (fast, sample 4; 14 of 15 samples: slow sample 1 timed out) | 0.121 mV (fast, sample 2) | met on the runs that finished |
+| offset_raw: before trim (reported) | none | 0.09 to 1.05 mV (14 samples) | 0.19 to 1.35 mV | printed |
+| band (own row, R3): trip from below minus from above | 20 uV | 47.5 to 97.5 uV (14 samples) | 37.5 to 127.5 uV | **unmet** (pending) |
 | offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | in progress | 0.076 / 0.121 mV (single runs, `signoff sim --at plant_lsb=...`) | met in single runs |
 | headroom_pair_planted (own rows, DR4 at large codes) | 130 mV | in progress | 369 mV slow, 152 mV fast (single runs) | met in single runs |
-| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | in progress | 0 in the 10 runs judged | |
+| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | 0 in the 17 runs that finished | 0 in the 10 runs judged | met on the runs that finished |
 | ripple_planted_slow (own row) | 0 | in progress | 0 (single run, code -31) | met in a single run |
 | psrr: DC supply to input-referred offset | 40 dB | in progress | not run | |
 | supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | in progress | 0 at slow 1.11 V and fast 1.29 V (single planted runs) | |
@@ -153,8 +156,8 @@ count of runs; "extracted" is the stopped run with the drawn preamplifier and bi
 The sum is near 500 core-minutes on a fully loaded machine (about 400 from single runs on a quiet one),
 against the aim of 200 with the drawn blocks in: not met (pending: ci_time). On 2 cores the sign-off
 alone would take over 4 hours, beyond CI's 120-minute stop. The whole `.ci/run` on 8 cores: `make test`
-about 2 minutes (251 tests), then the sign-off runs, about 80 minutes projected from the runs finished
-when this was written. The benches' numerics are recorded in docs/failures.md (Benches and their cost).
+about 2 minutes (251 tests), then the sign-off runs, about 80 minutes projected from the runs that
+finished in the stopped run. The benches' numerics are recorded in docs/failures.md (Benches and their cost).
 `make sim` takes about 3 minutes a corner.
 
 ## Documents
