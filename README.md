@@ -43,7 +43,7 @@ comes from a model, which is not built yet):
 
 - **schematic**: `.ci/run` on a clean clone of this work (the configuration as committed then, every block
   as its schematic netlist), stopped after 41 minutes of sign-off: its path runs, its 15 offset runs
-  and 17 of its 30 ripple runs had finished, with the figures below, when the offset run of slow sample 1
+  and 13 of its 30 ripple runs had finished, with the figures below, when the offset run of slow sample 1
   timed out at the bench's 30 minutes (its calibration stalled with "timestep too small" and the whole
   deck ran again at chgtol 1e-16 on a machine running 8 benches). The offset and psrr benches now have
   60 minutes; the whole `.ci/run` has not been run again since that change. Rows marked "in progress"
@@ -64,7 +64,7 @@ comes from a model, which is not built yet):
 | band (own row, R3): trip from below minus from above | 20 uV | 47.5 to 97.5 uV (14 samples) | 37.5 to 127.5 uV | **unmet** (pending) |
 | offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | in progress | 0.076 / 0.121 mV (single runs, `signoff sim --at plant_lsb=...`) | met in single runs |
 | headroom_pair_planted (own rows, DR4 at large codes) | 130 mV | in progress | 369 mV slow, 152 mV fast (single runs) | met in single runs |
-| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | 0 in the 17 runs that finished | 0 in the 10 runs judged | met on the runs that finished |
+| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | 0 in the 13 runs that finished | 0 in the 10 runs judged | met on the runs that finished |
 | ripple_planted_slow (own row) | 0 | in progress | 0 (single run, code -31) | met in a single run |
 | psrr: DC supply to input-referred offset | 40 dB | in progress | not run | |
 | supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | in progress | 0 at slow 1.11 V and fast 1.29 V (single planted runs) | |
