@@ -32,10 +32,15 @@ TEMP_RANGE = (-40.0, 105.0)       # C, the specification's temperature range
 ROWS = {"fails": "function", "errors": "decide", "t_dec_ns": "t_decide", "t_cal_us": "t_cal", "idd_ua": "idd"}
 
 
+def locked_rows():
+    """{name: row} of the rows in the locked limits file."""
+    table = tomllib.loads((spice.ROOT / "signoff" / "kamsa.limits.toml").read_text())
+    return {row["name"]: row for row in table.get("spec", [])}
+
+
 def limits():
     """{figure: (about, unit, min, max)} of the path rows in the locked limits file."""
-    table = tomllib.loads((spice.ROOT / "signoff" / "kamsa.limits.toml").read_text())
-    rows = {row["name"]: row for row in table.get("spec", [])}
+    rows = locked_rows()
     found = {}
     for figure, name in ROWS.items():
         if name not in rows:
@@ -59,11 +64,10 @@ def verdict(value, low, high):
 
 
 def offset_limit():
-    table = tomllib.loads((spice.ROOT / "signoff" / "kamsa.limits.toml").read_text())
-    for row in table.get("spec", []):
-        if row["name"] == "offset":
-            return row["max"]
-    raise spice.SimError("signoff/kamsa.limits.toml has no row offset")
+    rows = locked_rows()
+    if "offset" not in rows:
+        raise spice.SimError("signoff/kamsa.limits.toml has no row offset")
+    return rows["offset"]["max"]
 
 
 def offset_main(args):
