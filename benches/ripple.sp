@@ -31,7 +31,9 @@ XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kam
 
 .control
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
-tran 1n 10.82u
+* largest step 5 ns: at tt, 1.11 V, seed 1 the same reads, code and t_dec_ns (1.12709 against 1.12739
+* ns with 1 ns) in 467 s against 528 s
+tran 1n 10.82u 0 5n
 meas tran ts_end find v(ts) at=10.8u
 meas tran m4 find v(tm4) at=10.8u
 meas tran m3 find v(tm3) at=10.8u

@@ -21,9 +21,10 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 .include $ROOT/circuits/kamsa_col.spice
 * reltol 1e-4: the searches resolve 2 to 5 uV at the input; at 1e-3 (same sample) the band of decision
 * memory read 42 to 53 uV where 1e-4 reads 28 to 33 uV. (An `option reltol` sent after the calibration
-* does not reach the running transient: its time points stayed at 1e-3's count.) A run that stops with
-* "timestep too small" is run again by kamsa/trim.py with chgtol = 1e-16 added to this line
-* (docs/failures.md)
+* does not reach the running transient: its time points stayed at 1e-3's count.) The psrr bench sets
+* reltol 1e-3 on this line (kamsa/trim.py: the same figure within its 2 uV resolution in half the time).
+* A run that stops with "timestep too small" is run again by kamsa/trim.py with steps of at most 4 ns,
+* then with chgtol = 1e-16 added to this line (docs/failures.md)
 .option method=gear reltol=1e-4 rshunt=1e12
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice

@@ -202,6 +202,11 @@ def run(deck, where, out, seed=None, params=(), timeout=1800, expected=()):
     return text
 
 
+def default_folder(deck, name, where, seed=None):
+    """The run folder's name under build/sim/ when none is given: deck, corner, supply, temperature, seed."""
+    return f"{Path(deck).stem}-{name}-{where['vdd']:g}V-{where['temp']:g}C" + (f"-s{seed}" if seed else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
@@ -214,8 +219,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     where = corner(args.corner, args.vdd, args.temp)
     params = [tuple(item.split("=", 1)) for item in args.param]
-    out = args.out or ROOT / "build" / "sim" / f"{Path(args.deck).stem}-{args.corner}-{where['vdd']:g}V-{where['temp']:g}C" \
-        + (f"-s{args.seed}" if args.seed else "")
+    out = args.out or ROOT / "build" / "sim" / default_folder(args.deck, args.corner, where, args.seed)
     try:
         text = run(args.deck, where, out, args.seed, params)
     except SimError as error:

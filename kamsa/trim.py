@@ -33,8 +33,11 @@ current out of the folding node FP of plant_lsb DAC units (UNIT_NA at the corner
 calibration must then end near code plant_lsb. It is set on the bench's own source IPLANT, never in the
 product's netlists.
 
-Numerics: gear at reltol 1e-4, the default chgtol, steps of at most 5 ns. A run that stops with "timestep too small" is run
-again once, whole, with chgtol 1e-16, and the bench's output says so.
+Numerics: gear, the default chgtol, steps of at most 5 ns; reltol 1e-4 for offset and lsb (the band of
+decision memory reads wider at 1e-3), 1e-3 for psrr (the same figure within its 2 uV resolution at half
+the time: docs/failures.md). A run that stops with "timestep too small" is run again, whole, with steps of
+at most 4 ns (as cheap as the first run), and if that stalls too, with chgtol 1e-16 (about four times the
+time points); the bench's output says which.
 
 Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
 $SIGNOFF_NETLIST (the cells), and runs in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
@@ -61,6 +64,11 @@ CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 
 LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
 SUPPLY_LEAD = 10         # strobes after a step of the supply before its search begins
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
+# A stalled run ("timestep too small") is run again whole with the next of these numerics (largest time
+# step, chgtol): slow sample 1 stalls at 2.01 us with the first, passes with the second at the same
+# cost, and with the third at four times the time points (docs/failures.md)
+ATTEMPTS = (("5n", None), ("4n", None), ("5n", "1e-16"))
+RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
 # Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
@@ -113,7 +121,7 @@ class Setup:
         """The element line of a planted offset, for the decks that have no IPLANT of their own."""
         return [f"IPLANT xcol.fp 0 DC {self.plant_amps:.6g}"] if self.plant else []
 
-    def deck(self, template, params=(), lines=(), chgtol=None):
+    def deck(self, template, params=(), lines=(), chgtol=None, reltol=None):
         """A runnable deck from a template in benches/: the header, the cells, the column's wiring, and
         extra .params and element lines (a planted offset's source) before its .end."""
         # the column's wiring in place of its file, whose includes of the leaf cells would bring the
@@ -133,6 +141,8 @@ class Setup:
         text = f"{title}\n{head}{body}\n{extra}.end\n"
         if chgtol is not None:
             text = with_chgtol(text, chgtol, template)
+        if reltol is not None:
+            text = with_option(text, "reltol", reltol, template)
         (self.folder / f"{name}.sp").write_text(text)
         return name
 
@@ -167,13 +177,18 @@ STALL = re.compile(r"Timestep too small")
 OPTION = re.compile(r"(?im)^\.options?\b[^\n]*$")
 
 
-def with_chgtol(text, value, name="deck"):
-    """A deck's text with chgtol = value on its one .option line (an earlier chgtol there is replaced)."""
+def with_option(text, key, value, name="deck"):
+    """A deck's text with key = value on its one .option line (an earlier value of key there is replaced)."""
     lines = OPTION.findall(text)
     if len(lines) != 1:
-        raise BenchError(f"{name}: {len(lines)} .option lines, not one, so chgtol can't be set")
-    line = re.sub(r"(?i)\s+chgtol\s*=\s*\S+", "", lines[0]) + f" chgtol={value}"
+        raise BenchError(f"{name}: {len(lines)} .option lines, not one, so {key} can't be set")
+    line = re.sub(rf"(?i)\s+{key}\s*=\s*\S+", "", lines[0]) + f" {key}={value}"
     return text.replace(lines[0], line)
+
+
+def with_chgtol(text, value, name="deck"):
+    """A deck's text with chgtol = value on its one .option line (an earlier chgtol there is replaced)."""
+    return with_option(text, "chgtol", value, name)
 
 
 def tightened(path):
@@ -321,8 +336,8 @@ class Found:
 class Searcher:
     """Drives the column's reads after calibration, one a strobe, in a Session on benches/trip.sp."""
 
-    def __init__(self, session, vdd, plant_amps=0.0):
-        self.session, self.vdd = session, vdd
+    def __init__(self, session, vdd, plant_amps=0.0, max_step=MAX_STEP):
+        self.session, self.vdd, self.max_step = session, vdd, max_step
         self.reads, self.pending, self.edge = [], None, None
         self.supply, self.margins = vdd, {}
         session.send("save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0 xcol.xpa.s xcol.fp xcol.fn",
@@ -336,7 +351,7 @@ class Searcher:
         """Run from VDD = 0 to DONE's rise, then hold the code that the FSM set on the pins (its clock
         stopped); returns (code, sat, t_done_us). A calibration that does not finish by CAL_END fails."""
         found = self.session.figures(
-            "stop when v(done) > 0.9", f"stop when time > {CAL_END:.6g}", f"tran 1n 1m 0 {MAX_STEP}",
+            "stop when v(done) > 0.9", f"stop when time > {CAL_END:.6g}", f"tran 1n 1m 0 {self.max_step}",
             "let last = length(time) - 1", "let tnow = time[last]", "let half = v(vdd)[last] / 2",
             "let done_flag = v(done)[last] gt half",
             "let code = (1 - 2 * (v(ts)[last] gt half)) * (16 * (v(tm4)[last] gt half) + 8 * (v(tm3)[last] gt half)"
@@ -537,21 +552,24 @@ def check_decisions(known, values, ones):
         raise BenchError(f"trip.txt holds {count} of the search's {len(known)} reads")
 
 
-def run_bench(setup, body):
-    """Run a bench body on a Session of benches/trip.sp; once more, whole, with chgtol 1e-16 if it stalls."""
-    for chgtol in (None, "1e-16"):
-        name = setup.deck("trip.sp", chgtol=chgtol)
+def run_bench(setup, body, reltol=None):
+    """Run a bench body on a Session of benches/trip.sp (at reltol, when given); a run that stalls is run
+    again, whole, with the next numerics of ATTEMPTS, and the bench's output says so."""
+    for number, (max_step, chgtol) in enumerate(ATTEMPTS):
+        name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol)
         session = Session(setup, name)
         try:
-            searcher = Searcher(session, setup.vdd, setup.plant_amps)
+            searcher = Searcher(session, setup.vdd, setup.plant_amps, max_step)
             lines = body(searcher)
             searcher.finish()
         except Stalled:
             session.close()
-            if chgtol is not None:
+            if number + 1 == len(ATTEMPTS):
                 raise
+            step, tol = ATTEMPTS[number + 1]
             # said on the bench's output, so that the run's log shows which runs needed it
-            print(f"* {name}: timestep too small at the default chgtol; run again whole with chgtol 1e-16")
+            print(f"* {name}: timestep too small; run again whole with steps of at most {step}"
+                  + (f" and chgtol {tol}" if tol else ""))
             continue
         except BaseException:
             session.close()
@@ -675,7 +693,7 @@ def main(argv=None):
             folder = args.out or spice.ROOT / "build" / "sim" / (f"{args.bench}-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
             setup = Setup.standalone(args.corner, args.seed, folder, args.vdd, planted(args.plant))
         body = BENCH_LINES[args.bench]
-        return run_bench(setup, lambda searcher: body(searcher, setup))
+        return run_bench(setup, lambda searcher: body(searcher, setup), RELTOL[args.bench])
     except (BenchError, spice.SimError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -83,3 +83,11 @@ def test_figure_named_error_is_no_fault():
 def test_empty_log_with_expected_figure_fails():
     with pytest.raises(spice.SimError, match="missing figure"):
         spice.check_log("", expected=["t_settle_us"])
+
+
+def test_the_default_run_folder_names_deck_corner_supply_temperature_and_seed():
+    where = {"vdd": 1.08, "temp": -40.0}
+    assert spice.default_folder("benches/latch.sp", "slow", where) == "latch-slow-1.08V--40C"
+    assert spice.default_folder("benches/latch.sp", "slow", where, 3) == "latch-slow-1.08V--40C-s3"
+    folder = spice.ROOT / "build" / "sim" / spice.default_folder("latch.sp", "tt", {"vdd": 1.2, "temp": 27.0})
+    assert folder.name == "latch-tt-1.2V-27C"          # a path, joined whole (the seed once added to it)

@@ -334,3 +334,75 @@ def test_reach_counts_from_the_guess():
     assert found.trip == pytest.approx(-6.0e-3, abs=trim.RAW_STEP)
     with pytest.raises(trim.Beyond):
         Comparator(-6.0e-3, -6.0e-3).locate(0.15, 8e-3, trim.RAW_WIDTH, trim.RAW_STEP, both=False)
+
+
+class StepSession:
+    """A Session that runs nothing: it keeps its deck's name."""
+
+    def __init__(self, setup, name):
+        self.name = name
+
+    def close(self):
+        return 0
+
+
+def stepping(outcomes, steps):
+    """A Searcher class whose bench body's outcomes are a list: an exception, or the lines to print."""
+
+    class Stepper:
+        def __init__(self, session, vdd, plant_amps=0.0, max_step=trim.MAX_STEP):
+            steps.append((session.name, max_step))
+
+        def finish(self):
+            pass
+
+    def body(searcher):
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    return Stepper, body
+
+
+def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_path, monkeypatch, capsys):
+    steps = []
+    stepper, body = stepping([trim.Stalled("Timestep too small"), trim.Stalled("Timestep too small"), ["x = 1"]], steps)
+    monkeypatch.setattr(trim, "Session", StepSession)
+    monkeypatch.setattr(trim, "Searcher", stepper)
+    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
+    assert trim.run_bench(setup, body, reltol="1e-3") == 0
+    assert steps == [("trip1", "5n"), ("trip2", "4n"), ("trip3", "5n")]
+    first, second, third = ((tmp_path / f"trip{n}.sp").read_text() for n in (1, 2, 3))
+    assert "chgtol" not in first.split(".option", 1)[1].split("\n", 1)[0]
+    assert "chgtol" not in second.split(".option", 1)[1].split("\n", 1)[0]
+    assert "chgtol=1e-16" in third.split(".option", 1)[1].split("\n", 1)[0]
+    for text in (first, second, third):                     # the reltol given, once, on the one line
+        option = text.split(".option", 1)[1].split("\n", 1)[0]
+        assert option.count("reltol") == 1 and "reltol=1e-3" in option
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "x = 1" and sum("timestep too small" in line for line in out) == 2
+    assert all(line.startswith("*") for line in out[:-1])     # the notes read as no figure
+
+
+def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "Session", StepSession)
+    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
+    steps = []
+    stepper, body = stepping([trim.Stalled("Timestep too small")] * len(trim.ATTEMPTS), steps)
+    monkeypatch.setattr(trim, "Searcher", stepper)
+    with pytest.raises(trim.BenchError):
+        trim.run_bench(setup, body)
+    assert len(steps) == len(trim.ATTEMPTS)
+    steps.clear()
+    stepper, body = stepping([trim.BenchError("singular matrix")], steps)
+    monkeypatch.setattr(trim, "Searcher", stepper)
+    with pytest.raises(trim.BenchError):
+        trim.run_bench(setup, body)
+    assert len(steps) == 1                                  # no second run for another error
+
+
+def test_each_bench_has_its_reltol_and_psrr_the_looser():
+    assert set(trim.RELTOL) == set(trim.BENCH_LINES)
+    assert float(trim.RELTOL["psrr"]) == 1e-3 and float(trim.RELTOL["offset"]) == 1e-4
+    assert ".option method=gear rshunt=1e12 reltol=1e-3\n" in trim.with_option(DECK, "reltol", "1e-3")
