@@ -1,4 +1,5 @@
-* kamsa_latch: StrongARM latch, NAND SR latch, output and strobe buffers (IHP SG13G2, sg13_lv devices).
+* kamsa_latch: StrongARM latch, NOR SR latch behind two inverters, output and strobe buffers (IHP SG13G2,
+* sg13_lv devices).
 *
 * Ports: VDD VSS INP INN STROBE Q QB
 * STROBE high evaluates, STROBE low resets (precharges) the StrongARM. The SR latch holds the decision
@@ -91,33 +92,35 @@ XP3 X EN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XP4 Y EN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 XP5 CS EN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 
-* --- NAND SR latch: OM low sets NA = 1, NB = 0 (Q = 1); OP low sets NB = 1, NA = 0 (Q = 0) ----------
-* OM and OP drive the bottom NMOS of each stack (source at VSS): while they are high, the node above is
-* at 0 V whatever the latch holds, so their load does not depend on the last decision (OM at the top
-* of the stack gave about 9 mV of hysteresis, measured).
-* Start-up: while VDD ramps from 0, STROBE is low, OM = OP = high and the SR latch is a plain
+* --- decision seen: OMB = NOT OM, OPB = NOT OP, the only loads on OM and OP besides the StrongARM ------
+* OM and OP see these two equal inverters and nothing whose state holds the last decision. (The SR latch
+* was first a NAND latch driven by OM and OP: the gate-drain capacitance of its PMOS gated by OM or OP
+* depends on whether the latch's node already holds that side, so OM and OP were loaded by the last
+* decision: a band of decision memory of 47.5 uV at the path's input, tt, seed 1; 12.5 uV with this
+* NOR latch behind the inverters, same sample: docs/failures.md.) Sized to drive the SR latch's NOR
+* inputs and the flag's stack (about 3 fF) with a few tens of ps.
+XOMN OMB OM VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1       ; drives a NOR input and the flag stack
+XOMP OMB OM VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1       ; 2x NMOS width for rise = fall
+XOPN OPB OP VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1       ; OM's inverter's twin: equal loads on OM and OP
+XOPP OPB OP VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1
+
+* --- NOR SR latch: OMB high (OM fell) sets NB = 0, NA = 1 (Q = 1); OPB high sets NA = 0, NB = 1 (Q = 0) --
+* NB = NOR(OMB, NA), NA = NOR(OPB, NB); both inputs low while the StrongARM rests, so it holds.
+* Start-up: while VDD ramps from 0, STROBE is low, OMB = OPB = 0 and the SR latch is a plain
 * cross-coupled pair that must not rest at its metastable point. Two skews make it start at Q = 0
 * (NB high): a MOS capacitor from NB to VDD (XKB, inverted while NB is low, so it lifts NB with the
-* supply on a fast ramp) and the NB gate's pull-up from NA twice as wide as the NA gate's from NB (for
-* a slow ramp). Without XKB the start flipped with the ramp's speed (Q = 1 at 10 and 100 ns ramps,
-* Q = 0 at 1 us, measured). The pull-ups gated by OM and OP stay equal: OM and OP must see the same
-* load, or the latch gets a systematic offset.
-XAN1 NA NB NA1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1       ; series pull-down, 0.5 um for a fast set
-XAN2 NA1 OM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XAP1 NA OM VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XAP2 NA NB VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XBN1 NB NA NB1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBN2 NB1 OP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBP1 NB OP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XBP2 NB NA VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1       ; 2x: start-up skew toward Q = 0
+* supply on a fast ramp) and NB's pull-up from NA twice as wide as NA's from NB (for a slow ramp). The
+* devices gated by OMB and OPB stay equal: the two inverters must see the same load.
+XBN1 NB OMB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1       ; 0.5 um for a fast set: Q rises one inverter later
+XBN2 NB NA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds NB low
+XBP1 NB1 OMB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1      ; series pull-up, equal to XAP1 (equal OMB/OPB loads)
+XBP2 NB NA NB1 VDD sg13_lv_pmos w=1.6u l=0.13u ng=1        ; 2x XAP2: start-up skew toward Q = 0
+XAN1 NA OPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1       ; as XBN1, for OPB
+XAN2 NA NB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds NA low
+XAP1 NA1 OPB VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1      ; series pull-up, equal to XBP1
+XAP2 NA NB NA1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1        ; pull-up of NA from NB
 XKB VDD NB VDD VDD sg13_lv_pmos w=0.5u l=0.3u ng=1        ; start-up skew: about 2 fF from NB to VDD
 XKA VSS NA VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1        ; its twin on NA to VSS (equal NA/NB loads once NA is high)
-
-* --- decision seen: OMB = NOT OM, OPB = NOT OP (equal loads on OM and OP) -----------------------------
-XOMN OMB OM VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XOMP OMB OM VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
-XOPN OPB OP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XOPP OPB OP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 
 * --- flag: FB precharged high while STROBE is low; pulled low while STROBE is high once the decision is
 * held at the output (OM fell and Q = 1, or OP fell and QB = 1): only then may the StrongARM reset

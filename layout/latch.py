@@ -96,13 +96,13 @@ def block():
     b.row('p', [
         ntap(),
         pmos(1.2, 0.13, 1, 'QB', 'NA', 'VDD'),                     # XQBP
-        pmos(0.4, 0.13, 1, 'NA', 'NB', 'VDD'),                     # XAP2
-        pmos(0.4, 0.13, 1, 'OMB', 'OM', 'VDD'),                    # XOMP
-        pmos(0.4, 0.13, 1, 'NA', 'OM', 'VDD'),                     # XAP1
+        pmos(0.8, 0.13, 1, 'NA', 'NB', 'NA1', dup=False),          # XAP2
+        pmos(0.8, 0.13, 1, 'NA1', 'OPB', 'VDD'),                   # XAP1
+        pmos(0.8, 0.13, 1, 'OMB', 'OM', 'VDD'),                    # XOMP
         ntap(),
-        pmos(0.4, 0.13, 1, 'NB', 'OP', 'VDD', mirror=True),        # XBP1
-        pmos(0.4, 0.13, 1, 'OPB', 'OP', 'VDD', mirror=True),       # XOPP
-        pmos(0.8, 0.13, 1, 'NB', 'NA', 'VDD', mirror=True),        # XBP2
+        pmos(0.8, 0.13, 1, 'OPB', 'OP', 'VDD', mirror=True),       # XOPP
+        pmos(0.8, 0.13, 1, 'NB1', 'OMB', 'VDD', mirror=True),      # XBP1
+        pmos(1.6, 0.13, 1, 'NB', 'NA', 'NB1', dup=False, mirror=True),  # XBP2
         pmos(1.2, 0.13, 1, 'Q', 'NB', 'VDD', mirror=True),         # XQP
         pmos(0.5, 0.3, 1, 'VDD', 'NB', 'VDD'),                     # XKB (MOS capacitor)
         ntap(),
@@ -111,13 +111,13 @@ def block():
         ptap(),
         nmos(0.6, 0.13, 1, 'QB', 'NA', 'VSS', dup=False),          # XQBN
         nmos(0.5, 0.3, 1, 'VSS', 'NA', 'VSS'),                     # XKA (MOS capacitor)
-        nmos(0.5, 0.13, 1, 'NA', 'NB', 'NA1', dup=False),          # XAN1
-        nmos(0.3, 0.13, 1, 'OMB', 'OM', 'VSS', dup=False),         # XOMN
-        nmos(0.5, 0.13, 1, 'NA1', 'OM', 'VSS'),                    # XAN2
+        nmos(0.5, 0.13, 1, 'NA', 'NB', 'VSS'),                     # XAN2
+        nmos(0.5, 0.13, 1, 'NA', 'OPB', 'VSS'),                    # XAN1
+        nmos(0.4, 0.13, 1, 'OMB', 'OM', 'VSS', dup=False),         # XOMN
         ptap(),
-        nmos(0.5, 0.13, 1, 'NB1', 'OP', 'VSS', mirror=True),       # XBN2
-        nmos(0.3, 0.13, 1, 'OPB', 'OP', 'VSS', dup=False, mirror=True),  # XOPN
-        nmos(0.5, 0.13, 1, 'NB', 'NA', 'NB1', dup=False, mirror=True),  # XBN1
+        nmos(0.4, 0.13, 1, 'OPB', 'OP', 'VSS', dup=False, mirror=True),  # XOPN
+        nmos(0.5, 0.13, 1, 'NB', 'OMB', 'VSS', mirror=True),       # XBN1
+        nmos(0.5, 0.13, 1, 'NB', 'NA', 'VSS', mirror=True),        # XBN2
         nmos(0.6, 0.13, 1, 'Q', 'NB', 'VSS', dup=False, mirror=True),   # XQN
         ptap(),
     ], flip=True)

@@ -53,6 +53,12 @@ same bench on the latch netlist of f2115f5.
 | fast | 468 / 12.5 | 17.7 / 5.3 | 0.77 / 0.75 | 2.63 / 3.00 | 0.00 / 0.01 |
 
 Budget: settled to 1 mV within 20 ns: met at all three corners (before: missed at tt and slow).
+
+With the NOR SR latch behind the OM/OP inverters (the band of decision memory's fix: docs/failures.md),
+the same command at tt / slow / fast: kick_mv 9.40 / 7.01 / 12.5, t_kick_ns 1.75 / 2.06 / 4.42, t_dec_ns
+0.80 / 1.17 / 0.66, idd_ua 2.45 / 2.12 / 3.05, vin_err_mv 0.27 / 1.92 / 0.005, errors 0, and Q = 0 after
+the supply's ramp (q0_v under 0.1 mV) at all three; `python -m kamsa.crossings --only latch` met every
+budget at the nine crossing corners (build/crossings of that run, not kept).
 vin_err_mv, the difference at the latch's inputs at a strobe minus the sources' difference, rose: it is
 the bench's 200 kOhm and 20 fF settling the 72 mV step of its alternating input through the latch's
 larger input capacitance (the 10 fF gate capacitors while the switches are closed); at slow, 318 kOhm.

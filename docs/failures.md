@@ -43,6 +43,19 @@ and a wider pull-up on NB (XBP2); XKA on NA keeps the loads equal.
 **About 9 mV of latch hysteresis.** With OM at the top of the SR latch's NMOS stack, OM's load depended
 on the last decision. Fix: OM and OP drive the bottom devices of the stacks.
 
+**A band of decision memory of 40 to 130 uV at the path's input (R3).** The trip point approached from
+below and from above differed by 47.5 uV at tt (offset bench, seed 1), 62.5 to 97.5 uV at slow and fast,
+with the latch's inputs isolated (the first attempt, which fixed the kickback). The same band at reltol
+1e-5 (42.5 uV) ruled out the numerics. Cause: OM and OP still drove the NAND SR latch, whose PMOS gated
+by OM (or OP) has its drain on NA (or NB), the node that holds the last decision: its gate-drain
+capacitance, and so OM's load, differed with the state, about 0.5 mV at the latch's inputs. Fix (second
+attempt): the SR latch is a NOR latch driven by OMB and OPB, the two equal inverters that the flag
+already used, so OM and OP see nothing whose state holds the last decision. Same sample, tt: band 12.5
+uV (from 47.5), offset after trim 0.019 mV (from 0.094), raw offset 0.25 mV (from 0.37); the latch alone
+decides faster (0.80 / 1.17 / 0.66 ns at tt / slow / fast against 0.89 / 1.27 / 0.75, schematic),
+starts at Q = 0 and meets its crossings (`python -m kamsa.crossings --only latch`), and the path at slow
+and fast decides every read (t_decide 1.15 ns at slow).
+
 **The latch rested with its pair fully on for 25 ns.** Its gate charge then kicked back into the
 preamplifier at the reset. Fix: a self-timed end of evaluation (flag F drops EN once Q shows the
 decision), so the StrongARM precharges about 0.3 ns after it decides.
@@ -231,3 +244,31 @@ no gain in time (250 s against 244 s). Kept: 1e-3.
 was still in its searches when the bench's 30 minutes ran out, on a machine running 8 benches at once.
 Fix for now: the offset and psrr benches (the same deck) may take 60 minutes. Not fixed: the cause of
 the stall at 2.01 us in that sample's calibration, and the cost of running the whole deck again.
+
+**The second run at chgtol 1e-16 cost four times the time points.** The slow corner's sample 1 deck of
+that CI run, run alone to 2.2 us (ngspice in batch, the same netlist and seed): the default numerics stall
+at 2.01 us after 5653 time points in 121 s; itl4 = 100 stalls at the same place; steps of at most 4 ns
+pass with 6720 points in 117 s; chgtol 1e-15 passes with 12829 points in 188 s, chgtol 1e-16 with 21519
+points in 268 s. The stall comes at a breakpoint (a STROBE edge, timestep 6.25e-21 s), and which step
+pattern reaches it decides. Fix: a stalled run is run again whole with steps of at most 4 ns, and only if
+that stalls too at chgtol 1e-16 (kamsa/trim.py, ATTEMPTS; tests/test_trim.py). `python -m kamsa.trim
+offset --corner slow --seed 1`: the first run stalls at 2.01 us, the second passes (figures in the
+README's time table's notes).
+
+**The trip deck's reltol, measured three ways** (offset bench, tt, seed 1, schematic, three runs at once
+on a loaded machine): reltol 1e-3 gave band 57.5 / 67.5 / 67.5 uV at CM 0 / 0.175 / 0.35 V and offset
+0.109 mV in 471 s; 1e-4 gave 47.5 / 42.5 / 47.5 uV and 0.094 mV in 832 s; 1e-5 gave 37.5 / 42.5 / 42.5 uV
+and 0.096 mV in 1624 s. The band converges near 40 uV as the tolerance tightens: it is the circuit's,
+not the numerics' (about 5 uV of it is numerics at 1e-4). Kept: 1e-4 for the offset bench. The psrr bench
+(the same deck) at 1e-3 against 1e-4, tt seed 1: 63.85 against 64.32 dB (a change of offset of 38.5
+against 36.5 uV, one 2 uV step apart) in 381 s against 689 s. Changed: psrr at 1e-3 (kamsa/trim.py,
+RELTOL); at slow seed 1 it gave 61.85 dB in 388 s with no stall.
+
+**The ripple bench's steps were capped at 1 ns** by `tran 1n T` (ngspice's largest step defaults to the
+smaller of the print step and a fiftieth of the run). With a 5 ns cap, as the path bench has: the same
+100 reads, code 2 and t_dec_ns 1.12709 against 1.12739 (tt, 1.11 V, seed 1) in 467 s against 528 s.
+Changed in benches/ripple.sp and benches/shift.sp.
+
+**Gating DOUT away from the FSM's input bridge during the searches saved nothing.** With DOUT's bridge
+input held at 0 while a code is held, the offset bench (tt, seed 1) gave the same figures in 810 s
+against 832 s. Not kept.
