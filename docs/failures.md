@@ -216,6 +216,20 @@ are spread. In the column at slow (a trial configuration naming the three layout
 --corner slow`), it gave t_decide 3.02 ns (limit 3) and 16 late reads. Not fixed: the StrongARM and its
 SR latch need a layout without channels (shared diffusion, Metal1 and Metal2 inside each half). Until
 then signoff/kamsa.toml simulates the latch's schematic, and the drawn latch's rows are pending.
+Fixed in the next eight floorplans (8 to 15, docs/layout.md): the decision path drawn as one core with
+its own wiring and no channel; 0.994 / 1.467 / 0.811 ns at the last. Met on the way, each a failure of
+its own:
+- The router's CK line crossed the core and put 0.25 fF on GP only (floorplan 9). Fix: CK, F and FD run
+  on Metal3 up the core's outer edges; no line crosses the core.
+- Two gate bars joined by Metal1 cost about 0.9 fF a node, one shared poly gate about 0.55 fF
+  (floorplans 10 to 11). Fix: each NMOS over its PMOS on one poly gate in the inverters, NORs and SR
+  latch.
+- With the NOR SR latch, OMB and OPB became part of the decision path and the channel's equal-length
+  tracks stretched them to 5.8 and 7.0 fF (floorplan 13). Fix: the flag's NMOS sit over the core's
+  terminals, each device over its net's exit (Q and QB 2.7 fF).
+The slow corner keeps 33 ps of margin. The input pair is no longer common-centroid (XM1 left, XM2 right,
+each a two-finger device): a process gradient across the pair now adds offset that the old ABBA placement
+cancelled; it is not measured, and the power-up trim takes it out with the rest of the column's offset.
 
 ## Benches and their cost
 

@@ -44,18 +44,27 @@ pair is. FP and FN meet in one channel (pair drains down, sink drains and cascod
 of equal length with two empty slots between them and one outside each; OUTP and OUTN likewise. Dummies
 have all terminals on one supply.
 
-kamsa_latch (48.0 um x 69.3 um as drawn; 3123 um2 as signoff's lvs measures it), rows from the
-bottom: the logic NMOS and, upside down, the logic PMOS (strobe buffer, enable and switch control with
-the enable's NOR in the middle, under the StrongARM; flag, keeper and delay), sharing their gates'
-channel; the precharge of X, CS and Y; the StrongARM NMOS (XM1A XM2A XM3 | tail | XM4 XM2B XM1B, the
-right half the left mirrored, the pair ABBA about the tail, the cross-coupled NMOS beside the tail);
-the StrongARM PMOS with the hold capacitors and input switches, upside down (XCHP XIP XP1 XM5 | XM6 XP2
-XIN XCHN, mirrored); then the SR latch, the OM/OP inverters and the output buffers in a PMOS row and an
-upside-down NMOS row over the StrongARM (A side left, B side mirrored right). The channel between the
-StrongARM's rows holds, bottom first, VSS, GP, GN, a VSS shield, EN, OM, OP and ISB, with empty slots
-between GP and GN, EN and OM, OM and OP, OP and ISB: GP and GN see the same neighbours, and OM and OP
-see EN and ISB (which rise together at the start of an evaluation) at the same distance. The spines of
-EN and ISB, OM and OP, OMB and OPB cross that channel as mirrored pairs.
+kamsa_latch (28.2 um x 42.3 um as drawn; 1193 um2 as signoff's lvs measures it), three rows, bottom
+first (layout/latch.py's header has the whole list):
+- row 0, the core: one device to draw.py, drawn by layout/latch.py device by device from the kit's PCells
+  with its own Metal1 to Metal4 wiring and no channel. It holds the strobe buffer, the enable's and the
+  switch control's NORs, the StrongARM with its input switches and hold capacitors, the OM/OP inverters,
+  the NOR SR latch and the output buffers. It is two mirror images about its axis: the A side (X, OM,
+  GP, OMB, NB, Q) left, the B side right; a wire of one side is drawn with its mirror image, so matched
+  nets have equal wiring and a net that reaches both sides (EN, ISB, the supplies) couples equally to
+  them. XM1A and XM1B are one two-finger PCell with X on the shared middle strip (XM2 likewise for Y);
+  XM3/XM4 sit over the pair's drains, XM5/XM6 over them on the same poly gate; in the inverters, NORs and
+  SR latch each NMOS sits under its PMOS on one poly gate. Each side holds the NOR that its own inverter
+  drives, so OM -> OMB -> NB -> Q stays on one side; OM/OP and NA/NB cross the axis once each on Metal3,
+  equally long. The pair is not common-centroid (the mirror of each side is the other side's device).
+- rows 1 and 2: the flag's NMOS (upside down, each device over the core terminal it takes: XFN2 over Q,
+  XFN1 over OMB, XFN5 on the axis, XFN3 and XFN4 mirrored), then the flag's PMOS, keeper and the delay of
+  F, routed by draw.py's channels as before (their nets do not set the latch's speed). CK, F and FD reach
+  the core on Metal3 lines up its outer edges.
+
+Seven earlier floorplans of kamsa_latch (48.0 um x 69.3 um, 3123 um2) put every device in rows with
+channels of tracks (the StrongARM NMOS with the pair ABBA about the tail, the PMOS with the switches and
+hold capacitors, the SR latch rows over it); their figures are in the tables below as "channel-routed".
 
 kamsa_bias (73.7 um x 80.4 um; 5582 um2), rows from the bottom: the three 4.4/6 sinks and the two wide
 stacked devices; the VBNC diode and the start-up kick's NMOS; the PMOS (VBP diode, VBNC leg, detector,
@@ -72,7 +81,7 @@ minute on this machine (DRC 16 to 27 s, LVS and extraction about 2 s, the block 
 | block | drc (kit deck) | lvs | wiring (signoff pex) | block row | verdict |
 |---|---|---|---|---|---|
 | kamsa_preamp | no violation (again with the 26 um MIM) | 28 devices, 13 ports match (again with the 26 um MIM) | 226 fF (10 um MIM) | preamp_gain 11.93 to 13.44 V/V (limits 10, 20) | PASS |
-| kamsa_latch | no violation (again with the NOR SR latch) | 62 devices, 7 ports match (again with the NOR SR latch) | 212 fF | latch_t_dec 1.67 (fast) to 3.00 ns (slow), limit 1.5 ns: missed; with the NOR SR latch 1.53 (fast), 1.91 (tt), 2.86 ns (slow): missed | OPEN (latch_t_dec pending) |
+| kamsa_latch | no violation | 62 devices, 7 ports match | 105 fF (212 channel-routed) | latch_t_dec 0.994 (tt), 1.467 (slow), 0.811 ns (fast), limit 1.5 ns (channel-routed: 2.04 / 3.00 / 1.67) | PASS |
 | kamsa_bias | no violation | 18 devices, 6 ports match | 125 fF | bias_startup 0.85 to 0.91 us (limit 2 us) | PASS |
 
 Each configuration also runs kamsa/rules.py on its GDS: rules.lub_violations = 0 and
@@ -85,7 +94,8 @@ Wiring on the nets that matter, from the extracted netlists of those runs (fF, t
 | block | nets |
 |---|---|
 | kamsa_preamp | FP 16.7, FN 16.6 (2.0 between them); OUTP 11.6, OUTN 11.1 (1.9 between them); INP 22.1, INN 22.1; CMO 13.4 |
-| kamsa_latch | OM 14.7, OP 17.0 (3.7 between them); GP 10.4, GN 11.2 (1.6 between them); EN 17.8; NA 12.6, NB 12.4 (3.3 between them); X 4.9, Y 5.4; Q 13.4, QB 18.8 (11.7 of it to OMB, whose spine runs beside it) |
+| kamsa_latch | OM 3.61, OP 3.58; GP 3.36, GN 3.34; EN 5.88 (0.30 / 0.31 of it onto OM / OP, 0.05 / 0.06 onto GP / GN); ISB onto GP / GN 0.19 / 0.17; NA 4.15, NB 4.25; X 1.92, Y 1.92; Q 2.71, QB 2.74 |
+| kamsa_latch, channel-routed | OM 14.7, OP 17.0 (3.7 between them); GP 10.4, GN 11.2 (1.6 between them); EN 17.8; NA 12.6, NB 12.4 (3.3 between them); X 4.9, Y 5.4; Q 13.4, QB 18.8 (11.7 of it to OMB, whose spine runs beside it) |
 | kamsa_bias | VBN 8.3, VBNC 9.9, VBP 20.5, IBIAS 54.1 |
 
 Against the schematic (`signoff sim signoff/kamsa_<block>.toml BENCH --corner C [--schematic]`):
@@ -94,8 +104,9 @@ Against the schematic (`signoff sim signoff/kamsa_<block>.toml BENCH --corner C 
   from 19.5 to 14.1 MHz at tt, from 21.2 to 15.5 MHz at slow and from 17.7 to 12.7 MHz at fast: under
   the architecture's budget of 15 MHz at tt and fast. The folding nodes carry most of it: the ABBA pair and
   the interleaved sinks spread FP and FN over about 45 um.
-- kamsa_latch, benches/blk_latch.sp (36 mV, a 3 mV read after the gain): 0.89, 1.27 and 0.75 ns on the
-  schematic at tt, slow and fast; 2.04, 3.00 and 1.67 ns extracted from the floorplan above (the first
+- kamsa_latch channel-routed, with the former NAND SR latch, benches/blk_latch.sp (36 mV, a 3 mV read
+  after the gain): 0.89, 1.27 and 0.75 ns on the schematic at tt, slow and fast; 2.04, 3.00 and 1.67 ns
+  extracted from the seventh channel-routed floorplan (the first
   cut, with the SR latch and the logic in two shared rows over the StrongARM, gave 2.52, 3.69 and 2.10
   ns). Moving the logic under the precharge row and giving the SR latch rows of its own halved NA and NB
   (20.5 to 12.6 fF) and took OM and OP to 15 to 17 fF, EN to 18 fF; the row is still missed. What is left
@@ -107,8 +118,24 @@ Against the schematic (`signoff sim signoff/kamsa_<block>.toml BENCH --corner C 
   onto a matched pair: EN's track beside GN alone (1.7 fF against 0.1 fF on GP), and EN's track beside
   OP alone (2.6 against 1.1 fF on OM). Earlier still, two floorplans of the first cut failed the same
   way through EN and ISB onto GP and GN.
-- kamsa_latch with its SR latch made a NOR latch driven by OMB and OPB (the fix of the band of decision
-  memory, docs/failures.md): the same floorplan, with the SR latch's eight devices rewired and resized
+- kamsa_latch as drawn now (the core without channels), benches/blk_latch.sp: 0.994, 1.467 and 0.811 ns
+  extracted at tt, slow and fast (schematic 0.80, 1.17 and 0.66 ns): met, 33 ps to spare at slow
+  (`signoff run signoff/kamsa_latch.toml`, 2026-12-26, SIGNOFF PASS). The floorplans on the way, with
+  their extracted wiring (fF: OM / OP / EN / NA / NB / Q / QB) and decision times (ns: tt / slow / fast):
+  8, the decision path as one core, the logic on channels: 4.71 / 4.68 / 14.8 / 4.45 / 4.74 / 9.76 / 9.90,
+  1.353 / 2.027 / 1.097 (EN and SB still through the logic's channels); 9, the strobe buffer and the
+  EN/ISB gates in the core: 1.137 / 1.647 / 0.950 (the router's CK line crossed the core, 0.25 fF on GP
+  only); 10, CK/F/FD up the core's edges: 4.69 / 4.65 / 5.95 / 4.37 / 4.69 / 7.29 / 7.32, 1.152 / 1.677 /
+  0.961; 11, the SR latch's NMOS and PMOS on one poly gate: 1.126 / 1.641 / 0.938 (11c, NB's crossing off
+  NA's line: 1.119 / 1.628 / 0.933); 12, the EN/ISB/strobe gates on one poly gate: 1.115 / 1.621 / 0.930
+  on the NAND netlist, overtaken by the NOR SR latch; 13, the SR latch redrawn for the NOR netlist: 3.66 /
+  3.57 / 5.88 / 4.05 / 4.07 / 7.29 / 7.26, 1.052 / 1.554 / 0.853 (OMB/OPB on long channel tracks); 14, the
+  flag's NMOS over the core's terminals: Q/QB 2.71/2.74, 0.988 / 1.458 / 0.805, OM and OP 0.10 fF apart;
+  15, NA/NB crossings equal and 0.44 um from the OM/OP lines: the figures above, OM and OP 0.03 fF apart.
+  The per-net breakdowns that steered these came from extractions of scratch copies; every decision time
+  here is from `signoff run`.
+- kamsa_latch, the seventh channel-routed floorplan with its SR latch made a NOR latch driven by OMB and
+  OPB (the fix of the band of decision memory, docs/failures.md), with the SR latch's eight devices rewired and resized
   in place in rows 5 and 6 (48.0 um x 73.3 um as drawn, 3307.5 um2 as signoff's lvs measures it). DRC
   clean, LVS match; latch_t_dec 1.91, 2.86 and 1.53 ns extracted at tt, slow and fast (schematic 0.80,
   1.17 and 0.66 ns): still missed (`signoff run signoff/kamsa_latch.toml`, 2026-12-26).
