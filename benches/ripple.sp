@@ -31,9 +31,9 @@ XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kam
 
 .control
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
-* largest step 5 ns: at tt, 1.11 V, seed 1 the same reads, code and t_dec_ns (1.12709 against 1.12739
-* ns with 1 ns) in 467 s against 528 s
-tran 1n 10.82u 0 5n
+* Steps of at most 1 ns (tran's default here): with 5 ns, 12 % faster at tt, a run at slow, 1.29 V, sample 3
+* stalled at 10.81 us ("timestep too small" at a STROBE edge), which 1 ns passes (docs/failures.md)
+tran 1n 10.82u
 meas tran ts_end find v(ts) at=10.8u
 meas tran m4 find v(tm4) at=10.8u
 meas tran m3 find v(tm3) at=10.8u

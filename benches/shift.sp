@@ -26,8 +26,8 @@ XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 
 .control
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0
-* largest step 5 ns, as the path and ripple benches (the same figures there, about 10 % faster)
-tran 1n 8.52u 0 5n
+* steps of at most 1 ns (tran's default here), as the ripple bench (docs/failures.md)
+tran 1n 8.52u
 meas tran ts_end find v(ts) at=8.5u
 meas tran m4 find v(tm4) at=8.5u
 meas tran m3 find v(tm3) at=8.5u

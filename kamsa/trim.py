@@ -147,14 +147,21 @@ class Setup:
         return name
 
     def run(self, name):
-        """Run a deck; one that stops with "timestep too small" is run once more with chgtol = 1e-16."""
+        """Run a deck; one that stops with "timestep too small" is run again with steps of at most 4 ns
+        (NAME_step.sp: as cheap as the first run), and if that stalls too, with chgtol = 1e-16
+        (NAME_tight.sp, the first deck's steps: about four times the time points)."""
         try:
             return self._ngspice(name)
-        except Stalled as first:
-            tight = tightened(self.folder / f"{name}.sp")
+        except Stalled:
+            stepped = restepped(self.folder / f"{name}.sp")
             # said on the bench's output, so that the run's log shows which decks needed it
-            print(f"* {name}: timestep too small at the default chgtol; run again as {tight.stem} with chgtol 1e-16")
-            return self._ngspice(tight.stem)        # a second stall is a BenchError too: no figure
+            print(f"* {name}: timestep too small; run again as {stepped.stem} with steps of at most {RETRY_STEP}")
+        try:
+            return self._ngspice(stepped.stem)
+        except Stalled:
+            tight = tightened(self.folder / f"{name}.sp")
+            print(f"* {stepped.stem}: timestep too small; run again as {tight.stem} with chgtol 1e-16")
+            return self._ngspice(tight.stem)        # a third stall is a BenchError too: no figure
 
     def _ngspice(self, name):
         env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -189,6 +196,29 @@ def with_option(text, key, value, name="deck"):
 def with_chgtol(text, value, name="deck"):
     """A deck's text with chgtol = value on its one .option line (an earlier chgtol there is replaced)."""
     return with_option(text, "chgtol", value, name)
+
+
+RETRY_STEP = "4n"
+TRAN = re.compile(r"(?im)^([ \t]*tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+\S+[ \t]+\S+)?[ \t]*$")
+
+
+def with_max_step(text, value, name="deck"):
+    """A deck's text with its one `tran STEP STOP` line given the largest step value (start time 0)."""
+    lines = TRAN.findall(text)
+    if len(lines) != 1:
+        raise BenchError(f"{name}: {len(lines)} tran lines, not one, so the largest step can't be set")
+    return TRAN.sub(lambda match: f"{match.group(1)} 0 {value}", text)
+
+
+def restepped(path):
+    """A copy of a deck (NAME_step.sp beside it) whose transient takes steps of at most RETRY_STEP.
+
+    A stall ("timestep too small") comes at a STROBE edge, a breakpoint, and which step pattern reaches
+    the edge decides it (docs/failures.md): another largest step changes the pattern at no cost."""
+    path = Path(path)
+    stepped = path.with_name(f"{path.stem}_step.sp")
+    stepped.write_text(with_max_step(path.read_text(), RETRY_STEP, path.name))
+    return stepped
 
 
 def tightened(path):

@@ -72,25 +72,42 @@ class Fake(trim.Setup):
         return outcome
 
 
-def test_run_retries_a_stalled_deck_once_with_chgtol(tmp_path, capsys):
+def test_run_retries_a_stalled_deck_with_4_ns_steps_then_with_chgtol(tmp_path, capsys):
     (tmp_path / "trip2.sp").write_text(DECK)
     setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), {"x": [1.0]}])
     assert setup.run("trip2") == {"x": [1.0]}
-    assert setup.ran == ["trip2", "trip2_tight"]
-    assert "chgtol=1e-16" in (tmp_path / "trip2_tight.sp").read_text()
+    assert setup.ran == ["trip2", "trip2_step"]
+    stepped = (tmp_path / "trip2_step.sp").read_text()
+    assert "tran 1n 1u 0 4n\n" in stepped and "chgtol" not in stepped
+    assert stepped.replace(" 0 4n", "") == DECK                     # nothing else changes
     out = capsys.readouterr().out
-    assert "trip2_tight" in out and "=" not in out                   # no line that reads as a figure
+    assert "trip2_step" in out and "=" not in out                   # no line that reads as a figure
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), trim.Stalled("Timestep too small"), {"x": [2.0]}])
+    assert setup.run("trip2") == {"x": [2.0]}
+    assert setup.ran == ["trip2", "trip2_step", "trip2_tight"]
+    tight = (tmp_path / "trip2_tight.sp").read_text()
+    assert "chgtol=1e-16" in tight and "tran 1n 1u\n" in tight      # the first deck's steps, tightened
 
 
-def test_run_fails_when_the_retry_stalls_too_or_the_error_is_another(tmp_path):
+def test_run_fails_when_every_retry_stalls_or_the_error_is_another(tmp_path):
     (tmp_path / "trip2.sp").write_text(DECK)
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), trim.Stalled("Timestep too small")])
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 3)
     with pytest.raises(trim.BenchError):
         setup.run("trip2")
+    assert setup.ran == ["trip2", "trip2_step", "trip2_tight"]
     other = Fake(tmp_path, [trim.BenchError("singular matrix")])
     with pytest.raises(trim.BenchError):
         other.run("trip2")
     assert other.ran == ["trip2"]                                     # no retry for another error
+
+
+def test_with_max_step_sets_or_replaces_the_largest_step_and_refuses_two_tran_lines():
+    assert "tran 1n 1u 0 4n\n" in trim.with_max_step(DECK, "4n")
+    assert "tran 1n 8u 0 4n\n" in trim.with_max_step(DECK.replace("tran 1n 1u", "tran 1n 8u 0 5n"), "4n")
+    with pytest.raises(trim.BenchError):
+        trim.with_max_step(DECK.replace(".endc", "tran 1n 2u\n.endc"), "4n")
+    with pytest.raises(trim.BenchError):
+        trim.with_max_step(DECK.replace("tran 1n 1u\n", ""), "4n")
 
 
 def test_with_chgtol_sets_the_value_given():

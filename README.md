@@ -7,9 +7,9 @@ SG13G2, built from sg13_lv devices. It resolves a 3 mV bitline difference at bit
 preamplifier's folding nodes, set by a SAR state machine from majority-of-three votes, while the CPU
 switches on the same rail. Every block is transistors (hand-written SPICE) and the FSM is synthesisable
 SystemVerilog. The core is drawn: kamsa_preamp, kamsa_bias and kamsa_latch (`make layout`, one gdstk
-script on the kit's PCells), each DRC clean and LVS matched; the sign-off of the whole path simulates the
-drawn preamplifier and bias block extracted, and the latch's schematic (its drawn version is still too
-slow: see signoff/pending). The trim DAC and the calibration switches are not drawn yet.
+script on the kit's PCells), each DRC clean, LVS matched and signed off on its own row after extraction;
+the sign-off of the whole path still simulates the schematic of every block (the extracted core's cost in
+CI: see signoff/pending, extracted_core). The trim DAC and the calibration switches are not drawn yet.
 
 ## Block diagram
 
@@ -76,8 +76,8 @@ comes from a model, which is not built yet):
 
 The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
 13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
-0.86 to 0.91 us), kamsa_latch SIGNOFF OPEN: DRC and LVS clean, but its decision time at 36 mV is 2.04 /
-3.00 / 1.67 ns (tt / slow / fast) against its 1.5 ns budget (pending). The planted fault
+0.86 to 0.91 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
+0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted fault
 cm_sense_inverted fails cmfb_pm (-180 deg). Nothing here is signed off.
 
 ## Commands

@@ -281,7 +281,29 @@ RELTOL); at slow seed 1 it gave 61.85 dB in 388 s with no stall.
 **The ripple bench's steps were capped at 1 ns** by `tran 1n T` (ngspice's largest step defaults to the
 smaller of the print step and a fiftieth of the run). With a 5 ns cap, as the path bench has: the same
 100 reads, code 2 and t_dec_ns 1.12709 against 1.12739 (tt, 1.11 V, seed 1) in 467 s against 528 s.
-Changed in benches/ripple.sp and benches/shift.sp.
+Changed in benches/ripple.sp and benches/shift.sp; then changed back (next note).
+
+**A ripple run stalled at its last STROBE edge with 5 ns steps.** In the whole `.ci/run` of that change
+(clean clone, 86 minutes), the ripple run at slow, 1.29 V, sample 3 stopped with "timestep too small"
+at 10.81 us (trouble with node xcol.vbn); the ripple bench was a deck bench, with no second run, so the
+row had no figure and sign-off failed. The same deck alone: stalls at 10.81 us with 5 ns steps (327 s),
+passes with 1 ns (346 s, code 4). Fix: the ripple and shift decks take 1 ns steps again, as in every
+earlier CI run, and the ripple bench runs as a command (kamsa/shift.py through kamsa.trim's Setup), whose
+stalled deck runs again with steps of at most 4 ns and then at chgtol 1e-16 (Setup.run,
+tests/test_trim.py).
+
+**The extracted core is not twice as slow a time point.** The stopped whole run with the drawn preamplifier
+and bias block took about twice as long a run as the schematic's runs had; but its runs shared the
+machine with seven others, and each stalled trip run then ran again at chgtol 1e-16 (four times the
+time points). Run side by side on the same loaded machine, the offset bench at tt, seed 1 (schematic with
+the NOR SR latch, and the three drawn blocks extracted with the trim DAC and switches on the schematic;
+an experiment's driver, not a bench): 57986 time points in 19.8 minutes on the schematic, 63843 in 22.0
+minutes extracted after a first run that stalled at 2.71 us and a second at 4 ns steps that passed, so
+about 10 % more time points at the same 20.6 ms a point. Its figures on the extracted core: offset after
+trim 0.039 mV, band 2.5 uV, raw offset 0.79 mV (another draw of mismatch than the schematic's: the
+extracted netlists hold other instances). The path at slow and fast with the drawn latch extracted in the
+column (`signoff sim` on a trial configuration naming its layout): no wrong or late read, t_decide 1.44
+ns at slow (1.15 ns on the schematic), t_cal 3.74 us, idd 20.7 uA at fast.
 
 **Gating DOUT away from the FSM's input bridge during the searches saved nothing.** With DOUT's bridge
 input held at 0 while a code is held, the offset bench (tt, seed 1) gave the same figures in 810 s
