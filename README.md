@@ -37,42 +37,40 @@ sizes, runs and measures; signoff/ the sign-off configuration and the pending li
 
 ## Results
 
-Two runs give the figures below (2026-12-26; corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs
-passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples; no figure
-comes from a model, which is not built yet):
+From the whole `.ci/run` on a clean clone of this work (2026-12-26, commit "Ripple bench as a command
+with retries ...", empty HOME, 8 cores, nothing else running: 62 minutes, SIGNOFF OPEN for the column
+with only pending items open, SIGNOFF PASS for the three drawn blocks). The column's rows are judged on
+the schematic of every block: no layout is named in signoff/kamsa.toml yet (pending: extracted_core).
+Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V, bcs passives;
+"samples" are fixed-seed mismatch samples. No figure comes from a model, which is not built yet. The
+last column is from trials on the extracted blocks (capacitance only), not from sign-off: the offset bench
+at tt, seed 1, with the drawn preamplifier, bias block and latch, and the path at slow and fast with the
+drawn latch (docs/failures.md).
 
-- **schematic**: `.ci/run` on a clean clone of this work (the configuration as committed then, every block
-  as its schematic netlist), stopped after 41 minutes of sign-off: its path runs, its 15 offset runs
-  and 13 of its 30 ripple runs had finished, with the figures below, when the offset run of slow sample 1
-  timed out at the bench's 30 minutes (its calibration stalled with "timestep too small" and the whole
-  deck ran again at chgtol 1e-16 on a machine running 8 benches). The offset and psrr benches now have
-  60 minutes; the whole `.ci/run` has not been run again since that change. Rows marked "in progress"
-  had no finished run then.
-- **extracted**: an earlier whole run with the drawn kamsa_preamp and kamsa_bias extracted (capacitance
-  only) in the column, stopped after about 60 minutes (its path, 15 offset and 18 ripple runs had
-  finished), because each run took about twice as long and the whole run would have come near CI's
-  120-minute stop (signoff/pending: extracted_core, ci_time).
-
-| row | limit | schematic | extracted (preamp, bias) | status |
+| row | limit | schematic (sign-off, CI run) | extracted (trials) | status |
 |---|---|---|---|---|
-| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 at tt, slow, fast | met |
-| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.26 ns (slow) | 1.26 ns (slow) | met |
-| t_cal: calibration after reset release | 5 us | 3.74 us | 3.74 us | met |
-| idd: supply current, 20 MHz strobe, tt | 50 uA | 17.1 uA | 17.1 uA | met |
-| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.209 mV (fast, sample 4; 14 of 15 samples: slow sample 1 timed out) | 0.121 mV (fast, sample 2) | met on the runs that finished |
-| offset_raw: before trim (reported) | none | 0.09 to 1.05 mV (14 samples) | 0.19 to 1.35 mV | printed |
-| band (own row, R3): trip from below minus from above | 20 uV | 47.5 to 97.5 uV (14 samples) | 37.5 to 127.5 uV | **unmet** (pending) |
-| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | in progress | 0.076 / 0.121 mV (single runs, `signoff sim --at plant_lsb=...`) | met in single runs |
-| headroom_pair_planted (own rows, DR4 at large codes) | 130 mV | in progress | 369 mV slow, 152 mV fast (single runs) | met in single runs |
-| ripple: 60 mVpp ripple, calibration and 100 reads | 0 | 0 in the 13 runs that finished | 0 in the 10 runs judged | met on the runs that finished |
-| ripple_planted_slow (own row) | 0 | in progress | 0 (single run, code -31) | met in a single run |
-| psrr: DC supply to input-referred offset | 40 dB | in progress | not run | |
-| supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | in progress | 0 at slow 1.11 V and fast 1.29 V (single planted runs) | |
-| cmfb_pm: CM loop's phase margin | 45 deg | 78.8 deg worst (single runs of the three corners) | | met |
-| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 53.1, 60.6 deg (single runs) | 51.6, 59.3 deg (single runs) | met in single runs |
-| startup: bias and preamplifier settled | 2 us | 1.21 us at slow (single run) | 1.26 us (slow, `signoff sim ... startup`) | met |
-| noise (stretch) | 0.3 mV rms | 0.234 mV (fast, single run, bitlines 10 kOhm onto 100 fF) | | met |
+| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 at slow, fast (drawn latch) | met |
+| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.15 ns (slow) | 1.44 ns (slow, drawn latch) | met |
+| t_cal: calibration after reset release | 5 us | 4.74 us (slow; 95 strobes, the FSM's longest) | 3.74 us | met |
+| idd: supply current, 20 MHz strobe, tt | 50 uA | 17.2 uA | | met |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.201 mV (fast, sample 5) | 0.039 mV (tt, seed 1) | met |
+| offset_raw: before trim (reported) | none | 0.03 to 1.01 mV | 0.79 mV (tt, seed 1) | printed |
+| band (own row, R3): trip from below minus from above | 20 uV | 7.5 to 17.5 uV (worst tt, sample 5) | 2.5 uV (tt, seed 1) | met |
+| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.076 / 0.121 mV | | met |
+| headroom_pair / _tail, and at the planted codes (own rows, DR4) | 130 mV | pair 152 mV (fast), tail 278 mV (slow); planted 369 / 152 and 278 / 656 mV | | met |
+| ripple: 60 mVpp ripple, calibration and 100 reads, 30 runs | 0 | 0 | | met |
+| ripple_planted_slow / _fast (own rows) | 0 | 0 / 0 | | met |
+| psrr: DC supply to input-referred offset | 40 dB | 51.4 dB (slow, sample 4) | | met |
+| supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | 0, 0, 0 | | met |
+| cmfb_pm: CM loop's phase margin | 45 deg | 81.0 deg (slow) | | met |
+| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 56.9, 64.0 deg | | met |
+| startup: bias and preamplifier settled | 2 us | 1.21 us (slow) | | met |
+| noise (stretch) | 0.3 mV rms | 0.213 mV (fast) | | met |
 | model_match, drift, logic_bench, logic_reset, flow_* | | not built | | pending |
+
+Two of the 96 runs stopped once with "timestep too small" at a STROBE edge and passed when run again
+with steps of at most 4 ns (psrr slow sample 5, ripple slow 1.11 V sample 4); the benches say so in
+their logs.
 
 The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
 13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
@@ -139,26 +137,25 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 
 ## Bench and CI times
 
-Times of the sign-off benches' runs (one ngspice thread a run, up to 8 runs at once on 8 cores), from the
-run folders' file times. "Schematic" is the `.ci/run` named above; its offset and path figures were read
-while it ran, the rest are the benches' single runs while working (schematic, one sample) times the
-count of runs; "extracted" is the stopped run with the drawn preamplifier and bias block.
+Times of the sign-off benches' runs in the `.ci/run` named under Results (one ngspice thread a run, 8
+runs at once on 8 cores, nothing else running), from the run folders' file times:
 
-| bench | runs | schematic, a run | schematic, all runs | extracted, a run |
-|---|---|---|---|---|
-| path | 3 | 4.5 min | 14 min | 8.4 min |
-| offset (calibration and searches, one process a sample) | 15 + 2 planted | 10.1 min (14.3 longest) | about 170 min | 19.7 min |
-| ripple + ripple_planted | 30 + 2 | about 4 to 6 min | about 160 min | 8.4 min |
-| psrr | 15 | about 6 to 9 min | about 120 min | not run |
-| shift (tt samples, and the planted rows) | 10 + 4 | about 2.5 to 4 min | about 45 min | not run |
-| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 1.3 min | about 8 min | 1.1 min (startup) |
+| bench | runs | a run (median, longest) | all runs |
+|---|---|---|---|
+| offset (calibration and searches, one process a sample) | 15 + 2 planted | 9.4 min, 10.4 | 160 min |
+| ripple + ripple_planted | 30 + 2 | 5.3 min, 7.1 | 172 min |
+| psrr | 15 | 3.8 min, 6.8 | 61 min |
+| shift (tt samples, and the planted rows) | 10 + 4 | 3.3 min, 3.4 | 46 min |
+| path | 3 | 3.3 min | 10 min |
+| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 3.0 min | 8 min |
 
-The sum is near 500 core-minutes on a fully loaded machine (about 400 from single runs on a quiet one),
-against the aim of 200 with the drawn blocks in: not met (pending: ci_time). On 2 cores the sign-off
-alone would take over 4 hours, beyond CI's 120-minute stop. The whole `.ci/run` on 8 cores: `make test`
-about 2 minutes (251 tests), then the sign-off runs, about 80 minutes projected from the runs that
-finished in the stopped run. The benches' numerics are recorded in docs/failures.md (Benches and their cost).
-`make sim` takes about 3 minutes a corner.
+The sum is 458 core-minutes, against the aim of 200 with the drawn blocks in: not met (pending:
+ci_time). A run alone is somewhat faster than in a full machine (the offset bench at tt: 7 to 8
+minutes alone, 8.4 to 10.4 here; 14 to 20 with two more runs than cores). The whole `.ci/run`: `make
+test` 83 s (256 tests), the column's sign-off 60 minutes, the three blocks' configurations about 2
+minutes: 62 minutes on 8 cores. On 2 cores the sign-off alone would take about 3 hours (the sum, less a
+fifth for the lighter load, over two cores), beyond CI's 120-minute stop. The benches' numerics and the attempts to cut
+their cost are in docs/failures.md (Benches and their cost). `make sim` takes about 3 minutes a corner.
 
 ## Documents
 

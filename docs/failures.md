@@ -287,7 +287,7 @@ Changed in benches/ripple.sp and benches/shift.sp; then changed back (next note)
 (clean clone, 86 minutes), the ripple run at slow, 1.29 V, sample 3 stopped with "timestep too small"
 at 10.81 us (trouble with node xcol.vbn); the ripple bench was a deck bench, with no second run, so the
 row had no figure and sign-off failed. The same deck alone: stalls at 10.81 us with 5 ns steps (327 s),
-passes with 1 ns (346 s, code 4). Fix: the ripple and shift decks take 1 ns steps again, as in every
+passes with 1 ns (346 s, code 4) and with 4 ns (346 s, code 4). Fix: the ripple and shift decks take 1 ns steps again, as in every
 earlier CI run, and the ripple bench runs as a command (kamsa/shift.py through kamsa.trim's Setup), whose
 stalled deck runs again with steps of at most 4 ns and then at chgtol 1e-16 (Setup.run,
 tests/test_trim.py).
