@@ -119,6 +119,19 @@ in a trial at 0.67 mV steps, 20 ps moved one seed's trip point (tt, seed 1) by o
 Slow and fast were not run (time). The latch netlist's comment budgets 3.5 mV of sigma from the input
 pair and 5 mV in all; 10 seeds gave 5.6 mV at tt, 0.45 mV at the path's input through the gain of 12.6.
 
+With the NOR SR latch behind the OM/OP inverters, `make latch-offset JOBS=7` (the target's defaults: 20
+seeds at tt, slow and fast; 2026-12-26, 11.6 minutes):
+
+| corner | seeds | sigma | mean | worst | widest band |
+|---|---|---|---|---|---|
+| tt | 20 | 6.40 mV | +1.12 mV | 11.52 mV | 1 mV (one step) |
+| slow | 20 | 4.91 mV | +1.77 mV | 9.52 mV | 1 mV (one step) |
+| fast | 20 | 7.74 mV | +0.52 mV | 14.52 mV | 1 mV (one step) |
+
+About 0.4 to 0.6 mV sigma at the path's input through the preamplifier's gain of about 12, which the
+power-up trim takes out with the rest (the offset rows above). Still above the 3.5 mV that the latch's
+comment estimates for its pair: not explained yet.
+
 The same search on the latch netlist of f2115f5 (kamsa/latch_offset.py with its bench pointed at a
 copy of benches/latch.sp that includes that netlist; 10 seeds, tt): sigma 6.57 mV, mean +0.52 mV,
 worst +10.5 mV, and in 6 of the 10 seeds the decisions alternated over a band of 3 mV (0 1 0 1 around
