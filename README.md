@@ -68,7 +68,7 @@ drawn latch (docs/failures.md).
 | noise (stretch) | 0.3 mV rms | 0.213 mV (fast) | | met |
 | model_match, drift, logic_bench, logic_reset, flow_* | | not built | | pending |
 
-Two of the 96 runs stopped once with "timestep too small" at a STROBE edge and passed when run again
+Two of the 95 runs stopped once with "timestep too small" at a STROBE edge and passed when run again
 with steps of at most 4 ns (psrr slow sample 5, ripple slow 1.11 V sample 4); the benches say so in
 their logs.
 
