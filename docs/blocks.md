@@ -153,10 +153,21 @@ over the gain measured on that plateau (mean of the +3 mV reads minus mean of th
 offset is not in it. The runs were judged again with `python -m kamsa.ripple_phases --judge-only` after
 a fix of the reads' start (DONE's first rise after RST_N's; DONE glitches while VDD ramps at fast).
 
-This run is incomplete: the 20 phases at slow and phases 0 to 9 at fast ran; phases 10 to 19 at fast
-were stopped unfinished so that the whole CI run had the machine's cores.
+That first run was incomplete: the 20 phases at slow and phases 0 to 9 at fast ran; phases 10 to 19 at
+fast were stopped unfinished so that the whole CI run had the machine's cores.
 
 | corner | phases run | failures | codes | least margin, high plateau | least margin, low plateau |
 |---|---|---|---|---|---|
 | slow, 1.11 V | 20 of 20 | 0 | 3, 4 | 2.469 mV (phase 5) | 2.547 mV (phase 0) |
 | fast, 1.29 V | 10 of 20 (0 to 9) | 0 | 1, 2 | 2.340 mV (phase 5) | 2.504 mV (phase 5) |
+
+Run again whole with the NOR SR latch (`make ripple-phases JOBS=8`, 2026-12-26, 40 runs in 25 minutes,
+schematic, seed 1): every phase at both corners, no failure.
+
+| corner | phases run | failures | codes | least margin, high plateau | least margin, low plateau |
+|---|---|---|---|---|---|
+| slow, 1.11 V | 20 of 20 | 0 | 3, 4 | 2.469 mV (phase 5) | 2.547 mV (phase 0) |
+| fast, 1.29 V | 20 of 20 | 0 | 1 | 2.293 mV (phase 12) | 2.303 mV (phase 1) |
+
+The slow corner's codes and margins are the same as in the first run (the margin is read on the
+preamplifier's outputs, before the latch); at fast the calibration now ends at code 1 at every phase.
