@@ -64,10 +64,12 @@ CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 
 LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
 SUPPLY_LEAD = 10         # strobes after a step of the supply before its search begins
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
-# A stalled run ("timestep too small") is run again whole with the next of these numerics (largest time
-# step, chgtol): slow sample 1 stalls at 2.01 us with the first, passes with the second at the same
-# cost, and with the third at four times the time points (docs/failures.md)
-ATTEMPTS = (("5n", None), ("4n", None), ("5n", "1e-16"))
+# A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
+# copy, largest time step or None for the run's own, chgtol or None for the default). Slow sample 1
+# stalls at 2.01 us with its first numerics, passes with 4 ns steps at the same cost, and at chgtol
+# 1e-16 with four times the time points (docs/failures.md). Both the trip runs (run_bench) and the
+# batch decks (Setup.run) take them from here.
+RETRIES = (("step", "4n", None), ("tight", None, "1e-16"))
 RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
@@ -140,28 +142,27 @@ class Setup:
         body = re.sub(r"(?im)^\.end\s*$", "", body)
         text = f"{title}\n{head}{body}\n{extra}.end\n"
         if chgtol is not None:
-            text = with_chgtol(text, chgtol, template)
+            text = with_option(text, "chgtol", chgtol, template)
         if reltol is not None:
             text = with_option(text, "reltol", reltol, template)
         (self.folder / f"{name}.sp").write_text(text)
         return name
 
     def run(self, name):
-        """Run a deck; one that stops with "timestep too small" is run again with steps of at most 4 ns
-        (NAME_step.sp: as cheap as the first run), and if that stalls too, with chgtol = 1e-16
-        (NAME_tight.sp, the first deck's steps: about four times the time points)."""
-        try:
-            return self._ngspice(name)
-        except Stalled:
-            stepped = restepped(self.folder / f"{name}.sp")
-            # said on the bench's output, so that the run's log shows which decks needed it
-            print(f"* {name}: timestep too small; run again as {stepped.stem} with steps of at most {RETRY_STEP}")
-        try:
-            return self._ngspice(stepped.stem)
-        except Stalled:
-            tight = tightened(self.folder / f"{name}.sp")
-            print(f"* {stepped.stem}: timestep too small; run again as {tight.stem} with chgtol 1e-16")
-            return self._ngspice(tight.stem)        # a third stall is a BenchError too: no figure
+        """Run a deck; one that stops with "timestep too small" is run again with each of RETRIES in turn
+        (NAME_step.sp: steps of at most 4 ns, as cheap as the first run; then NAME_tight.sp: the first
+        deck's steps at chgtol 1e-16, about four times the time points). A stall of the last is a
+        BenchError too: no figure."""
+        path, tried = self.folder / f"{name}.sp", name
+        for suffix, step, chgtol in RETRIES:
+            try:
+                return self._ngspice(tried)
+            except Stalled:
+                again = retried(path, suffix, step, chgtol)
+                # said on the bench's output, so that the run's log shows which decks needed it
+                print(f"* {tried}: timestep too small; run again as {again.stem} with {numerics(step, chgtol)}")
+                tried = again.stem
+        return self._ngspice(tried)
 
     def _ngspice(self, name):
         env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -193,12 +194,6 @@ def with_option(text, key, value, name="deck"):
     return text.replace(lines[0], line)
 
 
-def with_chgtol(text, value, name="deck"):
-    """A deck's text with chgtol = value on its one .option line (an earlier chgtol there is replaced)."""
-    return with_option(text, "chgtol", value, name)
-
-
-RETRY_STEP = "4n"
 TRAN = re.compile(r"(?im)^([ \t]*tran[ \t]+\S+[ \t]+\S+)(?:[ \t]+\S+[ \t]+\S+)?[ \t]*$")
 
 
@@ -210,29 +205,28 @@ def with_max_step(text, value, name="deck"):
     return TRAN.sub(lambda match: f"{match.group(1)} 0 {value}", text)
 
 
-def restepped(path):
-    """A copy of a deck (NAME_step.sp beside it) whose transient takes steps of at most RETRY_STEP.
+def numerics(step, chgtol):
+    """How a retry's numerics differ from the first run's, in words."""
+    return " and ".join(([f"steps of at most {step}"] if step else []) + ([f"chgtol {chgtol}"] if chgtol else []))
 
-    A stall ("timestep too small") comes at a STROBE edge, a breakpoint, and which step pattern reaches
-    the edge decides it (docs/failures.md): another largest step changes the pattern at no cost."""
+
+def retried(path, suffix, step=None, chgtol=None):
+    """A copy of a deck (NAME_SUFFIX.sp beside it) with another largest time step and/or chgtol.
+
+    Some mismatch samples stop with "timestep too small" at a STROBE edge, a breakpoint (a stall seen
+    at 2.01 us in a calibration, one at 10.81 us in a ripple run): which step pattern reaches the edge
+    decides it, so another largest step passes at no cost; chgtol = 1e-16 (from the default 1e-14 C)
+    passes too, at about four times the time points. The circuit, the sample and the stimulus are the
+    same."""
     path = Path(path)
-    stepped = path.with_name(f"{path.stem}_step.sp")
-    stepped.write_text(with_max_step(path.read_text(), RETRY_STEP, path.name))
-    return stepped
-
-
-def tightened(path):
-    """A copy of a deck (NAME_tight.sp beside it) with chgtol = 1e-16 on its .option line.
-
-    Some mismatch samples stop with "timestep too small" at the default chgtol (1e-14 C) as a code
-    changes, on the nodes between the series devices of the DAC's half unit or on the CAL pin's node; at
-    1e-16 they go through, but every run takes two to three times longer, so only a deck that stopped is
-    run again that way. The circuit, the sample and the stimulus are the same.
-    """
-    path = Path(path)
-    tight = path.with_name(f"{path.stem}_tight.sp")
-    tight.write_text(with_chgtol(path.read_text(), "1e-16", path.name))
-    return tight
+    text = path.read_text()
+    if step is not None:
+        text = with_max_step(text, step, path.name)
+    if chgtol is not None:
+        text = with_option(text, "chgtol", chgtol, path.name)
+    copy = path.with_name(f"{path.stem}_{suffix}.sp")
+    copy.write_text(text)
+    return copy
 
 
 
@@ -584,8 +578,9 @@ def check_decisions(known, values, ones):
 
 def run_bench(setup, body, reltol=None):
     """Run a bench body on a Session of benches/trip.sp (at reltol, when given); a run that stalls is run
-    again, whole, with the next numerics of ATTEMPTS, and the bench's output says so."""
-    for number, (max_step, chgtol) in enumerate(ATTEMPTS):
+    again, whole, with each of RETRIES in turn, and the bench's output says so."""
+    attempts = [(MAX_STEP, None)] + [(step or MAX_STEP, chgtol) for _, step, chgtol in RETRIES]
+    for number, (max_step, chgtol) in enumerate(attempts):
         name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol)
         session = Session(setup, name)
         try:
@@ -594,12 +589,11 @@ def run_bench(setup, body, reltol=None):
             searcher.finish()
         except Stalled:
             session.close()
-            if number + 1 == len(ATTEMPTS):
+            if number + 1 == len(attempts):
                 raise
-            step, tol = ATTEMPTS[number + 1]
+            _, step, tol = RETRIES[number]
             # said on the bench's output, so that the run's log shows which runs needed it
-            print(f"* {name}: timestep too small; run again whole with steps of at most {step}"
-                  + (f" and chgtol {tol}" if tol else ""))
+            print(f"* {name}: timestep too small; run again whole with {numerics(step, tol)}")
             continue
         except BaseException:
             session.close()

@@ -36,16 +36,20 @@ def test_psrr_known_change_in_both_orders_and_zero():
 DECK = "KAMSA trip\nX1 a b c\n.option method=gear reltol=1e-4 rshunt=1e12\n.control\ntran 1n 1u\n.endc\n.end\n"
 
 
+def tightened(deck):
+    return trim.retried(deck, "tight", None, "1e-16")
+
+
 def test_tightened_adds_chgtol_to_the_one_option_line(tmp_path):
     deck = tmp_path / "trip3.sp"
     deck.write_text(DECK)
-    tight = trim.tightened(deck)
+    tight = tightened(deck)
     assert tight.name == "trip3_tight.sp"
     text = tight.read_text()
     assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16\n" in text
     assert text.replace(" chgtol=1e-16", "") == DECK                 # nothing else changes
     deck.write_text(DECK.replace("rshunt=1e12", "chgtol=1e-14 rshunt=1e12"))
-    assert trim.tightened(deck).read_text().count("chgtol") == 1       # an earlier chgtol is replaced
+    assert tightened(deck).read_text().count("chgtol") == 1       # an earlier chgtol is replaced
 
 
 @pytest.mark.parametrize("text", [DECK.replace(".option method=gear reltol=1e-4 rshunt=1e12\n", ""),
@@ -54,7 +58,7 @@ def test_tightened_refuses_a_deck_without_exactly_one_option_line(tmp_path, text
     deck = tmp_path / "trip3.sp"
     deck.write_text(text)
     with pytest.raises(trim.BenchError):
-        trim.tightened(deck)
+        tightened(deck)
 
 
 class Fake(trim.Setup):
@@ -110,8 +114,8 @@ def test_with_max_step_sets_or_replaces_the_largest_step_and_refuses_two_tran_li
         trim.with_max_step(DECK.replace("tran 1n 1u\n", ""), "4n")
 
 
-def test_with_chgtol_sets_the_value_given():
-    assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15\n" in trim.with_chgtol(DECK, "1e-15")
+def test_with_option_sets_the_value_given():
+    assert ".option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15\n" in trim.with_option(DECK, "chgtol", "1e-15")
     assert trim.STALL.search('doAnalyses: TRAN:  Timestep too small; time = 9.1e-07, timestep = 1.25e-21')
     assert not trim.STALL.search("Warning: singular matrix")
 
@@ -406,11 +410,11 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     monkeypatch.setattr(trim, "Session", StepSession)
     setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
     steps = []
-    stepper, body = stepping([trim.Stalled("Timestep too small")] * len(trim.ATTEMPTS), steps)
+    stepper, body = stepping([trim.Stalled("Timestep too small")] * (len(trim.RETRIES) + 1), steps)
     monkeypatch.setattr(trim, "Searcher", stepper)
     with pytest.raises(trim.BenchError):
         trim.run_bench(setup, body)
-    assert len(steps) == len(trim.ATTEMPTS)
+    assert len(steps) == len(trim.RETRIES) + 1
     steps.clear()
     stepper, body = stepping([trim.BenchError("singular matrix")], steps)
     monkeypatch.setattr(trim, "Searcher", stepper)

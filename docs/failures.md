@@ -265,7 +265,7 @@ at 2.01 us after 5653 time points in 121 s; itl4 = 100 stalls at the same place;
 pass with 6720 points in 117 s; chgtol 1e-15 passes with 12829 points in 188 s, chgtol 1e-16 with 21519
 points in 268 s. The stall comes at a breakpoint (a STROBE edge, timestep 6.25e-21 s), and which step
 pattern reaches it decides. Fix: a stalled run is run again whole with steps of at most 4 ns, and only if
-that stalls too at chgtol 1e-16 (kamsa/trim.py, ATTEMPTS; tests/test_trim.py). `python -m kamsa.trim
+that stalls too at chgtol 1e-16 (kamsa/trim.py, RETRIES; tests/test_trim.py). `python -m kamsa.trim
 offset --corner slow --seed 1`: the first run stalls at 2.01 us, the second passes (figures in the
 README's time table's notes).
 
