@@ -14,7 +14,11 @@ KAMSA path: the whole column with its calibration FSM, from VDD = 0 to reads at 
 .include $ROOT/benches/inc/sources.spice
 .include $ROOT/benches/inc/fsm.spice
 * reltol 1e-3 resolves the 36 mV that a 3 mV read puts at the latch; rshunt helps the current-fed nodes
-.option method=gear reltol=1e-3 rshunt=1e12
+* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
+* .control: ngspice's own trtol for a circuit with XSPICE devices. This deck bench has no second run,
+* and at slow (extracted core) it stalled at trtol 7 (passed at 5); the command benches run at 5 with
+* retries (kamsa/trim.py, RETRIES; docs/failures.md, Benches and their cost)
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 * supply: 0 to {vdd} in 1 us; the column's pins through ammeters
 VSUP vdd 0 PWL(0 0 1u {vdd})
@@ -30,6 +34,7 @@ XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 XCOL vdd_col 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 
 .control
+set xtrtol=1
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 sat vicol#branch vibias#branch
 * largest step 5 ns: at tt the same figures as with 1 ns (t_dec_ns 0.85006 against 0.85007), 9 % faster
 tran 1n 8.05u 0 5n

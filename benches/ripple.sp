@@ -11,7 +11,11 @@ KAMSA ripple: calibration and 100 reads under a 60 mVpp, 33 MHz supply ripple wi
 .include $ROOT/benches/ripple_stim.spice
 .include $ROOT/benches/inc/sources.spice
 .include $ROOT/benches/inc/fsm.spice
-.option method=gear reltol=1e-3 rshunt=1e12
+* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 5, set in
+* .control: with any XSPICE device (the FSM's bridges) ngspice lowers trtol from its default 7 to 1, at
+* about twice the time points; a run that stalls is run again at trtol 1 (kamsa/trim.py, RETRIES).
+* Same figures at 5 and 7 as at 1 within a search step (docs/failures.md, Benches and their cost)
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 * ripple phase: a share of the 30.3 ns period, drawn from the sample's seed
 .param ripple_phase = {aunif(0.5, 0.5)}
@@ -30,6 +34,7 @@ XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 
 .control
+set xtrtol=5
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
 * Steps of at most 1 ns (tran's default here): with 5 ns, 12 % faster at tt, a run at slow, 1.29 V, sample 3
 * stalled at 10.81 us ("timestep too small" at a STROBE edge), which 1 ns passes (docs/failures.md)

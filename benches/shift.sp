@@ -14,7 +14,11 @@ XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kam
 .include $ROOT/benches/shift_stim.spice
 .include $ROOT/benches/inc/sources.spice
 .include $ROOT/benches/inc/fsm.spice
-.option method=gear reltol=1e-3 rshunt=1e12
+* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 5, set in
+* .control: with any XSPICE device (the FSM's bridges) ngspice lowers trtol from its default 7 to 1, at
+* about twice the time points; a run that stalls is run again at trtol 1 (kamsa/trim.py, RETRIES).
+* Same figures at 5 and 7 as at 1 within a search step (docs/failures.md, Benches and their cost)
+.option klu method=gear reltol=1e-3 rshunt=1e12
 
 VSUP vdd 0 PWL(0 0 1u {vdd} 5.75u {vdd} 6.25u {2.4 - vdd})
 VIBIAS ibias_m ibias 0
@@ -25,6 +29,7 @@ XIR1 rst_b rst_r vdd 0 sg13g2_inv_1
 XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 
 .control
+set xtrtol=5
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0
 * steps of at most 1 ns (tran's default here), as the ripple bench (docs/failures.md)
 tran 1n 8.52u

@@ -33,11 +33,12 @@ current out of the folding node FP of plant_lsb DAC units (UNIT_NA at the corner
 calibration must then end near code plant_lsb. It is set on the bench's own source IPLANT, never in the
 product's netlists.
 
-Numerics: gear, the default chgtol, steps of at most 5 ns; reltol 1e-4 for offset and lsb (the band of
-decision memory reads wider at 1e-3), 1e-3 for psrr (the same figure within its 2 uV resolution at half
-the time: docs/failures.md). A run that stops with "timestep too small" is run again, whole, with steps of
-at most 4 ns (as cheap as the first run), and if that stalls too, with chgtol 1e-16 (about four times the
-time points); the bench's output says which.
+Numerics: gear, KLU, the default chgtol, steps of at most 5 ns, trtol 5 (the deck's `set xtrtol`: ngspice
+would lower it to 1 for the FSM's XSPICE devices, at about twice the time points); reltol 1e-4 for offset
+and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr (the same figure within its 2 uV
+resolution at half the time: docs/failures.md). A run that stops with "timestep too small" is run again,
+whole, at trtol 1 (ngspice's own for such circuits), then also with steps of at most 4 ns, then at chgtol
+1e-16 instead (about four times the time points); the bench's output says which.
 
 Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
 $SIGNOFF_NETLIST (the cells), and runs in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
@@ -65,12 +66,16 @@ LEAD = 4                 # strobes at a search's first value before it counts (a
 SUPPLY_LEAD = 10         # strobes after a step of the supply before its search begins
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
-# copy, largest time step or None for the run's own, chgtol or None for the default). Slow sample 1
-# stalls at 2.01 us with its first numerics, passes with 4 ns steps at the same cost, and at chgtol
-# 1e-16 with four times the time points (docs/failures.md). Both the trip runs (run_bench) and the
-# batch decks (Setup.run) take them from here.
-RETRIES = (("step", "4n", None), ("tight", None, "1e-16"))
+# copy, trtol for the deck's `set xtrtol`, largest time step or None for the run's own, chgtol or None for
+# the default). The decks' first runs take trtol 5; the path at slow (extracted core) stalled at trtol 7
+# and passed at 5, 3 and 1. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with
+# 4 ns steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md).
+# Both the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
+RETRIES = (("trtol", "1", None, None), ("step", "1", "4n", None), ("tight", "1", None, "1e-16"))
 RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
+# trtol of a bench's first run: None keeps the deck's `set xtrtol=5`; psrr starts at 1, where it ran in
+# every earlier CI run: at 5 (and its reltol 1e-3) both fast samples tried stalled after the supply's step
+XTRTOL_FIRST = {"offset": None, "psrr": "1", "lsb": None}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
 # Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
@@ -123,7 +128,7 @@ class Setup:
         """The element line of a planted offset, for the decks that have no IPLANT of their own."""
         return [f"IPLANT xcol.fp 0 DC {self.plant_amps:.6g}"] if self.plant else []
 
-    def deck(self, template, params=(), lines=(), chgtol=None, reltol=None):
+    def deck(self, template, params=(), lines=(), chgtol=None, reltol=None, xtrtol=None):
         """A runnable deck from a template in benches/: the header, the cells, the column's wiring, and
         extra .params and element lines (a planted offset's source) before its .end."""
         # the column's wiring in place of its file, whose includes of the leaf cells would bring the
@@ -145,22 +150,24 @@ class Setup:
             text = with_option(text, "chgtol", chgtol, template)
         if reltol is not None:
             text = with_option(text, "reltol", reltol, template)
+        if xtrtol is not None:
+            text = with_xtrtol(text, xtrtol, template)
         (self.folder / f"{name}.sp").write_text(text)
         return name
 
     def run(self, name):
         """Run a deck; one that stops with "timestep too small" is run again with each of RETRIES in turn
-        (NAME_step.sp: steps of at most 4 ns, as cheap as the first run; then NAME_tight.sp: the first
-        deck's steps at chgtol 1e-16, about four times the time points). A stall of the last is a
-        BenchError too: no figure."""
+        (NAME_trtol.sp: trtol 1; NAME_step.sp: also steps of at most 4 ns; then NAME_tight.sp: the first
+        deck's steps at trtol 1 and chgtol 1e-16, about four times the time points). A stall of the last
+        is a BenchError too: no figure."""
         path, tried = self.folder / f"{name}.sp", name
-        for suffix, step, chgtol in RETRIES:
+        for suffix, xtrtol, step, chgtol in RETRIES:
             try:
                 return self._ngspice(tried)
             except Stalled:
-                again = retried(path, suffix, step, chgtol)
+                again = retried(path, suffix, xtrtol, step, chgtol)
                 # said on the bench's output, so that the run's log shows which decks needed it
-                print(f"* {tried}: timestep too small; run again as {again.stem} with {numerics(step, chgtol)}")
+                print(f"* {tried}: timestep too small; run again as {again.stem} with {numerics(xtrtol, step, chgtol)}")
                 tried = again.stem
         return self._ngspice(tried)
 
@@ -205,13 +212,25 @@ def with_max_step(text, value, name="deck"):
     return TRAN.sub(lambda match: f"{match.group(1)} 0 {value}", text)
 
 
-def numerics(step, chgtol):
+XTRTOL = re.compile(r"(?im)^set xtrtol\s*=\s*\S+[ \t]*$")
+
+
+def with_xtrtol(text, value, name="deck"):
+    """A deck's text with its one `set xtrtol=N` line (the trtol of a circuit with XSPICE devices) at value."""
+    lines = XTRTOL.findall(text)
+    if len(lines) != 1:
+        raise BenchError(f"{name}: {len(lines)} 'set xtrtol' lines, not one, so trtol can't be set")
+    return XTRTOL.sub(f"set xtrtol={value}", text)
+
+
+def numerics(xtrtol, step, chgtol):
     """How a retry's numerics differ from the first run's, in words."""
-    return " and ".join(([f"steps of at most {step}"] if step else []) + ([f"chgtol {chgtol}"] if chgtol else []))
+    return " and ".join(([f"trtol {xtrtol}"] if xtrtol else []) + ([f"steps of at most {step}"] if step else [])
+                        + ([f"chgtol {chgtol}"] if chgtol else []))
 
 
-def retried(path, suffix, step=None, chgtol=None):
-    """A copy of a deck (NAME_SUFFIX.sp beside it) with another largest time step and/or chgtol.
+def retried(path, suffix, xtrtol=None, step=None, chgtol=None):
+    """A copy of a deck (NAME_SUFFIX.sp beside it) with another trtol, largest time step and/or chgtol.
 
     Some mismatch samples stop with "timestep too small" at a STROBE edge, a breakpoint (a stall seen
     at 2.01 us in a calibration, one at 10.81 us in a ripple run): which step pattern reaches the edge
@@ -220,6 +239,8 @@ def retried(path, suffix, step=None, chgtol=None):
     same."""
     path = Path(path)
     text = path.read_text()
+    if xtrtol is not None:
+        text = with_xtrtol(text, xtrtol, path.name)
     if step is not None:
         text = with_max_step(text, step, path.name)
     if chgtol is not None:
@@ -576,12 +597,15 @@ def check_decisions(known, values, ones):
         raise BenchError(f"trip.txt holds {count} of the search's {len(known)} reads")
 
 
-def run_bench(setup, body, reltol=None):
-    """Run a bench body on a Session of benches/trip.sp (at reltol, when given); a run that stalls is run
-    again, whole, with each of RETRIES in turn, and the bench's output says so."""
-    attempts = [(MAX_STEP, None)] + [(step or MAX_STEP, chgtol) for _, step, chgtol in RETRIES]
-    for number, (max_step, chgtol) in enumerate(attempts):
-        name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol)
+def run_bench(setup, body, reltol=None, xtrtol=None):
+    """Run a bench body on a Session of benches/trip.sp (at reltol and trtol, when given); a run that
+    stalls is run again, whole, with each of RETRIES in turn (less any that repeats the first run's
+    numerics), and the bench's output says so."""
+    first = (MAX_STEP, None, xtrtol)
+    retries = [(step or MAX_STEP, chgtol, trtol) for _, trtol, step, chgtol in RETRIES]
+    attempts = [first] + [numbers for numbers in retries if numbers != first]
+    for number, (max_step, chgtol, xtrtol) in enumerate(attempts):
+        name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol, xtrtol=xtrtol)
         session = Session(setup, name)
         try:
             searcher = Searcher(session, setup.vdd, setup.plant_amps, max_step)
@@ -591,9 +615,10 @@ def run_bench(setup, body, reltol=None):
             session.close()
             if number + 1 == len(attempts):
                 raise
-            _, step, tol = RETRIES[number]
+            step, tol, trtol = attempts[number + 1]
             # said on the bench's output, so that the run's log shows which runs needed it
-            print(f"* {name}: timestep too small; run again whole with {numerics(step, tol)}")
+            print(f"* {name}: timestep too small; run again whole with "
+                  f"{numerics(trtol, None if step == MAX_STEP else step, tol)}")
             continue
         except BaseException:
             session.close()
@@ -717,7 +742,7 @@ def main(argv=None):
             folder = args.out or spice.ROOT / "build" / "sim" / (f"{args.bench}-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
             setup = Setup.standalone(args.corner, args.seed, folder, args.vdd, planted(args.plant))
         body = BENCH_LINES[args.bench]
-        return run_bench(setup, lambda searcher: body(searcher, setup), RELTOL[args.bench])
+        return run_bench(setup, lambda searcher: body(searcher, setup), RELTOL[args.bench], XTRTOL_FIRST[args.bench])
     except (BenchError, spice.SimError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -33,11 +33,11 @@ def test_psrr_known_change_in_both_orders_and_zero():
         trim.psrr_figure(0.0, 1e-6, 0.0)
 
 
-DECK = "KAMSA trip\nX1 a b c\n.option method=gear reltol=1e-4 rshunt=1e12\n.control\ntran 1n 1u\n.endc\n.end\n"
+DECK = "KAMSA trip\nX1 a b c\n.option method=gear reltol=1e-4 rshunt=1e12\n.control\nset xtrtol=5\ntran 1n 1u\n.endc\n.end\n"
 
 
 def tightened(deck):
-    return trim.retried(deck, "tight", None, "1e-16")
+    return trim.retried(deck, "tight", chgtol="1e-16")
 
 
 def test_tightened_adds_chgtol_to_the_one_option_line(tmp_path):
@@ -76,29 +76,52 @@ class Fake(trim.Setup):
         return outcome
 
 
-def test_run_retries_a_stalled_deck_with_4_ns_steps_then_with_chgtol(tmp_path, capsys):
+def test_run_retries_a_stalled_deck_at_trtol_1_then_with_4_ns_steps_then_with_chgtol(tmp_path, capsys):
     (tmp_path / "trip2.sp").write_text(DECK)
     setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), {"x": [1.0]}])
     assert setup.run("trip2") == {"x": [1.0]}
-    assert setup.ran == ["trip2", "trip2_step"]
-    stepped = (tmp_path / "trip2_step.sp").read_text()
-    assert "tran 1n 1u 0 4n\n" in stepped and "chgtol" not in stepped
-    assert stepped.replace(" 0 4n", "") == DECK                     # nothing else changes
+    assert setup.ran == ["trip2", "trip2_trtol"]
+    lowered = (tmp_path / "trip2_trtol.sp").read_text()
+    assert lowered == DECK.replace("set xtrtol=5\n", "set xtrtol=1\n")   # nothing else changes
     out = capsys.readouterr().out
-    assert "trip2_step" in out and "=" not in out                   # no line that reads as a figure
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), trim.Stalled("Timestep too small"), {"x": [2.0]}])
+    assert "trip2_trtol" in out and "trtol 1" in out and "=" not in out   # no line that reads as a figure
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 2 + [{"x": [1.5]}])
+    assert setup.run("trip2") == {"x": [1.5]}
+    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step"]
+    stepped = (tmp_path / "trip2_step.sp").read_text()
+    assert "tran 1n 1u 0 4n\n" in stepped and "chgtol" not in stepped and "set xtrtol=1\n" in stepped
+    assert stepped.replace(" 0 4n", "").replace("xtrtol=1", "xtrtol=5") == DECK
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 3 + [{"x": [2.0]}])
     assert setup.run("trip2") == {"x": [2.0]}
-    assert setup.ran == ["trip2", "trip2_step", "trip2_tight"]
+    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step", "trip2_tight"]
     tight = (tmp_path / "trip2_tight.sp").read_text()
     assert "chgtol=1e-16" in tight and "tran 1n 1u\n" in tight      # the first deck's steps, tightened
+    assert "set xtrtol=1\n" in tight
+
+
+def test_with_xtrtol_sets_the_one_line_and_refuses_none_or_two():
+    assert trim.with_xtrtol(DECK, "1") == DECK.replace("xtrtol=5", "xtrtol=1")
+    assert trim.with_xtrtol(DECK.replace("xtrtol=5", "xtrtol = 7"), "3").count("set xtrtol=3\n") == 1
+    with pytest.raises(trim.BenchError):
+        trim.with_xtrtol(DECK.replace("set xtrtol=5\n", ""), "1")
+    with pytest.raises(trim.BenchError):
+        trim.with_xtrtol(DECK.replace("set xtrtol=5\n", "set xtrtol=5\nset xtrtol=7\n"), "1")
+    assert trim.numerics("1", "4n", None) == "trtol 1 and steps of at most 4n"
+    assert trim.numerics("1", None, "1e-16") == "trtol 1 and chgtol 1e-16"
+
+
+def test_every_fsm_deck_sets_xtrtol_once():
+    for name in ["path.sp", "ripple.sp", "shift.sp", "trip.sp"]:
+        text = (trim.BENCHES / name).read_text()
+        assert len(trim.XTRTOL.findall(text)) == 1, name
 
 
 def test_run_fails_when_every_retry_stalls_or_the_error_is_another(tmp_path):
     (tmp_path / "trip2.sp").write_text(DECK)
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 3)
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 4)
     with pytest.raises(trim.BenchError):
         setup.run("trip2")
-    assert setup.ran == ["trip2", "trip2_step", "trip2_tight"]
+    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step", "trip2_tight"]
     other = Fake(tmp_path, [trim.BenchError("singular matrix")])
     with pytest.raises(trim.BenchError):
         other.run("trip2")
@@ -393,11 +416,13 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
     monkeypatch.setattr(trim, "Searcher", stepper)
     setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
     assert trim.run_bench(setup, body, reltol="1e-3") == 0
-    assert steps == [("trip1", "5n"), ("trip2", "4n"), ("trip3", "5n")]
+    assert steps == [("trip1", "5n"), ("trip2", "5n"), ("trip3", "4n")]
     first, second, third = ((tmp_path / f"trip{n}.sp").read_text() for n in (1, 2, 3))
     assert "chgtol" not in first.split(".option", 1)[1].split("\n", 1)[0]
     assert "chgtol" not in second.split(".option", 1)[1].split("\n", 1)[0]
-    assert "chgtol=1e-16" in third.split(".option", 1)[1].split("\n", 1)[0]
+    assert "chgtol" not in third.split(".option", 1)[1].split("\n", 1)[0]
+    assert "set xtrtol=5\n" in first                          # the deck's own
+    assert "set xtrtol=1\n" in second and "set xtrtol=1\n" in third
     for text in (first, second, third):                     # the reltol given, once, on the one line
         option = text.split(".option", 1)[1].split("\n", 1)[0]
         assert option.count("reltol") == 1 and "reltol=1e-3" in option
@@ -423,7 +448,22 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     assert len(steps) == 1                                  # no second run for another error
 
 
+def test_a_first_run_at_trtol_1_is_not_run_again_at_trtol_1(tmp_path, monkeypatch, capsys):
+    steps = []
+    stepper, body = stepping([trim.Stalled("Timestep too small"), ["x = 1"]], steps)
+    monkeypatch.setattr(trim, "Session", StepSession)
+    monkeypatch.setattr(trim, "Searcher", stepper)
+    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
+    assert trim.run_bench(setup, body, reltol="1e-3", xtrtol="1") == 0
+    assert steps == [("trip1", "5n"), ("trip2", "4n")]       # the trtol 1 retry would repeat the first run
+    assert "set xtrtol=1\n" in (tmp_path / "trip1.sp").read_text()
+    out = capsys.readouterr().out
+    assert "trtol 1 and steps of at most 4n" in out
+    assert len(trim.XTRTOL.findall((tmp_path / "trip2.sp").read_text())) == 1
+
+
 def test_each_bench_has_its_reltol_and_psrr_the_looser():
-    assert set(trim.RELTOL) == set(trim.BENCH_LINES)
+    assert set(trim.RELTOL) == set(trim.BENCH_LINES) == set(trim.XTRTOL_FIRST)
+    assert trim.XTRTOL_FIRST["psrr"] == "1" and trim.XTRTOL_FIRST["offset"] is None
     assert float(trim.RELTOL["psrr"]) == 1e-3 and float(trim.RELTOL["offset"]) == 1e-4
     assert ".option method=gear rshunt=1e12 reltol=1e-3\n" in trim.with_option(DECK, "reltol", "1e-3")

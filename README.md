@@ -8,8 +8,8 @@ preamplifier's folding nodes, set by a SAR state machine from majority-of-three 
 switches on the same rail. Every block is transistors (hand-written SPICE) and the FSM is synthesisable
 SystemVerilog. The core is drawn: kamsa_preamp, kamsa_bias and kamsa_latch (`make layout`, one gdstk
 script on the kit's PCells), each DRC clean, LVS matched and signed off on its own row after extraction;
-the sign-off of the whole path still simulates the schematic of every block (the extracted core's cost in
-CI: see signoff/pending, extracted_core). The trim DAC and the calibration switches are not drawn yet.
+the sign-off of the whole path simulates their extracted netlists (capacitance only) with the trim DAC
+and the calibration switches, which are not drawn yet, on the schematic.
 
 ## Block diagram
 

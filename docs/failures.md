@@ -308,3 +308,37 @@ ns at slow (1.15 ns on the schematic), t_cal 3.74 us, idd 20.7 uA at fast.
 **Gating DOUT away from the FSM's input bridge during the searches saved nothing.** With DOUT's bridge
 input held at 0 while a code is held, the offset bench (tt, seed 1) gave the same figures in 810 s
 against 832 s. Not kept.
+
+**The extracted core costs about half again a path run.** The path at slow, run alone with `signoff sim`
+on kamsa.toml naming the three layouts: 19807 time points in 256 s (12.9 ms a point); the same bench on
+the schematic, beside a few other runs: 18012 points in 175 s (9.7 ms). The extracted netlists hold more
+devices (every drawn dummy is a transistor) and many coupling capacitors, so a point costs about a third
+more. Not fixed: the extracted netlists are the sign-off's own.
+
+**The FSM's XSPICE devices made ngspice lower trtol from 7 to 1.** Every deck with the FSM logs "Reducing
+trtol to 1 for xspice 'A' devices": ngspice does so for any circuit with XSPICE devices, unless `set
+xtrtol` says otherwise. The half again of time points a strobe measured with the bridges (the note on
+one process a sample, above) fits this; the small decks of that note were not run again. The same decks also ran on ngspice's default solver here, Sparse 1.3
+("Using SPARSE 1.3 as Direct Linear Solver"). Single runs, schematic, four or six at once:
+
+| run | numerics | time | figures |
+|---|---|---|---|
+| offset, tt, seed 1 (`python -m kamsa.trim offset`) | trtol 1, Sparse | 579 s, 57985 points | code -1, band 12.5 uV, offset after trim 0.11375 mV, raw 0.35 mV |
+| | trtol 1, KLU | 562 s | the same |
+| | trtol 7, Sparse | 333 s, 29797 points | code -1, band 12.5 uV, 0.11375 mV, raw 0.37 mV (one 20 uV step), CM 0 V 0.10875 against 0.10375 mV (one 5 uV step) |
+| | trtol 7, KLU | 319 s | as trtol 7, Sparse |
+| ripple, tt, 1.11 V, seed 1 (`python -m kamsa.shift --deck ripple.sp`) | trtol 1, Sparse | 329 s, 38478 points | code 2, 100 reads, no failure, t_dec 0.996 ns |
+| | trtol 7, KLU | 220 s, 26116 points | code 2, 100 reads, no failure, t_dec 0.986 ns |
+| path, slow, extracted core (the deck of `signoff sim`, ngspice alone) | trtol 7, KLU | stalled at 4.04 us ("timestep too small", node ibias_m) | |
+| | trtol 7, Sparse | stalled at 3.64 us | |
+| | trtol 7, KLU, 4 ns steps | stalled at 3.64 us | |
+| | trtol 7, KLU, chgtol 1e-15 | 20196 points | t_dec 1.455 ns, t_cal 3.735 us |
+| | trtol 5, KLU | 11739 points | t_dec 1.418 ns, t_cal 3.735 us, no failure |
+| | trtol 3, KLU | 13838 points | t_dec 1.441 ns |
+| | trtol 1, KLU | 19807 points | t_dec 1.449 ns (the same with Sparse) |
+
+Fix: every deck with the FSM runs with KLU (`.option klu`); the command benches' decks (trip, ripple,
+shift) set trtol 5 (`set xtrtol=5`), and a run of theirs that stalls is run again at trtol 1 first
+(ngspice's own for such circuits, the numerics of every earlier CI run), then also with 4 ns steps, then
+at chgtol 1e-16 (kamsa/trim.py, RETRIES; tests/test_trim.py). The path bench, a deck bench with no second
+run, stays at trtol 1 (`set xtrtol=1`) and takes KLU only.

@@ -3,7 +3,8 @@
 The design review of the plan found eight faults (DR1 to DR8, in the design-review notes that the project
 started from). This table names, for each, the test or run that shows it, and its status in this first
 cut. A second review of the plan found five more cases; they are in doc/design_review.rst. "Sign-off"
-means a row of `signoff run signoff/kamsa.toml`; figures come from the schematic netlists (no layout yet).
+means a row of `signoff run signoff/kamsa.toml`. Figures of the DR rows come from the schematic netlists,
+run before the core was drawn, unless a row says otherwise.
 
 | ID | finding | test or run | status |
 |---|---|---|---|
@@ -21,8 +22,8 @@ means a row of `signoff run signoff/kamsa.toml`; figures come from the schematic
 
 A review of the sign-off of the whole path on schematic transistors found thirteen faults. Each row
 names the test or run that closes it. "Schematic" and "extracted" say which netlists a figure comes
-from; kamsa.toml simulates the drawn kamsa_preamp and kamsa_bias extracted (capacitance only) and the
-other blocks as schematics.
+from; kamsa.toml now simulates the drawn kamsa_preamp, kamsa_bias and kamsa_latch extracted
+(capacitance only) and the trim DAC and the calibration switches as schematics.
 
 | ID | finding | test or run | status |
 |---|---|---|---|
