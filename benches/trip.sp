@@ -25,10 +25,10 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 * reltol 1e-3 on this line (kamsa/trim.py: the same figure within its 2 uV resolution in half the time).
 * A run that stops with "timestep too small" is run again by kamsa/trim.py with steps of at most 4 ns,
 * then with chgtol = 1e-16 added to this line (docs/failures.md)
-* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 5, set in
-* .control: with any XSPICE device (the FSM's bridges) ngspice lowers trtol from its default 7 to 1, at
-* about twice the time points; a run that stalls is run again at trtol 1 (kamsa/trim.py, RETRIES).
-* Same figures at 5 and 7 as at 1 within a search step (docs/failures.md, Benches and their cost)
+* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
+* .control: ngspice's own trtol for a circuit with XSPICE devices (the FSM's bridges). At trtol 5 a run
+* takes about half the time points, but the band of decision memory read 22.5 uV where 3 and 1 read
+* 42.5 uV (docs/failures.md, Benches and their cost); kamsa/trim.py sets it (XTRTOL_FIRST)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice
@@ -84,7 +84,7 @@ XBDONE done done_x vdd 0 sg13g2_buf_1
 XBSAT sat sat_x vdd 0 sg13g2_buf_1
 
 .control
-set xtrtol=5
+set xtrtol=1
 save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0
 .endc
 .end

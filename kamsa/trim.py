@@ -33,12 +33,13 @@ current out of the folding node FP of plant_lsb DAC units (UNIT_NA at the corner
 calibration must then end near code plant_lsb. It is set on the bench's own source IPLANT, never in the
 product's netlists.
 
-Numerics: gear, KLU, the default chgtol, steps of at most 5 ns, trtol 5 (the deck's `set xtrtol`: ngspice
-would lower it to 1 for the FSM's XSPICE devices, at about twice the time points); reltol 1e-4 for offset
-and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr (the same figure within its 2 uV
-resolution at half the time: docs/failures.md). A run that stops with "timestep too small" is run again,
-whole, at trtol 1 (ngspice's own for such circuits), then also with steps of at most 4 ns, then at chgtol
-1e-16 instead (about four times the time points); the bench's output says which.
+Numerics: gear, KLU, the default chgtol, steps of at most 5 ns, trtol 1 (ngspice's own for a circuit with
+XSPICE devices, set by XTRTOL_FIRST on the deck's `set xtrtol`: at 5 the band read 20 uV narrower on
+one sample); reltol 1e-4 for offset and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr
+(the same figure within its 2 uV resolution at half the time: docs/failures.md). A run that stops with
+"timestep too small" is run again, whole, with steps of at most 4 ns, then at chgtol 1e-16 instead (about
+four times the time points); the bench's output says which. The batch decks of Setup.run (ripple, shift)
+keep their decks' trtol 5 and take the whole of RETRIES.
 
 Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
 $SIGNOFF_NETLIST (the cells), and runs in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
@@ -67,15 +68,17 @@ SUPPLY_LEAD = 10         # strobes after a step of the supply before its search 
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
 # copy, trtol for the deck's `set xtrtol`, largest time step or None for the run's own, chgtol or None for
-# the default). The decks' first runs take trtol 5; the path at slow (extracted core) stalled at trtol 7
-# and passed at 5, 3 and 1. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with
+# the default). The ripple and shift decks' first runs take trtol 5 (the path at slow, extracted core,
+# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's, trtol 1. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with
 # 4 ns steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md).
 # Both the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
 RETRIES = (("trtol", "1", None, None), ("step", "1", "4n", None), ("tight", "1", None, "1e-16"))
 RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
-# trtol of a bench's first run: None keeps the deck's `set xtrtol=5`; psrr starts at 1, where it ran in
-# every earlier CI run: at 5 (and its reltol 1e-3) both fast samples tried stalled after the supply's step
-XTRTOL_FIRST = {"offset": None, "psrr": "1", "lsb": None}
+# trtol of a bench's first run: None keeps the deck's own. offset and lsb start at 1: at 5 the
+# band of decision memory read 22.5 uV where trtol 3 and 1 read 42.5 uV (extracted core, fast, sample 1,
+# CM 0 V: docs/failures.md). psrr starts at 1 too: at 5 (and its reltol 1e-3) both fast samples tried
+# stalled after the supply's step.
+XTRTOL_FIRST = {"offset": "1", "psrr": "1", "lsb": "1"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
 # Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
@@ -601,6 +604,9 @@ def run_bench(setup, body, reltol=None, xtrtol=None):
     """Run a bench body on a Session of benches/trip.sp (at reltol and trtol, when given); a run that
     stalls is run again, whole, with each of RETRIES in turn (less any that repeats the first run's
     numerics), and the bench's output says so."""
+    if xtrtol is None:                   # the deck's own
+        lines = XTRTOL.findall((BENCHES / "trip.sp").read_text())
+        xtrtol = lines[0].split("=", 1)[1].strip() if len(lines) == 1 else None
     first = (MAX_STEP, None, xtrtol)
     retries = [(step or MAX_STEP, chgtol, trtol) for _, trtol, step, chgtol in RETRIES]
     attempts = [first] + [numbers for numbers in retries if numbers != first]

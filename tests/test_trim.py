@@ -416,13 +416,13 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
     monkeypatch.setattr(trim, "Searcher", stepper)
     setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
     assert trim.run_bench(setup, body, reltol="1e-3") == 0
-    assert steps == [("trip1", "5n"), ("trip2", "5n"), ("trip3", "4n")]
+    # the deck's own trtol is 1, so the trtol 1 retry would repeat the first run: 4 ns steps, then chgtol
+    assert steps == [("trip1", "5n"), ("trip2", "4n"), ("trip3", "5n")]
     first, second, third = ((tmp_path / f"trip{n}.sp").read_text() for n in (1, 2, 3))
     assert "chgtol" not in first.split(".option", 1)[1].split("\n", 1)[0]
     assert "chgtol" not in second.split(".option", 1)[1].split("\n", 1)[0]
-    assert "chgtol" not in third.split(".option", 1)[1].split("\n", 1)[0]
-    assert "set xtrtol=5\n" in first                          # the deck's own
-    assert "set xtrtol=1\n" in second and "set xtrtol=1\n" in third
+    assert "chgtol=1e-16" in third.split(".option", 1)[1].split("\n", 1)[0]
+    assert all("set xtrtol=1\n" in text for text in (first, second, third))
     for text in (first, second, third):                     # the reltol given, once, on the one line
         option = text.split(".option", 1)[1].split("\n", 1)[0]
         assert option.count("reltol") == 1 and "reltol=1e-3" in option
@@ -439,7 +439,7 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     monkeypatch.setattr(trim, "Searcher", stepper)
     with pytest.raises(trim.BenchError):
         trim.run_bench(setup, body)
-    assert len(steps) == len(trim.RETRIES) + 1
+    assert len(steps) == len(trim.RETRIES)                  # the first run, then the retries that differ from it
     steps.clear()
     stepper, body = stepping([trim.BenchError("singular matrix")], steps)
     monkeypatch.setattr(trim, "Searcher", stepper)
@@ -464,6 +464,6 @@ def test_a_first_run_at_trtol_1_is_not_run_again_at_trtol_1(tmp_path, monkeypatc
 
 def test_each_bench_has_its_reltol_and_psrr_the_looser():
     assert set(trim.RELTOL) == set(trim.BENCH_LINES) == set(trim.XTRTOL_FIRST)
-    assert trim.XTRTOL_FIRST["psrr"] == "1" and trim.XTRTOL_FIRST["offset"] is None
+    assert trim.XTRTOL_FIRST["psrr"] == "1" and trim.XTRTOL_FIRST["offset"] == "1"   # the band needs trtol 1
     assert float(trim.RELTOL["psrr"]) == 1e-3 and float(trim.RELTOL["offset"]) == 1e-4
     assert ".option method=gear rshunt=1e12 reltol=1e-3\n" in trim.with_option(DECK, "reltol", "1e-3")

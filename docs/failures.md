@@ -337,8 +337,24 @@ one process a sample, above) fits this; the small decks of that note were not ru
 | | trtol 3, KLU | 13838 points | t_dec 1.441 ns |
 | | trtol 1, KLU | 19807 points | t_dec 1.449 ns (the same with Sparse) |
 
-Fix: every deck with the FSM runs with KLU (`.option klu`); the command benches' decks (trip, ripple,
-shift) set trtol 5 (`set xtrtol=5`), and a run of theirs that stalls is run again at trtol 1 first
-(ngspice's own for such circuits, the numerics of every earlier CI run), then also with 4 ns steps, then
-at chgtol 1e-16 (kamsa/trim.py, RETRIES; tests/test_trim.py). The path bench, a deck bench with no second
-run, stays at trtol 1 (`set xtrtol=1`) and takes KLU only.
+Fix: every deck with the FSM runs with KLU (`.option klu`); the ripple and shift decks set trtol 5 (`set
+xtrtol=5`), and a run of theirs that stalls is run again at trtol 1 first (ngspice's own for such
+circuits, the numerics of every earlier CI run), then also with 4 ns steps, then at chgtol 1e-16
+(kamsa/trim.py, RETRIES; tests/test_trim.py). The path bench, a deck bench with no second run, stays at
+trtol 1 (`set xtrtol=1`) and takes KLU only. The trip deck (offset, psrr) went back to trtol 1 after the
+whole CI run of this change (next note), and psrr had started there already: both of its fast samples
+tried at trtol 5 stalled after the supply's step.
+
+**trtol 5 read the band of decision memory 20 uV too narrow, and the extracted core misses the band at
+fast.** In the whole `.ci/run` of the change above (clean clone, commit "Column sign-off on the extracted
+preamplifier, bias block and latch ...", 69 minutes, 501 core-minutes), the column was judged on the
+extracted core for the first time, and the row band failed: 22.5 uV at fast, sample 1, at CM 0 V (2.5
+and 7.5 uV at CM 0.175 and 0.35 V; 11 of the 15 samples read 2.5 uV). Three of its 17 offset runs and
+one of 30 ripple runs stalled at trtol 5 and passed at trtol 1. That sample's run folder run again with
+the sign-off's own header and netlist (kamsa.trim under the same SIGNOFF_* settings) at trtol 5, 3 and 1:
+band 22.5, 42.5 and 42.5 uV at CM 0 V, offset after trim 0.166, 0.161 and 0.161 mV, code 2 each. So
+trtol 5 is not accurate enough for the band, and the extracted core's band at that sample is about 42.5
+uV against the 20 uV row (the schematic's widest was 17.5 uV, tt sample 5). Fix of the numerics: the trip
+deck runs at trtol 1 (benches/trip.sp, kamsa/trim.py XTRTOL_FIRST). Not fixed: the band on the extracted
+core (signoff/pending, band); its cause (the drawn latch, its kickback onto the preamplifier's outputs, or
+the preamplifier at CM 0 V at fast, where the pair's VSD is least) is not found yet.
