@@ -16,8 +16,8 @@ KAMSA path: the whole column with its calibration FSM, from VDD = 0 to reads at 
 * reltol 1e-3 resolves the 36 mV that a 3 mV read puts at the latch; rshunt helps the current-fed nodes
 * klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
 * .control: ngspice's own trtol for a circuit with XSPICE devices. This deck bench has no second run,
-* and at slow (extracted core) it stalled at trtol 7 (passed at 5); the command benches run at 5 with
-* retries (kamsa/trim.py, RETRIES; docs/failures.md, Benches and their cost)
+* and at slow (extracted core) it stalled at trtol 7 (passed at 5); the ripple and shift benches run at
+* 5 with retries (kamsa/trim.py, RETRIES; docs/failures.md, Benches and their cost)
 .option klu method=gear reltol=1e-3 rshunt=1e12
 
 * supply: 0 to {vdd} in 1 us; the column's pins through ammeters

@@ -37,46 +37,50 @@ sizes, runs and measures; signoff/ the sign-off configuration and the pending li
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of this work (2026-12-26, commit "Ripple bench as a command
-with retries ...", empty HOME, 8 cores, nothing else running: 62 minutes, SIGNOFF OPEN for the column
-with only pending items open, SIGNOFF PASS for the three drawn blocks). The column's rows are judged on
-the schematic of every block: no layout is named in signoff/kamsa.toml yet (pending: extracted_core).
-Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V, bcs passives;
-"samples" are fixed-seed mismatch samples. No figure comes from a model, which is not built yet. The
-last column is from trials on the extracted blocks (capacitance only), not from sign-off: the offset bench
-at tt, seed 1, with the drawn preamplifier, bias block and latch, and the path at slow and fast with the
-drawn latch (docs/failures.md).
+From the whole `.ci/run` on a clean clone of this work (2026-12-26, commit "Trip deck back to trtol 1
+...", empty HOME, 8 cores, nothing else running: 66 minutes, rc 0; SIGNOFF OPEN for the column with
+only pending items open, SIGNOFF PASS for the three drawn blocks). The column's rows are judged on the
+extracted core: kamsa_preamp, kamsa_bias and kamsa_latch as drawn (`make layout`) and extracted by the
+sign-off (capacitance only), with the trim DAC and the calibration switches, which are not drawn yet, on
+the schematic. (The sign-off's own lines say "on the schematic" for every bench, since two of the five
+cells are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C,
+1.32 V, bcs passives; "samples" are fixed-seed mismatch samples (the extracted netlists draw other
+mismatch than the schematic's). No figure comes from a model, which is not built yet. The last column
+is the earlier whole CI run on the schematic of every block (commit "Ripple bench as a command with
+retries ...", 62 minutes).
 
-| row | limit | schematic (sign-off, CI run) | extracted (trials) | status |
+| row | limit | extracted core (sign-off, CI run) | schematic (earlier CI run) | status |
 |---|---|---|---|---|
-| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 at slow, fast (drawn latch) | met |
-| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.15 ns (slow) | 1.44 ns (slow, drawn latch) | met |
-| t_cal: calibration after reset release | 5 us | 4.74 us (slow; 95 strobes, the FSM's longest) | 3.74 us | met |
-| idd: supply current, 20 MHz strobe, tt | 50 uA | 17.2 uA | | met |
-| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.201 mV (fast, sample 5) | 0.039 mV (tt, seed 1) | met |
-| offset_raw: before trim (reported) | none | 0.03 to 1.01 mV | 0.79 mV (tt, seed 1) | printed |
-| band (own row, R3): trip from below minus from above | 20 uV | 7.5 to 17.5 uV (worst tt, sample 5) | 2.5 uV (tt, seed 1) | met |
-| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.076 / 0.121 mV | | met |
-| headroom_pair / _tail, and at the planted codes (own rows, DR4) | 130 mV | pair 152 mV (fast), tail 278 mV (slow); planted 369 / 152 and 278 / 656 mV | | met |
-| ripple: 60 mVpp ripple, calibration and 100 reads, 30 runs | 0 | 0 | | met |
-| ripple_planted_slow / _fast (own rows) | 0 | 0 / 0 | | met |
-| psrr: DC supply to input-referred offset | 40 dB | 51.4 dB (slow, sample 4) | | met |
-| supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | 0, 0, 0 | | met |
-| cmfb_pm: CM loop's phase margin | 45 deg | 81.0 deg (slow) | | met |
-| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 56.9, 64.0 deg | | met |
-| startup: bias and preamplifier settled | 2 us | 1.21 us (slow) | | met |
-| noise (stretch) | 0.3 mV rms | 0.213 mV (fast) | | met |
+| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 | met |
+| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.45 ns (slow) | 1.15 ns (slow) | met |
+| t_cal: calibration after reset release | 5 us | 3.74 us (slow) | 4.74 us (slow; 95 strobes, the FSM's longest) | met |
+| idd: supply current, 20 MHz strobe, tt | 50 uA | 19.4 uA | 17.2 uA | met |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.221 mV (fast, sample 5) | 0.201 mV (fast, sample 5) | met |
+| offset_raw: before trim (reported) | none | 0.17 to 0.85 mV | 0.03 to 1.01 mV | printed |
+| band (own row, R3): trip from below minus from above | 20 uV | 42.5 uV (fast, sample 1, CM 0 V); the other 14 samples 2.5 to 17.5 uV | 7.5 to 17.5 uV | **unmet** (pending) |
+| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.041 / 0.096 mV | 0.076 / 0.121 mV | met |
+| headroom_pair / _tail (own rows, DR4) | 130 mV | pair 152 mV (fast), tail 278 mV (slow) | 152, 278 mV | met |
+| the same at the planted codes, slow / fast | 130 mV | pair 369 / 152 mV, tail 278 / 656 mV | 369 / 152, 278 / 656 mV | met |
+| ripple: 60 mVpp ripple, calibration and 100 reads, 30 runs | 0 | 0 | 0 | met |
+| ripple_planted_slow / _fast (own rows) | 0 | 0 / 0 | 0 / 0 | met |
+| psrr: DC supply to input-referred offset | 40 dB | 49.4 dB (slow, sample 3) | 51.4 dB (slow, sample 4) | met |
+| supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | 0, 0, 0 | 0, 0, 0 | met |
+| cmfb_pm: CM loop's phase margin | 45 deg | 78.4 deg (slow) | 81.0 deg (slow) | met |
+| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 50.4, 58.2 deg | 56.9, 64.0 deg | met |
+| startup: bias and preamplifier settled | 2 us | 1.26 us (slow) | 1.21 us (slow) | met |
+| noise (stretch) | 0.3 mV rms | 0.171 mV (fast) | 0.213 mV (fast) | met |
 | model_match, drift, logic_bench, logic_reset, flow_* | | not built | | pending |
 
-Two of the 95 runs stopped once with "timestep too small" at a STROBE edge and passed when run again
-with steps of at most 4 ns (psrr slow sample 5, ripple slow 1.11 V sample 4); the benches say so in
-their logs.
+One of the 97 runs stopped once with "timestep too small" and passed when run again at trtol 1 (ripple
+tt 1.29 V sample 2); its log says so. The band of fast sample 1 is read at the trtol of every earlier CI
+run (1): a first run of this work at trtol 5 read it 22.5 uV (docs/failures.md).
 
 The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
 13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
 0.86 to 0.91 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
-0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted fault
-cm_sense_inverted fails cmfb_pm (-180 deg). Nothing here is signed off.
+0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted
+fault cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan alike, fails
+cmfb_pm on the extracted preamplifier (-180 deg). Nothing here is signed off.
 
 ## Commands
 
@@ -142,20 +146,20 @@ runs at once on 8 cores, nothing else running), from the run folders' file times
 
 | bench | runs | a run (median, longest) | all runs |
 |---|---|---|---|
-| offset (calibration and searches, one process a sample) | 15 + 2 planted | 9.4 min, 10.4 | 160 min |
-| ripple + ripple_planted | 30 + 2 | 5.3 min, 7.1 | 172 min |
-| psrr | 15 | 3.8 min, 6.8 | 61 min |
-| shift (tt samples, and the planted rows) | 10 + 4 | 3.3 min, 3.4 | 46 min |
-| path | 3 | 3.3 min | 10 min |
-| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 3.0 min | 8 min |
+| offset (calibration and searches, one process a sample, trtol 1) | 15 + 2 planted | 11.3 min, 13.3 | 197 min |
+| ripple + ripple_planted (trtol 5) | 30 + 2 | 4.3 min, 8.4 | 142 min |
+| psrr (trtol 1) | 15 | 4.4 min, 4.7 | 66 min |
+| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 2.7 min, 2.9 | 38 min |
+| path (trtol 1) | 3 | 4.3 min | 13 min |
+| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 3.3 min | 9 min |
 
-The sum is 458 core-minutes, against the aim of 200 with the drawn blocks in: not met (pending:
-ci_time). A run alone is somewhat faster than in a full machine (the offset bench at tt: 7 to 8
-minutes alone, 8.4 to 10.4 here; 14 to 20 with two more runs than cores). The whole `.ci/run`: `make
-test` 83 s (256 tests), the column's sign-off 60 minutes, the three blocks' configurations about 2
-minutes: 62 minutes on 8 cores. On 2 cores the sign-off alone would take about 3 hours (the sum, less a
-fifth for the lighter load, over two cores), beyond CI's 120-minute stop. The benches' numerics and the attempts to cut
-their cost are in docs/failures.md (Benches and their cost). `make sim` takes about 3 minutes a corner.
+The sum is 465 core-minutes, against the aim of 200 with the drawn blocks in: not met (pending:
+ci_time). The extracted core costs about half again a time point's work of the schematic; KLU and trtol
+5 in the ripple and shift decks (ngspice would lower trtol to 1 for the FSM's XSPICE devices) took back
+about as much (docs/failures.md, Benches and their cost). The whole `.ci/run`: `make test` 88 s (259
+tests), the column's sign-off 63 minutes, the three blocks' configurations about 1 minute: 66 minutes on
+8 cores. On 2 cores the sign-off alone would take about 3 hours (the sum, less a fifth for the lighter
+load, over two cores), beyond CI's 120-minute stop. `make sim` takes about 3 minutes a corner.
 
 ## Documents
 
