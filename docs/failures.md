@@ -366,4 +366,10 @@ latch's kickback keeps about exp(-50/12.5) = 1.8 % of itself at the next strobe 
 the size of a band of tens of uV at a gain of 12. The couplings are not symmetric either: OUTP to VREF
 2.70 fF and to INN 0.69 fF, OUTN to VREF 0.86 fF and to VDD 2.44 fF. Next: the band against the
 preamplifier's bandwidth (its current, or its output nets' capacitance in the floorplan), and the
-outputs' routing made symmetric.
+outputs' routing made symmetric. A first probe, on that sample's netlist with some extracted capacitors
+taken out (capacitors draw no mismatch, so the sample stays the same; `python -m kamsa.trim offset` under
+the same SIGNOFF_* settings, trtol 1; a probe, not a design): without the 27 capacitors on the
+preamplifier's OUTP and OUTN, band 7.5 uV at each common mode; without all 134 of the preamplifier's, 7.5
+uV; without all 242 of the latch's, 12.5 uV. But each of the three calibrated to code 3 where the whole
+extracted core takes code 2 (offset after trim 0.189, 0.189 and 0.184 mV against 0.161 mV), so the probe
+does not separate the capacitors' effect from the code's: not conclusive.
