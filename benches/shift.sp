@@ -14,12 +14,7 @@ XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kam
 .include $ROOT/benches/shift_stim.spice
 .include $ROOT/benches/inc/sources.spice
 .include $ROOT/benches/inc/fsm.spice
-* klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 5, set in
-* .control: with any XSPICE device (the FSM's bridges) ngspice lowers trtol from its default 7 to 1, at
-* about half again the time points; a run that stalls is run again at trtol 1 (kamsa/trim.py, RETRIES).
-* The ripple bench at tt, 1.11 V, seed 1 read the same code and reads at 7 as at 1 (t_dec 0.986 against
-* 0.996 ns); these decks count wrong reads at +-3 mV, far above trtol's error, where the band of the trip
-* deck is not (it stays at 1: docs/failures.md, Benches and their cost)
+* klu and xtrtol = 5 (in .control), with retries at trtol 1: as benches/ripple.sp, whose comment says why
 .option klu method=gear reltol=1e-3 rshunt=1e12
 
 VSUP vdd 0 PWL(0 0 1u {vdd} 5.75u {vdd} 6.25u {2.4 - vdd})

@@ -28,7 +28,7 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 * klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
 * .control: ngspice's own trtol for a circuit with XSPICE devices (the FSM's bridges). At trtol 5 a run
 * takes about half the time points, but the band of decision memory read 22.5 uV where 3 and 1 read
-* 42.5 uV (docs/failures.md, Benches and their cost); kamsa/trim.py sets it (XTRTOL_FIRST)
+* 42.5 uV, and psrr (reltol 1e-3) stalled (docs/failures.md, Benches and their cost)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice

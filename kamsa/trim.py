@@ -34,8 +34,7 @@ calibration must then end near code plant_lsb. It is set on the bench's own sour
 product's netlists.
 
 Numerics: gear, KLU, the default chgtol, steps of at most 5 ns, trtol 1 (ngspice's own for a circuit with
-XSPICE devices, set by XTRTOL_FIRST on the deck's `set xtrtol`: at 5 the band read 20 uV narrower on
-one sample); reltol 1e-4 for offset and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr
+XSPICE devices, the trip deck's `set xtrtol`: at 5 the band read 20 uV narrower on one sample); reltol 1e-4 for offset and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr
 (the same figure within its 2 uV resolution at half the time: docs/failures.md). A run that stops with
 "timestep too small" is run again, whole, with steps of at most 4 ns, then at chgtol 1e-16 instead (about
 four times the time points); the bench's output says which. The batch decks of Setup.run (ripple, shift)
@@ -69,16 +68,12 @@ MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the sam
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
 # copy, trtol for the deck's `set xtrtol`, largest time step or None for the run's own, chgtol or None for
 # the default). The ripple and shift decks' first runs take trtol 5 (the path at slow, extracted core,
-# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's, trtol 1. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with
-# 4 ns steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md).
-# Both the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
+# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's, trtol 1, where the trtol 1 retry would
+# repeat the first run. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with 4 ns
+# steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md). Both
+# the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
 RETRIES = (("trtol", "1", None, None), ("step", "1", "4n", None), ("tight", "1", None, "1e-16"))
 RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
-# trtol of a bench's first run: None keeps the deck's own. offset and lsb start at 1: at 5 the
-# band of decision memory read 22.5 uV where trtol 3 and 1 read 42.5 uV (extracted core, fast, sample 1,
-# CM 0 V: docs/failures.md). psrr starts at 1 too: at 5 (and its reltol 1e-3) both fast samples tried
-# stalled after the supply's step.
-XTRTOL_FIRST = {"offset": "1", "psrr": "1", "lsb": "1"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
 # Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
@@ -600,14 +595,14 @@ def check_decisions(known, values, ones):
         raise BenchError(f"trip.txt holds {count} of the search's {len(known)} reads")
 
 
-def run_bench(setup, body, reltol=None, xtrtol=None):
-    """Run a bench body on a Session of benches/trip.sp (at reltol and trtol, when given); a run that
-    stalls is run again, whole, with each of RETRIES in turn (less any that repeats the first run's
-    numerics), and the bench's output says so."""
-    if xtrtol is None:                   # the deck's own
-        lines = XTRTOL.findall((BENCHES / "trip.sp").read_text())
-        xtrtol = lines[0].split("=", 1)[1].strip() if len(lines) == 1 else None
-    first = (MAX_STEP, None, xtrtol)
+def run_bench(setup, body, reltol=None):
+    """Run a bench body on a Session of benches/trip.sp (at reltol, when given; at the deck's own trtol); a
+    run that stalls is run again, whole, with each of RETRIES in turn (less any that repeats the first
+    run's numerics), and the bench's output says so."""
+    own = XTRTOL.findall((BENCHES / "trip.sp").read_text())
+    if len(own) != 1:
+        raise BenchError(f"trip.sp: {len(own)} 'set xtrtol' lines, not one")
+    first = (MAX_STEP, None, own[0].split("=", 1)[1].strip())
     retries = [(step or MAX_STEP, chgtol, trtol) for _, trtol, step, chgtol in RETRIES]
     attempts = [first] + [numbers for numbers in retries if numbers != first]
     for number, (max_step, chgtol, xtrtol) in enumerate(attempts):
@@ -748,7 +743,7 @@ def main(argv=None):
             folder = args.out or spice.ROOT / "build" / "sim" / (f"{args.bench}-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
             setup = Setup.standalone(args.corner, args.seed, folder, args.vdd, planted(args.plant))
         body = BENCH_LINES[args.bench]
-        return run_bench(setup, lambda searcher: body(searcher, setup), RELTOL[args.bench], XTRTOL_FIRST[args.bench])
+        return run_bench(setup, lambda searcher: body(searcher, setup), RELTOL[args.bench])
     except (BenchError, spice.SimError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

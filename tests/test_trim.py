@@ -428,6 +428,7 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
         assert option.count("reltol") == 1 and "reltol=1e-3" in option
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == "x = 1" and sum("timestep too small" in line for line in out) == 2
+    assert "trtol 1 and steps of at most 4n" in out[0]     # the deck's own trtol, 1, said with the step
     assert all(line.startswith("*") for line in out[:-1])     # the notes read as no figure
 
 
@@ -448,22 +449,9 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     assert len(steps) == 1                                  # no second run for another error
 
 
-def test_a_first_run_at_trtol_1_is_not_run_again_at_trtol_1(tmp_path, monkeypatch, capsys):
-    steps = []
-    stepper, body = stepping([trim.Stalled("Timestep too small"), ["x = 1"]], steps)
-    monkeypatch.setattr(trim, "Session", StepSession)
-    monkeypatch.setattr(trim, "Searcher", stepper)
-    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
-    assert trim.run_bench(setup, body, reltol="1e-3", xtrtol="1") == 0
-    assert steps == [("trip1", "5n"), ("trip2", "4n")]       # the trtol 1 retry would repeat the first run
-    assert "set xtrtol=1\n" in (tmp_path / "trip1.sp").read_text()
-    out = capsys.readouterr().out
-    assert "trtol 1 and steps of at most 4n" in out
-    assert len(trim.XTRTOL.findall((tmp_path / "trip2.sp").read_text())) == 1
-
-
 def test_each_bench_has_its_reltol_and_psrr_the_looser():
-    assert set(trim.RELTOL) == set(trim.BENCH_LINES) == set(trim.XTRTOL_FIRST)
-    assert trim.XTRTOL_FIRST["psrr"] == "1" and trim.XTRTOL_FIRST["offset"] == "1"   # the band needs trtol 1
+    assert set(trim.RELTOL) == set(trim.BENCH_LINES)
+    own = trim.XTRTOL.findall((trim.BENCHES / "trip.sp").read_text())
+    assert own == ["set xtrtol=1"]                          # the band needs trtol 1 (docs/failures.md)
     assert float(trim.RELTOL["psrr"]) == 1e-3 and float(trim.RELTOL["offset"]) == 1e-4
     assert ".option method=gear rshunt=1e12 reltol=1e-3\n" in trim.with_option(DECK, "reltol", "1e-3")

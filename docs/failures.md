@@ -355,10 +355,10 @@ the sign-off's own header and netlist (kamsa.trim under the same SIGNOFF_* setti
 band 22.5, 42.5 and 42.5 uV at CM 0 V, offset after trim 0.166, 0.161 and 0.161 mV, code 2 each. So
 trtol 5 is not accurate enough for the band, and the extracted core's band at that sample is about 42.5
 uV against the 20 uV row (the schematic's widest was 17.5 uV, tt sample 5). Fix of the numerics: the trip
-deck runs at trtol 1 (benches/trip.sp, kamsa/trim.py XTRTOL_FIRST). The whole `.ci/run` after it (clean
+deck runs at trtol 1 (benches/trip.sp, `set xtrtol=1`). The whole `.ci/run` after it (clean
 clone, commit "Trip deck back to trtol 1 ...", 66 minutes, 465 core-minutes): band 42.5 uV at fast sample
 1, CM 0 V, and 2.5 to 17.5 uV on the other 14 samples; every other row met. Not fixed: the band on the
-extracted core (signoff/pending, band); its cause is not shown yet. A lead, from reading the extracted netlists
+extracted core (signoff/pending, band); its cause is not shown yet. A likely cause, from reading the extracted netlists
 of that run (no simulation): the drawn preamplifier's outputs carry 11.6 fF (OUTP) and 11.1 fF (OUTN),
 and its f-3dB with the latch as load is 12.7 MHz at fast where the schematic gives 17.7 MHz
 (signoff/pending, preamp_bandwidth): a settling time constant of about 12.5 ns against 9 ns, so that the

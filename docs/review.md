@@ -29,7 +29,7 @@ from; kamsa.toml now simulates the drawn kamsa_preamp, kamsa_bias and kamsa_latc
 |---|---|---|---|
 | R1 | the trim current moved with VDD while the sinks' mismatch that it cancels did not: about 0.024 mV of error per LSB under the 60 mVpp ripple | `make trimripple` (benches/trimripple.sp, kamsa/trimripple.py, tests/test_trimripple.py), tt, schematic: code 31 gave 480 uV in the vote and 479 uV in the read before, 30.7 and 30.8 uV after; code 9 171 and 8.5 uV. The cause was not VBP (an ideal VBP still gave 759 uV) but the enabled units' drains loading one folding node only; each unit now has a dummy drain switched to the other node (kamsa_trimdac) | Closed by the run (docs/blocks.md). R2's planted rows run the whole path at codes -31 and +19 under the ripple. |
 | R2 | no sample reached the upper DAC bits | own rows with a planted DC current out of FP (IPLANT in benches/trip.sp; kamsa/trim.py, kamsa/shift.py): offset_planted_*, headroom_*_planted_*, ripple_planted_*, supply_shift_slow and _fast, -31 units at slow and +20 at fast | Built; rows of `signoff run signoff/kamsa.toml`. Single runs before the whole CI run (`signoff sim ... --at plant_lsb=...`, extracted preamplifier and bias): offset after trim 0.076 mV at slow (code -31) and 0.121 mV at fast (code 19); pair VSD 369 and 152 mV; ripple at slow 1.11 V 0 failures; shift at fast 1.29 V 0 failures. |
-| R3 | decision memory: decisions alternated over 50 to 100 uV near the trip point; the latch's kickback (390 mV) settled in 27.7 ns against 20 ns | latch: PMOS isolation switches open from evaluation until after reset, with 10 fF on each isolated gate (kamsa_latch); benches/latch.sp: kickback 9.4 / 7.0 / 12.5 mV settled to 1 mV in 3.3 / 2.4 / 5.3 ns (tt / slow / fast, schematic). The offset bench prints band_uv, the trip point approached from below minus from above (kamsa/trim.py, tests/test_trim.py); own row band, at most 20 uV at every corner; then (second attempt) the SR latch made a NOR latch behind the OM/OP inverters, so that OM and OP see no load whose state holds the last decision (docs/failures.md) | The kickback is met. The band with the isolation alone was not: 47.5 uV at tt, 72.5 uV at fast (CI run, sample 1), up to 127.5 uV over the samples; the same at reltol 1e-5 (42.5 uV at tt), so the circuit's. Its cause was the NAND SR latch's state-dependent load on OM and OP. With the NOR latch, single runs (`python -m kamsa.trim offset --corner C --seed 1`, schematic): band 12.5 uV at tt and 7.5 uV at fast, against the row's 20 uV. Over the row's 15 samples in the whole `.ci/run` on a clean clone (schematic): 7.5 to 17.5 uV, met (worst tt sample 5). On the extracted core (whole `.ci/run`, commit "Trip deck back to trtol 1 ..."): 2.5 to 17.5 uV on 14 samples, but 42.5 uV at fast sample 1, CM 0 V: unmet, pending (band); the lead is the drawn preamplifier's slower outputs (docs/failures.md). |
+| R3 | decision memory: decisions alternated over 50 to 100 uV near the trip point; the latch's kickback (390 mV) settled in 27.7 ns against 20 ns | latch: PMOS isolation switches open from evaluation until after reset, with 10 fF on each isolated gate (kamsa_latch); benches/latch.sp: kickback 9.4 / 7.0 / 12.5 mV settled to 1 mV in 3.3 / 2.4 / 5.3 ns (tt / slow / fast, schematic). The offset bench prints band_uv, the trip point approached from below minus from above (kamsa/trim.py, tests/test_trim.py); own row band, at most 20 uV at every corner; then (second attempt) the SR latch made a NOR latch behind the OM/OP inverters, so that OM and OP see no load whose state holds the last decision (docs/failures.md) | The kickback is met. The band with the isolation alone was not: 47.5 uV at tt, 72.5 uV at fast (CI run, sample 1), up to 127.5 uV over the samples; the same at reltol 1e-5 (42.5 uV at tt), so the circuit's. Its cause was the NAND SR latch's state-dependent load on OM and OP. With the NOR latch, single runs (`python -m kamsa.trim offset --corner C --seed 1`, schematic): band 12.5 uV at tt and 7.5 uV at fast, against the row's 20 uV. Over the row's 15 samples in the whole `.ci/run` on a clean clone (schematic): 7.5 to 17.5 uV, met (worst tt sample 5). On the extracted core (whole `.ci/run`, commit "Trip deck back to trtol 1 ..."): 2.5 to 17.5 uV on 14 samples, but 42.5 uV at fast sample 1, CM 0 V: unmet, pending (band); a likely cause is the drawn preamplifier's slower outputs (docs/failures.md). |
 | R4 | size comments that disagreed with their devices | circuits/kamsa_preamp.spice: XMR1/XMR2 0.5/7 um each; kamsa_bias's header no longer claims an rhigh on VBP; the pair's gm/ID measured 29 at DC in the column (make trimripple: gm 58.7 uS a side, gain 12.6, one LSB 15.3 nA = 0.26 mV); kamsa/trim.py: LSB 0.26 mV (python -m kamsa.trim lsb, no mismatch: 0.194 / 0.260 / 0.343 mV at slow / tt / fast) | Corrected from the measured figures. The review's 0.33 mV at typical matches the fast corner's step, not the typical one; the gm/ID of about 23 was not found (29 measured). |
 | R5 | reads alternated +3 and -3 mV, the one pattern that decision memory helps | benches/gen_stim.py: a seeded pseudo-random sign sequence with runs of up to four (tests/test_gen_stim.py); kamsa/reads.py checks the toggle and its time on every read whose sign changes, and the held level on the others (tests/test_reads.py, the branch "held after a correct read of the other sign" included) | Closed by the tests; path, ripple and shift use it. |
 | R6 | DOUT unloaded in trip, startup, noise and headroom; noise bench's 1 kOhm bitlines; cmfb without input wire loads | DOUT drives a kit buffer in trip.sp, startup.sp, noise.sp and headroom.sp, and the latch's Q in cmfb.sp; noise, startup and cmfb take the bitline's 10 kOhm onto 100 fF; cmfb has CWINP/CWINN | Closed. noise 0.234 mV at fast, cmfb 52.3 deg at fast, startup 0.91 us at slow (single runs, schematic, before the CM capacitor grew). |
