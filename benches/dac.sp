@@ -17,7 +17,7 @@ KAMSA trim DAC block bench: unit current, every code -31..+31, half unit, step e
 *   dnl_carry_lsb     the larger magnitude of the two
 *   leak_na           largest current into the folding node that no enabled unit feeds (TH = 0)
 *   vdump_min_v, vdump_max_v   the DUMP node over the codes; vbp_v the bias node
-* Run time (one thread): about 16 s at tt and slow, 4 s at fast.
+* Run time (one thread): about 13 s of CPU at tt with the grouped units (21 s unit by unit, 2026-12-26).
 
 .include $ROOT/circuits/kamsa_trimdac.spice
 

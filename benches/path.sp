@@ -38,9 +38,11 @@ set xtrtol=1
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 sat vicol#branch vibias#branch
 * largest step 5 ns: at tt the same figures as with 1 ns (t_dec_ns 0.85006 against 0.85007), 9 % faster
 tran 1n 8.05u 0 5n
-* supply current of the column (VDD pin and IBIAS) over ten reads at 0.175 V, 20 MHz strobe
-meas tran i_col avg i(vicol) from=7.212u to=7.712u
-meas tran i_bias avg i(vibias) from=7.212u to=7.712u
+* supply current of the column (VDD pin and IBIAS), 20 MHz strobe, over nine whole strobe periods at CM
+* 0.175 V: from 2 ns after edge 144 (7.212 us, the first read at 0.175 V) to 2 ns after edge 153 (7.662
+* us), where the input steps to CM 0 V for edge 154 (benches/path_stim.spice); no common-mode step inside
+meas tran i_col avg i(vicol) from=7.212u to=7.662u
+meas tran i_bias avg i(vibias) from=7.212u to=7.662u
 let idd_ua = (i_col + i_bias) * 1e6
 * the trim code that the FSM left: sign-magnitude from the buffered pins
 meas tran ts_end find v(ts) at=8.0u

@@ -38,9 +38,12 @@ XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kam
 .control
 set xtrtol=5
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
-* Steps of at most 1 ns (tran's default here): with 5 ns, 12 % faster at tt, a run at slow, 1.29 V, sample 3
-* stalled at 10.81 us ("timestep too small" at a STROBE edge), which 1 ns passes (docs/failures.md)
-tran 1n 10.82u
+* Steps of at most 5 ns (tran's own cap would be its 1 ns step): at tt, 1.11 V, seed 1 (schematic) the
+* same code and reads as with 1 ns (t_dec 0.9855 against 0.9857 ns) in 9 % less CPU time (274 against 302
+* s). A run at slow, 1.29 V, sample 3 once stalled at 10.81 us with 5 ns ("timestep too small" at a STROBE
+* edge) and passed with 1 ns and with 4 ns: kamsa/shift.py runs a stalled deck again (kamsa/trim.py,
+* RETRIES: trtol 1, then steps of at most 4 ns, then chgtol 1e-16; docs/failures.md)
+tran 1n 10.82u 0 5n
 meas tran ts_end find v(ts) at=10.8u
 meas tran m4 find v(tm4) at=10.8u
 meas tran m3 find v(tm3) at=10.8u

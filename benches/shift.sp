@@ -4,9 +4,10 @@ KAMSA shift: trimmed at one end of the supply range, reading +-3 mV at the other
 * when the rail drifts after power-up. Then +3 and -3 mV reads (a fixed pseudo-random order, runs of at most four) at common modes 0.35, 0, 0.35,
 * 0.175 and 0 V (benches/shift_stim.spice), must all be right within 3 ns: the trimmed offset must stay
 * small enough when the supply moves by 180 mV. kamsa/path_post.py --start 6.3e-6 judges the reads from
-* 6.3 us on; the deck prints code. It runs under kamsa/shift.py, which runs it again with chgtol = 1e-16
-* added to the .option line if it stops with "timestep too small" (one tt mismatch sample did so on the
-* supply ramp at the default chgtol; docs/failures.md).
+* 6.3 us on; the deck prints code. It runs under kamsa/shift.py, which runs it again with each of
+* kamsa/trim.py's RETRIES in turn (trtol 1, then steps of at most 4 ns, then chgtol = 1e-16) if it stops
+* with "timestep too small" (one tt mismatch sample did so on the supply ramp at the default chgtol;
+* docs/failures.md).
 
 .include $ROOT/circuits/kamsa_col.spice
 * the column first: its devices take their mismatch draws before any other device's
@@ -28,8 +29,8 @@ XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 .control
 set xtrtol=5
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0
-* steps of at most 1 ns (tran's default here), as the ripple bench (docs/failures.md)
-tran 1n 8.52u
+* steps of at most 5 ns, with the ripple bench's retries after a stall (benches/ripple.sp says why)
+tran 1n 8.52u 0 5n
 meas tran ts_end find v(ts) at=8.5u
 meas tran m4 find v(tm4) at=8.5u
 meas tran m3 find v(tm3) at=8.5u

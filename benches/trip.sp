@@ -1,34 +1,37 @@
 KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in one run of one sample
-* The deck of the offset and psrr benches (kamsa/trim.py), which runs it in one ngspice process (pipe
+* The deck of the offset and lsb benches (kamsa/trim.py), which runs it in one ngspice process (pipe
 * mode) for each corner and mismatch sample: the mismatch drawn at the start holds through the whole
-* run. VDD ramps from 0 to {vdd} in 1 us; RST_N is released at VDD's 90 % crossing; the bitlines sit
-* at 0.15 V while the FSM calibrates (the switches short the inputs to VCAL anyway). kamsa/trim.py
-* pauses the transient at DONE's rise, reads the code and holds it (VHOLD), and then, strobe by strobe,
-* pauses 2 ns after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge,
-* and sets the bitlines for the read at the next edge (trip-point searches, kamsa/trim.py): each value
-* holds from 2 ns after an edge to the next edge (48 ns), as in the path's reads. The sources that it
-* alters are DC sources:
+* run. The calibration is the first transient: VDD ramps from 0 to {vdd} in 1 us; RST_N is released at
+* VDD's 90 % crossing; the bitlines sit at 0.15 V while the FSM calibrates (the switches short the inputs
+* to VCAL anyway); kamsa/trim.py stops it at DONE's rise and reads the code. The searches are a second
+* transient of the same process, from its operating point: VSUP's ramp made flat at {vdd}, the code held
+* (VHOLD). Strobe by strobe, it pauses 2 ns after each rising STROBE edge, reads the decision that DOUT
+* held 1 ns before that edge, and sets the bitlines for the read at the next edge (trip-point searches,
+* kamsa/trim.py): each value holds from 2 ns after an edge to the next edge (48 ns), as in the path's
+* reads. The sources that it alters are DC sources:
 *   VBLS, VBLRS   the bitline sources (through the bench's 10 kOhm and 100 fF, benches/inc/sources.spice)
-*   VSTEP         a step of the supply, in series with its ramp (the psrr bench's two supplies)
+*   VSTEP         a step of the supply, in series with its ramp (the offset bench's supply rejection)
 *   VHOLD         1 V: the trim pins CAL, TS, TH and TM4..TM0 follow VH* (0 or the supply) in place of
 *                 the FSM's outputs, so that a code is held (the calibrated one, or 0 for the raw
 *                 offset), and the FSM's clock stops (it holds its state; its events would cost time
 *                 steps on every edge)
 *   IPLANT        a planted offset: a DC current out of the folding node FP (sign: a plant that trim
 *                 code n undoes is n x the DAC's unit current; see kamsa/trim.py)
-* DOUT drives the FSM's input buffer, its load in the product. The waveforms go to trip.txt at the end.
+* DOUT drives the FSM's input buffer, its load in the product. The waveforms of the searches' transient
+* go to trip.txt at the end.
 
 .include $ROOT/circuits/kamsa_col.spice
-* reltol 1e-4: the searches resolve 2 to 5 uV at the input; at 1e-3 (same sample) the band of decision
-* memory read 42 to 53 uV where 1e-4 reads 28 to 33 uV. (An `option reltol` sent after the calibration
-* does not reach the running transient: its time points stayed at 1e-3's count.) The psrr bench sets
-* reltol 1e-3 on this line (kamsa/trim.py: the same figure within its 2 uV resolution in half the time).
-* A run that stops with "timestep too small" is run again by kamsa/trim.py with steps of at most 4 ns,
-* then with chgtol = 1e-16 added to this line (docs/failures.md)
+* reltol 1e-4 (the searches' transient): the searches resolve 2 to 5 uV at the input; at 1e-3 (same
+* sample) the band of decision memory read 42 to 53 uV where 1e-4 reads 28 to 33 uV. kamsa/trim.py sends
+* `option reltol=1e-3` and `set xtrtol=5` before the calibration's transient and this line's reltol and
+* the .control's xtrtol again before the searches' (an option sent while a transient runs does not reach
+* it: the reason for two transients). A run that stops with "timestep too small" is run again by
+* kamsa/trim.py with both transients at trtol 1, then with steps of at most 4 ns, then with chgtol =
+* 1e-16 added to this line (docs/failures.md)
 * klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
-* .control: ngspice's own trtol for a circuit with XSPICE devices (the FSM's bridges). At trtol 5 a run
-* takes about half the time points, but the band of decision memory read 22.5 uV where 3 and 1 read
-* 42.5 uV, and psrr (reltol 1e-3) stalled (docs/failures.md, Benches and their cost)
+* .control: ngspice's own trtol for a circuit with XSPICE devices (the FSM's bridges). At trtol 5 the
+* searches take about half the time points, but the band of decision memory read 22.5 uV where 3 and 1
+* read 42.5 uV (docs/failures.md, Benches and their cost)
 .option klu method=gear reltol=1e-4 rshunt=1e12
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice

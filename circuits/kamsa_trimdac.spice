@@ -6,14 +6,36 @@
 * FN when TS = 0, into FP when TS = 1), so that the one-sided SAR rounds to +-0.5 LSB. Disabled units
 * (and the half unit while TH = 0) go to the internal node DUMP.
 *
-* Unit: three PMOS 0.35u/10u in series, gates at VBP, source at VDD: W/L = 1/86 of the bias leg's
-* 2u/2u diode, i.e. about 15 nA (1 LSB) per 1 uA of bias: 14.9 nA at tt, 13.9 at ss/1.08 V/-40 C,
-* 16.2 at ff/1.32 V/105 C (benches/dac.sp, no mismatch). WL = 10.5 um2 a unit. VBP sits at
+* Unit: three PMOS 0.35u/10u in series, gates at VBP, source at VDD: W/L = 1/86, 1/171 of the bias
+* block's VBP diode (XMB3: 4u/2u in two 2 um fingers, 2 uA), i.e. 1/86 of one 2u/2u finger at 1 uA:
+* 14.9 nA (1 LSB) at tt, 13.9 at ss/1.08 V/-40 C, 16.2 at ff/1.32 V/105 C (benches/dac.sp, whose VBP
+* stand-in is one such finger at 1 uA; no mismatch). WL = 10.5 um2 a unit. VBP sits at
 * gm/ID = 11.7 /V at tt, so from the kit's PMOS mismatch sigma(I)/I = sqrt((11.7 x 2.2 mV)^2/10.5
 * + 0.33%^2/10.5 + (4 nm / 0.35 um)^2/3) = 1.0 % (budget 1.5 %); the width term (4 nm absolute a
 * device) is why W is not taken narrower and the unit is three devices, not one. Measured over 20
-* mismatch seeds (kamsa/dacstep.py): 1.05 % at tt, 1.22 % at slow, 0.91 % at fast.
-* Load on VBP: 2.56 pF (.ac at tt, slow and fast), mostly gate to channel, i.e. to VDD.
+* mismatch seeds with every unit an instance of its own (kamsa/dacstep.py): 1.05 % at tt, 1.22 % at
+* slow, 0.90 % at fast.
+* Load on VBP: 2.57 pF at tt (.ac, current into VBP at 10 kHz, phase 89 deg; VSG 0.484 V as in
+* benches/dac.sp, code 0, VDD, FP and FN held; 2.57 pF at slow, 2.58 at fast), mostly gate to channel,
+* i.e. to VDD. The 10 um channels make it distributed: 2.19 pF at 1 MHz.
+*
+* Units as the netlist draws them: each bit's unit stacks are groups, a group being the three series
+* positions of a stack, each one kit device of m units with the group's inner nodes tied: bit 0 one
+* group of m = 1, bit 1 one of m = 2, bits 2, 3 and 4 two, four and eight of m = 2 (16 groups, 48 MOS
+* instead of 93). Nominally this is the same circuit (the stacks' inner nodes sit at equal voltages:
+* every code's current within 5e-4 LSB of one instance a unit, benches/dac.sp at tt, slow and fast),
+* and a layout can draw each unit's devices apart with the group's inner nodes wired together (LVS
+* merges parallel devices). The reason is run time: in the column's simulations a time point costs
+* what its MOS cost (the DAC's 231 MOS become 160). The price is a pessimistic spread: the kit's
+* mismatch model (sg13g2_moslv_mod_mismatch.lib) scales delvto and factuo as 1/sqrt(m W L) but draws
+* the width and length errors once an instance, so a group of m units carries one unit's width error
+* at m times its size (bit k's variance 2^k (a2 + m w2) in units^2, against 2^k (a2 + w2) unit by
+* unit), where a layout gives every unit edges of its own. Of the groupings tried, this is the coarsest
+* that meets DR5's 0.25 LSB carry DNL with margin at tt, slow and fast (make dac, 20 seeds a corner,
+* schematic): 0.156, 0.173 and 0.138 LSB, against 0.123, 0.149 and 0.103 unit by unit. Three coarser
+* ones read 0.231 to 0.256 LSB at slow, two of them over the limit; one group a bit (m = 1 to 16) read
+* 0.281 at tt (docs/blocks.md, Trim DAC steps and carry DNL). The half unit stays six devices: series
+* positions cannot share an instance.
 *
 * Steering switches are NMOS (FP/FN sit at 0.12 to 0.25 V, where a PMOS does not conduct), minimum
 * length: in this kit a minimum-length NMOS leaks least at VGS = 0 (halo implants): at ff, 105 C,
@@ -23,19 +45,22 @@
 * ones (4 to 35.5 units), so that DUMP never collapses to 0 V: over all codes it spans 0.11 to 0.25 V
 * at fast, 0.22 to 0.33 V at tt, 0.32 to 0.41 V at slow (benches/dac.sp). Every off switch then has
 * its source at 0.11 V or more (VGS <= -0.11 V) or a VDS near 0: at fast the current into the
-* folding node that no enabled unit feeds is 0.025 nA (0.05 nA worst of 20 seeds), against 16 nA
-* for 1 LSB.
+* folding node that no enabled unit feeds is 1.02 nA (1.06 nA worst of 20 seeds), against 16 nA for
+* 1 LSB, nearly all of it from the enabled units' dummy drains (below), which sit on that node: 0.058 nA
+* with the dummy switches held off (benches/dac.sp, no mismatch).
 *
 * Balance of the folding nodes: each unit's drain node carries its junction to the n-well (VDD) and its
 * gate-drain capacitance (VBP follows VDD), about 0.3 fF a unit (an estimate), and the enabled units'
 * drain nodes hang on one folding node only. Under supply ripple that gave an input-referred error that
 * grew with the code: the units' own coupling, and the common-mode bounce of FP/FN (the pair's and the
-* tail's junctions to VDD) turned differential by the unequal load. So every unit has a dummy drain: one
-* device of the unit's drain size with gate and source on VDD (no current), switched to the other
-* folding node whenever the unit is switched to one, and to DUMP with it. FP and FN then carry equal
-* capacitance and equal coupling to VDD at every code. Measured with make trimripple (tt, 60 mVpp 33 MHz
-* ripple, schematic): input-referred error at code 31 in the vote 31 uV with the dummies, 480 uV without
-* (code 9: 8.7 and 171 uV); see Block benches, trim error under supply ripple.
+* tail's junctions to VDD) turned differential by the unequal load. So every unit has a dummy drain: the
+* unit's drain device with gate and source on VDD (no current; one kit device of m = 2^k a bit, which is
+* exact since it carries no current), switched to the other folding node whenever the unit is switched
+* to one, and to DUMP with it. FP and FN then carry equal capacitance and equal coupling to VDD at every
+* code. Measured with make trimripple (tt, 60 mVpp 33 MHz ripple, schematic): input-referred error at
+* code 31 in the vote 31 uV with the dummies, 480 uV without (code 9: 8.7 and 171 uV); see Block
+* benches, trim error under supply ripple. The grouped units give the same as one instance a unit
+* (30.7 uV at code 31, 8.8 uV at code 9 in the vote, with the other blocks as of 2026-12-26).
 *
 * Digital inputs are CMOS levels (kit buffers outside); the complements are made here by the block's
 * own inverters, and the steering gates by NOR2 gates (all hand-written from sg13_lv devices).
@@ -68,43 +93,61 @@ XGN4 TM4B TSB GN4 VDD VSS kamsa_trimdac_nor2
 XGPH THB TSB GPH VDD VSS kamsa_trimdac_nor2
 XGNH THB TS GNH VDD VSS kamsa_trimdac_nor2
 
-* --- unit current sources, one instance a unit (own mismatch draw each) ---
-* bit 0: 1 unit
-XU0_0 VDD VBP B0 kamsa_trimdac_unit
-* bit 1: 2 units
-XU1_0 VDD VBP B1 kamsa_trimdac_unit
-XU1_1 VDD VBP B1 kamsa_trimdac_unit
-* bit 2: 4 units
-XU2_0 VDD VBP B2 kamsa_trimdac_unit
-XU2_1 VDD VBP B2 kamsa_trimdac_unit
-XU2_2 VDD VBP B2 kamsa_trimdac_unit
-XU2_3 VDD VBP B2 kamsa_trimdac_unit
-* bit 3: 8 units
-XU3_0 VDD VBP B3 kamsa_trimdac_unit
-XU3_1 VDD VBP B3 kamsa_trimdac_unit
-XU3_2 VDD VBP B3 kamsa_trimdac_unit
-XU3_3 VDD VBP B3 kamsa_trimdac_unit
-XU3_4 VDD VBP B3 kamsa_trimdac_unit
-XU3_5 VDD VBP B3 kamsa_trimdac_unit
-XU3_6 VDD VBP B3 kamsa_trimdac_unit
-XU3_7 VDD VBP B3 kamsa_trimdac_unit
-* bit 4: 16 units
-XU4_0 VDD VBP B4 kamsa_trimdac_unit
-XU4_1 VDD VBP B4 kamsa_trimdac_unit
-XU4_2 VDD VBP B4 kamsa_trimdac_unit
-XU4_3 VDD VBP B4 kamsa_trimdac_unit
-XU4_4 VDD VBP B4 kamsa_trimdac_unit
-XU4_5 VDD VBP B4 kamsa_trimdac_unit
-XU4_6 VDD VBP B4 kamsa_trimdac_unit
-XU4_7 VDD VBP B4 kamsa_trimdac_unit
-XU4_8 VDD VBP B4 kamsa_trimdac_unit
-XU4_9 VDD VBP B4 kamsa_trimdac_unit
-XU4_10 VDD VBP B4 kamsa_trimdac_unit
-XU4_11 VDD VBP B4 kamsa_trimdac_unit
-XU4_12 VDD VBP B4 kamsa_trimdac_unit
-XU4_13 VDD VBP B4 kamsa_trimdac_unit
-XU4_14 VDD VBP B4 kamsa_trimdac_unit
-XU4_15 VDD VBP B4 kamsa_trimdac_unit
+* --- unit current sources: bit k's 2^k unit stacks as groups (see the header); a group is three kit
+*     devices of m units in series, the VDD end first, its inner nodes U<bit>_<group>_1 and _2 ---
+* bit 0: 1 unit, one group of m = 1
+XU0_0_1 VDD VBP U0_0_1 VDD sg13_lv_pmos w=0.35u l=10u m=1
+XU0_0_2 U0_0_1 VBP U0_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=1
+XU0_0_3 U0_0_2 VBP B0 VDD sg13_lv_pmos w=0.35u l=10u m=1
+* bit 1: 2 units, one group of m = 2
+XU1_0_1 VDD VBP U1_0_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU1_0_2 U1_0_1 VBP U1_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU1_0_3 U1_0_2 VBP B1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+* bit 2: 4 units, two groups of m = 2
+XU2_0_1 VDD VBP U2_0_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU2_0_2 U2_0_1 VBP U2_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU2_0_3 U2_0_2 VBP B2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU2_1_1 VDD VBP U2_1_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU2_1_2 U2_1_1 VBP U2_1_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU2_1_3 U2_1_2 VBP B2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+* bit 3: 8 units, four groups of m = 2
+XU3_0_1 VDD VBP U3_0_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_0_2 U3_0_1 VBP U3_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_0_3 U3_0_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_1_1 VDD VBP U3_1_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_1_2 U3_1_1 VBP U3_1_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_1_3 U3_1_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_2_1 VDD VBP U3_2_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_2_2 U3_2_1 VBP U3_2_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_2_3 U3_2_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_3_1 VDD VBP U3_3_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_3_2 U3_3_1 VBP U3_3_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU3_3_3 U3_3_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=2
+* bit 4: 16 units, eight groups of m = 2
+XU4_0_1 VDD VBP U4_0_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_0_2 U4_0_1 VBP U4_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_0_3 U4_0_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_1_1 VDD VBP U4_1_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_1_2 U4_1_1 VBP U4_1_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_1_3 U4_1_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_2_1 VDD VBP U4_2_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_2_2 U4_2_1 VBP U4_2_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_2_3 U4_2_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_3_1 VDD VBP U4_3_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_3_2 U4_3_1 VBP U4_3_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_3_3 U4_3_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_4_1 VDD VBP U4_4_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_4_2 U4_4_1 VBP U4_4_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_4_3 U4_4_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_5_1 VDD VBP U4_5_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_5_2 U4_5_1 VBP U4_5_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_5_3 U4_5_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_6_1 VDD VBP U4_6_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_6_2 U4_6_1 VBP U4_6_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_6_3 U4_6_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_7_1 VDD VBP U4_7_1 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_7_2 U4_7_1 VBP U4_7_2 VDD sg13_lv_pmos w=0.35u l=10u m=2
+XU4_7_3 U4_7_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=2
 * half unit: six of the unit's devices in series (W/L halved, same device, so it tracks the unit)
 XUH VDD VBP BH kamsa_trimdac_half
 * keeper: about 4 units always into DUMP (DUMP never below about 0.1 V at ff, 105 C); one device,
@@ -133,43 +176,12 @@ XSDH BH THB DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * --- dummy drains: one a unit (and one for the half unit), each the unit's drain device with gate and
 *     source on VDD; switched to the folding node opposite to its unit's, so that FP and FN carry equal
-*     loads at every code ---
-* bit 0: 1 dummies
-XDU0_0 DB0 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-* bit 1: 2 dummies
-XDU1_0 DB1 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU1_1 DB1 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-* bit 2: 4 dummies
-XDU2_0 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU2_1 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU2_2 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU2_3 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-* bit 3: 8 dummies
-XDU3_0 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_1 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_2 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_3 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_4 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_5 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_6 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU3_7 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-* bit 4: 16 dummies
-XDU4_0 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_1 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_2 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_3 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_4 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_5 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_6 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_7 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_8 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_9 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_10 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_11 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_12 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_13 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_14 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
-XDU4_15 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
+*     loads at every code. A bit's 2^k dummies are one device of m = 2^k (no current: exact) ---
+XDU0 DB0 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=1
+XDU1 DB1 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=2
+XDU2 DB2 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=4
+XDU3 DB3 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=8
+XDU4 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=16
 * half unit: its drain device is the unit's, so one dummy
 XDUH DBH VDD VDD VDD sg13_lv_pmos w=0.35u l=10u
 * dummy switches, the steering switches' size: into FP while the unit feeds FN, and the reverse
@@ -196,13 +208,6 @@ XTDH DBH THB DUMP VSS sg13_lv_nmos w=0.3u l=0.13u
 *     fast, 0.22 to 0.33 V at tt, 0.32 to 0.41 V at slow ---
 XND DUMP DUMP VSS VSS sg13_lv_nmos w=0.5u l=2u
 .ends kamsa_trimdac
-
-* One unit current source: three PMOS 0.35u/10u in series (W/L = 1/86), gates at VBP.
-.subckt kamsa_trimdac_unit VDD VBP D
-XP1 VDD VBP N1 VDD sg13_lv_pmos w=0.35u l=10u
-XP2 N1 VBP N2 VDD sg13_lv_pmos w=0.35u l=10u
-XP3 N2 VBP D VDD sg13_lv_pmos w=0.35u l=10u
-.ends kamsa_trimdac_unit
 
 * Half unit: six of the unit's devices in series (W/L = 1/171).
 .subckt kamsa_trimdac_half VDD VBP D

@@ -1,21 +1,28 @@
 """Figures of the path and ripple benches, from the waveforms that their decks write.
 
 The deck writes FILE (path.txt or ripple.txt) in its run folder with the columns v(vdd), v(strobe),
-v(dout), v(done), v(rst_n) and vin (BL - BLREF at the sources). This script prints
+v(dout), v(done), v(rst_n) and vin (BL - BLREF at the sources). Each read is judged by kamsa.reads over
+its whole hold: from 3 ns after its STROBE edge to 1 ns before the next one (the last read: to 49 ns after
+its edge, which the waveform must reach). This script prints
 
     t_cal_us   RST_N's rise (50 % of VDD) to DONE's rise, us (no value when done never rose)
     reads      reads judged: every STROBE edge after DONE rose (and after --start), up to --stop, or
-               exactly --count of them
-    errors     wrong decisions (kamsa.reads), and every read missing from the ones expected (`--reads`
-               or `--count`): all of them when DONE never rose
-    late       reads slower than 3 ns, or that left DOUT where it was at a change of sign (DR8)
+               exactly --count of them (with --count, a read counts only when the file holds its whole
+               hold, to 49 ns after its edge)
+    errors     reads with DOUT on the wrong side of VDD/2 anywhere in their hold (kamsa.reads), and every
+               read missing from the ones expected (`--reads` or `--count`): all of them when DONE never
+               rose
+    late       reads that reached their level more than 3 ns after the edge, or that left DOUT where it was
+               at a change of sign (DR8)
     t_dec_ns   worst decision time of the reads, STROBE pin to DOUT, ns
-    fails      errors + late, + 1 when calibration did not finish
+    fails      reads wrong or late (a read that is both counted once), + the missing reads, + 1 when
+               calibration did not finish
 
     python -m kamsa.path_post [DIR] [--file path.txt] [--stop 8.0e-6] [--reads 40] [--count N] [--start T]
 
 DIR defaults to $SIGNOFF_DIR, the run folder that sign-off gives a bench's post script. A missing or
-unreadable file is an error (exit 1), never a pass.
+unreadable file is an error (exit 1), never a pass; so is a waveform that ends before the last judged
+read's hold does.
 """
 
 import argparse
@@ -58,9 +65,10 @@ def figures(path, stop, least_reads, count=None, start=0.0):
     first = max(done[0], start)
     if count is not None:
         # exactly `count` reads after done: the window ends half a period after the count-th edge (or
-        # after the last edge there is, when fewer came: the missing ones count as wrong below)
+        # after the last edge whose whole hold the file holds, when fewer came: the missing ones count as
+        # wrong below)
         edges = waves.crossings(time, data["v(strobe)"] - supply / 2, 0.0, rising=True)
-        edges = edges[(edges > first) & (edges + 25e-9 <= time[-1])]
+        edges = edges[(edges > first) & (edges + reads.LAST_S <= time[-1])]
         if edges.size == 0:
             found.update(reads=0, errors=count, late=0, t_dec_ns=math.nan, fails=count)
             return found
@@ -68,7 +76,7 @@ def figures(path, stop, least_reads, count=None, start=0.0):
     judged = reads.check(time, data["v(strobe)"], data["v(dout)"], data["vin"], supply, first, stop)
     missing = max(expected - judged.reads, 0)
     found.update(reads=judged.reads, errors=judged.errors + missing, late=judged.late, t_dec_ns=judged.t_dec_ns)
-    found["fails"] = found["errors"] + judged.late
+    found["fails"] = judged.fails + missing          # a read both wrong and late counts once
     return found
 
 

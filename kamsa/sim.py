@@ -100,10 +100,11 @@ def offset_main(args):
     if missing:
         print(f"error: the offset bench printed no {', '.join(missing)}; see {out}/offset.log", file=sys.stderr)
         return 1
-    print(f"vos_raw_mv = {found['vos_raw_mv']:.4g}  # offset before the trim, input-referred, worst of CM 0, "
-          "0.175 and 0.35 V (reported; no limit)")
+    print(f"vos_raw_mv = {found['vos_raw_mv']:.4g}  # offset before the trim, input-referred, code 0 held, at CM "
+          "0.15 V, trip point approached from below only (reported; no limit)")
     ok = found["vos_cal_mv"] <= limit
-    print(f"vos_cal_mv = {found['vos_cal_mv']:.4g}  # offset after the trim, the same way; at most {limit:g} mV: "
+    print(f"vos_cal_mv = {found['vos_cal_mv']:.4g}  # offset after the trim, worst of CM 0, 0.175 and 0.35 V and "
+          f"of the trip points approached from below and from above; at most {limit:g} mV: "
           + ("met" if ok else "NOT MET"))
     for key, value in found.items():
         if key.startswith("code"):
@@ -163,7 +164,7 @@ def main(argv=None):
             failed.append(key)
         shown = f"{value:.4g}" if isinstance(value, float) else f"{value}"
         print(f"{key} = {shown}  # {about}; {bound} {unit}: {'met' if ok else 'NOT MET'}")
-    print(f"code = {found['code']}  # the trim code that calibration chose, -31 to 31 (an LSB is about 0.33 mV at typical)")
+    print(f"code = {found['code']}  # the trim code that calibration chose, -31 to 31 (an LSB is about 0.26 mV at typical, input-referred)")
     print(f"sat = {found['sat']}  # 1 when the code ended at +-31: an offset beyond the trim's range")
     print(f"late = {found['late']}  # reads whose DOUT came later than the limit")
     print(f"reads = {found['reads']}  # reads taken after DONE")

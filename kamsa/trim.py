@@ -1,30 +1,39 @@
-"""The offset, psrr and lsb benches: the FSM's calibration, then trip-point searches, in one ngspice run.
+"""The offset and lsb benches: the FSM's calibration, then trip-point searches, in one ngspice run.
 
 Each is a command bench of sign-off: one run per corner and mismatch sample, and each run is ONE ngspice
 process (pipe mode) on benches/trip.sp, so that calibration and every trip point see one and the same
 mismatch sample (ngspice keeps a run's draws; nothing is shared through the netlist's order). A run
-1. calibrates the column with the FSM from VDD = 0, and pauses at DONE's rise to read the code;
-2. then holds that code on the pins (the FSM's clock stopped) and drives one read a strobe: it pauses
-   2 ns after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge, and sets
-   the bitlines for the read at the next edge with `alter` (each input holds for 48 ns before its edge,
-   as the path's reads);
+1. calibrates the column with the FSM from VDD = 0, in a transient of its own that stops at DONE's rise,
+   and reads the code;
+2. then starts a second transient, the searches', from its operating point with VDD at its DC value and
+   that code held on the pins (the FSM's clock stopped), and drives one read a strobe: it pauses 2 ns
+   after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge, and sets the
+   bitlines for the read at the next edge with `alter` (each input holds for 48 ns before its edge, as
+   the path's reads);
 3. finds each trip point by bisection (Searcher.side), from below and from above: each trial read
    follows a context read on its side (below the bracket, decided 0, for the trip point approached from
    below; above it, decided 1, from above), so that the decision before the trial is known and the input
-   step into it small. The trip point is the mean of the two; the band of decision memory is their
-   distance (hysteresis, or a band of alternating decisions). About 40 reads a trip point at 5 uV,
-   against some 60 strobes of a 50 uV ramp;
+   step into it small. The offset at a common mode is that of the worse direction (a read that follows
+   a decision of either side meets its own trip point); the band of decision memory is the two trip
+   points' distance (hysteresis, or a band of alternating decisions). About 40 reads a trip point at
+   5 uV, against some 60 strobes of a 50 uV ramp;
 4. writes the waveforms (trip.txt) and reads every decision again from them with kamsa.offset; a
    decision that differs from the one the search used fails the run.
 
-    offset   trip points at common modes 0, 0.175 and 0.35 V at the calibrated code (5 uV), and the raw
-             offset: code 0 held, 0.15 V (20 uV, approached from below only: a reported figure)
-             prints vos_cal_mv (worst |offset| of the three), vos_cm0_mv, vos_cm175_mv, vos_cm350_mv,
-             band_uv (the widest band of the three), vos_raw_mv, code, sat_flag, t_done_us
-    psrr     at the calibrated code, the supply stepped to two DC levels 60 mV apart inside the range
-             (0.15 V; 2 uV, DR7); prints psrr_db, dvos_mv, vos_lo_mv, vos_hi_mv, vdd_lo_v,
-             vdd_hi_v (the supply's mean over each search, which must lie within 1 mV of its set value)
-             and code. A change below the 2 uV resolution prints the bound that it gives (as_printed).
+    offset   trip points at common modes 0, 0.175 and 0.35 V at the calibrated code (5 uV), from below
+             and from above, and the raw offset: code 0 held, 0.15 V (20 uV, approached from below
+             only: a reported figure). Then the supply rejection (the locked row psrr): the calibrated
+             code held again, the supply steps by 60 mV inside 1.08 .. 1.32 V (up, or down from above
+             1.26 V), and each common mode's trip point is searched again from below around its earlier
+             value (5 uV); CM 0 is searched once more at the end and must agree with its first search
+             within 2 steps (the offset had settled after the step), and the supply's mean over these
+             searches must lie within 1 mV of its set value (R11), or the run fails.
+             Prints vos_cal_mv (the worst |offset| of the three common modes and two directions),
+             vos_cm0_mv, vos_cm175_mv, vos_cm350_mv, trip_cmN_below_uv and trip_cmN_above_uv, band_uv
+             (the widest band of the three), vos_raw_mv, code, sat_flag, t_done_us, the margins of DR4,
+             psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the worst of the three),
+             vdd_step_v and psrr_settle_uv. A change below the 5 uV resolution prints the bound that it
+             gives, 81.6 dB (DR7; as_printed).
     lsb      the trim step: codes -1, 0 and +1 held, 0.15 V (5 uV); prints lsb_mv (half the
              distance of the trip points at -1 and +1), lsb_neg_mv, lsb_pos_mv
 
@@ -33,12 +42,14 @@ current out of the folding node FP of plant_lsb DAC units (UNIT_NA at the corner
 calibration must then end near code plant_lsb. It is set on the bench's own source IPLANT, never in the
 product's netlists.
 
-Numerics: gear, KLU, the default chgtol, steps of at most 5 ns, trtol 1 (ngspice's own for a circuit with
-XSPICE devices, the trip deck's `set xtrtol`: at 5 the band read 20 uV narrower on one sample); reltol 1e-4 for offset and lsb (the band of decision memory reads wider at 1e-3), 1e-3 for psrr
-(the same figure within its 2 uV resolution at half the time: docs/failures.md). A run that stops with
-"timestep too small" is run again, whole, with steps of at most 4 ns, then at chgtol 1e-16 instead (about
-four times the time points); the bench's output says which. The batch decks of Setup.run (ripple, shift)
-keep their decks' trtol 5 and take the whole of RETRIES.
+Numerics: gear, KLU, the default chgtol, steps of at most 5 ns. The calibration's transient runs at trtol
+5 and reltol 1e-3 (CAL_XTRTOL, CAL_RELTOL: the numerics of the ripple and shift decks, whose reads are
+right at mV of margin); the searches' transient at trtol 1 (ngspice's own for a circuit with XSPICE
+devices, the trip deck's `set xtrtol`: at 5 the band read 20 uV narrower on one sample) and reltol 1e-4
+(the band of decision memory reads wider at 1e-3). A run that stops with "timestep too small" is run
+again, whole, with both transients at trtol 1, then also with steps of at most 4 ns, then at chgtol
+1e-16 instead (about four times the time points); the bench's output says which. The batch decks of
+Setup.run (ripple, shift) keep their decks' trtol 5 and take the whole of RETRIES.
 
 Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
 $SIGNOFF_NETLIST (the cells), and runs in $SIGNOFF_DIR. Outside it (python -m kamsa.trim offset --corner tt
@@ -63,24 +74,37 @@ T0, PERIOD = 10e-9, 50e-9
 PAUSE = 2e-9             # the pause after each rising STROBE edge, where the next input is set
 CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 0.9 us end at 5.66 us)
 LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
-SUPPLY_LEAD = 10         # strobes after a step of the supply before its search begins
+SUPPLY_LEAD = 10         # strobes after a step of the supply before its first search begins
+# The calibration runs as a transient of its own, up to DONE's rise, at these numerics on a run's first
+# attempt (those of the ripple and shift decks, whose reads are right at mV of margin); the searches then
+# run as a second transient in the same process (the same mismatch sample) from the operating point with
+# VDD at its DC value and the code held, at the trip deck's own trtol 1 and the bench's reltol.
+CAL_XTRTOL, CAL_RELTOL = "5", "1e-3"
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
 # copy, trtol for the deck's `set xtrtol`, largest time step or None for the run's own, chgtol or None for
 # the default). The ripple and shift decks' first runs take trtol 5 (the path at slow, extracted core,
-# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's, trtol 1, where the trtol 1 retry would
-# repeat the first run. At trtol 1, slow sample 1 of the offset bench stalled at 2.01 us, passed with 4 ns
+# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's calibration takes trtol 5 and its searches
+# the deck's trtol 1, and a retry runs both at the retry's. At trtol 1, slow sample 1 of the offset bench
+# stalled at 2.01 us (in a calibration), passed with 4 ns
 # steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md). Both
 # the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
 RETRIES = (("trtol", "1", None, None), ("step", "1", "4n", None), ("tight", "1", None, "1e-16"))
-RELTOL = {"offset": "1e-4", "psrr": "1e-3", "lsb": "1e-4"}
+RELTOL = {"offset": "1e-4", "lsb": "1e-4"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
 # Searches: a bracket of guess +- WIDTH halved down to the step (a power of 2 of it, so that every
 # trial lies on the step's grid), moved outward when the trip point lies beyond it.
 OFFSET_STEP, OFFSET_WIDTH = 5e-6, 5e-6 * 2 ** 6           # +-0.32 mV to 5 uV: 7 halvings
 RAW_STEP, RAW_WIDTH = 20e-6, 20e-6 * 2 ** 5               # +-0.64 mV to 20 uV: 6 halvings
-RESOLUTION, PSRR_WIDTH = 2e-6, 2e-6 * 2 ** 7              # the psrr bench's: +-0.256 mV to 2 uV: 8 halvings
+NEXT_WIDTH = OFFSET_STEP * 2 ** 4   # the next common mode's: +-80 uV around the last one's trip point: 4 halvings
+ABOVE_SPAN = 8                      # from above: +-8 steps (+-40 uV) around the trip point from below
+CONTEXT_OUT = 4                     # a side's context reads lie at least 4 steps (20 uV) beyond its bracket
+PSRR_WIDTH = OFFSET_STEP * 2 ** 4   # psrr's searches after the supply step: +-80 uV around the earlier trip point
+RESOLUTION = OFFSET_STEP     # a change of trip point below this is below the searches' resolution (DR7)
+SUPPLY_STEP = 0.06           # psrr: the supply steps by 60 mV inside the range
+SETTLE_STEPS = 2             # psrr: the repeated search may differ from the first by at most 2 steps
+COMMONS = (0.0, 0.175, 0.35)
 REACH = 8e-3             # a search gives up beyond +-8 mV of its first guess
 
 
@@ -375,12 +399,20 @@ class Found:
     def band(self):
         return abs(self.below - self.above) if self.above is not None else math.nan
 
+    @property
+    def worse(self):
+        """|offset| of the worse direction of approach (V): a read that follows a decision of either side
+        meets its own trip point, so the row counts the one farther from 0."""
+        return max(abs(self.below), abs(self.above)) if self.above is not None else abs(self.below)
+
 
 class Searcher:
     """Drives the column's reads after calibration, one a strobe, in a Session on benches/trip.sp."""
 
-    def __init__(self, session, vdd, plant_amps=0.0, max_step=MAX_STEP):
+    def __init__(self, session, vdd, plant_amps=0.0, max_step=MAX_STEP, calibration=(CAL_XTRTOL, CAL_RELTOL),
+                 searches=("1", "1e-4")):
         self.session, self.vdd, self.max_step = session, vdd, max_step
+        self.calibration, self.searches = calibration, searches        # (trtol, reltol) of each transient
         self.reads, self.pending, self.edge = [], None, None
         self.supply, self.margins = vdd, {}
         session.send("save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0 xcol.xpa.s xcol.fp xcol.fn",
@@ -391,9 +423,12 @@ class Searcher:
         return T0 + number * PERIOD
 
     def calibrate(self):
-        """Run from VDD = 0 to DONE's rise, then hold the code that the FSM set on the pins (its clock
-        stopped); returns (code, sat, t_done_us). A calibration that does not finish by CAL_END fails."""
+        """Run from VDD = 0 to DONE's rise (the calibration's own transient, at its numerics), then start
+        the searches' transient with the code that the FSM set held on the pins (its clock stopped);
+        returns (code, sat, t_done_us). A calibration that does not finish by CAL_END fails."""
+        trtol, reltol = self.calibration
         found = self.session.figures(
+            f"set xtrtol={trtol}", f"option reltol={reltol}",
             "stop when v(done) > 0.9", f"stop when time > {CAL_END:.6g}", f"tran 1n 1m 0 {self.max_step}",
             "let last = length(time) - 1", "let tnow = time[last]", "let half = v(vdd)[last] / 2",
             "let done_flag = v(done)[last] gt half",
@@ -406,12 +441,26 @@ class Searcher:
         if found["done_flag"] != 1:
             raise BenchError(f"calibration did not finish by {CAL_END * 1e6:g} us (DONE never rose)")
         code = int(round(found["code"]))
-        # the first pause: PAUSE after the first edge that follows DONE's rise; from there on the code is
-        # held on the pins with the FSM's clock stopped
-        self.edge = math.ceil((found["tnow"] - T0 - PAUSE) / PERIOD + 1e-6)
-        self.resume_to(self.edge)
-        self.hold_code(code)
+        self.start(code)
         return code, int(found["sat_flag"]), found["tnow"] * 1e6
+
+    def start(self, code):
+        """The searches' transient: from its operating point, with VDD at its DC value (the ramp's PWL made
+        flat), the code held on the pins and the FSM's clock stopped, at the searches' trtol and reltol;
+        it runs to the pause after its first STROBE edge (edge 0). The mismatch sample is the calibration's:
+        the same process keeps its draws."""
+        trtol, reltol = self.searches
+        self.hold_code(code)
+        # `op` first: it moves the circuit's time back to 0, so that the next `stop when time > ...` is no
+        # breakpoint "in the past" of the paused calibration
+        self.session.send(f"alter @vsup[pwl] = [ 0 {self.vdd:.6g} 1 {self.vdd:.6g} ]", f"set xtrtol={trtol}",
+                          f"option reltol={reltol}", "delete all", "op")
+        pause = self.edge_time(0) + PAUSE
+        found = self.session.figures(f"stop when time > {pause:.9g}", f"tran 1n 1m 0 {self.max_step}",
+                                     "delete all", "let tnow = time[length(time) - 1]", "print tnow")
+        if "tnow" not in found or not pause <= found["tnow"] < pause + 1e-9:
+            raise BenchError(f"the searches' transient did not pause just after {pause * 1e9:.6g} ns")
+        self.edge = 0
 
     def resume_to(self, number):
         """Resume to the pause PAUSE after edge `number`; returns the decision that DOUT held 1 ns before
@@ -457,16 +506,19 @@ class Searcher:
         """The trip point approached from one side, by bisection; returns (lo, hi), at most `resolution`
         apart, lo decided 0 and hi decided 1 in that side's context.
 
-        Each trial read follows a context read on that side (from below: at or under lo, which decides 0;
-        from above: at or over hi, which decides 1), so that the decision before the trial is that side's
-        and the input step into it is small. Both ends are tried first (the far one, then the near one);
+        Each trial read follows a context read on that side (from below: CONTEXT_OUT steps or more under
+        lo, which decides 0; from above: as far over hi, which decides 1), so that the decision before the
+        trial is that side's and the input step into it is small. Both ends are tried first (the far one, then the near one);
         an end found on the wrong side moves the bracket outward, twice as wide. A context read that gives
         the other decision after a read of the other decision (memory, not the end's fault) moves the
         context reads further out, and its trial is read again. Reads run one strobe ahead of their
         decisions: a context read is set before the trial before it is decided."""
         want = bool(above)               # the context reads' decision, and the near end's
         far_ok = near_ok = False
-        out = 0.0                        # how far beyond the near end the context reads lie
+        # how far beyond the near end the context reads lie: CONTEXT_OUT steps from the start, so that a
+        # context read stays outside a band of decision memory of that width as the bracket closes on the
+        # trip point (at 0, tt sample 1 read a third of its reads again for contexts inside its 12.5 uV band)
+        out = CONTEXT_OUT * resolution
         trial = None                     # (read before the context, context read, trial read, value, kind)
         for _ in range(400):
             before_context = self.pending
@@ -481,7 +533,7 @@ class Searcher:
                     # the context read lies on the wrong side of the trip point in its own context
                     at = ctx.value
                     lo, hi = (at, at + 2 * span) if above else (at - 2 * span, at)
-                    far_ok, near_ok, out = True, False, 0.0
+                    far_ok, near_ok, out = True, False, CONTEXT_OUT * resolution
                 elif read.one == want and kind == "far":        # the far end lies on the near side
                     lo, hi = (lo - 2 * span, lo) if above else (hi, hi + 2 * span)
                     near_ok, far_ok = True, False
@@ -517,7 +569,8 @@ class Searcher:
 
     def locate(self, common, guess, width, resolution, both=True):
         """A trip point at a common mode: from below by bisection in guess +- width (moved outward while
-        the trip point lies beyond it), then (both) from above in its result +- 16 resolution steps."""
+        the trip point lies beyond it), then (both) from above in its result +- ABOVE_SPAN resolution steps
+        (moved outward too, for a band wider than that)."""
         self.guess = guess
         self.hold(common, guess - width, LEAD)
         self.margins.setdefault(common, self.headroom())
@@ -525,7 +578,7 @@ class Searcher:
         below = 0.5 * (low + high)
         if not both:
             return Found(below, None, resolution)
-        span = 16 * resolution
+        span = ABOVE_SPAN * resolution
         low, high = self.side(common, below - span, below + span, resolution, above=True)
         return Found(below, 0.5 * (low + high), resolution)
 
@@ -599,27 +652,35 @@ def run_bench(setup, body, reltol=None):
     """Run a bench body on a Session of benches/trip.sp (at reltol, when given; at the deck's own trtol); a
     run that stalls is run again, whole, with each of RETRIES in turn (less any that repeats the first
     run's numerics), and the bench's output says so."""
-    own = XTRTOL.findall((BENCHES / "trip.sp").read_text())
+    text = (BENCHES / "trip.sp").read_text()
+    own = XTRTOL.findall(text)
     if len(own) != 1:
         raise BenchError(f"trip.sp: {len(own)} 'set xtrtol' lines, not one")
-    first = (MAX_STEP, None, own[0].split("=", 1)[1].strip())
-    retries = [(step or MAX_STEP, chgtol, trtol) for _, trtol, step, chgtol in RETRIES]
+    deck_reltol = re.findall(r"(?i)\breltol\s*=\s*(\S+)", "\n".join(OPTION.findall(text)))
+    if len(deck_reltol) != 1:
+        raise BenchError(f"trip.sp: {len(deck_reltol)} reltol values on its .option line, not one")
+    search_reltol = reltol or deck_reltol[0]
+    # (largest step, chgtol, the searches' trtol, the calibration's trtol): the first run calibrates at
+    # CAL_XTRTOL; a retry runs both transients at its own trtol
+    first = (MAX_STEP, None, own[0].split("=", 1)[1].strip(), CAL_XTRTOL)
+    retries = [(step or MAX_STEP, chgtol, trtol, trtol) for _, trtol, step, chgtol in RETRIES]
     attempts = [first] + [numbers for numbers in retries if numbers != first]
-    for number, (max_step, chgtol, xtrtol) in enumerate(attempts):
+    for number, (max_step, chgtol, xtrtol, cal_xtrtol) in enumerate(attempts):
         name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol, xtrtol=xtrtol)
         session = Session(setup, name)
         try:
-            searcher = Searcher(session, setup.vdd, setup.plant_amps, max_step)
+            searcher = Searcher(session, setup.vdd, setup.plant_amps, max_step, calibration=(cal_xtrtol, CAL_RELTOL),
+                                searches=(xtrtol, search_reltol))
             lines = body(searcher)
             searcher.finish()
         except Stalled:
             session.close()
             if number + 1 == len(attempts):
                 raise
-            step, tol, trtol = attempts[number + 1]
+            step, tol, trtol, _cal = attempts[number + 1]
             # said on the bench's output, so that the run's log shows which runs needed it
             print(f"* {name}: timestep too small; run again whole with "
-                  f"{numerics(trtol, None if step == MAX_STEP else step, tol)}")
+                  f"{numerics(trtol, None if step == MAX_STEP else step, tol)} in both transients")
             continue
         except BaseException:
             session.close()
@@ -635,19 +696,28 @@ def offset_lines(searcher, setup):
     lines = [f"code = {code}", f"sat_flag = {sat}", f"t_done_us = {t_done:.5g}"]
     if setup.plant:
         lines.insert(0, f"plant_lsb = {setup.plant:g}")
-    worst, band = 0.0, 0.0
-    for common in (0.0, 0.175, 0.35):
+    worst, band, below = 0.0, 0.0, {}
+    guess, width = 0.0, OFFSET_WIDTH
+    for common in COMMONS:
         tag = int(round(common * 1000))
         try:
-            found = searcher.locate(common, 0.0, OFFSET_WIDTH, OFFSET_STEP)
-            value = abs(found.offset) * 1e3
+            # the first common mode from 0 +- 0.32 mV; the next ones around the last trip point (their
+            # difference is the offset's shift with the common mode, budgeted at 0.4 mV at most)
+            found = searcher.locate(common, guess, width, OFFSET_STEP)
+            guess, width = found.trip, NEXT_WIDTH
+            # the worse of the two directions of approach counts (the locked row's text)
+            value = found.worse * 1e3
             band = max(band, found.band * 1e6)
-            lines += [f"vos_cm{tag}_mv = {value:.5g}", f"band_cm{tag}_uv = {found.band * 1e6:.4g}"]
+            below[common] = found.below
+            lines += [f"vos_cm{tag}_mv = {value:.5g}", f"band_cm{tag}_uv = {found.band * 1e6:.4g}",
+                      f"trip_cm{tag}_below_uv = {round(found.below * 1e6, 3):.6g}",
+                      f"trip_cm{tag}_above_uv = {round(found.above * 1e6, 3):.6g}"]
         except Beyond as error:
             # beyond the search's reach: its edge, a bound that fails the row
             value = REACH * 1e3
             lines += [f"* no trip point at {common:g} V ({error}): the bound is printed", f"vos_cm{tag}_mv = {value:.5g}"]
             band = math.inf
+            guess, width = 0.0, OFFSET_WIDTH
         worst = max(worst, value)
     lines += [f"vos_cal_mv = {worst:.5g}", f"band_uv = {band:.4g}"]
     # DR4's margins at the calibrated code (a planted offset's large code included), before each search
@@ -664,51 +734,80 @@ def offset_lines(searcher, setup):
         lines.append(f"* no raw trip point ({error}): the bound is printed")
         raw = (abs(code) * LSB + REACH) * 1e3
     lines.append(f"vos_raw_mv = {raw:.5g}")
+    lines += psrr_lines(searcher, setup, code, below)
     return lines
 
 
-def supplies(vdd):
-    """Two DC supplies 60 mV apart inside 1.08 .. 1.32 V, around the corner's."""
-    low = min(max(vdd - 0.03, 1.08), 1.26)
-    return round(low, 4), round(low + 0.06, 4)
+def stepped(vdd):
+    """The supply of psrr's second searches: 60 mV above the corner's, or below it where that would leave
+    the range 1.08 .. 1.32 V."""
+    level = vdd + SUPPLY_STEP if vdd + SUPPLY_STEP <= 1.32 + 1e-9 else vdd - SUPPLY_STEP
+    if not 1.08 - 1e-9 <= level <= 1.32 + 1e-9:
+        raise BenchError(f"no supply 60 mV from {vdd:g} V lies inside 1.08 .. 1.32 V")
+    return round(level, 4)
 
 
 def supply_check(mean, target, name):
     """The supply that a search ran at must be the one set: within 1 mV (R11)."""
     if not (math.isfinite(mean) and abs(mean - target) <= 1e-3):
-        raise BenchError(f"the supply's mean over the {name} search was {mean:.6g} V, not {target:g} V within 1 mV")
+        raise BenchError(f"the supply's mean over the {name} searches was {mean:.6g} V, not {target:g} V within 1 mV")
     return mean
 
 
-def psrr_figure(offset_low, offset_high, supply_step):
+def psrr_figure(offset_low, offset_high, supply_step, resolution=RESOLUTION):
     """(psrr_db, change of offset, True when the change is below the resolution and psrr_db its bound)."""
     if supply_step <= 0:
         raise ValueError("the supply step must be positive")
     change = offset_high - offset_low
-    bound = abs(change) < RESOLUTION
-    return 20 * math.log10(supply_step / max(abs(change), RESOLUTION)), change, bound
+    bound = abs(change) < resolution
+    return 20 * math.log10(supply_step / max(abs(change), resolution)), change, bound
 
 
-def psrr_lines(searcher, setup):
-    code, _sat, _t = searcher.calibrate()
-    lines = [f"code = {code}"]
-    low, high = supplies(setup.vdd)
-    found, guess = {}, 0.0
-    for name, level in (("lo", low), ("hi", high)):
-        searcher.set_supply(level)
-        searcher.hold(0.15, guess - PSRR_WIDTH, SUPPLY_LEAD)
-        first = searcher.edge + 1
-        found[name] = searcher.locate(0.15, guess, PSRR_WIDTH, RESOLUTION)
-        mean = supply_check(searcher.mean_supply(first, searcher.edge), level, f"{level:g} V")
-        lines += [f"vdd_{name}_v = {mean:.6g}", f"band_{name}_uv = {found[name].band * 1e6:.4g}"]
-        guess = found[name].trip
-    value, change, bound = psrr_figure(found["lo"].offset, found["hi"].offset, high - low)
-    # rounded to 1 nV: a trip point midway between two grid values may print -2.7e-17 mV otherwise
-    lines += [f"vos_lo_mv = {round(found['lo'].offset * 1e3, 6):.6g}", f"vos_hi_mv = {round(found['hi'].offset * 1e3, 6):.6g}",
-              f"dvos_mv = {round(change * 1e3, 6):.6g}"]
-    if bound:
-        lines.append(f"* the change is below the {RESOLUTION * 1e6:g} uV resolution: psrr_db is the bound it gives")
-    lines.append(f"psrr_db = {value:.4g}")
+def psrr_lines(searcher, setup, code, before):
+    """Rejection from the DC supply to the offset, in the offset bench's own run: at the calibrated code,
+    the supply steps by SUPPLY_STEP (inside the range) and each common mode's trip point, approached from
+    below, is searched again around its value at the corner's supply (`before`, V), moved by the change
+    that the last common mode showed; the first common mode is searched once more at the end, from its own
+    5 uV bracket (two trial reads when it has not moved; a moved trip point moves the bracket outward and
+    is found again), and its two results must agree within SETTLE_STEPS steps (the offset had settled
+    after the step). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
+    worst), vdd_step_v (the supply's mean over the searches, within 1 mV of its set value) and
+    psrr_settle_uv."""
+    if set(before) != set(COMMONS):
+        return ["* no psrr: a trip point at the corner's supply was not found, so there is no change to take"]
+    level = stepped(setup.vdd)
+    searcher.hold_code(code)
+    searcher.set_supply(level)
+    searcher.hold(COMMONS[0], before[COMMONS[0]] - PSRR_WIDTH, SUPPLY_LEAD)
+    first = searcher.edge + 1
+    after, lines, worst, moved = {}, [], None, 0.0
+    try:
+        for common in COMMONS:
+            # around its trip point before the step, moved as much as the last common mode's moved
+            found = searcher.locate(common, before[common] + moved, PSRR_WIDTH, OFFSET_STEP, both=False)
+            after[common] = found.below
+            moved = after[common] - before[common]
+        # the first common mode once more, starting from its own bracket: 2 trial reads when nothing moved
+        again = searcher.locate(COMMONS[0], after[COMMONS[0]], OFFSET_STEP / 2, OFFSET_STEP, both=False).below
+        settle = abs(again - after[COMMONS[0]])
+    except Beyond as error:
+        return [f"* no trip point after the supply step ({error}): no psrr figure"]
+    mean = supply_check(searcher.mean_supply(first, searcher.edge), level, f"{level:g} V")
+    lines.append(f"vdd_step_v = {mean:.6g}")
+    lines.append(f"psrr_settle_uv = {round(settle * 1e6, 3):.4g}")
+    if settle > SETTLE_STEPS * OFFSET_STEP * (1 + 1e-6):
+        raise BenchError(f"after the supply step the trip point at {COMMONS[0]:g} V moved by {settle * 1e6:.4g} uV "
+                         f"between its first search and its repeat: not settled (at most {SETTLE_STEPS} steps)")
+    for common in COMMONS:
+        tag = int(round(common * 1000))
+        # the offset is minus the trip point
+        value, change, bound = psrr_figure(-before[common], -after[common], abs(level - setup.vdd))
+        lines += [f"dvos_cm{tag}_mv = {round(change * 1e3, 6):.6g}", f"psrr_cm{tag}_db = {value:.4g}"]
+        if bound:
+            lines.append(f"* the change at {common:g} V is below the {RESOLUTION * 1e6:g} uV resolution: "
+                         f"psrr_cm{tag}_db is the bound it gives")
+        worst = value if worst is None else min(worst, value)
+    lines.append(f"psrr_db = {worst:.4g}")
     return lines
 
 
@@ -724,11 +823,11 @@ def lsb_lines(searcher, setup):
             f"lsb_neg_mv = {neg * 1e3:.5g}", f"lsb_pos_mv = {pos * 1e3:.5g}", f"lsb_mv = {0.5 * (neg + pos) * 1e3:.5g}"]
 
 
-BENCH_LINES = {"offset": offset_lines, "psrr": psrr_lines, "lsb": lsb_lines}
+BENCH_LINES = {"offset": offset_lines, "lsb": lsb_lines}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="offset, psrr and lsb command benches")
+    parser = argparse.ArgumentParser(description="offset (with psrr) and lsb command benches")
     parser.add_argument("bench", choices=tuple(BENCH_LINES))
     parser.add_argument("--corner", default="tt", help="outside sign-off: the corner")
     parser.add_argument("--vdd", type=float, help="outside sign-off: the supply")

@@ -135,6 +135,73 @@ def test_unit_sigma_known_answer():
     assert dacstep.unit_sigma(doubled) == pytest.approx(2 * found, rel=0.02)
 
 
+def grouped_samples(groups, area, instance, count, seed):
+    """Code currents of a DAC whose groups of n units carry a relative error of variance
+    area / n + instance (the kit's model: delvto and factuo average over m, the width error does not)."""
+    rng = np.random.default_rng(seed)
+    samples = []
+    for _ in range(count):
+        bits = [sum(n * (1.0 + math.sqrt(area / n + instance) * rng.standard_normal()) for n in units)
+                for units in groups]
+        samples.append(dac(bits))
+    return samples
+
+
+GROUPED = ((1,), (2,), (4,), (4, 4), (4, 4, 4, 4))
+
+
+def test_variance_weights_of_independent_units_are_the_pooled_formula():
+    area, instance = dacstep.variance_weights(dacstep.UNITWISE)
+    expected = [1.0 / 2 ** k - 1.0 / 31.0 for k in range(5)]
+    assert area == pytest.approx(expected, rel=1e-12)
+    assert instance == pytest.approx(expected, rel=1e-12)
+    # one group a bit: bit 4's instance weight is 16^2 (1/16 - 1/31)^2 plus (1 + 4 + 16 + 64) / 31^2
+    area, instance = dacstep.variance_weights(((1,), (2,), (4,), (8,), (16,)))
+    assert area == pytest.approx(expected, rel=1e-12)
+    assert instance[4] == pytest.approx(256 * (1 / 16 - 1 / 31) ** 2 + (1 + 4 + 16 + 64) / 31 ** 2, rel=1e-12)
+
+
+def test_unit_sigma_of_grouped_units_known_answer():
+    # 1.0 % of a unit drawn alone, two thirds of its variance from the area term, one third from the width
+    area, instance = 2 / 3 * 0.010 ** 2, 1 / 3 * 0.010 ** 2
+    samples = grouped_samples(GROUPED, area, instance, 2000, seed=11)
+    assert dacstep.unit_sigma(samples, GROUPED) == pytest.approx(0.010, rel=0.06)
+    # the pooled formula for independent units overstates it (the width errors of a group add up)
+    assert dacstep.unit_sigma(samples, dacstep.UNITWISE) > 1.2 * 0.010
+    # each bit's spread: sqrt(area A_k + instance B_k)
+    a_k, b_k = dacstep.variance_weights(GROUPED)
+    assert dacstep.bit_sigmas(samples) == pytest.approx(np.sqrt(area * a_k + instance * b_k), rel=0.06)
+
+
+def test_unit_sigma_of_ungrouped_units_through_groups_is_the_pooled_one():
+    rng = np.random.default_rng(3)
+    samples = [dac([2 ** k + 0.01 * math.sqrt(2 ** k) * rng.standard_normal() for k in range(5)]) for _ in range(50)]
+    assert dacstep.unit_sigma(samples, dacstep.UNITWISE) == pytest.approx(dacstep.unit_sigma(samples), rel=1e-12)
+
+
+def test_groups_from_netlist():
+    text = "\n".join([
+        ".subckt kamsa_trimdac VDD VSS VBP",
+        "XU0_0_3 U0_0_2 VBP B0 VDD sg13_lv_pmos w=0.35u l=10u",
+        "XU1_0_3 U1_0_2 VBP B1 VDD sg13_lv_pmos w=0.35u l=10u m=2",
+        "XU2_0_3 b2 VBP U2_0_2 VDD sg13_lv_pmos w=0.35u l=10u m=2",   # either channel end, any case
+        "XU2_1_3 U2_1_2 VBP B2 VDD sg13_lv_pmos w=0.35u l=10u m=2",
+        "XU2_1_2 U2_1_1 VBP U2_1_2 VDD sg13_lv_pmos w=0.35u l=10u m=2",  # inner device: not counted
+        "XU3_0_3 U3_0_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=8",
+        "XU4_0_3 U4_0_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=16",
+        "XSP0 B0 GP0 FP VSS sg13_lv_nmos w=0.3u l=0.13u",                # a switch on B0: not a group
+        "XDU4 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=16",         # a dummy drain: not a group
+    ])
+    assert dacstep.groups_of(text) == ((1,), (2,), (2, 2), (8,), (16,))
+    with pytest.raises(ValueError, match="bit 3"):
+        dacstep.groups_of(text.replace("m=8", "m=4"))
+
+
+def test_groups_of_the_dac_netlist_hold_every_unit():
+    groups = dacstep.groups_of(dacstep.NETLIST.read_text())
+    assert [sum(units) for units in groups] == [1, 2, 4, 8, 16]
+
+
 def test_unit_sigma_of_ideal_is_zero_and_bad_input_fails():
     assert dacstep.unit_sigma([dac(IDEAL)]) == pytest.approx(0.0, abs=1e-12)
     with pytest.raises(ValueError):

@@ -57,8 +57,10 @@ def test_known_run(tmp_path):
 
 
 def test_wrong_and_late_reads_count(tmp_path):
+    # the slow reads (3.5 ns) are late, and wrong too: DOUT is on the wrong side at edge + 3 ns, the start of
+    # their hold; fails counts each read once
     found = path_post.figures(run(tmp_path / "p.txt", wrong=(100,), slow=(120, 130)), 8.0e-6, 40)
-    assert found["errors"] == 1 and found["late"] == 2 and found["fails"] == 3
+    assert found["errors"] == 3 and found["late"] == 2 and found["fails"] == 3
     assert found["t_dec_ns"] == pytest.approx(3.5, abs=0.05)
 
 
@@ -69,8 +71,24 @@ def test_count_takes_exactly_that_many_reads(tmp_path):
     assert path_post.figures(late_last, 8.25e-6, 40, count=71)["late"] == 1
     assert path_post.figures(run(tmp_path / "q.txt", slow=(159,), end=8.3e-6), 8.25e-6, 40, count=70)["late"] == 1
     short = path_post.figures(late_last, 8.25e-6, 40, count=100)
-    # 75 reads came (edges 90 .. 164, the last at 8.21 us); the 25 missing ones are errors, one is late
-    assert (short["reads"], short["errors"], short["late"], short["fails"]) == (75, 25, 1, 26)
+    # 75 reads came (edges 90 .. 164, the last at 8.21 us); the 25 missing ones are errors, and one read
+    # (edge 160) is late and wrong at the start of its hold: an error and a late read, one failure
+    assert (short["reads"], short["errors"], short["late"], short["fails"]) == (75, 26, 1, 26)
+
+
+def test_count_takes_only_reads_whose_hold_is_in_the_file(tmp_path):
+    # the file ends at 8.24 us: edge 164 (8.21 us) has only 30 ns of its hold in it, so it is missing
+    # (74 reads, edges 90 .. 163), not judged on part of its hold
+    cut = run(tmp_path / "p.txt", end=8.2405e-6)
+    found = path_post.figures(cut, 8.24e-6, 40, count=100)
+    assert (found["reads"], found["errors"], found["fails"]) == (74, 26, 26)
+
+
+def test_path_run_that_ends_inside_the_last_hold_fails(tmp_path):
+    # the last read before 8.0 us is at 7.96 us, its hold ends at 8.009 us: a run to 8.005 us can't judge it
+    with pytest.raises(waves.WaveError, match="hold"):
+        path_post.figures(run(tmp_path / "p.txt", end=8.005e-6), 8.0e-6, 40)
+    assert path_post.main([str(tmp_path), "--file", "p.txt"]) == 1
 
 
 def test_calibration_that_never_ends_fails(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from kamsa import reads, waves
 
+VDD = 1.2
 CASES = Path(__file__).resolve().parent / "cases"
 WINDOW = 10 * 50e-9          # ten reads of 50 ns; the files run one period more
 
@@ -37,9 +38,11 @@ def test_swapped_sign_fails_every_read():
     assert found.errors == 10 and found.fails == 10
 
 
-def test_slow_decisions_are_late():
+def test_slow_decisions_are_late_and_wrong():
+    # every read decides 3.5 ns after its edge: late, and wrong too, since DOUT is still on the wrong side at
+    # the hold's start (edge + 3 ns); fails counts each of these reads once
     found = check("slow")
-    assert found.errors == 0 and found.late >= 9
+    assert (found.errors, found.late, found.fails) == (10, 10, 10)
     assert found.t_dec_ns == pytest.approx(3.5, abs=0.02)
 
 
@@ -77,6 +80,18 @@ def test_supply_waveform_sets_the_threshold():
     assert found.errors == 0 and found.t_dec_ns == pytest.approx(1.2, abs=0.02)
 
 
+def test_supply_waveform_is_compared_sample_by_sample():
+    # read 2 (expects 1) holds DOUT at 0.65 V: above VDD/2 at 1.2 V, below it while VDD is 1.4 V
+    time, strobe, dout, vin = ok_run()
+    hold = (time >= 104e-9) & (time <= 148e-9)
+    dout[hold] = 0.65
+    supply = np.full(time.shape, VDD)
+    assert reads.check(time, strobe, dout, vin, supply, 0, WINDOW).errors == 0
+    supply[(time >= 120e-9) & (time <= 130e-9)] = 1.4
+    found = reads.check(time, strobe, dout, vin, supply, 0, WINDOW)
+    assert found.errors == 1 and found.wrong_at[0] == pytest.approx(100e-9, abs=1e-9)
+
+
 def test_early_toggle_after_a_correct_read_of_the_other_sign_is_late():
     # read 4 (edge at 200 ns) expects 1 and holds it; read 5 (250 ns) expects 0. Here DOUT falls 0.5 ns
     # before read 5's edge: read 4 still held its 1 at 249 ns (correct), and read 5 finds DOUT at 0 with no
@@ -101,3 +116,98 @@ def test_run_of_one_sign_is_held_and_judged_by_its_level():
     dout[(time >= 320e-9) & (time < 350e-9)] = 0.0
     found = reads.check(time, strobe, dout, vin, 1.2, 0, WINDOW)
     assert found.errors == 1 and found.wrong_at[0] == pytest.approx(300e-9, abs=1e-9)
+
+
+def ok_run():
+    data = waves.read(CASES / "reads_ok.txt", "v(strobe)", "v(dout)", "vin")
+    return data["time"], data["v(strobe)"], data["v(dout)"].copy(), data["vin"]
+
+
+def plant(time, strobe, dout, vin, start, stop):
+    """The run with DOUT on the other side of VDD/2 from start to stop: the grid gets points 1 ps on either
+    side of both ends, so that the planted span is exactly [start, stop] and the other signals keep their
+    shape."""
+    marks = np.array([start - 1e-12, start, stop, stop + 1e-12])
+    new = np.union1d(time, marks)
+    strobe, dout, vin = (np.interp(new, time, wave) for wave in (strobe, dout, vin))
+    span = (new >= start) & (new <= stop)
+    dout[span] = VDD - dout[span]
+    return new, strobe, dout, vin
+
+
+EDGES = 50e-9 * np.arange(10) + 0.05e-9     # the STROBE edges of the case files (50 % of a 0.1 ns rise)
+
+
+def test_wrong_late_in_every_hold_is_an_error_at_every_read():
+    # DOUT is right 20 ns after each edge and wrong from 30 to 45 ns after it
+    time, strobe, dout, vin = ok_run()
+    for edge in EDGES:
+        time, strobe, dout, vin = plant(time, strobe, dout, vin, edge + 30e-9, edge + 45e-9)
+    found = reads.check(time, strobe, dout, vin, VDD, 0, WINDOW)
+    assert (found.reads, found.errors, found.late, found.fails) == (10, 10, 0, 10)
+    assert found.wrong_at == pytest.approx(list(EDGES), abs=1e-12)
+
+
+@pytest.mark.parametrize("start", [320e-9, 321e-9, 340e-9])
+def test_drop_anywhere_in_a_held_read_is_one_error(start):
+    # reads 4, 5 and 6 all +3 mV: DOUT holds 1 from read 4 on; a drop from `start` to 349.5 ns falls in
+    # read 6's hold (303.05 to 349.05 ns): one error, at read 6
+    time, strobe, dout, vin = ok_run()
+    vin = vin.copy()
+    vin[(time >= 200e-9 + 2.05e-9) & (time < 300e-9 + 2.05e-9)] = 3e-3
+    dout[(time >= 200e-9 + 1.5e-9) & (time < 350e-9 + 1.0e-9)] = VDD
+    time, strobe, dout, vin = plant(time, strobe, dout, vin, start, 349.5e-9)
+    found = reads.check(time, strobe, dout, vin, VDD, 0, WINDOW)
+    assert (found.errors, found.late) == (1, 0)
+    assert found.wrong_at[0] == pytest.approx(300e-9, abs=1e-9)
+
+
+def test_short_glitch_in_a_hold_is_an_error():
+    # 0.2 ns on the wrong side, 30 ns into read 2's hold (read 2 expects 1)
+    found = reads.check(*plant(*ok_run(), 130e-9, 130.2e-9), VDD, 0, WINDOW)
+    assert (found.errors, found.late) == (1, 0)
+    assert found.wrong_at[0] == pytest.approx(100e-9, abs=1e-9)
+
+
+def test_glitch_before_the_decision_limit_is_no_error():
+    # read 2 toggles 1.2 ns after its edge, then glitches back for 0.2 ns at 2.0 ns: over by edge + 3 ns
+    found = reads.check(*plant(*ok_run(), 102.0e-9, 102.2e-9), VDD, 0, WINDOW)
+    assert (found.errors, found.late, found.fails) == (0, 0, 0)
+    assert found.t_dec_ns == pytest.approx(1.2, abs=0.02)
+    # the same glitch from edge + 3.1 ns is in the hold
+    found = reads.check(*plant(*ok_run(), 103.15e-9, 103.35e-9), VDD, 0, WINDOW)
+    assert found.errors == 1 and found.wrong_at[0] == pytest.approx(100e-9, abs=1e-9)
+
+
+def test_last_read_is_judged_to_49_ns():
+    # the last read of the window (read 9, edge 450.05 ns, expects 0) holds until 499.05 ns
+    found = reads.check(*plant(*ok_run(), 495.05e-9, 499.0e-9), VDD, 0, WINDOW)
+    assert found.errors == 1 and found.wrong_at[0] == pytest.approx(450e-9, abs=1e-9)
+    # after the hold's end and before the next edge, DOUT is no longer read 9's
+    found = reads.check(*plant(*ok_run(), 499.2e-9, 499.9e-9), VDD, 0, WINDOW)
+    assert found.errors == 0
+
+
+def test_hold_end_between_samples_is_interpolated():
+    # the last read (edge 450.05 ns, expects 0, hold to 499.05 ns): DOUT's samples are right at 498.5 ns and
+    # wrong at 499.5 ns, with none between; the line between them is past VDD/2 at the hold's end, where
+    # no sample lies (0.55 x 1.2 V = 0.66 V)
+    time, strobe, dout, vin = ok_run()
+    keep = (time <= 498.5e-9) | (time >= 499.5e-9)
+    grid = np.union1d(time[keep], [498.5e-9, 499.5e-9])
+    strobe, dout, vin = (np.interp(grid, time, wave) for wave in (strobe, dout, vin))
+    dout[(grid >= 499.5e-9) & (grid < 500e-9)] = VDD
+    assert not np.any((grid > 498.5e-9) & (grid < 499.5e-9))
+    found = reads.check(grid, strobe, dout, vin, VDD, 440e-9, WINDOW)
+    assert (found.reads, found.errors) == (1, 1)
+
+
+def test_waveform_that_ends_before_the_last_hold_fails():
+    time, strobe, dout, vin = ok_run()
+    # the window [440, 460) ns holds one read, at 450.05 ns: its hold ends at 499.05 ns
+    cut = time <= 499.0e-9
+    with pytest.raises(waves.WaveError, match="hold"):
+        reads.check(time[cut], strobe[cut], dout[cut], vin[cut], VDD, 440e-9, 460e-9)
+    cut = time <= 499.1e-9
+    found = reads.check(time[cut], strobe[cut], dout[cut], vin[cut], VDD, 440e-9, 460e-9)
+    assert (found.reads, found.errors) == (1, 0)

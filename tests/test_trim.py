@@ -1,4 +1,5 @@
-"""The pieces of the offset and psrr benches that are plain arithmetic (kamsa.trim)."""
+"""The pieces of the offset bench (with its psrr searches) and the lsb bench that are plain arithmetic
+(kamsa.trim)."""
 
 import math
 
@@ -15,10 +16,9 @@ def test_code_bits_sign_magnitude():
         trim.code_bits(32)
 
 
-def test_supplies_stay_in_range_60_mv_apart():
-    assert trim.supplies(1.2) == (1.17, 1.23)
-    assert trim.supplies(1.08) == (1.08, 1.14)
-    assert trim.supplies(1.32) == (1.26, 1.32)
+def test_the_supply_steps_60_mv_and_stays_in_range():
+    assert trim.stepped(1.2) == 1.26 and trim.stepped(1.08) == 1.14     # up where there is room
+    assert trim.stepped(1.32) == 1.26 and trim.stepped(1.27) == 1.21    # down where up would leave the range
 
 
 def test_psrr_known_change_in_both_orders_and_zero():
@@ -27,7 +27,8 @@ def test_psrr_known_change_in_both_orders_and_zero():
     value2, change2, _ = trim.psrr_figure(0.16e-3, 0.10e-3, 0.06)        # the other sign, same rejection
     assert value2 == pytest.approx(60.0, abs=1e-6) and change2 == pytest.approx(-60e-6)
     value3, _, bound3 = trim.psrr_figure(0.1e-3, 0.1e-3, 0.06)           # below resolution: the bound
-    assert bound3 and value3 == pytest.approx(20 * math.log10(0.06 / 2e-6))
+    assert bound3 and value3 == pytest.approx(20 * math.log10(0.06 / trim.RESOLUTION))
+    assert trim.RESOLUTION == trim.OFFSET_STEP == 5e-6                    # the searches' own step
     assert trim.psrr_figure(0.0, 6e-6, 0.06)[0] == pytest.approx(80.0)    # a factor of 2 would give 74 or 86
     with pytest.raises(ValueError):
         trim.psrr_figure(0.0, 1e-6, 0.0)
@@ -149,7 +150,7 @@ class FakeSearcher:
     def __init__(self, code, answers):
         self.code, self.answers, self.located, self.held = code, list(answers), [], []
         self.edge, self.supply = 100, None
-        self.means, self.margins = [], {}
+        self.means, self.margins, self.holds = [], {}, []
 
     def calibrate(self):
         return self.code, 0, 4.2
@@ -166,6 +167,7 @@ class FakeSearcher:
 
     def hold(self, common, value, count):
         self.edge += count
+        self.holds.append((common, value, count))
 
     def set_supply(self, value):
         self.supply = value
@@ -182,26 +184,52 @@ def printed(lines):
     return {key: value for key, value in (line.split(" = ") for line in lines if not line.startswith("*"))}
 
 
+def below(trip_uv):
+    """A search from below only (psrr's and the raw offset's)."""
+    return trim.Found(trip_uv * 1e-6, None, 5e-6)
+
+
+def answers(trips, bands=(0, 0, 0), after=None):
+    """The searches of one offset run in order: both directions at CM 0, 0.175, 0.35 V, the raw offset,
+    then psrr's from below at the three and CM 0 again (after: those four trip points, uV; by default
+    the ones before, moved 60 uV)."""
+    founds = [found(trip, band) for trip, band in zip(trips, bands)]
+    lows = [f.below * 1e6 for f in founds]
+    after = after if after is not None else [low + 60 for low in lows] + [lows[0] + 60]
+    return founds + [below(-1000)] + [below(value) for value in after]
+
+
 @pytest.mark.parametrize("order", [(100, -250, 40), (-250, 40, 100), (40, 100, -250)])
-def test_offset_is_the_worst_of_three_common_modes_in_any_order(order):
-    # trip points of +100, -250 and +40 uV: offsets -0.1, +0.25, -0.04 mV; the worst is 0.25 mV, and
-    # each common mode prints its own |offset| (a swapped sign would not change |offset|, but a factor
-    # of 2 or a lost common mode would)
+def test_offset_is_the_worst_of_three_common_modes_and_both_directions_in_any_order(order):
+    # trip points of +100, -250 and +40 uV with bands of 10, 30 and 20 uV: from below and from above
+    # +95/+105, -265/-235 and +30/+50 uV in the first order. The worse direction at each common mode
+    # counts (+105 -> 0.105 mV, -265 -> 0.265 mV, +50 -> 0.05 mV), not the mean (0.1, 0.25, 0.04).
     setup = trim.Setup("/tmp", None, None, 1.2, None)
-    searcher = FakeSearcher(3, [found(value, band) for value, band in zip(order, (10, 30, 20))] + [found(-1000)])
+    searcher = FakeSearcher(3, answers(order, (10, 30, 20)))
     out = printed(trim.offset_lines(searcher, setup))
-    assert out["vos_cal_mv"] == "0.25"
-    assert [out[f"vos_cm{cm}_mv"] for cm in (0, 175, 350)] == [f"{abs(v) / 1000:.5g}" for v in order]
+    worse = [abs(v) + band / 2 for v, band in zip(order, (10, 30, 20))]
+    assert out["vos_cal_mv"] == f"{max(worse) / 1000:.5g}" and max(worse) > max(abs(v) for v in order) + 4
+    assert [out[f"vos_cm{cm}_mv"] for cm in (0, 175, 350)] == [f"{w / 1000:.5g}" for w in worse]
     assert out["band_uv"] == "30"                             # the widest band, wherever it was
-    assert out["vos_raw_mv"] == "1" and searcher.held == [0]
+    assert out["vos_raw_mv"] == "1" and searcher.held[0] == 0
     assert "pair_vsd_mv" not in out                          # no margins measured, none printed
     # the raw search begins where the code puts the trip point: code x LSB
-    assert searcher.located[-1] == (0.15, pytest.approx(3 * trim.LSB))
+    assert searcher.located[3] == (0.15, pytest.approx(3 * trim.LSB))
+    # both directions are printed at each common mode
+    assert out["trip_cm0_below_uv"] == f"{order[0] - 5:g}" and out["trip_cm0_above_uv"] == f"{order[0] + 5:g}"
+
+
+def test_the_worse_direction_in_either_order_and_across_zero():
+    assert trim.Found(-100e-6, -40e-6, 5e-6).worse == pytest.approx(100e-6)
+    assert trim.Found(-40e-6, -100e-6, 5e-6).worse == pytest.approx(100e-6)
+    assert trim.Found(30e-6, -50e-6, 5e-6).worse == pytest.approx(50e-6)     # the sides straddle 0
+    assert trim.Found(-50e-6, 30e-6, 5e-6).worse == pytest.approx(50e-6)
+    assert trim.Found(-70e-6, None, 5e-6).worse == pytest.approx(70e-6)      # one direction only
 
 
 def test_margins_pair_at_cm0_and_tail_at_cm350():
     setup = trim.Setup("/tmp", None, None, 1.2, None)
-    searcher = FakeSearcher(0, [found(1)] * 4)
+    searcher = FakeSearcher(0, answers((1, 1, 1)))
     searcher.margins = {0.0: (0.150, 0.700, 0.175, 0.154), 0.175: (0.3, 0.5, 0.2, 0.2), 0.35: (0.480, 0.278, 0.2, 0.2)}
     out = printed(trim.offset_lines(searcher, setup))
     assert (out["pair_vsd_mv"], out["tail_vsd_mv"], out["fp_cm0_mv"], out["fn_cm0_mv"]) == ("150", "278", "175", "154")
@@ -218,24 +246,63 @@ def test_offset_sign_is_minus_the_trip_point():
 def test_offset_beyond_the_reach_prints_a_failing_bound():
     setup = trim.Setup("/tmp", None, None, 1.2, None)
     searcher = FakeSearcher(0, [found(10), trim.Beyond("far"), found(-20), trim.Beyond("far too")])
-    out = printed(trim.offset_lines(searcher, setup))
+    lines = trim.offset_lines(searcher, setup)
+    out = printed(lines)
     assert float(out["vos_cal_mv"]) == pytest.approx(trim.REACH * 1e3) and out["band_uv"] == "inf"
     assert float(out["vos_raw_mv"]) >= trim.REACH * 1e3
+    # no trip point at one common mode: no change to take, so no psrr figure (the row then fails), said
+    assert "psrr_db" not in out and any("no psrr" in line for line in lines)
 
 
-def test_psrr_reads_both_supplies_and_checks_them():
+@pytest.mark.parametrize("vdd, level", [(1.2, 1.26), (1.08, 1.14), (1.32, 1.26)])
+@pytest.mark.parametrize("moves", [(60, 6, 120), (120, 60, 6), (6, 120, 60)])
+def test_psrr_is_the_worst_common_mode_after_a_60_mv_step(vdd, level, moves):
+    # trip points from below +95, -265, +30 uV at the corner's supply; after the step they move by
+    # `moves` uV: 60 dB, 80 dB and 53.98 dB over 60 mV; the worst, 53.98 dB, wherever it lies
+    setup = trim.Setup("/tmp", None, None, vdd, None)
+    before = [95, -265, 30]
+    after = [b + m for b, m in zip(before, moves)]
+    searcher = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), after + [after[0]]))
+    out = printed(trim.offset_lines(searcher, setup))
+    by_move = {60: "60", 6: "80", 120: "53.98"}
+    assert [out[f"psrr_cm{cm}_db"] for cm in (0, 175, 350)] == [by_move[m] for m in moves]
+    assert out["psrr_db"] == "53.98"
+    # the offset is minus the trip point: a trip point 60 uV higher is an offset 0.06 mV lower
+    assert [out[f"dvos_cm{cm}_mv"] for cm in (0, 175, 350)] == [f"{-m / 1000:g}" for m in moves]
+    assert out["vdd_step_v"] == f"{level:g}" and searcher.supply == level
+    assert out["psrr_settle_uv"] == "0"
+    # each search after the step starts at its own trip point before it, from below, moved as much as the
+    # last common mode's moved; CM 0 once more from its own result
+    assert searcher.located[4:] == [(0.0, pytest.approx(95e-6)), (0.175, pytest.approx((-265 + moves[0]) * 1e-6)),
+                                    (0.35, pytest.approx((30 + moves[1]) * 1e-6)), (0.0, pytest.approx(after[0] * 1e-6))]
+    # before the step: CM 0 from 0, the next ones from the last one's trip point (the mean of the two sides)
+    assert searcher.located[:3] == [(0.0, 0.0), (0.175, pytest.approx(100e-6)), (0.35, pytest.approx(-250e-6))]
+    assert searcher.held == [0, 1]                             # code 0 for the raw offset, then the code again
+    assert searcher.holds[0] == (0.0, pytest.approx(95e-6 - trim.PSRR_WIDTH), trim.SUPPLY_LEAD)
+
+
+def test_psrr_below_the_resolution_prints_the_bound():
     setup = trim.Setup("/tmp", None, None, 1.2, None)
-    searcher = FakeSearcher(1, [found(-100), found(-160)])
-    out = printed(trim.psrr_lines(searcher, setup))
-    # offsets +0.10 and +0.16 mV over 60 mV: 60 dB
-    assert out["psrr_db"] == "60" and out["dvos_mv"] == "0.06"
-    assert (out["vdd_lo_v"], out["vdd_hi_v"]) == ("1.17", "1.23")
-    # the second search starts at the first one's trip point
-    assert searcher.located[1] == (0.15, pytest.approx(-100e-6))
-    bad = FakeSearcher(1, [found(-100), found(-160)])
-    bad.means = [1.17, 1.2315]                           # the high supply 1.5 mV off its set value
+    searcher = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), [95, -265 + 60, 30, 95]))
+    lines = trim.offset_lines(searcher, setup)
+    out = printed(lines)
+    assert out["psrr_cm0_db"] == f"{20 * math.log10(0.06 / 5e-6):.4g}" == out["psrr_cm350_db"]
+    assert out["psrr_db"] == "60"                               # the one real change is the worst
+    assert sum("below the 5 uV resolution" in line for line in lines) == 2
+
+
+def test_psrr_checks_its_supply_and_its_settling():
+    setup = trim.Setup("/tmp", None, None, 1.2, None)
+    bad = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20)))
+    bad.means = [1.2615]                                        # the stepped supply 1.5 mV off its set value
     with pytest.raises(trim.BenchError, match="1 mV"):
-        trim.psrr_lines(bad, setup)
+        trim.offset_lines(bad, setup)
+    # the repeated search at CM 0 10 uV (two steps) from the first: settled; 15 uV: not, and no figure
+    ok = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), [155, -205, 90, 165]))
+    assert printed(trim.offset_lines(ok, setup))["psrr_settle_uv"] == "10"
+    late = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), [155, -205, 90, 140]))
+    with pytest.raises(trim.BenchError, match="not settled"):
+        trim.offset_lines(late, setup)
 
 
 def test_supply_check_within_one_millivolt_either_side():
@@ -336,6 +403,23 @@ def test_bisection_finds_each_sides_trip_point(after_zero, after_one):
     assert len(path.reads) < 60                      # a ramp at 5 uV over the same span takes over 150
 
 
+def test_context_reads_start_outside_a_band_of_memory(monkeypatch):
+    # tt sample 1's memory: -97.5 uV after a 0, -110 uV after a 1. Context reads CONTEXT_OUT steps beyond
+    # the bracket decide as wanted from the start: 36 reads for both sides from +-0.32 mV, 32 from +-80 uV
+    # around a guess; context reads at the bracket's end would read 8 more again inside the band
+    path = Comparator(-97.5e-6, -110e-6)
+    found = path.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+    assert (found.below, found.above) == (pytest.approx(-97.5e-6, abs=2.6e-6), pytest.approx(-110e-6, abs=2.6e-6))
+    assert len(path.reads) <= 36
+    near = Comparator(-97.5e-6, -110e-6)
+    near.locate(0.0, -100e-6, trim.NEXT_WIDTH, trim.OFFSET_STEP)
+    assert len(near.reads) <= 32
+    monkeypatch.setattr(trim, "CONTEXT_OUT", 0)
+    closing = Comparator(-97.5e-6, -110e-6)
+    closing.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+    assert len(closing.reads) >= 44
+
+
 def test_bisection_moves_out_to_a_far_trip_point_and_gives_up_beyond_reach():
     path = Comparator(2.1e-3, 2.1e-3)                # far above the first bracket of +-0.32 mV
     found = path.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
@@ -394,8 +478,8 @@ def stepping(outcomes, steps):
     """A Searcher class whose bench body's outcomes are a list: an exception, or the lines to print."""
 
     class Stepper:
-        def __init__(self, session, vdd, plant_amps=0.0, max_step=trim.MAX_STEP):
-            steps.append((session.name, max_step))
+        def __init__(self, session, vdd, plant_amps=0.0, max_step=trim.MAX_STEP, calibration=None, searches=None):
+            steps.append((session.name, max_step, calibration, searches))
 
         def finish(self):
             pass
@@ -416,20 +500,32 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
     monkeypatch.setattr(trim, "Searcher", stepper)
     setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
     assert trim.run_bench(setup, body, reltol="1e-3") == 0
-    # the deck's own trtol is 1, so the trtol 1 retry would repeat the first run: 4 ns steps, then chgtol
-    assert steps == [("trip1", "5n"), ("trip2", "4n"), ("trip3", "5n")]
+    # the first run calibrates at trtol 5 and reltol 1e-3 and searches at the deck's trtol 1 and the reltol
+    # given; the retries run both transients at trtol 1: first as they were, then with 4 ns steps
+    assert steps == [("trip1", "5n", ("5", "1e-3"), ("1", "1e-3")), ("trip2", "5n", ("1", "1e-3"), ("1", "1e-3")),
+                     ("trip3", "4n", ("1", "1e-3"), ("1", "1e-3"))]
     first, second, third = ((tmp_path / f"trip{n}.sp").read_text() for n in (1, 2, 3))
-    assert "chgtol" not in first.split(".option", 1)[1].split("\n", 1)[0]
-    assert "chgtol" not in second.split(".option", 1)[1].split("\n", 1)[0]
-    assert "chgtol=1e-16" in third.split(".option", 1)[1].split("\n", 1)[0]
+    for text in (first, second, third):
+        assert "chgtol" not in text.split(".option", 1)[1].split("\n", 1)[0]
     assert all("set xtrtol=1\n" in text for text in (first, second, third))
     for text in (first, second, third):                     # the reltol given, once, on the one line
         option = text.split(".option", 1)[1].split("\n", 1)[0]
         assert option.count("reltol") == 1 and "reltol=1e-3" in option
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == "x = 1" and sum("timestep too small" in line for line in out) == 2
-    assert "trtol 1 and steps of at most 4n" in out[0]     # the deck's own trtol, 1, said with the step
+    assert out[0].endswith("trtol 1 in both transients")
+    assert "trtol 1 and steps of at most 4n in both transients" in out[1]
     assert all(line.startswith("*") for line in out[:-1])     # the notes read as no figure
+
+
+def test_run_bench_searches_at_the_decks_own_reltol_when_none_is_given(tmp_path, monkeypatch):
+    steps = []
+    stepper, body = stepping([["x = 1"]], steps)
+    monkeypatch.setattr(trim, "Session", StepSession)
+    monkeypatch.setattr(trim, "Searcher", stepper)
+    setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
+    assert trim.run_bench(setup, body) == 0
+    assert steps == [("trip1", "5n", ("5", "1e-3"), ("1", "1e-4"))]     # trip.sp's own .option reltol
 
 
 def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_path, monkeypatch):
@@ -440,7 +536,7 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     monkeypatch.setattr(trim, "Searcher", stepper)
     with pytest.raises(trim.BenchError):
         trim.run_bench(setup, body)
-    assert len(steps) == len(trim.RETRIES)                  # the first run, then the retries that differ from it
+    assert len(steps) == len(trim.RETRIES) + 1              # the first run, then every retry (none repeats it)
     steps.clear()
     stepper, body = stepping([trim.BenchError("singular matrix")], steps)
     monkeypatch.setattr(trim, "Searcher", stepper)
@@ -449,9 +545,10 @@ def test_run_bench_fails_when_every_numerics_stalls_or_another_error_comes(tmp_p
     assert len(steps) == 1                                  # no second run for another error
 
 
-def test_each_bench_has_its_reltol_and_psrr_the_looser():
-    assert set(trim.RELTOL) == set(trim.BENCH_LINES)
+def test_each_bench_has_its_reltol_and_the_calibration_the_looser_numerics():
+    assert set(trim.RELTOL) == set(trim.BENCH_LINES) == {"offset", "lsb"}
     own = trim.XTRTOL.findall((trim.BENCHES / "trip.sp").read_text())
     assert own == ["set xtrtol=1"]                          # the band needs trtol 1 (docs/failures.md)
-    assert float(trim.RELTOL["psrr"]) == 1e-3 and float(trim.RELTOL["offset"]) == 1e-4
+    assert float(trim.RELTOL["offset"]) == 1e-4
+    assert (trim.CAL_XTRTOL, float(trim.CAL_RELTOL)) == ("5", 1e-3)
     assert ".option method=gear rshunt=1e12 reltol=1e-3\n" in trim.with_option(DECK, "reltol", "1e-3")

@@ -87,21 +87,83 @@ meets its limit. The bias block's netlist did not change (comments only), so sta
 
 ## Trim DAC steps and carry DNL
 
-Command: `make dac` (kamsa/dacstep.py on benches/dac.sp, 20 mismatch seeds a corner; results in
-build/dac/). The tt corner ran first; slow and fast ran again as `make dac BLOCK_CORNERS="slow fast"`
-after the bench got its retry: at slow, seed 18's DC sweep did not converge with the DAC's dummy drains
-(gmin and source stepping failed), and kamsa/dacstep.py now runs a failed seed once more with more
-Newton iterations a point (itl2 = 50 instead of 8), saying so on stderr; seed 18 passed that way.
+Command: `make dac` (kamsa/dacstep.py on benches/dac.sp, mismatch seeds 1 to 20 a corner; results in
+build/dac/), schematic. The bench retries a seed whose DC sweep fails with more Newton iterations a
+point (itl2 = 50 instead of 8) and says so on stderr: in the earlier record, seed 18 at slow needed it
+(gmin and source stepping failed); no seed of any run of 2026-12-26 below did.
 
-| corner | worst carry DNL (15 to 16, -16 to -15) | worst step error | unit sigma | mean LSB |
-|---|---|---|---|---|
-| tt | 0.123 LSB (seed 2) | 0.123 LSB | 1.05 % | 14.86 nA |
-| slow | 0.149 LSB (seed 2) | 0.149 LSB | 1.22 % | 13.85 nA |
-| fast | 0.103 LSB (seed 2) | 0.105 LSB (seed 13) | 0.90 % | 16.09 nA |
+The DAC's unit stacks are drawn as groups of kit devices with m (circuits/kamsa_trimdac.spice, its
+header): bit 0 one group of m = 1, bit 1 one of m = 2, bits 2, 3 and 4 two, four and eight of m = 2; 160
+MOS in the DAC instead of 231. `make dac JOBS=3` on that netlist, 2026-12-26 (5.9 minutes):
 
-Limits of the design review's DR5: carry DNL at most 0.25 LSB, unit sigma at most 1.5 %: met at all
-three corners. The dummy drains carry no current; the figures recorded before them (the review table:
-0.12, 0.15 and 0.10 LSB; the DAC's netlist: 1.05, 1.22 and 0.91 %) are the same to their digits.
+| corner | worst carry DNL (15 to 16, -16 to -15) | worst step error | rms carry DNL | spread of bits 0 to 4 | unit sigma (fit) | mean LSB |
+|---|---|---|---|---|---|---|
+| tt | 0.156 LSB (seed 10) | 0.156 LSB (seed 10) | 0.078 LSB | 0.77, 1.30, 0.70, 0.32, 0.24 % | 0.74 % | 14.86 nA |
+| slow | 0.173 LSB (seed 10) | 0.173 LSB (seed 10) | 0.089 LSB | 0.91, 1.52, 0.80, 0.37, 0.28 % | 0.86 % | 13.85 nA |
+| fast | 0.138 LSB (seed 10) | 0.138 LSB (seed 10) | 0.068 LSB | 0.67, 1.11, 0.61, 0.28, 0.21 % | 0.64 % | 16.09 nA |
+
+The earlier row, every unit an instance of its own (the netlist before the grouping; `make dac`, same
+seeds):
+
+| corner | worst carry DNL | worst step error | rms carry DNL | spread of bits 0 to 4 | unit sigma | mean LSB |
+|---|---|---|---|---|---|---|
+| tt | 0.123 LSB (seed 2) | 0.123 LSB | 0.054 LSB | 0.80, 0.78, 0.50, 0.37, 0.17 % | 1.05 % | 14.86 nA |
+| slow | 0.149 LSB (seed 2) | 0.149 LSB | 0.064 LSB | 0.94, 0.89, 0.58, 0.43, 0.20 % | 1.22 % | 13.85 nA |
+| fast | 0.103 LSB (seed 2) | 0.105 LSB (seed 13) | 0.047 LSB | 0.66, 0.67, 0.43, 0.32, 0.15 % | 0.90 % | 16.09 nA |
+
+Its rms carry DNL and bit spreads are from a rerun on 2026-12-26 of the same circuit written out flat
+(each unit's three devices as kit devices of m = 1; kamsa.dacstep's main with DECK and NETLIST pointed
+at copies of the bench and of that netlist, 20 seeds at each corner): it drew the same mismatch as the
+subcircuit form and reproduced its worst carry DNL, worst step error, unit sigma and mean LSB to the
+digit. The rms carry DNL is the root mean square of the 20 seeds' signed carry DNL (the larger of the
+two carries of each seed): a steadier figure than the worst seed.
+
+Limits of the design review's DR5: carry DNL at most 0.25 LSB, unit sigma at most 1.5 %. The grouped
+DAC meets the carry limit at all three corners. Its unit sigma is the model's sigma of one unit drawn
+alone, fitted from the five bits' spreads (kamsa/dacstep.py, module docstring): in groups, a bit's
+spread is no longer sigma^2 (1/2^k - 1/31) of a unit's, because the kit's mismatch model draws a
+device's width error once an instance, whatever its m, and the pooled formula would overstate the unit
+(it read 1.38, 1.59 and 1.19 % here). The fit has a spread of about 17 % of sigma over 20 samples
+(a Monte Carlo of the model for this grouping), and here rests mostly on bit 0, the one unit drawn
+alone, whose spread over these seeds is low (0.77 % at tt; 0.80 % in the unit-by-unit run, the same
+draws): it reads 0.74, 0.86 and 0.64 %, against 1.05, 1.22 and 0.90 % pooled over 31 units drawn
+apart. The unit-by-unit figures stand as the unit's sigma
+for the 1.5 % budget. Bit 1 is one instance of m = 2, the same in every grouping tried: its 1.3 to
+1.5 % over these 20 draws is above the model's expectation of about 0.85 %.
+
+Groupings tried (`make dac JOBS=3`, seeds 1 to 20, schematic, 2026-12-26 unless said otherwise; worst
+carry DNL in LSB, rms over the 20 seeds in brackets; MOS counts the unit stacks' devices, 93 unit by
+unit):
+
+| form: groups of bits 0 to 4 | unit MOS | tt | slow | fast | DR5 carry |
+|---|---|---|---|---|---|
+| unit by unit (the earlier row) | 93 | 0.123 (0.054) | 0.149 (0.064) | 0.103 (0.047) | met |
+| one group a bit, m = 1, 2, 4, 8, 16 (earlier) | 15 | 0.281 | not run | not run | not met |
+| m = 1, 2, 4; bit 3 2 x m4; bit 4 4 x m4 (tt run once earlier: 0.198) | 27 | 0.198 (0.099) | 0.231 (0.113) | 0.167 (0.087) | met, 0.019 below at slow |
+| m = 1, 2, 4; bit 3 2 x m4; bit 4 8 x m2 | 39 | 0.223 (0.090) | 0.256 (0.102) | 0.194 (0.079) | not met at slow |
+| m = 1, 2, 4; bit 3 4 x m2; bit 4 8 x m2 | 45 | 0.221 (0.090) | 0.251 (0.102) | 0.194 (0.079) | not met at slow |
+| m = 1, 2; bit 2 2 x m2; bit 3 4 x m2; bit 4 8 x m2 (taken) | 48 | 0.156 (0.078) | 0.173 (0.089) | 0.138 (0.068) | met |
+
+In the 27, 39 and 45 MOS rows the worst seed was 13 at every corner. ngspice draws mismatch in netlist
+order, so forms that share their first instances share those draws: bits 0 to 2 were the same three
+instances in the 27, 39 and 45 MOS forms, and in seed 13 they read 0.7 to 1.6 % low against a high bit
+4. The two finer forms, with less spread than the 27 MOS form by the model and by their rms carry DNL,
+read higher on that seed: the worst of 20 seeds moved by more than the forms differ. So the 27 MOS
+form's pass at slow, 0.019 LSB below the limit, was not counted as margin. Splitting bit 2 gave its
+second group new draws; seed 13 fell to 0.147 LSB at tt, and the 48 MOS form passes with 0.077 LSB to
+spare at slow.
+
+Cost (same machine, 8 cores, load 2.0 to 2.5 from other work, one ngspice thread a run, three runs
+each, alternating before and after; CPU seconds from /usr/bin/time, user): benches/dac.sp at tt, seed 1
+(copies of the bench including the two netlists): 21.06, 21.15 and 21.64 s unit by unit, 12.75, 13.27
+and 14.08 s grouped (-37 %); benches/trimripple.sp at tt, n = 31, vote (copies of the bench with every
+included block frozen as of this record): 34.96, 38.85 and 39.85 s against 25.93, 32.72 and 35.98 s
+(-17 % in the means; 393 against 322 MOS in that deck). The DAC holds 231 MOS as ngspice expands it
+(`listing expand` of a deck that holds the DAC alone) unit by unit, 160 grouped (163 and 92 PMOS; the
+sum of m stays 231); the column (kamsa_col, counted the same way) 347 and 276. Both trim-ripple runs
+print the same figures (code 31, vote: 30.72 uV), and `make trimripple JOBS=3` agrees to the digit
+with `make trimripple JOBS=3 TRIMDAC=` the unit-by-unit netlist at codes 9 and 31, vote and read
+(8.81, 30.72, 8.48 and 30.82 uV). No sign-off was run on the grouped DAC.
 
 ## Latch offset
 

@@ -136,6 +136,17 @@ at DC gives pm_deg = -180 (tests/test_cmfb.py); the planted fault cm_sense_inver
 
 **The CM loop bench's operating point failed at slow.** Fix: rshunt in the deck.
 
+**Groupings of the trim DAC's units failed DR5's carry DNL.** To cut the column's MOS count, the DAC's
+unit stacks were drawn as kit devices with m. The kit's mismatch model draws a device's width error once
+an instance, whatever its m, so a group of m units carries one unit's width error at m times its size
+and the carry DNL spreads wider than unit by unit: one group a bit (m = 1 to 16) read 0.281 LSB at tt
+(limit 0.25). With bits 0 to 2 one group each (m = 1, 2, 4) and bits 3 and 4 as 2 x m4 and 8 x m2,
+`make dac` read 0.256 LSB at slow; with 4 x m2 and 8 x m2, 0.251. Both worst on seed 13, whose draws for bits
+0 to 2, the same instances in both forms, were low. The coarser 2 x m4 and 4 x m4 read 0.231 at slow:
+below the limit by less than the worst seed moved between forms. Fix: bit 2 in two groups of m = 2 as
+well (every bit but bit 0 in groups of m = 2, 48 MOS in the unit stacks against 93 unit by unit): 0.156,
+0.173 and 0.138 LSB at tt, slow and fast (docs/blocks.md, Trim DAC steps and carry DNL).
+
 ## Logic and co-simulation
 
 **vlnggen named the library after the wrong source.** It takes the first ".v" file's name. Fix: the

@@ -12,10 +12,10 @@ run before the core was drawn, unless a row says otherwise.
 | DR2 | supply ripple error enters twice, in the trim and in the read | ripple bench: calibration and 100 reads under the ripple, with the phase drawn from each sample's seed (row `ripple`). | Built; runs in CI (5 samples, 1.11 and 1.29 V, three corners): no failure in any of the 30 runs of the sign-off run of this work (schematic). `make ripple-phases` runs all 20 phases with the read margin on each plateau (docs/blocks.md): slow 1.11 V, 20 phases, no failure, least margin 2.47 mV; fast 1.29 V, 20 phases, no failure, least margin 2.29 mV (schematic, seed 1, with the NOR SR latch). |
 | DR3 | no settling strobe at the switch-over from calibration to reads | FSM: cal drops on the final code's edge and done rises one strobe later. The path and ripple benches count the first read after done, at CM 0.35 V. | Built. The path is met at typical, slow and fast without mismatch (the path rows of the sign-off run, schematic). |
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
-| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md): carry DNL 0.123 LSB at tt, 0.149 at slow, 0.103 at fast (limit 0.25); unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Outside CI. The model's count of wrong votes is not built. |
+| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md) on the DAC as the column simulates it, its unit stacks grouped as kit devices of m = 1 and 2 (160 MOS instead of 231, for the sign-off's cost): worst carry DNL 0.156 LSB at tt, 0.173 at slow, 0.138 at fast (limit 0.25); unit by unit it was 0.123, 0.149 and 0.103, with unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Coarser groupings failed at slow (docs/blocks.md lists each). Outside CI. The model's count of wrong votes is not built. |
 | DR6 | CI time budget did not close | The README records the time of each bench and of the whole CI run. | Recorded; see the README. The aim of 30 minutes is not met yet (pending). |
-| DR7 | supply-rejection bench cannot resolve a good sample | psrr bench: each trip point is refined to 2 uV by a fine ramp across the coarse ramp's bracketing step; below that it prints the bound (as_printed). tests/test_trim.py covers a known change, both orders, and zero. | Built; runs in CI. The path shows decision memory: near the trip point its decisions alternate over a band of about 50 uV at tt and over 100 uV at fast and 1.32 V; the trip point is the band's centre (kamsa/offset.py, tests/test_offset.py), and the fine ramp spans the band, run again wider while it does not end in steady decisions (kamsa/trim.py, tests/test_trim.py). |
-| DR8 | a held output hides missing decisions and gives no decision time | Reads alternate +3 and -3 mV on every strobe. kamsa/reads.py checks that each read toggles DOUT to the expected level within 3 ns. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign and garbled files. The path bench prints errors and t_dec_ns. | Built. |
+| DR7 | supply-rejection bench cannot resolve a good sample | The supply rejection is measured in the offset bench's own run of each sample (kamsa/trim.py, psrr_lines; the locked row psrr names offset.psrr_db): at the calibrated code the supply steps by 60 mV inside the range and each common mode's trip point is found again by bisection to 5 uV (the fine ramps of the first cut are gone: every search bisects). A change below the 5 uV resolution prints the bound that it gives, 81.6 dB (as_printed). tests/test_trim.py covers a known change at each common mode in every order, zero (the bound), the supply's check and the settling check. | Built; runs in CI (R15). Decision memory is measured apart, as the band (R3). |
+| DR8 | a held output hides missing decisions and gives no decision time | The reads' signs follow a seeded pseudo-random sequence with runs of up to four (R5 replaced the first cut's alternation, the one pattern that decision memory helps). kamsa/reads.py judges every read over its whole hold (R14), checks that each read after a correct read of the other sign toggles DOUT within 3 ns, and times each toggle. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign, drops and glitches inside a hold, and garbled or short files. The path bench prints errors and t_dec_ns. | Built. |
 
 
 ## Repairs of the review of the first whole path (R1 to R13)
@@ -45,4 +45,6 @@ The layout: kamsa_preamp (ABBA pair with dummies, sinks interleaved, FP/FN equal
 and kamsa_latch (mirrored halves) are drawn by layout/draw.py, each DRC clean and LVS matched in its
 configuration of kind analog (`signoff run signoff/kamsa_preamp.toml`, kamsa_bias.toml,
 kamsa_latch.toml); the project's own LU.b and wide-spacing check (kamsa/rules.py, tests/test_rules.py)
-finds no violation in any of them. The drawn latch misses its decision-time budget (pending).
+finds no violation in any of them. The drawn latch meets its decision-time budget of 1.5 ns since it was
+drawn as one core without channels: 0.994 / 1.467 / 0.811 ns at tt / slow / fast at 36 mV, extracted
+(kamsa_latch SIGNOFF PASS in the whole `.ci/run` of commit "Trip deck back to trtol 1 ...").
