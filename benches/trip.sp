@@ -47,8 +47,9 @@ XRRST rst_s rst_r 0 rppd w=0.5u l=1.8u
 XIR1 rst_b rst_r vdd 0 sg13g2_inv_1
 XIR2 rst_n rst_b vdd 0 sg13g2_inv_1
 
-* The FSM as in benches/inc/fsm.spice, with a hold multiplexer between its outputs and the pins' buffers,
-* and its clock stopped while a code is held
+* The FSM as in benches/inc/fsm.spice (the bridge gives each output's complement, a kit inverter turns it
+* back at the pin), with a hold multiplexer between the bridge and the pins' inverters, and its clock
+* stopped while a code is held; the multiplexer gives the complement of the held level VH* too
 XBDEC dec_a dout vdd 0 sg13g2_buf_1
 BSTF strobe_f 0 V = v(hold) > 0.5 ? 0 : v(strobe)
 Aadc [dec_a rst_n strobe_f] [dec_d rst_d clk_d] adc_mid
@@ -57,7 +58,7 @@ Acal [dec_d rst_d clk_d] [cal_d done_d sat_d ts_d th_d tm4_d tm3_d tm2_d tm1_d t
 .model kamsa_cal_dut d_cosim simulation="$ROOT/build/cosim/kamsa_cal_cosim.so" delay=200p
 Adac [cal_d done_d sat_d ts_d th_d tm4_d tm3_d tm2_d tm1_d tm0_d]
 + [cal_x done_x sat_x ts_x th_x tm4_x tm3_x tm2_x tm1_x tm0_x] dac_rail
-.model dac_rail dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+.model dac_rail dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 VHOLD hold 0 DC 0
 VHCAL cal_h 0 DC 0
 VHTS ts_h 0 DC 0
@@ -67,24 +68,24 @@ VHTM3 tm3_h 0 DC 0
 VHTM2 tm2_h 0 DC 0
 VHTM1 tm1_h 0 DC 0
 VHTM0 tm0_h 0 DC 0
-BMCAL cal_m 0 V = v(hold) > 0.5 ? v(cal_h) : v(cal_x)
-BMTS ts_m 0 V = v(hold) > 0.5 ? v(ts_h) : v(ts_x)
-BMTH th_m 0 V = v(hold) > 0.5 ? v(th_h) : v(th_x)
-BMTM4 tm4_m 0 V = v(hold) > 0.5 ? v(tm4_h) : v(tm4_x)
-BMTM3 tm3_m 0 V = v(hold) > 0.5 ? v(tm3_h) : v(tm3_x)
-BMTM2 tm2_m 0 V = v(hold) > 0.5 ? v(tm2_h) : v(tm2_x)
-BMTM1 tm1_m 0 V = v(hold) > 0.5 ? v(tm1_h) : v(tm1_x)
-BMTM0 tm0_m 0 V = v(hold) > 0.5 ? v(tm0_h) : v(tm0_x)
-XBCAL cal cal_m vdd 0 sg13g2_buf_1
-XBTS ts ts_m vdd 0 sg13g2_buf_1
-XBTH th th_m vdd 0 sg13g2_buf_1
-XBTM4 tm4 tm4_m vdd 0 sg13g2_buf_1
-XBTM3 tm3 tm3_m vdd 0 sg13g2_buf_1
-XBTM2 tm2 tm2_m vdd 0 sg13g2_buf_1
-XBTM1 tm1 tm1_m vdd 0 sg13g2_buf_1
-XBTM0 tm0 tm0_m vdd 0 sg13g2_buf_1
-XBDONE done done_x vdd 0 sg13g2_buf_1
-XBSAT sat sat_x vdd 0 sg13g2_buf_1
+BMCAL cal_m 0 V = v(hold) > 0.5 ? v(vdd) - v(cal_h) : v(cal_x)
+BMTS ts_m 0 V = v(hold) > 0.5 ? v(vdd) - v(ts_h) : v(ts_x)
+BMTH th_m 0 V = v(hold) > 0.5 ? v(vdd) - v(th_h) : v(th_x)
+BMTM4 tm4_m 0 V = v(hold) > 0.5 ? v(vdd) - v(tm4_h) : v(tm4_x)
+BMTM3 tm3_m 0 V = v(hold) > 0.5 ? v(vdd) - v(tm3_h) : v(tm3_x)
+BMTM2 tm2_m 0 V = v(hold) > 0.5 ? v(vdd) - v(tm2_h) : v(tm2_x)
+BMTM1 tm1_m 0 V = v(hold) > 0.5 ? v(vdd) - v(tm1_h) : v(tm1_x)
+BMTM0 tm0_m 0 V = v(hold) > 0.5 ? v(vdd) - v(tm0_h) : v(tm0_x)
+XICAL cal cal_m vdd 0 sg13g2_inv_1
+XITS ts ts_m vdd 0 sg13g2_inv_1
+XITH th th_m vdd 0 sg13g2_inv_1
+XITM4 tm4 tm4_m vdd 0 sg13g2_inv_1
+XITM3 tm3 tm3_m vdd 0 sg13g2_inv_1
+XITM2 tm2 tm2_m vdd 0 sg13g2_inv_1
+XITM1 tm1 tm1_m vdd 0 sg13g2_inv_1
+XITM0 tm0 tm0_m vdd 0 sg13g2_inv_1
+XIDONE done done_x vdd 0 sg13g2_inv_1
+XISAT sat sat_x vdd 0 sg13g2_inv_1
 
 .control
 set xtrtol=1
