@@ -55,9 +55,10 @@ After layout the plan added one bench at three corners for each drawn block. But
 5 fF more from VDD to one output than to the other turns a 60 mV supply edge into about 0.5 mV at the
 input. A block's own bench would miss that, while the ripple row stayed met on the schematic.
 
-*Now:* not built yet. The core is not drawn. Its entry in ``signoff/pending`` carries the rule: once
-the core is drawn, path, offset, ripple and psrr run with the extracted bias, preamplifier and latch
-together in the column, and the binding rows are taken from those runs.
+*Now:* built. The bias block, the preamplifier and the latch are drawn, and ``signoff/kamsa.toml`` names
+their layouts, so the path, offset (with the supply rejection in its own run), ripple and shift benches
+simulate their extracted netlists (capacitance only) together in the column, and the binding rows are
+taken from those runs. The trim DAC and the calibration switches are not drawn yet and stay schematic.
 
 5. The start-up bench could not see the preamplifier settle
 -----------------------------------------------------------

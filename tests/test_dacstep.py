@@ -189,7 +189,7 @@ def test_groups_from_netlist():
         "XU2_1_2 U2_1_1 VBP U2_1_2 VDD sg13_lv_pmos w=0.35u l=10u m=2",  # inner device: not counted
         "XU3_0_3 U3_0_2 VBP B3 VDD sg13_lv_pmos w=0.35u l=10u m=8",
         "XU4_0_3 U4_0_2 VBP B4 VDD sg13_lv_pmos w=0.35u l=10u m=16",
-        "XSP0 B0 GP0 FP VSS sg13_lv_nmos w=0.3u l=0.13u",                # a switch on B0: not a group
+        "XSE0 B0 TM0 C0 VSS sg13_lv_nmos w=0.3u l=0.13u",                # a switch on B0: not a group
         "XDU4 DB4 VDD VDD VDD sg13_lv_pmos w=0.35u l=10u m=16",         # a dummy drain: not a group
     ])
     assert dacstep.groups_of(text) == ((1,), (2,), (2, 2), (8,), (16,))

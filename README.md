@@ -14,7 +14,7 @@ and the calibration switches, which are not drawn yet, on the schematic.
 ## Block diagram
 
 ```
-                 CAL                   TS, TH, TM4..TM0   (from the FSM, through kit buffers)
+                 CAL                   TS, TH, TM4..TM0   (from the FSM, through kit inverters)
                   |                          |
  BL    ----[series T-switch]---+-- INP --+   +--------------------+
  BLREF ----[series T-switch]---+-- INN --+   | kamsa_trimdac      |  31 PMOS units + a half unit,

@@ -40,6 +40,19 @@ code: 32 PMOS and 18 NMOS switches more in the DAC.
 Also printed by the same run (code 0's operating point, DC): gain 12.6, the pair's gm 58.7 uS a side
 (gm/ID 29), one LSB 15.3 nA or 0.26 mV at the input.
 
+The DAC's steering changed on 2026-12-26 (no NOR decode: an enable switch for each unit and each dummy
+drain, their nodes steered by TS and TSB; circuits/kamsa_trimdac.spice, its header). `make trimripple
+JOBS=1`, tt, schematic, on that netlist, and `make trimripple JOBS=1 TRIMDAC=FILE` with FILE the DAC
+netlist of 7d2224f (the NOR decode), in the same tree on the same day:
+
+| code | vote, NOR decode | vote, now | read, NOR decode | read, now |
+|---|---|---|---|---|
+| 9 | 8.81 uV (0.98 uV/LSB) | 8.71 uV (0.97 uV/LSB) | 8.48 uV (0.94 uV/LSB) | 8.40 uV (0.93 uV/LSB) |
+| 31 | 30.72 uV (0.99 uV/LSB) | 30.30 uV (0.98 uV/LSB) | 30.82 uV (0.99 uV/LSB) | 30.37 uV (0.98 uV/LSB) |
+
+Gain 12.6, one LSB 260 uV at the input in both. CPU of the whole make (six runs, one at a time, user
+time): 183 s with the NOR decode, 135 s now, on a machine shared with other work (a rough figure).
+
 ## Latch kickback
 
 Command: `python -m kamsa.spice benches/latch.sp --corner CORNER` (36 mV alternating in sign, inputs
@@ -93,8 +106,54 @@ point (itl2 = 50 instead of 8) and says so on stderr: in the earlier record, see
 (gmin and source stepping failed); no seed of any run of 2026-12-26 below did.
 
 The DAC's unit stacks are drawn as groups of kit devices with m (circuits/kamsa_trimdac.spice, its
-header): bit 0 one group of m = 1, bit 1 one of m = 2, bits 2, 3 and 4 two, four and eight of m = 2; 160
-MOS in the DAC instead of 231. `make dac JOBS=3` on that netlist, 2026-12-26 (5.9 minutes):
+header): bit 0 one group of m = 1, bit 1 one of m = 2, bits 2, 3 and 4 two, four and eight of m = 2.
+The steering changed on 2026-12-26: no NOR decode; each unit and each dummy drain has an enable switch
+(gate TMk, TH for the half unit) to a node that TS and TSB steer to FP or FN (the header), so that the
+DAC holds 124 MOS (160 with the NOR decode, 231 unit by unit) and the column 240 (276). The unit
+devices now come first in the netlist, which gave them new mismatch draws. `make dac JOBS=3` on that
+netlist, 2026-12-26, schematic (5.9 minutes; kamsa.dacstep runs at most two seeds at a time):
+
+| corner | worst carry DNL (15 to 16, -16 to -15) | worst step error | rms carry DNL | spread of bits 0 to 4 | unit sigma (fit) | mean LSB |
+|---|---|---|---|---|---|---|
+| tt | 0.129 LSB (seed 12) | 0.144 LSB (seed 11) | 0.060 LSB | 0.81, 0.74, 0.53, 0.36, 0.19 % | 0.81 % | 14.87 nA |
+| slow | 0.151 LSB (seed 12) | 0.169 LSB (seed 11) | 0.069 LSB | 0.93, 0.85, 0.61, 0.42, 0.22 % | 0.93 % | 13.86 nA |
+| fast | 0.110 LSB (seed 10) | 0.121 LSB (seed 11) | 0.051 LSB | 0.71, 0.65, 0.47, 0.31, 0.16 % | 0.71 % | 16.09 nA |
+
+The figures moved with the draws, not with the steering: the NOR-decode netlist with its unit devices
+moved first, in the new netlist's order (so the same draws; kamsa.dacstep's main with DECK and NETLIST
+pointed at copies of the bench and of that netlist, seeds 1 to 20, schematic, 2026-12-26), read a worst
+carry DNL of 0.129, 0.151 and 0.110 LSB, a worst step error of 0.144, 0.169 and 0.122 LSB and a unit
+sigma of 0.81, 0.93 and 0.71 %, each within 4e-4 LSB or 0.01 % of the new netlist's.
+
+The steering's own figures, without mismatch (`python -m kamsa.spice benches/dac.sp --corner C`, and
+the same bench including the netlist of 7d2224f; schematic, 2026-12-26). leak_na is the largest current
+into the folding node that no enabled unit feeds; its worst of 20 seeds and DUMP's range over them come
+from the logs of the `make dac` runs above and below; the supply current from a copy of the bench with
+the DAC on a supply source of its own, .op at code 0:
+
+| figure | tt, NOR decode / now | slow | fast |
+|---|---|---|---|
+| lsb_na | 14.906 / 14.906 | 13.897 / 13.897 | 16.127 / 16.127 |
+| max_step_err_lsb | 4e-5 / 4e-5 | 4e-5 / 6e-5 | 1.3e-4 / 5e-5 |
+| half_lsb | 0.4999 / 0.4999 | 0.4996 / 0.4996 | 0.4995 / 0.4995 |
+| leak_na | 0.018 / 0.028 nA | 0.0004 / 0.0004 nA | 1.02 / 1.17 nA |
+| leak_na, worst of 20 seeds | 0.019 / 0.030 nA | 0.0005 / 0.0005 nA | 1.06 / 1.20 nA |
+| vdump_min_v to vdump_max_v | 0.222 to 0.330 V, both | 0.322 to 0.408 V, both | 0.113 to 0.248 V, both |
+| DUMP over 20 seeds | 0.217 to 0.337 / 0.213 to 0.339 V | 0.316 to 0.415 / 0.312 to 0.417 V | 0.108 to 0.255 / 0.104 to 0.257 V |
+| supply current, code 0 | 0.526 / 0.525 uA | 0.490 / 0.490 uA | 0.644 / 0.578 uA |
+
+At fast the leakage rose by 0.11 nA at code 0 to 0.15 nA at code 31 (7.3 % of an LSB in all, against
+6.3 %; the crossing budget is 10 %): the six steering switches that now conduct into each folding node
+at every code carry gate current from their gates at VDD (0.023 nA each at 1.32 V, 105 C, a single
+0.3u/0.13u device at VGS = 1.15 V), the same into FP and into FN, so it cancels in the difference; with
+the dummies' enables held off 0.19 nA remains (0.058 nA with the NOR decode's dummy switches held off).
+`python -m kamsa.crossings --only trimdac --jobs 3` on the new netlist (schematic, no mismatch) met
+every budget at the nine crossing corners; leak_na was highest at ff_lowv_hot, 0.89 nA against its
+1.61 nA. The NOR gates' own leakage left the supply current at fast. The load on VBP is the same to
+1e-5 pF (2.57, 2.57 and 2.59 pF at 10 kHz; .ac at each corner's VSG from the bench).
+
+With the NOR decode ahead of the units in the netlist (commit 7d2224f; `make dac JOBS=3`, 2026-12-26,
+5.9 minutes):
 
 | corner | worst carry DNL (15 to 16, -16 to -15) | worst step error | rms carry DNL | spread of bits 0 to 4 | unit sigma (fit) | mean LSB |
 |---|---|---|---|---|---|---|
@@ -129,7 +188,9 @@ alone, whose spread over these seeds is low (0.77 % at tt; 0.80 % in the unit-by
 draws): it reads 0.74, 0.86 and 0.64 %, against 1.05, 1.22 and 0.90 % pooled over 31 units drawn
 apart. The unit-by-unit figures stand as the unit's sigma
 for the 1.5 % budget. Bit 1 is one instance of m = 2, the same in every grouping tried: its 1.3 to
-1.5 % over these 20 draws is above the model's expectation of about 0.85 %.
+1.5 % over these 20 draws is above the model's expectation of about 0.85 %. (These are the draws with
+the NOR decode ahead of the units. With the units first in the netlist, the draws of the table above,
+bit 1 reads 0.74, 0.85 and 0.65 % and the fit 0.81, 0.93 and 0.71 %.)
 
 Groupings tried (`make dac JOBS=3`, seeds 1 to 20, schematic, 2026-12-26 unless said otherwise; worst
 carry DNL in LSB, rms over the 20 seeds in brackets; MOS counts the unit stacks' devices, 93 unit by
@@ -142,7 +203,8 @@ unit):
 | m = 1, 2, 4; bit 3 2 x m4; bit 4 4 x m4 (tt run once earlier: 0.198) | 27 | 0.198 (0.099) | 0.231 (0.113) | 0.167 (0.087) | met, 0.019 below at slow |
 | m = 1, 2, 4; bit 3 2 x m4; bit 4 8 x m2 | 39 | 0.223 (0.090) | 0.256 (0.102) | 0.194 (0.079) | not met at slow |
 | m = 1, 2, 4; bit 3 4 x m2; bit 4 8 x m2 | 45 | 0.221 (0.090) | 0.251 (0.102) | 0.194 (0.079) | not met at slow |
-| m = 1, 2; bit 2 2 x m2; bit 3 4 x m2; bit 4 8 x m2 (taken) | 48 | 0.156 (0.078) | 0.173 (0.089) | 0.138 (0.068) | met |
+| m = 1, 2; bit 2 2 x m2; bit 3 4 x m2; bit 4 8 x m2 (taken), with the NOR decode ahead of the units | 48 | 0.156 (0.078) | 0.173 (0.089) | 0.138 (0.068) | met |
+| the same form, units first in the netlist, steering without the NOR decode (now) | 48 | 0.129 (0.060) | 0.151 (0.069) | 0.110 (0.051) | met |
 
 In the 27, 39 and 45 MOS rows the worst seed was 13 at every corner. ngspice draws mismatch in netlist
 order, so forms that share their first instances share those draws: bits 0 to 2 were the same three
@@ -151,7 +213,8 @@ instances in the 27, 39 and 45 MOS forms, and in seed 13 they read 0.7 to 1.6 % 
 read higher on that seed: the worst of 20 seeds moved by more than the forms differ. So the 27 MOS
 form's pass at slow, 0.019 LSB below the limit, was not counted as margin. Splitting bit 2 gave its
 second group new draws; seed 13 fell to 0.147 LSB at tt, and the 48 MOS form passes with 0.077 LSB to
-spare at slow.
+spare at slow. Its last row is the same form with new draws (the steering's change moved the units to
+the top of the netlist): 0.099 LSB to spare at slow.
 
 Cost (same machine, 8 cores, load 2.0 to 2.5 from other work, one ngspice thread a run, three runs
 each, alternating before and after; CPU seconds from /usr/bin/time, user): benches/dac.sp at tt, seed 1
@@ -164,6 +227,22 @@ sum of m stays 231); the column (kamsa_col, counted the same way) 347 and 276. B
 print the same figures (code 31, vote: 30.72 uV), and `make trimripple JOBS=3` agrees to the digit
 with `make trimripple JOBS=3 TRIMDAC=` the unit-by-unit netlist at codes 9 and 31, vote and read
 (8.81, 30.72, 8.48 and 30.82 uV). No sign-off was run on the grouped DAC.
+
+Cost of the steering without the NOR decode (2026-12-26): 36 MOS fewer, 124 in the DAC instead of
+160, 240 in the column instead of 276 (`listing expand`, as above). The path bench at tt,
+`signoff sim signoff/kamsa.toml path --corner tt -j 1` in a worktree of 7d2224f, without and with the
+change (the preamplifier, bias block and latch extracted; the DAC and the calibration switches
+schematic; not a sign-off): fails 0 and 0, t_decide 0.992 and 0.992 ns, t_cal 3.735 us both, idd
+19.235 and 19.234 uA; that deck holds 372 and 336 MOS (the column 317 and 281, its drawn blocks as
+extracted). CPU (ngspice alone on each run's deck, one thread, /usr/bin/time user, three runs each,
+alternating; machine shared with other work, load 1 to 2): 170.2, 199.5 and 178.8 s before, 163.4,
+144.8 and 157.7 s after (-15 % in the means; the quietest pair, load 1.0: 178.8 against 157.7 s). The
+whole `signoff sim` command (extraction included) took 193.6 and 165.7 s of user time. The planted
+fault trimdac_sign_swapped, rewritten for the new steering (every steering switch takes TS for TSB and
+the reverse, units, dummy drains and half unit alike), applied to the worktree with `patch -p1` and
+the same command run: function_tt, function and decide missed with 39 wrong reads of 70, the trim
+saturated at code -31, t_decide not measured, t_cal 3.585 us, no simulation error; the NOR-decode
+fault on the netlist of 7d2224f gave the same figures.
 
 ## Latch offset
 

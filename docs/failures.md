@@ -384,3 +384,40 @@ preamplifier's OUTP and OUTN, band 7.5 uV at each common mode; without all 134 o
 uV; without all 242 of the latch's, 12.5 uV. But each of the three calibrated to code 3 where the whole
 extracted core takes code 2 (offset after trim 0.189, 0.189 and 0.184 mV against 0.161 mV), so the probe
 does not separate the capacitors' effect from the code's: not conclusive.
+
+**The sign-off took 465 core-minutes against its aim of 200 (ci_time), attempts of the review of the
+extracted column.** Each run named here is one ngspice process, CPU time from `/usr/bin/time`
+(schematic, `python -m kamsa.trim offset --corner tt --seed 1`, the grouped DAC not yet in unless said),
+or the file times of `signoff sim` run folders (extracted core):
+
+- The psrr bench's 15 runs went into the offset bench's own runs (R15): three searches from below and a
+  repeat after the supply's step, about 60 strobes a run against a whole calibration and two searches a
+  psrr run. First form (searches of +-0.16 mV, the calibration still at the searches' numerics): 1056 s
+  against 794 s for the offset bench before it, 258 strobes of searches against 146.
+- The calibration runs as a transient of its own up to DONE at trtol 5 and reltol 1e-3 (the ripple
+  deck's numerics), and the searches as a second transient of the same process from its operating point
+  with the code held, at trtol 1 and reltol 1e-4 (benches/trip.sp): the calibration took about 70 s of
+  CPU against about 260 s. A `stop when time > ...` sent while the calibration's transient was paused
+  was refused as a breakpoint in the past (`op` first moves the circuit's time back to 0). With it and
+  the next common modes searched from the last one's trip point (+-80 uV, 5 halvings), the from-above
+  side in +-40 uV and psrr's searches in +-80 uV: 678 s, 230 strobes of searches.
+- The context reads of a side start 4 steps (20 uV) beyond its bracket: tt sample 1 had read about a
+  third of its reads again because the context reads, at the bracket's end, fell inside its 12.5 uV band
+  of decision memory as the bracket closed (tests/test_trim.py, a model path with that memory: 36 reads
+  against 44). 587 s, 198 strobes of searches, the same figures (code -1, band 12.5 uV, psrr 64.08 dB):
+  26 % less than the offset bench before psrr joined it.
+- The trim DAC's unit stacks as groups of kit devices with m (docs/blocks.md): 160 MOS in the DAC
+  against 231; the DAC bench 37 % faster, the trim-ripple deck 17 %. Then its steering without the 12
+  NOR gates (an enable switch a unit, then one switch to each folding node gated by TS or TSB): 124 MOS;
+  the path at tt on the extracted core (`signoff sim ... path --corner tt -j 1`) about 15 % less CPU
+  (quietest pair of three: 157.7 s against 178.8 s), the same figures.
+- The ripple and shift decks' steps at most 5 ns (tran's own cap was its 1 ns step): ripple, tt, 1.11
+  V, seed 1, 274 s against 302 s, the same code and reads (a stalled run is run again by RETRIES).
+- The FSM's outputs reach the pins through kit inverters fed the bridge's complement, 2 MOS a pin where
+  the kit buffer has 4 (benches/inc/fsm.spice, benches/trip.sp): 20 MOS fewer in every deck with the
+  FSM. With the grouped DAC, the path at slow on the extracted core (`signoff sim ... path --corner slow`,
+  one run beside four others) took 162 s against a median of 4.3 minutes in the earlier CI run.
+- Not taken: trtol above 1 in the searches (trtol 5 read the band 20 uV narrow, and one sample is too
+  few to trust 3); reading a decision at the pause after its own strobe (half the strobes a trial, but a
+  read within microvolts of its trip point may still be resolving 2 ns after the edge); fewer samples,
+  corners, common modes or a coarser resolution (no row, corner, sample or resolution is dropped).

@@ -12,7 +12,7 @@ run before the core was drawn, unless a row says otherwise.
 | DR2 | supply ripple error enters twice, in the trim and in the read | ripple bench: calibration and 100 reads under the ripple, with the phase drawn from each sample's seed (row `ripple`). | Built; runs in CI (5 samples, 1.11 and 1.29 V, three corners): no failure in any of the 30 runs of the sign-off run of this work (schematic). `make ripple-phases` runs all 20 phases with the read margin on each plateau (docs/blocks.md): slow 1.11 V, 20 phases, no failure, least margin 2.47 mV; fast 1.29 V, 20 phases, no failure, least margin 2.29 mV (schematic, seed 1, with the NOR SR latch). |
 | DR3 | no settling strobe at the switch-over from calibration to reads | FSM: cal drops on the final code's edge and done rises one strobe later. The path and ripple benches count the first read after done, at CM 0.35 V. | Built. The path is met at typical, slow and fast without mismatch (the path rows of the sign-off run, schematic). |
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
-| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md) on the DAC as the column simulates it, its unit stacks grouped as kit devices of m = 1 and 2 (160 MOS instead of 231, for the sign-off's cost): worst carry DNL 0.156 LSB at tt, 0.173 at slow, 0.138 at fast (limit 0.25); unit by unit it was 0.123, 0.149 and 0.103, with unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Coarser groupings failed at slow (docs/blocks.md lists each). Outside CI. The model's count of wrong votes is not built. |
+| DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md) on the DAC as the column simulates it, its unit stacks grouped as kit devices of m = 1 and 2 and its steering without NOR gates (124 MOS instead of 231, for the sign-off's cost): worst carry DNL 0.129 LSB at tt, 0.151 at slow, 0.110 at fast (limit 0.25); unit by unit it was 0.123, 0.149 and 0.103, with unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Coarser groupings failed at slow (docs/blocks.md lists each). Outside CI. The model's count of wrong votes is not built. |
 | DR6 | CI time budget did not close | The README records the time of each bench and of the whole CI run. | Recorded; see the README. The aim of 30 minutes is not met yet (pending). |
 | DR7 | supply-rejection bench cannot resolve a good sample | The supply rejection is measured in the offset bench's own run of each sample (kamsa/trim.py, psrr_lines; the locked row psrr names offset.psrr_db): at the calibrated code the supply steps by 60 mV inside the range and each common mode's trip point is found again by bisection to 5 uV (the fine ramps of the first cut are gone: every search bisects). A change below the 5 uV resolution prints the bound that it gives, 81.6 dB (as_printed). tests/test_trim.py covers a known change at each common mode in every order, zero (the bound), the supply's check and the settling check. | Built; runs in CI (R15). Decision memory is measured apart, as the band (R3). |
 | DR8 | a held output hides missing decisions and gives no decision time | The reads' signs follow a seeded pseudo-random sequence with runs of up to four (R5 replaced the first cut's alternation, the one pattern that decision memory helps). kamsa/reads.py judges every read over its whole hold (R14), checks that each read after a correct read of the other sign toggles DOUT within 3 ns, and times each toggle. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign, drops and glitches inside a hold, and garbled or short files. The path bench prints errors and t_dec_ns. | Built. |
@@ -37,7 +37,7 @@ from; kamsa.toml now simulates the drawn kamsa_preamp, kamsa_bias and kamsa_latc
 | R8 | path_post printed errors = 0 when DONE never rose or reads came up short | kamsa/path_post.py counts every missing read as an error (tests/test_path_post.py) | Closed by the tests. |
 | R9 | the start-up measurement took its final values from wherever a cut-short record ended | kamsa/settle.py requires the deck's stop time (--stop); tests/test_settle.py: a node drifting 2.4 mV/us gives 3.0 us from the whole record, and the same record cut at 2.5 us on a row boundary is refused | Closed by the test. |
 | R10 | the project's log check was a near copy of the sign-off command's own | kamsa/spice.py: LOG_RULES and check_log in the project's own terms: any error, any ignored line, any undefined parameter, any failed measure, every expected figure present (tests/test_spice_log.py runs a small faulty deck for each) | Closed by the tests. |
-| R11 | the psrr bench never checked the supply it simulated | kamsa/trim.py prints vdd_lo_v and vdd_hi_v, the mean of v(vdd) over each search, and fails beyond 1 mV of the set value (tests/test_trim.py) | Closed by the tests. |
+| R11 | the psrr bench never checked the supply it simulated | kamsa/trim.py prints vdd_step_v, the mean of v(vdd) over the searches after the supply's step (psrr's, now in the offset bench: R15), and fails beyond 1 mV of the set value (tests/test_trim.py) | Closed by the tests. |
 | R12 | missing tests | tests/test_trim.py and tests/test_offset.py: the worst of three common modes in both orders and its sign; idd's sign and scale (tests/test_deck_figures.py); headroom's minimum of two sides in both orders; tests/test_noise.py: the noise bench's own measurement section on a stand-in of known noise (sqrt(2kT/C)/12 = 7.58 uV), and the kit's rppd, rhigh and rsil giving 4kTR in .noise; the read checker's "held after a correct read of the other sign" (tests/test_reads.py) | Closed by the tests. |
 | R13 | make sim could not show a trim; no range checks; make tables silent | `make sim SEED=N` (one mismatch sample; at tt, seed 3: code -6, every path row met); `make offset CORNER= SEED=` prints the offset before and after trim with the row's limit and a verdict; each figure with its meaning, limit and verdict; VDD, T outside the specification and a garbled L or seed refused at once with one line (tests/test_sim.py) | Closed; `make tables` prints each step as it starts (kamsa/tables.py) and refuses lengths outside 0.13 to 10 um. |
 
