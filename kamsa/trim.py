@@ -27,7 +27,8 @@ mismatch sample (ngspice keeps a run's draws; nothing is shared through the netl
              1.26 V), and each common mode's trip point is searched again from below around its earlier
              value (5 uV); CM 0 is searched once more at the end and must agree with its first search
              within 2 steps (the offset had settled after the step), and the supply's mean over these
-             searches must lie within 1 mV of its set value (R11), or the run fails.
+             searches must lie within 1 mV of its set value (R11), or no psrr figure is printed (and
+             the row fails for want of it).
              Prints vos_cal_mv (the worst |offset| of the three common modes and two directions),
              vos_cm0_mv, vos_cm175_mv, vos_cm350_mv, trip_cmN_below_uv and trip_cmN_above_uv, band_uv
              (the widest band of the three), vos_raw_mv, code, sat_flag, t_done_us, the margins of DR4,
@@ -771,8 +772,9 @@ def psrr_lines(searcher, setup, code, before):
     5 uV bracket (two trial reads when it has not moved; a moved trip point moves the bracket outward and
     is found again), and its two results must agree within SETTLE_STEPS steps (the offset had settled
     after the step). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
-    worst), vdd_step_v (the supply's mean over the searches, within 1 mV of its set value) and
-    psrr_settle_uv."""
+    worst), vdd_step_v (the supply's mean over the searches, which must lie within 1 mV of its set
+    value) and psrr_settle_uv; a supply off its value or an unsettled repeat prints no psrr figure at all
+    (the row fails for want of it), with a line that says why."""
     if set(before) != set(COMMONS):
         return ["* no psrr: a trip point at the corner's supply was not found, so there is no change to take"]
     level = stepped(setup.vdd)
@@ -792,12 +794,19 @@ def psrr_lines(searcher, setup, code, before):
         settle = abs(again - after[COMMONS[0]])
     except Beyond as error:
         return [f"* no trip point after the supply step ({error}): no psrr figure"]
-    mean = supply_check(searcher.mean_supply(first, searcher.edge), level, f"{level:g} V")
+    # a supply off its set value, or an offset still moving, leaves no psrr figure (the row then fails for
+    # want of one) and says why; the offset bench's other figures stand
+    mean = searcher.mean_supply(first, searcher.edge)
     lines.append(f"vdd_step_v = {mean:.6g}")
     lines.append(f"psrr_settle_uv = {round(settle * 1e6, 3):.4g}")
+    try:
+        supply_check(mean, level, f"{level:g} V")
+    except BenchError as error:
+        return lines + [f"* {error}: no psrr figure"]
     if settle > SETTLE_STEPS * OFFSET_STEP * (1 + 1e-6):
-        raise BenchError(f"after the supply step the trip point at {COMMONS[0]:g} V moved by {settle * 1e6:.4g} uV "
-                         f"between its first search and its repeat: not settled (at most {SETTLE_STEPS} steps)")
+        return lines + [f"* after the supply step the trip point at {COMMONS[0]:g} V moved by {settle * 1e6:.4g} uV "
+                        f"between its first search and its repeat: not settled (at most {SETTLE_STEPS} steps), "
+                        "no psrr figure"]
     for common in COMMONS:
         tag = int(round(common * 1000))
         # the offset is minus the trip point

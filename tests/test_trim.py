@@ -295,14 +295,16 @@ def test_psrr_checks_its_supply_and_its_settling():
     setup = trim.Setup("/tmp", None, None, 1.2, None)
     bad = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20)))
     bad.means = [1.2615]                                        # the stepped supply 1.5 mV off its set value
-    with pytest.raises(trim.BenchError, match="1 mV"):
-        trim.offset_lines(bad, setup)
+    lines = trim.offset_lines(bad, setup)
+    assert "psrr_db" not in printed(lines) and any("within 1 mV" in line for line in lines)
+    assert printed(lines)["vos_cal_mv"] == "0.265"              # the offset's own figures stand
     # the repeated search at CM 0 10 uV (two steps) from the first: settled; 15 uV: not, and no figure
     ok = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), [155, -205, 90, 165]))
     assert printed(trim.offset_lines(ok, setup))["psrr_settle_uv"] == "10"
     late = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), [155, -205, 90, 140]))
-    with pytest.raises(trim.BenchError, match="not settled"):
-        trim.offset_lines(late, setup)
+    lines = trim.offset_lines(late, setup)
+    assert "psrr_db" not in printed(lines) and "psrr_cm0_db" not in printed(lines)
+    assert printed(lines)["psrr_settle_uv"] == "15" and any("not settled" in line for line in lines)
 
 
 def test_supply_check_within_one_millivolt_either_side():
