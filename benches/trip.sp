@@ -8,17 +8,17 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 * (VHOLD). Strobe by strobe, it pauses 2 ns after each rising STROBE edge, reads the decision that DOUT
 * held 1 ns before that edge, and sets the bitlines for the read at the next edge (trip-point searches,
 * kamsa/trim.py): each value holds from 2 ns after an edge to the next edge (48 ns), as in the path's
-* reads. The sources that it alters are DC sources:
+* reads. For the supply rejection, a third transient starts from its operating point with VSUP's PWL
+* made flat at a supply 60 mV away. The other sources that it alters are DC sources:
 *   VBLS, VBLRS   the bitline sources (through the bench's 10 kOhm and 100 fF, benches/inc/sources.spice)
-*   VSTEP         a step of the supply, in series with its ramp (the offset bench's supply rejection)
 *   VHOLD         1 V: the trim pins CAL, TS, TH and TM4..TM0 follow VH* (0 or the supply) in place of
 *                 the FSM's outputs, so that a code is held (the calibrated one, or 0 for the raw
 *                 offset), and the FSM's clock stops (it holds its state; its events would cost time
 *                 steps on every edge)
 *   IPLANT        a planted offset: a DC current out of the folding node FP (sign: a plant that trim
 *                 code n undoes is n x the DAC's unit current; see kamsa/trim.py)
-* DOUT drives the FSM's input buffer, its load in the product. The waveforms of the searches' transient
-* go to trip.txt at the end.
+* DOUT drives the FSM's input buffer, its load in the product. The waveforms of the searches' transients
+* go to trip.txt and trip_psrr.txt.
 
 .include $ROOT/circuits/kamsa_col.spice
 * reltol 1e-4 (the searches' transient): the searches resolve 2 to 5 uV at the input; at 1e-3 (same
@@ -36,8 +36,7 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 XCOL vdd 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb kamsa_col
 .include $ROOT/benches/inc/sources.spice
 
-VSUP vdd_r 0 PWL(0 0 1u {vdd})
-VSTEP vdd vdd_r DC 0
+VSUP vdd 0 PWL(0 0 1u {vdd})
 VIBIAS ibias_m ibias 0
 VBLS bl_s 0 DC 0.15
 VBLRS blr_s 0 DC 0.15

@@ -17,18 +17,19 @@ mismatch sample (ngspice keeps a run's draws; nothing is shared through the netl
    a decision of either side meets its own trip point); the band of decision memory is the two trip
    points' distance (hysteresis, or a band of alternating decisions). About 40 reads a trip point at
    5 uV, against some 60 strobes of a 50 uV ramp;
-4. writes the waveforms (trip.txt) and reads every decision again from them with kamsa.offset; a
-   decision that differs from the one the search used fails the run.
+4. writes the waveforms of each searches' transient (trip.txt, and trip_psrr.txt for psrr's) and reads
+   every decision again from them with kamsa.offset; a decision that differs from the one the search
+   used fails the run.
 
     offset   trip points at common modes 0, 0.175 and 0.35 V at the calibrated code (5 uV), from below
              and from above, and the raw offset: code 0 held, 0.15 V (20 uV, approached from below
              only: a reported figure). Then the supply rejection (the locked row psrr): the calibrated
-             code held again, the supply steps by 60 mV inside 1.08 .. 1.32 V (up, or down from above
-             1.26 V), and each common mode's trip point is searched again from below around its earlier
-             value (5 uV); CM 0 is searched once more at the end and must agree with its first search
-             within 2 steps (the offset had settled after the step), and the supply's mean over these
-             searches must lie within 1 mV of its set value (R11), or no psrr figure is printed (and
-             the row fails for want of it).
+             code held again, a third transient starts from its operating point at a DC supply 60 mV
+             from the corner's, inside 1.08 .. 1.32 V (up, or down from above 1.26 V), and each common
+             mode's trip point is searched again from below around its earlier value (5 uV); CM 0 is
+             searched once more at the end and must agree with its first search within 2 steps (the
+             offset is settled), and the supply's mean over these searches must lie within 1 mV of its
+             set value (R11), or no psrr figure is printed (and the row fails for want of it).
              Prints vos_cal_mv (the worst |offset| of the three common modes and two directions),
              vos_cm0_mv, vos_cm175_mv, vos_cm350_mv, trip_cmN_below_uv and trip_cmN_above_uv, band_uv
              (the widest band of the three), vos_raw_mv, code, sat_flag, t_done_us, the margins of DR4,
@@ -75,7 +76,6 @@ T0, PERIOD = 10e-9, 50e-9
 PAUSE = 2e-9             # the pause after each rising STROBE edge, where the next input is set
 CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 0.9 us end at 5.66 us)
 LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
-SUPPLY_LEAD = 10         # strobes after a step of the supply before its first search begins
 # The calibration runs as a transient of its own, up to DONE's rise, at these numerics on a run's first
 # attempt (those of the ripple and shift decks, whose reads are right at mV of margin); the searches then
 # run as a second transient in the same process (the same mismatch sample) from the operating point with
@@ -415,7 +415,7 @@ class Searcher:
         self.session, self.vdd, self.max_step = session, vdd, max_step
         self.calibration, self.searches = calibration, searches        # (trtol, reltol) of each transient
         self.reads, self.pending, self.edge = [], None, None
-        self.supply, self.margins = vdd, {}
+        self.supply, self.margins, self.waves = vdd, {}, "trip.txt"
         session.send("save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0 xcol.xpa.s xcol.fp xcol.fn",
                      f"alter iplant dc = {plant_amps:.6g}")
 
@@ -456,6 +456,10 @@ class Searcher:
         # breakpoint "in the past" of the paused calibration
         self.session.send(f"alter @vsup[pwl] = [ 0 {self.vdd:.6g} 1 {self.vdd:.6g} ]", f"set xtrtol={trtol}",
                           f"option reltol={reltol}", "delete all", "op")
+        self.first_pause()
+
+    def first_pause(self):
+        """Run a new transient from its operating point to the pause after its first STROBE edge (edge 0)."""
         pause = self.edge_time(0) + PAUSE
         found = self.session.figures(f"stop when time > {pause:.9g}", f"tran 1n 1m 0 {self.max_step}",
                                      "delete all", "let tnow = time[length(time) - 1]", "print tnow")
@@ -601,10 +605,16 @@ class Searcher:
         pins = [("vhcal", 0), ("vhts", levels["c_s"]), ("vhth", 0)] + [(f"vhtm{bit}", levels[f"c_m{bit}"]) for bit in range(4, -1, -1)]
         self.session.send("alter vhold dc = 1", *(f"alter {name} dc = {level * self.vdd:.6g}" for name, level in pins))
 
-    def set_supply(self, value):
-        """Step the supply to a DC value (VSTEP in series with its ramp)."""
-        self.session.send(f"alter vstep dc = {value - self.vdd:.6g}")
-        self.supply = value
+    def restart(self, supply):
+        """Check the present transient's reads against its waveforms (trip.txt), then start a new transient
+        of the searches from its operating point at another DC supply, the code held as it is: the state
+        that the column settles to at that supply (after a step of the supply within a transient, the
+        offset of fast sample 3 was still moving microseconds later: docs/failures.md)."""
+        self.write_and_check(self.waves)
+        self.reads, self.pending, self.waves = [], None, "trip_psrr.txt"
+        self.session.send(f"alter @vsup[pwl] = [ 0 {supply:.6g} 1 {supply:.6g} ]", "delete all", "op")
+        self.supply = supply
+        self.first_pause()
 
     def mean_supply(self, first_edge, last_edge):
         """The mean of v(vdd) from the first read's edge to the last one's."""
@@ -614,25 +624,30 @@ class Searcher:
             raise BenchError("the mean of v(vdd) was not printed")
         return found["mean_vdd"]
 
-    def finish(self):
-        """Write the waveforms (trip.txt), read every decision again from them, and end the run."""
+    def write_and_check(self, name):
+        """Write the present transient's waveforms (file `name`) and read every decision of its reads
+        again from them: one that differs from the search's fails the run."""
         self.resume_to(self.edge + 1)        # so that the file holds the last known read's whole period
         self.session.send("let vin = v(bl_s) - v(blr_s)", "set wr_singlescale", "set wr_vecnames",
-                          "wrdata trip.txt v(vdd) v(strobe) v(dout) vin")
-        code = self.session.close()
-        if code != 0:
-            raise BenchError(f"ngspice on {self.session.name}.sp exited with code {code}")
+                          f"wrdata {name} v(vdd) v(strobe) v(dout) vin")
         known = [read for read in self.reads if read.one is not None]
         if known:
             start, stop = self.edge_time(known[0].edge) - 5e-9, self.edge_time(known[-1].edge) + 5e-9
             try:
-                values, ones = offset.file_decisions(self.session.setup.folder / "trip.txt", start, stop + PERIOD)
+                values, ones = offset.file_decisions(self.session.setup.folder / name, start, stop + PERIOD)
             except (waves.WaveError, offset.TripError) as error:
-                raise BenchError(f"trip.txt: {error}") from None
-            check_decisions(known, values, ones)
+                raise BenchError(f"{name}: {error}") from None
+            check_decisions(known, values, ones, name)
+
+    def finish(self):
+        """Write the last transient's waveforms, read every decision again from them, and end the run."""
+        self.write_and_check(self.waves)
+        code = self.session.close()
+        if code != 0:
+            raise BenchError(f"ngspice on {self.session.name}.sp exited with code {code}")
 
 
-def check_decisions(known, values, ones):
+def check_decisions(known, values, ones, name="trip.txt"):
     """The search's decisions against those read from the waveforms: each read, its value and decision."""
     edges = {read.edge: read for read in known}
     first = known[0].edge
@@ -644,9 +659,9 @@ def check_decisions(known, values, ones):
         count += 1
         if abs(value - read.value) > 1e-6 or bool(one) != read.one:
             raise BenchError(f"the read at edge {read.edge} was {read.value * 1e6:.1f} uV decided {int(read.one)} in the "
-                             f"search, but {value * 1e6:.1f} uV decided {int(one)} in trip.txt")
+                             f"search, but {value * 1e6:.1f} uV decided {int(one)} in {name}")
     if count != len(known):
-        raise BenchError(f"trip.txt holds {count} of the search's {len(known)} reads")
+        raise BenchError(f"{name} holds {count} of the search's {len(known)} reads")
 
 
 def run_bench(setup, body, reltol=None):
@@ -766,12 +781,12 @@ def psrr_figure(offset_low, offset_high, supply_step, resolution=RESOLUTION):
 
 def psrr_lines(searcher, setup, code, before):
     """Rejection from the DC supply to the offset, in the offset bench's own run: at the calibrated code,
-    the supply steps by SUPPLY_STEP (inside the range) and each common mode's trip point, approached from
-    below, is searched again around its value at the corner's supply (`before`, V), moved by the change
-    that the last common mode showed; the first common mode is searched once more at the end, from its own
+    a new transient starts from its operating point at a supply SUPPLY_STEP from the corner's (inside the
+    range; Searcher.restart), and each common mode's trip point, approached from below, is searched again
+    around its value at the corner's supply (`before`, V), moved by the change that the last common mode
+    showed; the first common mode is searched once more at the end, from its own
     5 uV bracket (two trial reads when it has not moved; a moved trip point moves the bracket outward and
-    is found again), and its two results must agree within SETTLE_STEPS steps (the offset had settled
-    after the step). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
+    is found again), and its two results must agree within SETTLE_STEPS steps (the offset is settled). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
     worst), vdd_step_v (the supply's mean over the searches, which must lie within 1 mV of its set
     value) and psrr_settle_uv; a supply off its value or an unsettled repeat prints no psrr figure at all
     (the row fails for want of it), with a line that says why."""
@@ -779,8 +794,7 @@ def psrr_lines(searcher, setup, code, before):
         return ["* no psrr: a trip point at the corner's supply was not found, so there is no change to take"]
     level = stepped(setup.vdd)
     searcher.hold_code(code)
-    searcher.set_supply(level)
-    searcher.hold(COMMONS[0], before[COMMONS[0]] - PSRR_WIDTH, SUPPLY_LEAD)
+    searcher.restart(level)
     first = searcher.edge + 1
     after, lines, worst, moved = {}, [], None, 0.0
     try:

@@ -150,7 +150,7 @@ class FakeSearcher:
     def __init__(self, code, answers):
         self.code, self.answers, self.located, self.held = code, list(answers), [], []
         self.edge, self.supply = 100, None
-        self.means, self.margins, self.holds = [], {}, []
+        self.means, self.margins, self.holds, self.restarts = [], {}, [], []
 
     def calibrate(self):
         return self.code, 0, 4.2
@@ -169,8 +169,9 @@ class FakeSearcher:
         self.edge += count
         self.holds.append((common, value, count))
 
-    def set_supply(self, value):
-        self.supply = value
+    def restart(self, value):
+        self.supply, self.edge = value, 0
+        self.restarts.append(value)
 
     def mean_supply(self, first, last):
         return self.means.pop(0) if self.means else self.supply
@@ -278,7 +279,7 @@ def test_psrr_is_the_worst_common_mode_after_a_60_mv_step(vdd, level, moves):
     # before the step: CM 0 from 0, the next ones from the last one's trip point (the mean of the two sides)
     assert searcher.located[:3] == [(0.0, 0.0), (0.175, pytest.approx(100e-6)), (0.35, pytest.approx(-250e-6))]
     assert searcher.held == [0, 1]                             # code 0 for the raw offset, then the code again
-    assert searcher.holds[0] == (0.0, pytest.approx(95e-6 - trim.PSRR_WIDTH), trim.SUPPLY_LEAD)
+    assert searcher.restarts == [level]                       # one new transient, at the stepped supply
 
 
 def test_psrr_below_the_resolution_prints_the_bound():

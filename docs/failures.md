@@ -421,3 +421,19 @@ or the file times of `signoff sim` run folders (extracted core):
   few to trust 3); reading a decision at the pause after its own strobe (half the strobes a trial, but a
   read within microvolts of its trip point may still be resolving 2 ns after the edge); fewer samples,
   corners, common modes or a coarser resolution (no row, corner, sample or resolution is dropped).
+
+**psrr's searches after a step of the supply read an offset that was still moving.** In the whole
+`.ci/run` of commit "Trim DAC steering without NOR gates ...", psrr stepped the supply by 60 mV inside the
+searches' transient and searched after a lead of 10 strobes; its repeat of CM 0 at the end disagreed
+with the first search by 15 uV on fast sample 2 and by 35 uV on fast sample 3, and the bench then failed
+those runs (no offset, band or psrr figure). The offset's settling, measured on fast sample 3's run
+folder (its header and netlists, the offset bench's searches from below at CM 0 repeated after the step;
+an experiment's driver, not a bench): 162.5 uV before the step; 45 uV in the search that ended 1.55 us
+after it; 2.5 to 10 uV in every search from 2.5 to 10 us after it (the spread of 7.5 uV repeats with the
+bracket's grid). So the offset takes about 2 us to settle after a 60 mV step; which node is that slow
+was not traced. Fix: psrr's searches run in a third transient of the same process from its operating
+point at the stepped supply, the code held (kamsa/trim.py, Searcher.restart): the DC state, which is what
+the rejection row asks for, with no lead to guess. The repeat of CM 0 stays, now a check that nothing
+moves, and an unsettled repeat or a supply off its value prints no psrr figure (the row fails for want of
+it) instead of failing the run's other figures.
+
