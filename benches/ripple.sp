@@ -13,7 +13,7 @@ KAMSA ripple: calibration and 100 reads under a 60 mVpp, 33 MHz supply ripple wi
 .include $ROOT/benches/inc/fsm.spice
 * klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 5, set in
 * .control: with any XSPICE device (the FSM's bridges) ngspice lowers trtol from its default 7 to 1, at
-* about half again the time points; a run that stalls is run again at trtol 1 (kamsa/trim.py, RETRIES).
+* about half again the time points; a run that stalls is run again (kamsa/trim.py, RETRIES).
 * The ripple bench at tt, 1.11 V, seed 1 read the same code and reads at 7 as at 1 (t_dec 0.986 against
 * 0.996 ns); these decks count wrong reads at +-3 mV, far above trtol's error, where the band of the trip
 * deck is not (it stays at 1: docs/failures.md, Benches and their cost)
@@ -41,8 +41,9 @@ save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
 * Steps of at most 5 ns (tran's own cap would be its 1 ns step): at tt, 1.11 V, seed 1 (schematic) the
 * same code and reads as with 1 ns (t_dec 0.9855 against 0.9857 ns) in 9 % less CPU time (274 against 302
 * s). A run at slow, 1.29 V, sample 3 once stalled at 10.81 us with 5 ns ("timestep too small" at a STROBE
-* edge) and passed with 1 ns and with 4 ns: kamsa/shift.py runs a stalled deck again (kamsa/trim.py,
-* RETRIES: trtol 1, then steps of at most 4 ns, then chgtol 1e-16; docs/failures.md)
+* edge) and passed with 1 ns and with 4 ns; in a whole CI run 5 of 30 runs stalled at 5 ns, and three of
+* them, run again with 1 ns steps, passed. kamsa/shift.py runs a stalled deck again (kamsa/trim.py,
+* RETRIES: steps of at most 1 ns, then trtol 1, then also 4 ns steps, then chgtol 1e-16; docs/failures.md)
 tran 1n 10.82u 0 5n
 meas tran ts_end find v(ts) at=10.8u
 meas tran m4 find v(tm4) at=10.8u

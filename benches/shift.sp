@@ -5,7 +5,7 @@ KAMSA shift: trimmed at one end of the supply range, reading +-3 mV at the other
 * 0.175 and 0 V (benches/shift_stim.spice), must all be right within 3 ns: the trimmed offset must stay
 * small enough when the supply moves by 180 mV. kamsa/path_post.py --start 6.3e-6 judges the reads from
 * 6.3 us on; the deck prints code. It runs under kamsa/shift.py, which runs it again with each of
-* kamsa/trim.py's RETRIES in turn (trtol 1, then steps of at most 4 ns, then chgtol = 1e-16) if it stops
+* kamsa/trim.py's RETRIES in turn (steps of at most 1 ns, trtol 1, 4 ns steps, chgtol = 1e-16) if it stops
 * with "timestep too small" (one tt mismatch sample did so on the supply ramp at the default chgtol;
 * docs/failures.md).
 

@@ -26,8 +26,8 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 * `option reltol=1e-3` and `set xtrtol=5` before the calibration's transient and this line's reltol and
 * the .control's xtrtol again before the searches' (an option sent while a transient runs does not reach
 * it: the reason for two transients). A run that stops with "timestep too small" is run again by
-* kamsa/trim.py with both transients at trtol 1, then with steps of at most 4 ns, then with chgtol =
-* 1e-16 added to this line (docs/failures.md)
+* kamsa/trim.py with steps of at most 1 ns, then with both transients at trtol 1, then also with steps of
+* at most 4 ns, then with chgtol = 1e-16 added to this line (docs/failures.md)
 * klu: the KLU solver (ngspice here defaults to Sparse 1.3, about 12 % slower). xtrtol = 1, set in
 * .control: ngspice's own trtol for a circuit with XSPICE devices (the FSM's bridges). At trtol 5 the
 * searches take about half the time points, but the band of decision memory read 22.5 uV where 3 and 1

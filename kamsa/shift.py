@@ -3,8 +3,8 @@
 A command bench of sign-off, one run per corner, supply and mismatch sample. It runs a deck of benches/
 (shift.sp unless --deck names path.sp or ripple.sp) through kamsa.trim's Setup (sign-off's header and
 netlist, or outside sign-off the schematics in circuits/), so that a deck that stops with "timestep too
-small" is run again with each of kamsa.trim's RETRIES in turn (trtol 1, then 4 ns steps, then chgtol
-1e-16), and then judges the reads with kamsa.path_post.
+small" is run again with each of kamsa.trim's RETRIES in turn (steps of at most 1 ns, then trtol 1, then
+also 4 ns steps, then chgtol 1e-16), and then judges the reads with kamsa.path_post.
 
     shift    trimmed at one end of the supply range, reading +-3 mV at the other: the reads from 6.3 us
              (after the supply's move) to 8.5 us, at least 40 of them

@@ -49,8 +49,9 @@ Numerics: gear, KLU, the default chgtol, steps of at most 5 ns. The calibration'
 right at mV of margin); the searches' transient at trtol 1 (ngspice's own for a circuit with XSPICE
 devices, the trip deck's `set xtrtol`: at 5 the band read 20 uV narrower on one sample) and reltol 1e-4
 (the band of decision memory reads wider at 1e-3). A run that stops with "timestep too small" is run
-again, whole, with both transients at trtol 1, then also with steps of at most 4 ns, then at chgtol
-1e-16 instead (about four times the time points); the bench's output says which. The batch decks of
+again, whole, with steps of at most 1 ns, then with both transients at trtol 1, then also with steps of
+at most 4 ns, then at chgtol 1e-16 instead (about four times the time points); the bench's output says
+which. The batch decks of
 Setup.run (ripple, shift) keep their decks' trtol 5 and take the whole of RETRIES.
 
 Under sign-off the deck includes $SIGNOFF_HEADER (models, seed, temperature, supply) and
@@ -83,14 +84,18 @@ LEAD = 4                 # strobes at a search's first value before it counts (a
 CAL_XTRTOL, CAL_RELTOL = "5", "1e-3"
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
-# copy, trtol for the deck's `set xtrtol`, largest time step or None for the run's own, chgtol or None for
-# the default). The ripple and shift decks' first runs take trtol 5 (the path at slow, extracted core,
-# stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's calibration takes trtol 5 and its searches
-# the deck's trtol 1, and a retry runs both at the retry's. At trtol 1, slow sample 1 of the offset bench
-# stalled at 2.01 us (in a calibration), passed with 4 ns
-# steps at the same cost, and at chgtol 1e-16 with four times the time points (docs/failures.md). Both
-# the trip runs (run_bench) and the batch decks (Setup.run) take them from here.
-RETRIES = (("trtol", "1", None, None), ("step", "1", "4n", None), ("tight", "1", None, "1e-16"))
+# copy, trtol for the deck's `set xtrtol` or None to keep the run's own, largest time step or None for the
+# run's own, chgtol or None for the default). First the run's own trtol with steps of at most 1 ns: in the
+# whole CI run of the 5 ns cap, 5 of 30 ripple runs stalled at trtol 5 (at 0.63 to 10.31 us), and three
+# of them run again at trtol 5 with 1 ns steps passed (docs/failures.md); then trtol 1, then also 4 ns
+# steps, then chgtol 1e-16. The ripple and shift decks' first runs take trtol 5 (the path at slow,
+# extracted core, stalled at trtol 7 and passed at 5, 3 and 1); the trip deck's calibration takes trtol
+# 5 and its searches the deck's trtol 1, and a retry with a trtol runs both at it. At trtol 1, slow
+# sample 1 of the offset bench stalled at 2.01 us (in a calibration), passed with 4 ns steps at the same
+# cost, and at chgtol 1e-16 with four times the time points (docs/failures.md). Both the trip runs
+# (run_bench) and the batch decks (Setup.run) take them from here.
+RETRIES = (("fine", None, "1n", None), ("trtol", "1", None, None), ("step", "1", "4n", None),
+           ("tight", "1", None, "1e-16"))
 RELTOL = {"offset": "1e-4", "lsb": "1e-4"}
 LSB = 0.26e-3            # the trim step at typical, input-referred (python -m kamsa.trim lsb, no mismatch)
 UNIT_NA = {"tt": 14.9, "ss": 13.9, "ff": 16.2, "sf": 14.9, "fs": 14.9}   # DAC unit, nA (benches/dac.sp)
@@ -180,9 +185,9 @@ class Setup:
 
     def run(self, name):
         """Run a deck; one that stops with "timestep too small" is run again with each of RETRIES in turn
-        (NAME_trtol.sp: trtol 1; NAME_step.sp: also steps of at most 4 ns; then NAME_tight.sp: the first
-        deck's steps at trtol 1 and chgtol 1e-16, about four times the time points). A stall of the last
-        is a BenchError too: no figure."""
+        (NAME_fine.sp: its own trtol with steps of at most 1 ns; NAME_trtol.sp: trtol 1; NAME_step.sp:
+        also steps of at most 4 ns; then NAME_tight.sp: the first deck's steps at trtol 1 and chgtol
+        1e-16, about four times the time points). A stall of the last is a BenchError too: no figure."""
         path, tried = self.folder / f"{name}.sp", name
         for suffix, xtrtol, step, chgtol in RETRIES:
             try:
@@ -679,7 +684,7 @@ def run_bench(setup, body, reltol=None):
     # (largest step, chgtol, the searches' trtol, the calibration's trtol): the first run calibrates at
     # CAL_XTRTOL; a retry runs both transients at its own trtol
     first = (MAX_STEP, None, own[0].split("=", 1)[1].strip(), CAL_XTRTOL)
-    retries = [(step or MAX_STEP, chgtol, trtol, trtol) for _, trtol, step, chgtol in RETRIES]
+    retries = [(step or MAX_STEP, chgtol, trtol or first[2], trtol or CAL_XTRTOL) for _, trtol, step, chgtol in RETRIES]
     attempts = [first] + [numbers for numbers in retries if numbers != first]
     for number, (max_step, chgtol, xtrtol, cal_xtrtol) in enumerate(attempts):
         name = setup.deck("trip.sp", chgtol=chgtol, reltol=reltol, xtrtol=xtrtol)
@@ -693,10 +698,11 @@ def run_bench(setup, body, reltol=None):
             session.close()
             if number + 1 == len(attempts):
                 raise
-            step, tol, trtol, _cal = attempts[number + 1]
+            step, tol, trtol, cal = attempts[number + 1]
             # said on the bench's output, so that the run's log shows which runs needed it
-            print(f"* {name}: timestep too small; run again whole with "
-                  f"{numerics(trtol, None if step == MAX_STEP else step, tol)} in both transients")
+            print(f"* {name}: timestep too small; run again whole with the calibration at trtol {cal} and the "
+                  f"searches at trtol {trtol}" + "".join(f", {words}" for words in
+                                                         (numerics(None, None if step == MAX_STEP else step, tol),) if words))
             continue
         except BaseException:
             session.close()

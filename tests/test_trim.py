@@ -77,24 +77,29 @@ class Fake(trim.Setup):
         return outcome
 
 
-def test_run_retries_a_stalled_deck_at_trtol_1_then_with_4_ns_steps_then_with_chgtol(tmp_path, capsys):
+def test_run_retries_a_stalled_deck_with_1_ns_steps_then_at_trtol_1_then_with_4_ns_steps_then_with_chgtol(tmp_path, capsys):
     (tmp_path / "trip2.sp").write_text(DECK)
     setup = Fake(tmp_path, [trim.Stalled("Timestep too small"), {"x": [1.0]}])
     assert setup.run("trip2") == {"x": [1.0]}
-    assert setup.ran == ["trip2", "trip2_trtol"]
+    assert setup.ran == ["trip2", "trip2_fine"]
+    fine = (tmp_path / "trip2_fine.sp").read_text()
+    assert fine == DECK.replace("tran 1n 1u\n", "tran 1n 1u 0 1n\n")     # its own trtol 5, 1 ns steps, nothing else
+    out = capsys.readouterr().out
+    assert "trip2_fine" in out and "steps of at most 1n" in out and "=" not in out   # no line that reads as a figure
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 2 + [{"x": [1.2]}])
+    assert setup.run("trip2") == {"x": [1.2]}
+    assert setup.ran == ["trip2", "trip2_fine", "trip2_trtol"]
     lowered = (tmp_path / "trip2_trtol.sp").read_text()
     assert lowered == DECK.replace("set xtrtol=5\n", "set xtrtol=1\n")   # nothing else changes
-    out = capsys.readouterr().out
-    assert "trip2_trtol" in out and "trtol 1" in out and "=" not in out   # no line that reads as a figure
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 2 + [{"x": [1.5]}])
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 3 + [{"x": [1.5]}])
     assert setup.run("trip2") == {"x": [1.5]}
-    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step"]
+    assert setup.ran == ["trip2", "trip2_fine", "trip2_trtol", "trip2_step"]
     stepped = (tmp_path / "trip2_step.sp").read_text()
     assert "tran 1n 1u 0 4n\n" in stepped and "chgtol" not in stepped and "set xtrtol=1\n" in stepped
     assert stepped.replace(" 0 4n", "").replace("xtrtol=1", "xtrtol=5") == DECK
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 3 + [{"x": [2.0]}])
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 4 + [{"x": [2.0]}])
     assert setup.run("trip2") == {"x": [2.0]}
-    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step", "trip2_tight"]
+    assert setup.ran == ["trip2", "trip2_fine", "trip2_trtol", "trip2_step", "trip2_tight"]
     tight = (tmp_path / "trip2_tight.sp").read_text()
     assert "chgtol=1e-16" in tight and "tran 1n 1u\n" in tight      # the first deck's steps, tightened
     assert "set xtrtol=1\n" in tight
@@ -119,10 +124,10 @@ def test_every_fsm_deck_sets_xtrtol_once():
 
 def test_run_fails_when_every_retry_stalls_or_the_error_is_another(tmp_path):
     (tmp_path / "trip2.sp").write_text(DECK)
-    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 4)
+    setup = Fake(tmp_path, [trim.Stalled("Timestep too small")] * 5)
     with pytest.raises(trim.BenchError):
         setup.run("trip2")
-    assert setup.ran == ["trip2", "trip2_trtol", "trip2_step", "trip2_tight"]
+    assert setup.ran == ["trip2", "trip2_fine", "trip2_trtol", "trip2_step", "trip2_tight"]
     other = Fake(tmp_path, [trim.BenchError("singular matrix")])
     with pytest.raises(trim.BenchError):
         other.run("trip2")
@@ -504,9 +509,9 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
     setup = trim.Setup(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.2, tmp_path / "s.spice")
     assert trim.run_bench(setup, body, reltol="1e-3") == 0
     # the first run calibrates at trtol 5 and reltol 1e-3 and searches at the deck's trtol 1 and the reltol
-    # given; the retries run both transients at trtol 1: first as they were, then with 4 ns steps
-    assert steps == [("trip1", "5n", ("5", "1e-3"), ("1", "1e-3")), ("trip2", "5n", ("1", "1e-3"), ("1", "1e-3")),
-                     ("trip3", "4n", ("1", "1e-3"), ("1", "1e-3"))]
+    # given; the first retry keeps those with steps of at most 1 ns, the second runs both at trtol 1
+    assert steps == [("trip1", "5n", ("5", "1e-3"), ("1", "1e-3")), ("trip2", "1n", ("5", "1e-3"), ("1", "1e-3")),
+                     ("trip3", "5n", ("1", "1e-3"), ("1", "1e-3"))]
     first, second, third = ((tmp_path / f"trip{n}.sp").read_text() for n in (1, 2, 3))
     for text in (first, second, third):
         assert "chgtol" not in text.split(".option", 1)[1].split("\n", 1)[0]
@@ -516,8 +521,8 @@ def test_run_bench_runs_a_stalled_bench_again_with_each_numerics_in_turn(tmp_pat
         assert option.count("reltol") == 1 and "reltol=1e-3" in option
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == "x = 1" and sum("timestep too small" in line for line in out) == 2
-    assert out[0].endswith("trtol 1 in both transients")
-    assert "trtol 1 and steps of at most 4n in both transients" in out[1]
+    assert out[0].endswith("the calibration at trtol 5 and the searches at trtol 1, steps of at most 1n")
+    assert out[1].endswith("the calibration at trtol 1 and the searches at trtol 1")
     assert all(line.startswith("*") for line in out[:-1])     # the notes read as no figure
 
 

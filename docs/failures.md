@@ -437,3 +437,12 @@ the rejection row asks for, with no lead to guess. The repeat of CM 0 stays, now
 moves, and an unsettled repeat or a supply off its value prints no psrr figure (the row fails for want of
 it) instead of failing the run's other figures.
 
+
+**Five of 30 ripple runs stalled at trtol 5 with steps of at most 5 ns.** In the same whole `.ci/run`
+(commit "Trim DAC steering without NOR gates ..."), 5 of the 30 ripple runs, 1 of the 14 shift runs and 1
+of the 17 offset runs (in its calibration at trtol 5) stopped with "timestep too small" and passed when
+run again at trtol 1; the ripple runs stalled at 0.63, 0.88, 1.36, 4.11 and 10.31 us. The five reruns
+took 23.3 of the ripple bench's 90.0 core-minutes. Three of those decks (fast 1.11 V sample 1, slow 1.29
+V sample 5, tt 1.11 V sample 4) run again with ngspice alone at trtol 5 with steps of at most 1 ns all
+passed, in 165 to 179 s of CPU each. Fix: the first retry keeps the run's own trtol with steps of at most
+1 ns; trtol 1 comes second (kamsa/trim.py, RETRIES; tests/test_trim.py).
