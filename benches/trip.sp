@@ -3,13 +3,13 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 * mode) for each corner and mismatch sample: the mismatch drawn at the start holds through the whole
 * run. The calibration is the first transient: VDD ramps from 0 to {vdd} in 1 us; RST_N is released at
 * VDD's 90 % crossing; the bitlines sit at 0.15 V while the FSM calibrates (the switches short the inputs
-* to VCAL anyway); kamsa/trim.py stops it at DONE's rise and reads the code. The searches are a second
-* transient of the same process, from its operating point: VSUP's ramp made flat at {vdd}, the code held
-* (VHOLD). Strobe by strobe, it pauses 2 ns after each rising STROBE edge, reads the decision that DOUT
-* held 1 ns before that edge, and sets the bitlines for the read at the next edge (trip-point searches,
+* to VCAL anyway); kamsa/trim.py stops it at DONE's rise and reads the code. Each search then runs in a
+* transient of its own in the same process, from its operating point: VSUP's ramp made flat at {vdd} (or
+* 60 mV away, for the supply rejection), the code held (VHOLD), the bitlines at the search's first input.
+* Strobe by strobe, it pauses 2 ns after each rising STROBE edge, reads the decision that DOUT held 1 ns
+* before that edge, and sets the bitlines for the read at the next edge (trip-point searches,
 * kamsa/trim.py): each value holds from 2 ns after an edge to the next edge (48 ns), as in the path's
-* reads. For the supply rejection, a third transient starts from its operating point with VSUP's PWL
-* made flat at a supply 60 mV away. The other sources that it alters are DC sources:
+* reads. The other sources that it alters are DC sources:
 *   VBLS, VBLRS   the bitline sources (through the bench's 10 kOhm and 100 fF, benches/inc/sources.spice)
 *   VHOLD         1 V: the trim pins CAL, TS, TH and TM4..TM0 follow VH* (0 or the supply) in place of
 *                 the FSM's outputs, so that a code is held (the calibrated one, or 0 for the raw
@@ -18,7 +18,7 @@ KAMSA trip: the FSM's calibration, then trip-point searches at a held code, in o
 *   IPLANT        a planted offset: a DC current out of the folding node FP (sign: a plant that trim
 *                 code n undoes is n x the DAC's unit current; see kamsa/trim.py)
 * DOUT drives the FSM's input buffer, its load in the product. The waveforms of the searches' transients
-* go to trip.txt and trip_psrr.txt.
+* go to trip_1.txt, trip_2.txt, ...
 
 .include $ROOT/circuits/kamsa_col.spice
 * reltol 1e-4 (the searches' transient): the searches resolve 2 to 5 uV at the input; at 1e-3 (same

@@ -5,11 +5,12 @@ process (pipe mode) on benches/trip.sp, so that calibration and every trip point
 mismatch sample (ngspice keeps a run's draws; nothing is shared through the netlist's order). A run
 1. calibrates the column with the FSM from VDD = 0, in a transient of its own that stops at DONE's rise,
    and reads the code;
-2. then starts a second transient, the searches', from its operating point with VDD at its DC value and
-   that code held on the pins (the FSM's clock stopped), and drives one read a strobe: it pauses 2 ns
-   after each rising STROBE edge, reads the decision that DOUT held 1 ns before that edge, and sets the
-   bitlines for the read at the next edge with `alter` (each input holds for 48 ns before its edge, as
-   the path's reads);
+2. then, for each search's common mode (and supply, and held code), starts a transient of its own from
+   its operating point with VDD at its DC value, the code held on the pins (the FSM's clock stopped) and
+   the bitlines at the search's first input, so that the search begins in the column's settled state
+   (Searcher.begin says why), and drives one read a strobe: it pauses 2 ns after each rising STROBE
+   edge, reads the decision that DOUT held 1 ns before that edge, and sets the bitlines for the read at
+   the next edge with `alter` (each input holds for 48 ns before its edge, as the path's reads);
 3. finds each trip point by bisection (Searcher.side), from below and from above: each trial read
    follows a context read on its side (below the bracket, decided 0, for the trip point approached from
    below; above it, decided 1, from above), so that the decision before the trial is known and the input
@@ -17,18 +18,18 @@ mismatch sample (ngspice keeps a run's draws; nothing is shared through the netl
    a decision of either side meets its own trip point); the band of decision memory is the two trip
    points' distance (hysteresis, or a band of alternating decisions). About 40 reads a trip point at
    5 uV, against some 60 strobes of a 50 uV ramp;
-4. writes the waveforms of each searches' transient (trip.txt, and trip_psrr.txt for psrr's) and reads
-   every decision again from them with kamsa.offset; a decision that differs from the one the search
-   used fails the run.
+4. writes the waveforms of each searches' transient (trip_1.txt, trip_2.txt, ...) and reads every
+   decision again from them with kamsa.offset; a decision that differs from the one the search used
+   fails the run.
 
     offset   trip points at common modes 0, 0.175 and 0.35 V at the calibrated code (5 uV), from below
              and from above, and the raw offset: code 0 held, 0.15 V (20 uV, approached from below
              only: a reported figure). Then the supply rejection (the locked row psrr): the calibrated
-             code held again, a third transient starts from its operating point at a DC supply 60 mV
-             from the corner's, inside 1.08 .. 1.32 V (up, or down from above 1.26 V), and each common
-             mode's trip point is searched again from below around its earlier value (5 uV); CM 0 is
-             searched once more at the end and must agree with its first search within 2 steps (the
-             offset is settled), and the supply's mean over these searches must lie within 1 mV of its
+             code held again, at a DC supply 60 mV from the corner's, inside 1.08 .. 1.32 V (up, or
+             down from above 1.26 V), each common mode's trip point is searched again from below around
+             its earlier value (5 uV), each in a transient of its own; CM 0 is searched once more at
+             once and must agree with its first search within 2 steps (the state that the searches
+             begin in is settled), and the supply's mean over the searches must lie within 1 mV of its
              set value (R11), or no psrr figure is printed (and the row fails for want of it).
              Prints vos_cal_mv (the worst |offset| of the three common modes and two directions),
              vos_cm0_mv, vos_cm175_mv, vos_cm350_mv, trip_cmN_below_uv and trip_cmN_above_uv, band_uv
@@ -79,8 +80,8 @@ CAL_END = 6.5e-6         # calibration must have ended by then (95 strobes from 
 LEAD = 4                 # strobes at a search's first value before it counts (a common mode or code change)
 # The calibration runs as a transient of its own, up to DONE's rise, at these numerics on a run's first
 # attempt (those of the ripple and shift decks, whose reads are right at mV of margin); the searches then
-# run as a second transient in the same process (the same mismatch sample) from the operating point with
-# VDD at its DC value and the code held, at the trip deck's own trtol 1 and the bench's reltol.
+# run in transients of their own in the same process (the same mismatch sample), each from its operating
+# point with VDD at its DC value and the code held, at the trip deck's own trtol 1 and the bench's reltol.
 CAL_XTRTOL, CAL_RELTOL = "5", "1e-3"
 MAX_STEP = "5n"          # the largest time step: at 1 ns (tt, sample 1) the same figures, 8 % slower
 # A stalled run ("timestep too small") is run again whole with each of these in turn: (name of the deck's
@@ -420,7 +421,7 @@ class Searcher:
         self.session, self.vdd, self.max_step = session, vdd, max_step
         self.calibration, self.searches = calibration, searches        # (trtol, reltol) of each transient
         self.reads, self.pending, self.edge = [], None, None
-        self.supply, self.margins, self.waves = vdd, {}, "trip.txt"
+        self.supply, self.margins, self.waves, self.transients = vdd, {}, None, 0
         session.send("save vdd strobe dout bl_s blr_s done sat cal ts th tm4 tm3 tm2 tm1 tm0 xcol.xpa.s xcol.fp xcol.fn",
                      f"alter iplant dc = {plant_amps:.6g}")
 
@@ -447,24 +448,33 @@ class Searcher:
         if found["done_flag"] != 1:
             raise BenchError(f"calibration did not finish by {CAL_END * 1e6:g} us (DONE never rose)")
         code = int(round(found["code"]))
-        self.start(code)
-        return code, int(found["sat_flag"]), found["tnow"] * 1e6
-
-    def start(self, code):
-        """The searches' transient: from its operating point, with VDD at its DC value (the ramp's PWL made
-        flat), the code held on the pins and the FSM's clock stopped, at the searches' trtol and reltol;
-        it runs to the pause after its first STROBE edge (edge 0). The mismatch sample is the calibration's:
-        the same process keeps its draws."""
+        # the code on the pins from here on (the FSM's clock stopped), and the searches' numerics for the
+        # transients that begin() starts
         trtol, reltol = self.searches
         self.hold_code(code)
-        # `op` first: it moves the circuit's time back to 0, so that the next `stop when time > ...` is no
-        # breakpoint "in the past" of the paused calibration
-        self.session.send(f"alter @vsup[pwl] = [ 0 {self.vdd:.6g} 1 {self.vdd:.6g} ]", f"set xtrtol={trtol}",
-                          f"option reltol={reltol}", "delete all", "op")
-        self.first_pause()
+        self.session.send(f"set xtrtol={trtol}", f"option reltol={reltol}", "delete all")
+        return code, int(found["sat_flag"]), found["tnow"] * 1e6
 
-    def first_pause(self):
-        """Run a new transient from its operating point to the pause after its first STROBE edge (edge 0)."""
+    def begin(self, common, value):
+        """A new transient of the searches, from its operating point with the bitlines already at the
+        common mode `common` and the difference `value` (the first read's), VDD at self.supply as a DC value
+        (the ramp's PWL made flat) and the code as held; it runs to the pause after its first STROBE edge
+        (edge 0). The reads of the transient before it are checked against its waveforms first.
+
+        Each common mode and each supply gets its own transient so that its searches start from the
+        column's settled state: after a change of the input common mode within a transient, the offset
+        of fast sample 3 moved by about 35 uV over the next microsecond or two, and after a 60 mV step of
+        the supply by about 150 uV (docs/failures.md); a lead of strobes that long would cost more than
+        the searches. The mismatch sample is the calibration's: the same process keeps its draws."""
+        if self.edge is not None:
+            self.write_and_check(self.waves)
+        self.transients += 1
+        self.reads, self.pending, self.waves = [], None, f"trip_{self.transients}.txt"
+        low, high = common + max(-value, 0.0), common + max(value, 0.0)
+        # `op` first: it also moves the circuit's time back to 0, so that the next `stop when time > ...`
+        # is no breakpoint "in the past" of the paused transient before it
+        self.session.send(f"alter vbls dc = {high:.9g}", f"alter vblrs dc = {low:.9g}",
+                          f"alter @vsup[pwl] = [ 0 {self.supply:.6g} 1 {self.supply:.6g} ]", "delete all", "op")
         pause = self.edge_time(0) + PAUSE
         found = self.session.figures(f"stop when time > {pause:.9g}", f"tran 1n 1m 0 {self.max_step}",
                                      "delete all", "let tnow = time[length(time) - 1]", "print tnow")
@@ -529,6 +539,7 @@ class Searcher:
         # context read stays outside a band of decision memory of that width as the bracket closes on the
         # trip point (at 0, tt sample 1 read a third of its reads again for contexts inside its 12.5 uV band)
         out = CONTEXT_OUT * resolution
+        confirmed = False                # the near end read again once the bracket has closed
         trial = None                     # (read before the context, context read, trial read, value, kind)
         for _ in range(400):
             before_context = self.pending
@@ -543,13 +554,13 @@ class Searcher:
                     # the context read lies on the wrong side of the trip point in its own context
                     at = ctx.value
                     lo, hi = (at, at + 2 * span) if above else (at - 2 * span, at)
-                    far_ok, near_ok, out = True, False, CONTEXT_OUT * resolution
+                    far_ok, near_ok, out, confirmed = True, False, CONTEXT_OUT * resolution, False
                 elif read.one == want and kind == "far":        # the far end lies on the near side
                     lo, hi = (lo - 2 * span, lo) if above else (hi, hi + 2 * span)
-                    near_ok, far_ok = True, False
+                    near_ok, far_ok, confirmed = True, False, False
                 elif read.one != want and kind == "near":       # the near end lies on the far side
                     lo, hi = (hi, hi + 2 * span) if above else (lo - 2 * span, lo)
-                    far_ok, near_ok = True, False
+                    far_ok, near_ok, confirmed = True, False, False
                 elif kind == "far":
                     far_ok = True
                 elif kind == "near":
@@ -560,7 +571,18 @@ class Searcher:
                     lo = tried
                 self.check_reach(lo, hi)
             if far_ok and near_ok and hi - lo <= resolution * (1 + 1e-6):
-                return lo, hi
+                if confirmed:
+                    return lo, hi
+                # The near end once more, after a context read CONTEXT_OUT steps beyond it. Its first
+                # decision may have followed a context read placed (one strobe ahead) by a wider bracket,
+                # hundreds of uV away, and the column does not wholly settle a step that large in the 48 ns
+                # before the strobe: fast sample 3's first search read 162.5 uV, after steps of up to 500
+                # uV, where later searches with steps of tens of uV read about 128 uV (docs/failures.md).
+                # The read counts once its context read lies at most 2 x CONTEXT_OUT steps from it; a
+                # context read placed by a wider `out` (grown at a read of memory) gets a second round.
+                out = CONTEXT_OUT * resolution
+                near = hi if above else lo
+                near_ok, confirmed = False, abs(near - context.value) <= 2 * out * (1 + 1e-6)
             if not far_ok:
                 kind, tried = "far", (lo if above else hi)
             elif not near_ok:
@@ -610,16 +632,9 @@ class Searcher:
         pins = [("vhcal", 0), ("vhts", levels["c_s"]), ("vhth", 0)] + [(f"vhtm{bit}", levels[f"c_m{bit}"]) for bit in range(4, -1, -1)]
         self.session.send("alter vhold dc = 1", *(f"alter {name} dc = {level * self.vdd:.6g}" for name, level in pins))
 
-    def restart(self, supply):
-        """Check the present transient's reads against its waveforms (trip.txt), then start a new transient
-        of the searches from its operating point at another DC supply, the code held as it is: the state
-        that the column settles to at that supply (after a step of the supply within a transient, the
-        offset of fast sample 3 was still moving microseconds later: docs/failures.md)."""
-        self.write_and_check(self.waves)
-        self.reads, self.pending, self.waves = [], None, "trip_psrr.txt"
-        self.session.send(f"alter @vsup[pwl] = [ 0 {supply:.6g} 1 {supply:.6g} ]", "delete all", "op")
-        self.supply = supply
-        self.first_pause()
+    def set_supply(self, value):
+        """The DC supply of the transients that begin() starts from here on."""
+        self.supply = value
 
     def mean_supply(self, first_edge, last_edge):
         """The mean of v(vdd) from the first read's edge to the last one's."""
@@ -646,7 +661,8 @@ class Searcher:
 
     def finish(self):
         """Write the last transient's waveforms, read every decision again from them, and end the run."""
-        self.write_and_check(self.waves)
+        if self.edge is not None:
+            self.write_and_check(self.waves)
         code = self.session.close()
         if code != 0:
             raise BenchError(f"ngspice on {self.session.name}.sp exited with code {code}")
@@ -724,7 +740,9 @@ def offset_lines(searcher, setup):
         tag = int(round(common * 1000))
         try:
             # the first common mode from 0 +- 0.32 mV; the next ones around the last trip point (their
-            # difference is the offset's shift with the common mode, budgeted at 0.4 mV at most)
+            # difference is the offset's shift with the common mode, budgeted at 0.4 mV at most); each in
+            # a transient of its own from the settled state at that common mode
+            searcher.begin(common, guess - width)
             found = searcher.locate(common, guess, width, OFFSET_STEP)
             guess, width = found.trip, NEXT_WIDTH
             # the worse of the two directions of approach counts (the locked row's text)
@@ -750,6 +768,7 @@ def offset_lines(searcher, setup):
                   f"fp_cm0_mv = {fp * 1e3:.4g}", f"fn_cm0_mv = {fn * 1e3:.4g}"]
     # the raw offset: code 0 held; its trip point lies about code x LSB from the calibrated one
     searcher.hold_code(0)
+    searcher.begin(0.15, code * LSB - RAW_WIDTH)
     try:
         raw = abs(searcher.locate(0.15, code * LSB, RAW_WIDTH, RAW_STEP, both=False).offset) * 1e3
     except Beyond as error:
@@ -786,13 +805,14 @@ def psrr_figure(offset_low, offset_high, supply_step, resolution=RESOLUTION):
 
 
 def psrr_lines(searcher, setup, code, before):
-    """Rejection from the DC supply to the offset, in the offset bench's own run: at the calibrated code,
-    a new transient starts from its operating point at a supply SUPPLY_STEP from the corner's (inside the
-    range; Searcher.restart), and each common mode's trip point, approached from below, is searched again
-    around its value at the corner's supply (`before`, V), moved by the change that the last common mode
-    showed; the first common mode is searched once more at the end, from its own
-    5 uV bracket (two trial reads when it has not moved; a moved trip point moves the bracket outward and
-    is found again), and its two results must agree within SETTLE_STEPS steps (the offset is settled). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
+    """Rejection from the DC supply to the offset, in the offset bench's own run: at the calibrated code and
+    a supply SUPPLY_STEP from the corner's (inside the range), each common mode's trip point, approached
+    from below, is searched again around its value at the corner's supply (`before`, V), moved by the
+    change that the last common mode showed, each in a transient of its own from its operating point
+    (Searcher.begin); the first common mode is searched once more at once, from its own 5 uV bracket (two
+    trial reads when it has not moved; a moved trip point moves the bracket outward and is found again),
+    and its two results must agree within SETTLE_STEPS steps (the state that the search began in had
+    settled). Prints psrr_cmN_db and dvos_cmN_mv at each common mode, psrr_db (the
     worst), vdd_step_v (the supply's mean over the searches, which must lie within 1 mV of its set
     value) and psrr_settle_uv; a supply off its value or an unsettled repeat prints no psrr figure at all
     (the row fails for want of it), with a line that says why."""
@@ -800,23 +820,29 @@ def psrr_lines(searcher, setup, code, before):
         return ["* no psrr: a trip point at the corner's supply was not found, so there is no change to take"]
     level = stepped(setup.vdd)
     searcher.hold_code(code)
-    searcher.restart(level)
-    first = searcher.edge + 1
-    after, lines, worst, moved = {}, [], None, 0.0
+    searcher.set_supply(level)
+    after, lines, worst, moved, means = {}, [], None, 0.0, []
     try:
         for common in COMMONS:
-            # around its trip point before the step, moved as much as the last common mode's moved
-            found = searcher.locate(common, before[common] + moved, PSRR_WIDTH, OFFSET_STEP, both=False)
+            # around its trip point before the step, moved as much as the last common mode's moved, in a
+            # transient of its own from the settled state at the stepped supply
+            guess = before[common] + moved
+            searcher.begin(common, guess - PSRR_WIDTH)
+            first = searcher.edge + 1
+            found = searcher.locate(common, guess, PSRR_WIDTH, OFFSET_STEP, both=False)
             after[common] = found.below
             moved = after[common] - before[common]
-        # the first common mode once more, starting from its own bracket: 2 trial reads when nothing moved
-        again = searcher.locate(COMMONS[0], after[COMMONS[0]], OFFSET_STEP / 2, OFFSET_STEP, both=False).below
-        settle = abs(again - after[COMMONS[0]])
+            if common == COMMONS[0]:
+                # the same common mode once more, from its own bracket (2 trial reads when nothing moved):
+                # the state that the first search began in had settled
+                again = searcher.locate(common, after[common], OFFSET_STEP / 2, OFFSET_STEP, both=False).below
+                settle = abs(again - after[common])
+            means.append(searcher.mean_supply(first, searcher.edge))
     except Beyond as error:
         return [f"* no trip point after the supply step ({error}): no psrr figure"]
     # a supply off its set value, or an offset still moving, leaves no psrr figure (the row then fails for
     # want of one) and says why; the offset bench's other figures stand
-    mean = searcher.mean_supply(first, searcher.edge)
+    mean = max(means, key=lambda value: abs(value - level))
     lines.append(f"vdd_step_v = {mean:.6g}")
     lines.append(f"psrr_settle_uv = {round(settle * 1e6, 3):.4g}")
     try:
@@ -846,6 +872,7 @@ def lsb_lines(searcher, setup):
     trips = {}
     for code in (-1, 0, 1):
         searcher.hold_code(code)
+        searcher.begin(0.15, -code * LSB - OFFSET_WIDTH)
         trips[code] = searcher.locate(0.15, -code * LSB, OFFSET_WIDTH, OFFSET_STEP).trip
     neg, pos = trips[-1] - trips[0], trips[0] - trips[1]
     return [f"trip_m1_mv = {trips[-1] * 1e3:.5g}", f"trip_0_mv = {trips[0] * 1e3:.5g}", f"trip_p1_mv = {trips[1] * 1e3:.5g}",

@@ -155,7 +155,7 @@ class FakeSearcher:
     def __init__(self, code, answers):
         self.code, self.answers, self.located, self.held = code, list(answers), [], []
         self.edge, self.supply = 100, None
-        self.means, self.margins, self.holds, self.restarts = [], {}, [], []
+        self.means, self.margins, self.holds, self.begins = [], {}, [], []
 
     def calibrate(self):
         return self.code, 0, 4.2
@@ -174,9 +174,12 @@ class FakeSearcher:
         self.edge += count
         self.holds.append((common, value, count))
 
-    def restart(self, value):
-        self.supply, self.edge = value, 0
-        self.restarts.append(value)
+    def set_supply(self, value):
+        self.supply = value
+
+    def begin(self, common, value):
+        self.edge = 0
+        self.begins.append((common, value, self.supply))
 
     def mean_supply(self, first, last):
         return self.means.pop(0) if self.means else self.supply
@@ -197,12 +200,12 @@ def below(trip_uv):
 
 def answers(trips, bands=(0, 0, 0), after=None):
     """The searches of one offset run in order: both directions at CM 0, 0.175, 0.35 V, the raw offset,
-    then psrr's from below at the three and CM 0 again (after: those four trip points, uV; by default
-    the ones before, moved 60 uV)."""
+    then psrr's from below at CM 0 and at once again, then at 0.175 and 0.35 V (after: the trip points at
+    the three and CM 0's repeat, uV; by default the ones before, moved 60 uV)."""
     founds = [found(trip, band) for trip, band in zip(trips, bands)]
     lows = [f.below * 1e6 for f in founds]
     after = after if after is not None else [low + 60 for low in lows] + [lows[0] + 60]
-    return founds + [below(-1000)] + [below(value) for value in after]
+    return founds + [below(-1000)] + [below(value) for value in (after[0], after[3], after[1], after[2])]
 
 
 @pytest.mark.parametrize("order", [(100, -250, 40), (-250, 40, 100), (40, 100, -250)])
@@ -269,6 +272,7 @@ def test_psrr_is_the_worst_common_mode_after_a_60_mv_step(vdd, level, moves):
     before = [95, -265, 30]
     after = [b + m for b, m in zip(before, moves)]
     searcher = FakeSearcher(1, answers((100, -250, 40), (10, 30, 20), after + [after[0]]))
+    searcher.supply = vdd                                     # as the Searcher starts
     out = printed(trim.offset_lines(searcher, setup))
     by_move = {60: "60", 6: "80", 120: "53.98"}
     assert [out[f"psrr_cm{cm}_db"] for cm in (0, 175, 350)] == [by_move[m] for m in moves]
@@ -278,13 +282,19 @@ def test_psrr_is_the_worst_common_mode_after_a_60_mv_step(vdd, level, moves):
     assert out["vdd_step_v"] == f"{level:g}" and searcher.supply == level
     assert out["psrr_settle_uv"] == "0"
     # each search after the step starts at its own trip point before it, from below, moved as much as the
-    # last common mode's moved; CM 0 once more from its own result
-    assert searcher.located[4:] == [(0.0, pytest.approx(95e-6)), (0.175, pytest.approx((-265 + moves[0]) * 1e-6)),
-                                    (0.35, pytest.approx((30 + moves[1]) * 1e-6)), (0.0, pytest.approx(after[0] * 1e-6))]
+    # last common mode's moved; CM 0 once more from its own result, at once
+    assert searcher.located[4:] == [(0.0, pytest.approx(95e-6)), (0.0, pytest.approx(after[0] * 1e-6)),
+                                    (0.175, pytest.approx((-265 + moves[0]) * 1e-6)),
+                                    (0.35, pytest.approx((30 + moves[1]) * 1e-6))]
     # before the step: CM 0 from 0, the next ones from the last one's trip point (the mean of the two sides)
     assert searcher.located[:3] == [(0.0, 0.0), (0.175, pytest.approx(100e-6)), (0.35, pytest.approx(-250e-6))]
     assert searcher.held == [0, 1]                             # code 0 for the raw offset, then the code again
-    assert searcher.restarts == [level]                       # one new transient, at the stepped supply
+    # a transient of its own for each search: three at the corner's supply, the raw offset's, then three
+    # at the stepped supply, each starting at its search's first value
+    assert [(cm, supply) for cm, _, supply in searcher.begins] == [(0.0, vdd), (0.175, vdd), (0.35, vdd), (0.15, vdd),
+                                                                  (0.0, level), (0.175, level), (0.35, level)]
+    assert searcher.begins[4][1] == pytest.approx(95e-6 - trim.PSRR_WIDTH)
+    assert searcher.begins[0][1] == pytest.approx(-trim.OFFSET_WIDTH)
 
 
 def test_psrr_below_the_resolution_prints_the_bound():
@@ -413,19 +423,52 @@ def test_bisection_finds_each_sides_trip_point(after_zero, after_one):
 
 def test_context_reads_start_outside_a_band_of_memory(monkeypatch):
     # tt sample 1's memory: -97.5 uV after a 0, -110 uV after a 1. Context reads CONTEXT_OUT steps beyond
-    # the bracket decide as wanted from the start: 36 reads for both sides from +-0.32 mV, 32 from +-80 uV
-    # around a guess; context reads at the bracket's end would read 8 more again inside the band
+    # the bracket decide as wanted from the start: 40 reads for both sides from +-0.32 mV (each side's
+    # near end read a second time at the end), 36 from +-80 uV around a guess; context reads at the
+    # bracket's end would read 8 more again inside the band
     path = Comparator(-97.5e-6, -110e-6)
     found = path.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
     assert (found.below, found.above) == (pytest.approx(-97.5e-6, abs=2.6e-6), pytest.approx(-110e-6, abs=2.6e-6))
-    assert len(path.reads) <= 36
+    assert len(path.reads) <= 40
     near = Comparator(-97.5e-6, -110e-6)
     near.locate(0.0, -100e-6, trim.NEXT_WIDTH, trim.OFFSET_STEP)
-    assert len(near.reads) <= 32
+    assert len(near.reads) <= 36
     monkeypatch.setattr(trim, "CONTEXT_OUT", 0)
     closing = Comparator(-97.5e-6, -110e-6)
     closing.locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
-    assert len(closing.reads) >= 44
+    assert len(closing.reads) >= 48
+
+
+class Unsettled(Comparator):
+    """A model path whose input has not wholly settled at the strobe: it decides on the input less a
+    share of the step from the read before, with one threshold and no other memory."""
+
+    def __init__(self, threshold, share):
+        super().__init__(threshold, threshold)
+        self.share, self.last_value = share, None
+
+    def step(self, common, value, tag=None):
+        done, self.pending = self.pending, trim.Read(self.edge + 1, common, value, tag)
+        self.reads.append(self.pending)
+        self.edge += 1
+        if done is not None:
+            seen = done.value if self.last_value is None else done.value - self.share * (done.value - self.last_value)
+            done.one = seen > self.after_zero
+            self.last_value = done.value
+        return done
+
+
+@pytest.mark.parametrize("threshold", [128e-6, -128e-6, 3e-6, 301e-6])
+def test_each_sides_near_end_read_again_after_a_small_step(threshold):
+    # 8 % of each input step unsettled at the strobe: early trials follow context reads placed by a wider
+    # bracket, hundreds of uV away, and read wrong by tens of uV (at 128 uV the read at 160 uV after a
+    # context read at -340 uV decides 0, as fast sample 3's did). The near end read a second time, at most
+    # 2 x 20 uV from its context read, brings both trip points within half a step and 40 uV x 8 % of the
+    # threshold
+    found = Unsettled(threshold, 0.08).locate(0.0, 0.0, trim.OFFSET_WIDTH, trim.OFFSET_STEP)
+    bias = 0.08 * 2 * trim.CONTEXT_OUT * trim.OFFSET_STEP
+    assert found.below == pytest.approx(threshold, abs=trim.OFFSET_STEP / 2 + bias + 1e-9)
+    assert found.above == pytest.approx(threshold, abs=trim.OFFSET_STEP / 2 + bias + 1e-9)
 
 
 def test_bisection_moves_out_to_a_far_trip_point_and_gives_up_beyond_reach():

@@ -446,3 +446,23 @@ took 23.3 of the ripple bench's 90.0 core-minutes. Three of those decks (fast 1.
 V sample 5, tt 1.11 V sample 4) run again with ngspice alone at trtol 5 with steps of at most 1 ns all
 passed, in 165 to 179 s of CPU each. Fix: the first retry keeps the run's own trtol with steps of at most
 1 ns; trtol 1 comes second (kamsa/trim.py, RETRIES; tests/test_trim.py).
+
+**A search's first trials read a step of input that had not settled: the band of fast samples 3 and 4 at
+CM 0 V.** In the whole `.ci/run` of commit "Stalled runs retried first ...", fast sample 4 read a band of
+42.5 uV and fast sample 3 37.5 uV, both at CM 0 V and both from below at 162.5 uV. On fast sample 3's run
+folder (an experiment's driver, not a bench; the searches' transient from its operating point at CM 0 V):
+the first search read 162.5 uV from below and 125 uV from above, and every later search from below, with
+a bracket of +-80 uV, 122.5 to 132.5 uV (the spread of 7.5 uV repeats with the bracket's grid); the
+column's nodes held at -1 mV, then +1 mV, then -1 mV for 40 strobes each were within 10 uV of their
+final values (0.8 uV at the input) 0.5 us after the transient's start and 4 strobes after each change,
+so no node drifts for microseconds. The first search's trial at 160 uV had followed a context read at
+-340 uV (the context read is placed one strobe ahead, by the bracket of before), a step of 500 uV, and
+decided 0: about 8 % of a step that large is still unsettled at the strobe 48 ns later (the extracted
+preamplifier's f-3dB is 12.7 MHz at fast, preamp_bandwidth), and the bisection never read that end
+again. So the band read at CM 0 V was the search's large first steps, not decision memory. Fix: when a
+side's bracket has closed, its near end is read a second time after a context read at most 40 uV away
+(kamsa/trim.py, Searcher.side; tests/test_trim.py, a model path with 8 % of each step unsettled). The
+same folder then read 127.5 uV from below and 130 uV from above (a band of 2.5 uV), and 125 and 122.5 uV
+in the next searches. Cost: two strobes a side, four when the context read lay farther. Not fixed: the
+column's settling of a large step in 48 ns at fast; it enters a read of +-3 mV as about 8 % of a 6 mV
+step only when the sign changes (the path's reads are all right, at 599 mV of margin at tt).
