@@ -457,12 +457,13 @@ column's nodes held at -1 mV, then +1 mV, then -1 mV for 40 strobes each were wi
 final values (0.8 uV at the input) 0.5 us after the transient's start and 4 strobes after each change,
 so no node drifts for microseconds. The first search's trial at 160 uV had followed a context read at
 -340 uV (the context read is placed one strobe ahead, by the bracket of before), a step of 500 uV, and
-decided 0: about 8 % of a step that large is still unsettled at the strobe 48 ns later (the extracted
-preamplifier's f-3dB is 12.7 MHz at fast, preamp_bandwidth), and the bisection never read that end
-again. So the band read at CM 0 V was the search's large first steps, not decision memory. Fix: when a
+decided 0 with the trip point near 128 uV: at least 32 uV, 6 % of the step, was still unsettled at the
+strobe 48 ns later (the extracted preamplifier's f-3dB is 12.7 MHz at fast, preamp_bandwidth), and the
+bisection never read that end again. So the band read at CM 0 V was the search's large first steps, not decision memory. Fix: when a
 side's bracket has closed, its near end is read a second time after a context read at most 40 uV away
 (kamsa/trim.py, Searcher.side; tests/test_trim.py, a model path with 8 % of each step unsettled). The
 same folder then read 127.5 uV from below and 130 uV from above (a band of 2.5 uV), and 125 and 122.5 uV
 in the next searches. Cost: two strobes a side, four when the context read lay farther. Not fixed: the
-column's settling of a large step in 48 ns at fast; it enters a read of +-3 mV as about 8 % of a 6 mV
-step only when the sign changes (the path's reads are all right, at 599 mV of margin at tt).
+column's settling of a large step in 48 ns at fast. At 6 % it would take about 0.36 mV from a read of 3
+mV that follows a read of the other sign (a 6 mV step); that was not measured directly, and the path,
+ripple and shift benches read every such read right.
