@@ -59,7 +59,7 @@ closes it. Figures marked "CI run" are from the whole `.ci/run` named in the REA
 | ID | finding | test or run | status |
 |---|---|---|---|
 | R14 | kamsa/reads.py judged DOUT at one instant, 20 ns after its edge: a DOUT wrong from 30 to 45 ns after every edge gave no error | kamsa/reads.py judges every read over its whole hold, from 3 ns after its edge (the decision-time limit) to 1 ns before the next edge (the last read: to 49 ns after its edge; a waveform that ends sooner fails); any sample, or the interpolated value at either end of the hold, on the wrong side of VDD/2 is an error. A read both wrong and late counts once in fails (kamsa/path_post.py). tests/test_reads.py: DOUT wrong from 30 to 45 ns after every edge (10 errors of 10 reads); a drop from 320, 321 and 340 ns (one error each, at the right read); a 0.2 ns glitch inside a hold (an error) and before edge + 3 ns on a read that toggled in time (none); the last read's hold, and a waveform cut 1 ns short of it; 13 of the new tests fail on the earlier checker. | Closed by the tests. On transistors: `signoff sim signoff/kamsa.toml path --corner tt` (extracted preamplifier, bias block and latch; the DAC of this work's grouped units): 67 reads, 0 errors, 0 late, t_decide 0.992 ns; least margin over every hold 599 mV past VDD/2 (a one-off script, not in the repository). |
-| R15 | psrr was searched at CM 0.15 V only, in a bench of its own | The locked row psrr names offset.psrr_db (the lock copied into signoff/). In the offset bench's own run of each sample (kamsa/trim.py, psrr_lines), after its searches and the raw offset, the calibrated code is held again, the supply steps by 60 mV inside 1.08 to 1.32 V (up from 1.2 and 1.08 V, down from 1.32 V) and the trip point at CM 0, 0.175 and 0.35 V is searched again from below (5 uV); psrr_db is the worst of the three, and a change below the 5 uV resolution prints its bound, 81.6 dB (DR7). Settling: after the three, CM 0 is searched once more from its own bracket, and unless the two agree within 2 steps (psrr_settle_uv) and the supply's mean over those searches lies within 1 mV of its set value (R11), no psrr figure is printed, so the row fails, with a line that says why. The psrr bench and its 15 runs are gone. tests/test_trim.py: the worst of three common modes in every order, the offset's sign (minus the trip point), the stepped supply at each corner, the bound, the supply check, a settled and an unsettled repeat. | Built. Single run, schematic, tt, seed 1 (`python -m kamsa.trim offset --corner tt --seed 1`): psrr 64.08 / 64.68 / 65.33 dB at CM 0 / 0.175 / 0.35 V (the offset moved 37.5, 35 and 32.5 uV for +60 mV), psrr_settle_uv 0. |
+| R15 | psrr was searched at CM 0.15 V only, in a bench of its own | The locked row psrr names offset.psrr_db (the lock copied into signoff/). In the offset bench's own run of each sample (kamsa/trim.py, psrr_lines), after its searches and the raw offset, the calibrated code is held again at a DC supply 60 mV from the corner's, inside 1.08 to 1.32 V (up from 1.2 and 1.08 V, down from 1.32 V), and the trip point at CM 0, 0.175 and 0.35 V is searched again from below (5 uV); psrr_db is the worst of the three, and a change below the 5 uV resolution prints its bound, 81.6 dB (DR7). Settling: each search runs in a transient of its own from its operating point (the DC state at that supply, common mode and code), and CM 0's search is repeated at once from its own bracket; unless the two agree within 2 steps (psrr_settle_uv) and the supply's mean over the searches lies within 1 mV of its set value (R11), no psrr figure is printed, so the row fails, with a line that says why. The psrr bench and its 15 runs are gone. tests/test_trim.py: the worst of three common modes in every order, the offset's sign (minus the trip point), the stepped supply at each corner, the bound, the supply check, a settled and an unsettled repeat. | Built. The first form stepped the supply within the searches' transient and searched after 10 strobes; in the whole CI run of commit "Trim DAC steering without NOR gates ..." its repeat disagreed by 15 and 35 uV on fast samples 2 and 3, and in an experiment on fast sample 3 the first search after the step read 45 uV where later ones read 2.5 to 10 uV. That was mostly the searches' own error (next paragraph of docs/failures.md: a wide bracket's first trials follow steps of input of up to 500 uV that the column does not settle in 48 ns), mended by reading each side's near end a second time after a small step. Figures: the README's Results (CI run). |
 | R16 | vos_cal_mv was the mean of the trip points approached from below and from above | kamsa/trim.py prints at each common mode the offset of the worse direction (Found.worse) and both trip points (trip_cmN_below_uv, trip_cmN_above_uv); vos_cal_mv is the worst over the three common modes and both directions, as the locked row's text now says. tests/test_trim.py: the worse direction in either order and across 0, and the row's figure against the mean on unequal bands. | Built. Same single run: 0.1175 mV (the mean read 0.11375 mV). |
 | R17 | words that claimed more than was run | make sim and make offset now call vos_raw_mv what it is (code 0 held, CM 0.15 V, from below only) and give the LSB as 0.26 mV at typical (kamsa/sim.py); path.sp's supply current is the mean over nine whole strobe periods at CM 0.175 V (7.212 to 7.662 us), and its comment says where the window ends (the step to CM 0 V for edge 154). DR6, DR7, DR8 and the note on the drawn latch in this file are corrected from the code and the run logs. R2's figures: 0.076 / 0.121 mV are the single runs on the extracted preamplifier and bias of `signoff sim --at plant_lsb=...` (commit "README: results from the schematic CI run ..."), as R2's row says; the README of commit "README: results and times from the green clean-clone CI run" put them under that run's schematic column, which was wrong; that run's own planted figures are not in the repository. The README's count of runs is taken from the time table of this work's CI run. | Corrected. |
 | R18 | no planted fault reached the column's read checker | [[fault]] trimdac_sign_swapped (tests/faults/trimdac_sign_swapped.patch): the trim DAC's sign steering swapped, so the DAC adds to the offset that the FSM's sign vote asked it to oppose and the SAR keeps every bit; the schematic alone carries it (the DAC is not drawn). fails = "spec:function_tt": the path bench at tt, whose reads are judged by kamsa/reads.py. | Built. With the patch applied to a copy: `signoff sim signoff/kamsa.toml path --corner tt`: fails 39 of 70 reads, code -31 (saturated), no crash; without it, fails 0. The earlier one-instant checker gives the same counts on both waveforms: this slip is caught by any read checker, not by the whole-hold judging alone (the latch's nodes reset about 0.3 ns after each decision, so an output taken from one of them would be wrong long before 20 ns). |
