@@ -37,50 +37,56 @@ sizes, runs and measures; signoff/ the sign-off configuration and the pending li
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of this work (2026-12-26, commit "Trip deck back to trtol 1
-...", empty HOME, 8 cores, nothing else running: 66 minutes, rc 0; SIGNOFF OPEN for the column with
-only pending items open, SIGNOFF PASS for the three drawn blocks). The column's rows are judged on the
-extracted core: kamsa_preamp, kamsa_bias and kamsa_latch as drawn (`make layout`) and extracted by the
-sign-off (capacitance only), with the trim DAC and the calibration switches, which are not drawn yet, on
-the schematic. (The sign-off's own lines say "on the schematic" for every bench, since two of the five
-cells are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C,
-1.32 V, bcs passives; "samples" are fixed-seed mismatch samples (the extracted netlists draw other
-mismatch than the schematic's). No figure comes from a model, which is not built yet. The last column
-is the earlier whole CI run on the schematic of every block (commit "Ripple bench as a command with
-retries ...", 62 minutes).
+From the whole `.ci/run` on a clean clone of commit "pending: the band row goes ..." (2026-12-27, empty
+HOME, 8 cores: 51.8 minutes, rc 0; short tests and code edits in other checkouts ran beside it for its
+first three quarters). kamsa ended SIGNOFF OPEN with only pending items open (the six rows of parts not
+built yet: model_match, logic_bench, logic_reset and the three flow rows); kamsa_preamp, kamsa_bias and
+kamsa_latch each SIGNOFF PASS. The column's rows are judged on the extracted core: kamsa_preamp,
+kamsa_bias and kamsa_latch as drawn (`make layout`) and extracted by the sign-off (capacitance only),
+with the trim DAC and the calibration switches, which are not drawn yet, on the schematic. (The
+sign-off's own lines say "on the schematic" for every bench, since two of the five cells are
+schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V,
+bcs passives; "samples" are fixed-seed mismatch samples. No figure comes from a model, which is not
+built yet. The last column is the earlier whole CI run, also on the extracted core (commit "Trip deck
+back to trtol 1 ...", 66 minutes), before this work changed the trim DAC's netlist (its units grouped,
+its steering without NOR gates), the reads' judging (every read over its whole hold) and the offset
+bench (the worse direction, psrr at three common modes in the offset bench's own run); the kit draws
+mismatch in netlist order, so the samples' draws differ between the two runs.
 
-| row | limit | extracted core (sign-off, CI run) | schematic (earlier CI run) | status |
+| row | limit | extracted core (this CI run) | extracted core (earlier CI run) | status |
 |---|---|---|---|---|
-| function, function_tt, decide: path failures, wrong decisions at +-3 mV | 0 | 0 at tt, slow, fast | 0 | met |
-| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.45 ns (slow) | 1.15 ns (slow) | met |
-| t_cal: calibration after reset release | 5 us | 3.74 us (slow) | 4.74 us (slow; 95 strobes, the FSM's longest) | met |
-| idd: supply current, 20 MHz strobe, tt | 50 uA | 19.4 uA | 17.2 uA | met |
-| offset: after trim, worst of CM 0, 0.175, 0.35 V, 5 samples a corner | 1.2 mV | 0.221 mV (fast, sample 5) | 0.201 mV (fast, sample 5) | met |
-| offset_raw: before trim (reported) | none | 0.17 to 0.85 mV | 0.03 to 1.01 mV | printed |
-| band (own row, R3): trip from below minus from above | 20 uV | 42.5 uV (fast, sample 1, CM 0 V); the other 14 samples 2.5 to 17.5 uV | 7.5 to 17.5 uV | **unmet** (pending) |
-| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.041 / 0.096 mV | 0.076 / 0.121 mV | met |
+| function, function_tt, decide: path failures, wrong decisions at +-3 mV (every read judged over its whole hold) | 0 | 0 at tt, slow, fast | 0 (one instant a read) | met |
+| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.45 ns (slow) | 1.45 ns (slow) | met |
+| t_cal: calibration after reset release | 5 us | 3.74 us (slow) | 3.74 us (slow) | met |
+| idd: supply current, 20 MHz strobe, tt (mean over nine strobe periods at CM 0.175 V) | 50 uA | 19.2 uA | 19.4 uA | met |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V and of both directions of approach, 5 samples a corner | 1.2 mV | 0.1625 mV (fast, sample 5) | 0.221 mV (fast, sample 5; the mean of the two directions) | met |
+| offset_raw: before trim (code 0, CM 0.15 V, from below; reported) | none | 0.05 to 1.47 mV | 0.17 to 0.85 mV | printed |
+| band (own row, R3): trip from below minus from above, widest CM | 20 uV | 12.5 uV (fast, samples 1, 3, 5); the other 12 samples 2.5 uV | 42.5 uV (fast, sample 1) | met |
+| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.0475 / 0.100 mV (codes -31 / 19) | 0.041 / 0.096 mV | met |
 | headroom_pair / _tail (own rows, DR4) | 130 mV | pair 152 mV (fast), tail 278 mV (slow) | 152, 278 mV | met |
 | the same at the planted codes, slow / fast | 130 mV | pair 369 / 152 mV, tail 278 / 656 mV | 369 / 152, 278 / 656 mV | met |
 | ripple: 60 mVpp ripple, calibration and 100 reads, 30 runs | 0 | 0 | 0 | met |
 | ripple_planted_slow / _fast (own rows) | 0 | 0 / 0 | 0 / 0 | met |
-| psrr: DC supply to input-referred offset | 40 dB | 49.4 dB (slow, sample 3) | 51.4 dB (slow, sample 4) | met |
+| psrr: DC supply (60 mV step) to input-referred offset, worst of CM 0, 0.175, 0.35 V | 40 dB | 52.3 dB (slow, sample 3); the 17 runs 52.3 to 78.1 dB, each CM 0 repeat within one 5 uV step | 49.4 dB (slow, sample 3; CM 0.15 V only, a bench of its own) | met |
 | supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | 0, 0, 0 | 0, 0, 0 | met |
-| cmfb_pm: CM loop's phase margin | 45 deg | 78.4 deg (slow) | 81.0 deg (slow) | met |
-| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 50.4, 58.2 deg | 56.9, 64.0 deg | met |
-| startup: bias and preamplifier settled | 2 us | 1.26 us (slow) | 1.21 us (slow) | met |
-| noise (stretch) | 0.3 mV rms | 0.171 mV (fast) | 0.213 mV (fast) | met |
-| model_match, drift, logic_bench, logic_reset, flow_* | | not built | | pending |
+| cmfb_pm: CM loop's phase margin | 45 deg | 78.4 deg (slow) | 78.4 deg (slow) | met |
+| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 50.3, 58.2 deg | 50.4, 58.2 deg | met |
+| startup: bias and preamplifier settled | 2 us | 1.26 us (slow) | 1.26 us (slow) | met |
+| noise (stretch) | 0.3 mV rms | 0.170 mV (fast) | 0.171 mV (fast) | met |
+| model_match, drift, logic_bench, logic_reset, flow_* | | not built | not built | pending |
 
-One of the 97 runs stopped once with "timestep too small" and passed when run again at trtol 1 (ripple
-tt 1.29 V sample 2); its log says so. The band of fast sample 1 is read at the trtol of every earlier CI
-run (1): a first run of this work at trtol 5 read it 22.5 uV (docs/failures.md).
+Retries in this run (each run's log says so): five ripple runs and one shift run stopped once with
+"timestep too small" and passed at steps of at most 1 ns (the shift run then at trtol 1), and the offset
+run of tt sample 1 passed on its second run, whole, with steps of at most 1 ns.
 
 The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
 13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
-0.86 to 0.91 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
+0.78 to 0.85 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
 0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted
-fault cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan alike, fails
-cmfb_pm on the extracted preamplifier (-180 deg). Nothing here is signed off.
+faults: cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan alike, fails
+cmfb_pm on the extracted preamplifier (-180 deg); trimdac_sign_swapped, the trim DAC's sign steering
+swapped, fails function_tt (39 of the path's reads wrong, the code saturated at -31). Nothing here is
+signed off.
 
 ## Commands
 
@@ -141,30 +147,36 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 
 ## Bench and CI times
 
-Times of the sign-off benches' runs in the `.ci/run` named under Results (one ngspice thread a run, 8
-runs at once on 8 cores, nothing else running), from the run folders' file times:
+Times of the sign-off benches' runs in the `.ci/run` named under Results (one ngspice thread a run, up to
+8 runs at once on 8 cores), from the run folders' file times:
 
 | bench | runs | a run (median, longest) | all runs |
 |---|---|---|---|
-| offset (calibration and searches, one process a sample, trtol 1) | 15 + 2 planted | 11.3 min, 13.3 | 197 min |
-| ripple + ripple_planted (trtol 5) | 30 + 2 | 4.3 min, 8.4 | 142 min |
-| psrr (trtol 1) | 15 | 4.4 min, 4.7 | 66 min |
-| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 2.7 min, 2.9 | 38 min |
-| path (trtol 1) | 3 | 4.3 min | 13 min |
-| startup, cmfb, noise, headroom | 3 to 5 each | 0.1 to 3.3 min | 9 min |
+| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 11.4 min, 13.2 | 195 min |
+| ripple + ripple_planted (trtol 5) | 30 + 2 | 2.8 min, 5.6 | 94 min |
+| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 1.8 min, 4.2 | 27 min |
+| path (trtol 1) | 3 | 2.6 min, 2.7 | 8 min |
+| startup | 3 | 1.8 min, 2.4 | 6 min |
+| cmfb, noise, headroom | 5, 3, 3 | 0.1 min | 1 min |
+| faults (cm_sense_inverted: cmfb at 3 corners; trimdac_sign_swapped: path at tt) | 3 + 1 | | 3 min |
 
-The sum is 465 core-minutes, against the aim of 200 with the drawn blocks in: not met (pending:
-ci_time). The extracted core costs about half again a time point's work of the schematic; KLU and trtol
-5 in the ripple and shift decks (ngspice would lower trtol to 1 for the FSM's XSPICE devices) took back
-about as much (docs/failures.md, Benches and their cost). The whole `.ci/run`: `make test` 88 s (259
-tests), the column's sign-off 63 minutes, the three blocks' configurations about 1 minute: 66 minutes on
-8 cores. On 2 cores the sign-off alone would take about 3 hours (the sum, less a fifth for the lighter
-load, over two cores), beyond CI's 120-minute stop. `make sim` takes about 3 minutes a corner.
+The sum is 333 core-minutes over 80 runs of the rows and the faults' four reruns, against the aim of
+200: not met (pending: ci_time). The earlier CI run named under
+Results summed 465 core-minutes over 95 runs (offset 197, ripple 142, psrr 66, shift 38, the rest 22):
+the psrr bench's 15 runs are gone (R15), the trim DAC's 231 MOS are 124 (units grouped, steering
+without NOR gates), the ripple and shift decks take steps of up to 5 ns with a retry at 1 ns, and the
+offset bench calibrates at trtol 5 in a transient of its own; the offset bench now also runs psrr's
+three searches and each side's confirming reads, so its runs did not get shorter. The whole `.ci/run`:
+`make test` 73 s (292 tests), the column's sign-off 47 minutes of checks and 2.5 of faults, the three
+blocks' configurations about 1 minute: 51.8 minutes on 8 cores, with other work beside it for its first
+three quarters (the aim is 40 minutes: not met). On 2 cores the sign-off alone would take the sum over
+two cores, about 2.8 hours (less the share that 8 runs at once cost each other), beyond CI's 120-minute
+stop. `make sim` takes about 3 minutes a corner.
 
 ## Documents
 
-docs/review.md is the design-review table (DR1 to DR8 of the plan's review and R1 to R13 of the review of
-the first whole path, with the test or run that shows each); docs/layout.md the drawn core; docs/blocks.md
-and docs/crossings.md the block benches' records;
-doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps each design
-failure met, with its cause and fix.
+docs/review.md is the design-review table (DR1 to DR8 of the plan's review, R1 to R13 of the review of
+the first whole path, and R14 to R18 of the review of the extracted column, with the test or run that
+shows each); docs/layout.md the drawn core; docs/blocks.md and docs/crossings.md the block benches'
+records; doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps
+each design failure met, with its cause and fix.

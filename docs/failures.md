@@ -421,6 +421,11 @@ or the file times of `signoff sim` run folders (extracted core):
   few to trust 3); reading a decision at the pause after its own strobe (half the strobes a trial, but a
   read within microvolts of its trip point may still be resolving 2 ns after the edge); fewer samples,
   corners, common modes or a coarser resolution (no row, corner, sample or resolution is dropped).
+- Whole runs: the `.ci/run` of commit "Stalled runs retried first at their own trtol ..." summed 276
+  core-minutes (offset 144 over 17 runs); that of commit "pending: the band row goes ...", with each
+  search in a transient of its own and each side's near end read twice (the band's repair, next notes),
+  333 core-minutes (offset 195: 11.4 minutes a run against 8.5) and 51.8 minutes, with other work on the
+  machine for its first three quarters. The aim stays unmet (pending: ci_time).
 
 **psrr's searches after a step of the supply read an offset that was still moving.** In the whole
 `.ci/run` of commit "Trim DAC steering without NOR gates ...", psrr stepped the supply by 60 mV inside the

@@ -13,7 +13,7 @@ run before the core was drawn, unless a row says otherwise.
 | DR3 | no settling strobe at the switch-over from calibration to reads | FSM: cal drops on the final code's edge and done rises one strobe later. The path and ripple benches count the first read after done, at CM 0.35 V. | Built. The path is met at typical, slow and fast without mismatch (the path rows of the sign-off run, schematic). |
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
 | DR5 | one-sided SAR and DAC carry error break the residual budget at 105 C | The half unit (TH), steered against TS, in kamsa_trimdac. The DAC block bench (benches/dac.sp, kamsa/dacstep.py) prints the step at every code and the 15 to 16 carry's DNL under mismatch. | Built. `make dac` (20 seeds a corner, schematic; docs/blocks.md) on the DAC as the column simulates it, its unit stacks grouped as kit devices of m = 1 and 2 and its steering without NOR gates (124 MOS instead of 231, for the sign-off's cost): worst carry DNL 0.129 LSB at tt, 0.151 at slow, 0.110 at fast (limit 0.25); unit by unit it was 0.123, 0.149 and 0.103, with unit sigma 1.05 %, 1.22 %, 0.90 % (budget 1.5 %). Coarser groupings failed at slow (docs/blocks.md lists each). Outside CI. The model's count of wrong votes is not built. |
-| DR6 | CI time budget did not close | The README records the time of each bench and of the whole CI run. | Recorded; see the README. The aim of 30 minutes is not met yet (pending). |
+| DR6 | CI time budget did not close | The README's time table gives each sign-off bench's runs, their median and longest time, the sum of all runs in core-minutes and the whole `.ci/run`'s time, from the run folders' file times. The aims: the sign-off's runs at most 200 core-minutes in sum, the whole `.ci/run` at most 40 minutes on 8 cores (CI is stopped at 120 minutes, and a machine may have 2 cores); the specification's own aim for CI is 30 minutes. | Not met (pending: ci_time). The whole `.ci/run` named in the README's Results: 333 core-minutes of sign-off runs and 51.8 minutes on 8 cores, against 465 core-minutes and 66 minutes in the run before (docs/failures.md, Benches and their cost, keeps the attempts). |
 | DR7 | supply-rejection bench cannot resolve a good sample | The supply rejection is measured in the offset bench's own run of each sample (kamsa/trim.py, psrr_lines; the locked row psrr names offset.psrr_db): at the calibrated code the supply steps by 60 mV inside the range and each common mode's trip point is found again by bisection to 5 uV (the fine ramps of the first cut are gone: every search bisects). A change below the 5 uV resolution prints the bound that it gives, 81.6 dB (as_printed). tests/test_trim.py covers a known change at each common mode in every order, zero (the bound), the supply's check and the settling check. | Built; runs in CI (R15). Decision memory is measured apart, as the band (R3). |
 | DR8 | a held output hides missing decisions and gives no decision time | The reads' signs follow a seeded pseudo-random sequence with runs of up to four (R5 replaced the first cut's alternation, the one pattern that decision memory helps). kamsa/reads.py judges every read over its whole hold (R14), checks that each read after a correct read of the other sign toggles DOUT within 3 ns, and times each toggle. Its tests (tests/test_reads.py) cover known edges, a missing toggle, a swapped sign, drops and glitches inside a hold, and garbled or short files. The path bench prints errors and t_dec_ns. | Built. |
 
@@ -59,7 +59,7 @@ closes it. Figures marked "CI run" are from the whole `.ci/run` named in the REA
 | ID | finding | test or run | status |
 |---|---|---|---|
 | R14 | kamsa/reads.py judged DOUT at one instant, 20 ns after its edge: a DOUT wrong from 30 to 45 ns after every edge gave no error | kamsa/reads.py judges every read over its whole hold, from 3 ns after its edge (the decision-time limit) to 1 ns before the next edge (the last read: to 49 ns after its edge; a waveform that ends sooner fails); any sample, or the interpolated value at either end of the hold, on the wrong side of VDD/2 is an error. A read both wrong and late counts once in fails (kamsa/path_post.py). tests/test_reads.py: DOUT wrong from 30 to 45 ns after every edge (10 errors of 10 reads); a drop from 320, 321 and 340 ns (one error each, at the right read); a 0.2 ns glitch inside a hold (an error) and before edge + 3 ns on a read that toggled in time (none); the last read's hold, and a waveform cut 1 ns short of it; 13 of the new tests fail on the earlier checker. | Closed by the tests. On transistors: `signoff sim signoff/kamsa.toml path --corner tt` (extracted preamplifier, bias block and latch; the DAC of this work's grouped units): 67 reads, 0 errors, 0 late, t_decide 0.992 ns; least margin over every hold 599 mV past VDD/2 (a one-off script, not in the repository). |
-| R15 | psrr was searched at CM 0.15 V only, in a bench of its own | The locked row psrr names offset.psrr_db (the lock copied into signoff/). In the offset bench's own run of each sample (kamsa/trim.py, psrr_lines), after its searches and the raw offset, the calibrated code is held again at a DC supply 60 mV from the corner's, inside 1.08 to 1.32 V (up from 1.2 and 1.08 V, down from 1.32 V), and the trip point at CM 0, 0.175 and 0.35 V is searched again from below (5 uV); psrr_db is the worst of the three, and a change below the 5 uV resolution prints its bound, 81.6 dB (DR7). Settling: each search runs in a transient of its own from its operating point (the DC state at that supply, common mode and code), and CM 0's search is repeated at once from its own bracket; unless the two agree within 2 steps (psrr_settle_uv) and the supply's mean over the searches lies within 1 mV of its set value (R11), no psrr figure is printed, so the row fails, with a line that says why. The psrr bench and its 15 runs are gone. tests/test_trim.py: the worst of three common modes in every order, the offset's sign (minus the trip point), the stepped supply at each corner, the bound, the supply check, a settled and an unsettled repeat. | Built. The first form stepped the supply within the searches' transient and searched after 10 strobes; in the whole CI run of commit "Trim DAC steering without NOR gates ..." its repeat disagreed by 15 and 35 uV on fast samples 2 and 3, and in an experiment on fast sample 3 the first search after the step read 45 uV where later ones read 2.5 to 10 uV. That was mostly the searches' own error (next paragraph of docs/failures.md: a wide bracket's first trials follow steps of input of up to 500 uV that the column does not settle in 48 ns), mended by reading each side's near end a second time after a small step. Figures: the README's Results (CI run). |
-| R16 | vos_cal_mv was the mean of the trip points approached from below and from above | kamsa/trim.py prints at each common mode the offset of the worse direction (Found.worse) and both trip points (trip_cmN_below_uv, trip_cmN_above_uv); vos_cal_mv is the worst over the three common modes and both directions, as the locked row's text now says. tests/test_trim.py: the worse direction in either order and across 0, and the row's figure against the mean on unequal bands. | Built. Same single run: 0.1175 mV (the mean read 0.11375 mV). |
+| R15 | psrr was searched at CM 0.15 V only, in a bench of its own | The locked row psrr names offset.psrr_db (the lock copied into signoff/). In the offset bench's own run of each sample (kamsa/trim.py, psrr_lines), after its searches and the raw offset, the calibrated code is held again at a DC supply 60 mV from the corner's, inside 1.08 to 1.32 V (up from 1.2 and 1.08 V, down from 1.32 V), and the trip point at CM 0, 0.175 and 0.35 V is searched again from below (5 uV); psrr_db is the worst of the three, and a change below the 5 uV resolution prints its bound, 81.6 dB (DR7). Settling: each search runs in a transient of its own from its operating point (the DC state at that supply, common mode and code), and CM 0's search is repeated at once from its own bracket; unless the two agree within 2 steps (psrr_settle_uv) and the supply's mean over the searches lies within 1 mV of its set value (R11), no psrr figure is printed, so the row fails, with a line that says why. The psrr bench and its 15 runs are gone. tests/test_trim.py: the worst of three common modes in every order, the offset's sign (minus the trip point), the stepped supply at each corner, the bound, the supply check, a settled and an unsettled repeat. | Built. The first form stepped the supply within the searches' transient and searched after 10 strobes; in the whole CI run of commit "Trim DAC steering without NOR gates ..." its repeat disagreed by 15 and 35 uV on fast samples 2 and 3, and in an experiment on fast sample 3 the first search after the step read 45 uV where later ones read 2.5 to 10 uV. That was mostly the searches' own error (next paragraph of docs/failures.md: a wide bracket's first trials follow steps of input of up to 500 uV that the column does not settle in 48 ns), mended by reading each side's near end a second time after a small step. In the whole CI run named in the README's Results: psrr 52.3 dB at worst (slow, sample 3), 52.3 to 78.1 dB over the 17 runs; every CM 0 repeat within one 5 uV step (psrr_settle_uv 0 in 16 runs, 5 in one); the band 2.5 to 12.5 uV. |
+| R16 | vos_cal_mv was the mean of the trip points approached from below and from above | kamsa/trim.py prints at each common mode the offset of the worse direction (Found.worse) and both trip points (trip_cmN_below_uv, trip_cmN_above_uv); vos_cal_mv is the worst over the three common modes and both directions, as the locked row's text now says. tests/test_trim.py: the worse direction in either order and across 0, and the row's figure against the mean on unequal bands. | Built. In the whole CI run named in the README's Results: vos_cal_mv 0.1625 mV at worst (fast, sample 5), the worse direction at each common mode. |
 | R17 | words that claimed more than was run | make sim and make offset now call vos_raw_mv what it is (code 0 held, CM 0.15 V, from below only) and give the LSB as 0.26 mV at typical (kamsa/sim.py); path.sp's supply current is the mean over nine whole strobe periods at CM 0.175 V (7.212 to 7.662 us), and its comment says where the window ends (the step to CM 0 V for edge 154). DR6, DR7, DR8 and the note on the drawn latch in this file are corrected from the code and the run logs. R2's figures: 0.076 / 0.121 mV are the single runs on the extracted preamplifier and bias of `signoff sim --at plant_lsb=...` (commit "README: results from the schematic CI run ..."), as R2's row says; the README of commit "README: results and times from the green clean-clone CI run" put them under that run's schematic column, which was wrong; that run's own planted figures are not in the repository. The README's count of runs is taken from the time table of this work's CI run. | Corrected. |
-| R18 | no planted fault reached the column's read checker | [[fault]] trimdac_sign_swapped (tests/faults/trimdac_sign_swapped.patch): the trim DAC's sign steering swapped, so the DAC adds to the offset that the FSM's sign vote asked it to oppose and the SAR keeps every bit; the schematic alone carries it (the DAC is not drawn). fails = "spec:function_tt": the path bench at tt, whose reads are judged by kamsa/reads.py. | Built. With the patch applied to a copy: `signoff sim signoff/kamsa.toml path --corner tt`: fails 39 of 70 reads, code -31 (saturated), no crash; without it, fails 0. The earlier one-instant checker gives the same counts on both waveforms: this slip is caught by any read checker, not by the whole-hold judging alone (the latch's nodes reset about 0.3 ns after each decision, so an output taken from one of them would be wrong long before 20 ns). |
+| R18 | no planted fault reached the column's read checker | [[fault]] trimdac_sign_swapped (tests/faults/trimdac_sign_swapped.patch): the trim DAC's sign steering swapped, so the DAC adds to the offset that the FSM's sign vote asked it to oppose and the SAR keeps every bit; the schematic alone carries it (the DAC is not drawn). fails = "spec:function_tt": the path bench at tt, whose reads are judged by kamsa/reads.py. | Built. With the patch applied to a copy: `signoff sim signoff/kamsa.toml path --corner tt`: fails 39 of 70 reads, code -31 (saturated), no crash; without it, fails 0. In the whole CI run named in the README's Results the fault was caught the same way (fails 39, code -31). The earlier one-instant checker gives the same counts on both waveforms: this slip is caught by any read checker, not by the whole-hold judging alone (the latch's nodes reset about 0.3 ns after each decision, so an output taken from one of them would be wrong long before 20 ns). |
