@@ -46,6 +46,7 @@ venv: $(VENV)/.done
 include mk/cosim.mk
 include mk/layout.mk
 include mk/blocks.mk
+include mk/logic.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv

@@ -33,8 +33,8 @@
 // Under d_cosim, Verilator starts every variable at 0 and sees no falling edge of a rst_n that is
 // low from time 0: a flip-flop that reset to 1 read 0 there until the first clock edge.
 //
-// Checked by tests/tb_kamsa_cal.sv (Icarus); run under ngspice's d_cosim through
-// rtl/kamsa_cal_cosim.v (benches/cosim_smoke.sp).
+// Checked by benches/logic/tb_kamsa_cal_model.sv (Icarus, around a model of the column: python -m
+// kamsa.logic); run under ngspice's d_cosim through rtl/kamsa_cal_cosim.v (benches/cosim_smoke.sp).
 
 `timescale 1ns / 1ps
 
