@@ -36,11 +36,10 @@ import numpy as np
 from kamsa import reads, waves
 
 
-def figures(path, stop, least_reads, count=None, start=0.0):
-    data = waves.read(path, "v(vdd)", "v(strobe)", "v(dout)", "v(done)", "v(rst_n)", "vin")
+def calibration(path, data):
+    """(RST_N's release, DONE's rises after it) in s, from a run's columns time, v(vdd), v(rst_n) and
+    v(done); a run whose VDD or RST_N never came up raises WaveError."""
     time, supply = data["time"], data["v(vdd)"]
-    if time[-1] < stop:
-        raise waves.WaveError(f"{path}: the run ends at {time[-1] * 1e6:.4g} us, before the reads end at {stop * 1e6:.4g} us")
     # While VDD is still low, the kit cells' outputs follow it up and down: edges count from the time
     # at which VDD first reaches 80 % of the lowest supply of the run's second half. (Not of its final
     # value: in the shift bench the supply moves from 1.11 to 1.29 V after calibration, and 80 % of
@@ -54,14 +53,22 @@ def figures(path, stop, least_reads, count=None, start=0.0):
     if released.size == 0:
         raise waves.WaveError(f"{path}: RST_N never rose after VDD came up")
     done = waves.crossings(time, data["v(done)"] - supply / 2, 0.0, rising=True)
-    done = done[done > released[0]]
+    return released[0], done[done > released[0]]
+
+
+def figures(path, stop, least_reads, count=None, start=0.0):
+    data = waves.read(path, "v(vdd)", "v(strobe)", "v(dout)", "v(done)", "v(rst_n)", "vin")
+    time, supply = data["time"], data["v(vdd)"]
+    if time[-1] < stop:
+        raise waves.WaveError(f"{path}: the run ends at {time[-1] * 1e6:.4g} us, before the reads end at {stop * 1e6:.4g} us")
+    released, done = calibration(path, data)
     expected = count if count is not None else least_reads
     found = {}
     if done.size == 0:
         # calibration did not finish: one failure for it, and every expected read is missing, so wrong
         found.update(t_cal_us=math.nan, reads=0, errors=expected, late=0, t_dec_ns=math.nan, fails=expected + 1)
         return found
-    found["t_cal_us"] = (done[0] - released[0]) * 1e6
+    found["t_cal_us"] = (done[0] - released) * 1e6
     first = max(done[0], start)
     if count is not None:
         # exactly `count` reads after done: the window ends half a period after the count-th edge (or

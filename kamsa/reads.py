@@ -15,6 +15,9 @@ and the waveform must reach that far (or the check fails). A read is
   before the strobe);
 - correct otherwise. Its decision time runs from the STROBE edge to DOUT's 50 % crossing.
 
+For each read the result also keeps its edge, its decision time (nan where DOUT held its level or never
+reached it) and DOUT's level at its hold's end (True: above VDD/2), for records of a run.
+
 A read can be both wrong and late (a decision after 3 ns leaves DOUT wrong at the hold's start); it is
 counted in each figure, and once in fails. The first read of a window, a read after a wrong one, and a
 read of the same sign as the correct one before it find DOUT already at its level: they are held, and
@@ -45,6 +48,9 @@ class Reads:
     t_dec_ns: float
     wrong_at: list       # edges of the wrong reads, s
     late_at: list        # edges of the late reads, s
+    edges: list = dataclasses.field(default_factory=list)    # every read's edge, s
+    delays: list = dataclasses.field(default_factory=list)   # every read's decision time, s (nan: none)
+    levels: list = dataclasses.field(default_factory=list)   # DOUT above VDD/2 at every read's hold's end
 
     @property
     def fails(self):
@@ -82,7 +88,10 @@ def check(time, strobe, dout, vin, vdd, start, stop, limit=LIMIT_S):
                               f"{(limit + GUARD_S) * 1e9:g} ns: no hold to judge")
     high = dout - supply / 2
     worst, wrong_at, late_at, previous = -math.inf, [], [], None
+    delays, levels = [], []
     for edge, end in zip(edges, ends):
+        levels.append(bool(waves.at(time, high, end) > 0))
+        delays.append(math.nan)
         difference = waves.at(time, vin, edge)
         if difference == 0:
             raise waves.WaveError(f"the input difference is exactly 0 at {edge * 1e9:g} ns: no expected level")
@@ -102,12 +111,13 @@ def check(time, strobe, dout, vin, vdd, start, stop, limit=LIMIT_S):
             cross = waves.crossings(*segment(time, high, edge, end), 0.0, rising=expected)
             if cross.size:           # none: DOUT never reached its level, a wrong read (counted above)
                 delay = float(cross[0] - edge)
+                delays[-1] = delay
                 worst = max(worst, delay)
                 if delay > limit:
                     late_at.append(float(edge))
         previous = None if wrong else expected     # after a wrong read, DOUT's earlier level is no guide
     return Reads(len(edges), len(wrong_at), len(late_at), worst * 1e9 if worst > -math.inf else math.nan,
-                 wrong_at, late_at)
+                 wrong_at, late_at, [float(edge) for edge in edges], delays, levels)
 
 
 def check_file(path, start, stop, vdd=None, limit=LIMIT_S):

@@ -57,3 +57,18 @@ def test_lines_keep_both_bitlines_within_0_to_035_v():
             bl, blr = gen_stim.lines(schedule, k, plus)
             assert 0.0 <= min(bl, blr) and max(bl, blr) <= 0.35 + 1e-12
             assert (bl - blr) == pytest.approx(3e-3 if plus else -3e-3)
+
+
+def test_steps_follow_the_pwl_of_each_line():
+    found = gen_stim.steps("path")
+    assert found[0] == (0.0, 0.347, 0.35)                       # the first read is a -3 mV one at 0.35 V
+    assert found[1] == pytest.approx((162e-9, 0.35, 0.347))     # then +3 mV, set 2 ns after edge 3
+    for when, bl, blref in found[1:]:
+        k = (when - gen_stim.T0 - gen_stim.SWITCH) / gen_stim.PERIOD
+        assert abs(k - round(k)) < 1e-6                         # 2 ns after a strobe edge
+        assert abs(abs(bl - blref) - gen_stim.STEP) < 1e-9      # +-3 mV always
+    for index in (0, 1):                                        # each line's value after each PWL edge
+        points = gen_stim.pwl(*gen_stim.SCHEDULES["path"], index)
+        for n in range(1, len(points), 2):
+            step = [row for row in found if row[0] <= points[n][0]][-1]
+            assert step[1 + index] == points[n + 1][1]

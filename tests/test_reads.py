@@ -211,3 +211,16 @@ def test_waveform_that_ends_before_the_last_hold_fails():
     cut = time <= 499.1e-9
     found = reads.check(time[cut], strobe[cut], dout[cut], vin[cut], VDD, 440e-9, 460e-9)
     assert (found.reads, found.errors) == (1, 0)
+
+
+def test_each_read_keeps_its_edge_delay_and_level():
+    found = check("worst_late")
+    assert len(found.edges) == len(found.delays) == len(found.levels) == 10
+    assert np.allclose(found.edges, 0.05e-9 + 50e-9 * np.arange(10), atol=0.02e-9)
+    expected = [1.0] * 10
+    expected[3], expected[6] = 2.0, 1.5
+    assert np.allclose(np.array(found.delays) * 1e9, expected, atol=0.02)
+    assert found.levels == [True, False] * 5
+    held = check("missing")                       # read 4 holds its level: no decision time
+    assert np.isnan(held.delays[4]) and held.levels[4] == held.levels[3] is False
+    assert check("swapped").levels == [False, True] * 5
