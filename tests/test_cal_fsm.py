@@ -175,3 +175,15 @@ def test_bench_catches_slip(tmp_path, name, old, new):
     assert counts["failures"] + counts["unknowns"] > 0, f"the bench missed the slip '{name}'"
     if name in UNKNOWN_MUTANTS:
         assert counts["unknowns"] > 0, f"the reset test missed the unknown output of '{name}'"
+
+
+def test_failed_compile_fails(tmp_path):
+    broken = tmp_path / "kamsa_cal.sv"
+    broken.write_text(RTL.read_text().replace("endmodule", ""))
+    with pytest.raises(logic.LogicError):
+        logic.bench(broken, tmp_path)
+
+
+def test_command_exits_nonzero_without_its_inputs(tmp_path, capsys):
+    assert logic.main(["--out", str(tmp_path), "--sets", "logic_none"]) == 1
+    assert "failures =" not in capsys.readouterr().out
