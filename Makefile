@@ -47,6 +47,7 @@ include mk/cosim.mk
 include mk/layout.mk
 include mk/blocks.mk
 include mk/logic.mk
+include mk/flow.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv

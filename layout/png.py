@@ -1,6 +1,8 @@
 # Renders a drawn block (build/layout/<cell>.gds) to a small PNG with matplotlib, from gdstk polygons.
 #
-#   .venv/bin/python -m layout.png build/layout/kamsa_preamp.gds docs/layout_preamp.png
+#   .venv/bin/python -m layout.png build/layout/kamsa_preamp.gds docs/layout_preamp.png ["TITLE'S NOTE"]
+#
+# The title names the cell and its size, then the note (default: drawn by make layout).
 import sys
 
 import gdstk
@@ -24,12 +26,14 @@ STYLE = [
     ((67, 0), ('#757575', 0.35, 'Metal5')),
     ((36, 0), ('#fdd835', 0.35, 'MIM')),
     ((126, 0), ('#3949ab', 0.3, 'TopMetal1')),
+    ((134, 0), ('#90a4ae', 0.3, 'TopMetal2')),
 ]
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit('usage: png.py GDS PNG')
+    if len(argv) not in (3, 4):
+        sys.exit('usage: png.py GDS PNG [NOTE]')
+    note = argv[3] if len(argv) == 4 else 'drawn, make layout'
     lib = gdstk.read_gds(argv[1])
     tops = lib.top_level()
     if len(tops) != 1:
@@ -54,7 +58,7 @@ def main(argv):
     ax.set_ylim(y0 - 1, y1 + 1)
     ax.set_aspect('equal')
     ax.set_xlabel('um')
-    ax.set_title(f'{cell.name}: {x1 - x0:.1f} um x {y1 - y0:.1f} um (drawn, make layout)', fontsize=8)
+    ax.set_title(f'{cell.name}: {x1 - x0:.1f} um x {y1 - y0:.1f} um ({note})', fontsize=8)
     ax.legend(handles=handles, fontsize=5, loc='upper left', bbox_to_anchor=(1.0, 1.0))
     ax.tick_params(labelsize=6)
     fig.tight_layout()
