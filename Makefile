@@ -46,6 +46,8 @@ venv: $(VENV)/.done
 include mk/cosim.mk
 include mk/layout.mk
 include mk/blocks.mk
+include mk/logic.mk
+include mk/flow.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
