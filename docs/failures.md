@@ -157,7 +157,7 @@ so an unknown becomes whatever its options say. Fix: --x-assign 0 --x-initial 0 
 explicit reset state in rtl/kamsa_cal.sv.
 
 **The reset test's unknown check missed unknowns.** Icarus 13 gives a wrong $isunknown of a
-concatenation. Fix: tests/tb_kamsa_cal.sv reduces the ten outputs with XOR and compares the result with
+concatenation. Fix: the FSM's bench (then tests/tb_kamsa_cal.sv, now benches/logic/tb_kamsa_cal_model.sv) reduces the ten outputs with XOR and compares the result with
 1'bx (===), on every output change and at every reset check from the first reset on.
 
 **The DAC bench's operating point fell back to slow gmin stepping.** Fix: itl2 = 8 in benches/dac.sp,

@@ -8,7 +8,7 @@ run before the core was drawn, unless a row says otherwise.
 
 | ID | finding | test or run | status |
 |---|---|---|---|
-| DR1 | FSM wait shorter than start-up; a wrong sign vote goes unflagged | FSM: WAIT = 48 strobes and the sign re-vote at magnitude 0 (rtl/kamsa_cal.sv). The path, ripple and shift benches start from VDD = 0 with RST_N at VDD's 90 % crossing. The startup bench runs with STROBE running and a 3 mV input (row `startup`). The FSM's self-checking bench (tests/tb_kamsa_cal.sv, in `make test`) forces a wrong first sign and checks the re-vote and the rerun. | Built. Start-up 0.86 us at tt, 0.91 us at slow and at fast (`signoff sim signoff/kamsa.toml startup`, schematic; limit 2 us, WAIT 2.4 us). The logic bench runs in pytest; as a sign-off row it is pending. |
+| DR1 | FSM wait shorter than start-up; a wrong sign vote goes unflagged | FSM: WAIT = 48 strobes and the sign re-vote at magnitude 0 (rtl/kamsa_cal.sv). The path, ripple and shift benches start from VDD = 0 with RST_N at VDD's 90 % crossing. The startup bench runs with STROBE running and a 3 mV input (row `startup`). The FSM's self-checking bench around the model of the column (benches/logic/tb_kamsa_cal_model.sv; the sign-off's bench `logic`, row `logic_bench`) forces a wrong first sign and checks the re-vote and the rerun. | Built. Start-up 0.86 us at tt, 0.91 us at slow and at fast (`signoff sim signoff/kamsa.toml startup`, schematic; limit 2 us, WAIT 2.4 us). The logic bench is a sign-off bench (rows logic_bench and logic_reset; docs/logic.md: 0 failures and 0 unknowns on six parameter sets, 13 to 40 repeated searches each). |
 | DR2 | supply ripple error enters twice, in the trim and in the read | ripple bench: calibration and 100 reads under the ripple, with the phase drawn from each sample's seed (row `ripple`). | Built; runs in CI (5 samples, 1.11 and 1.29 V, three corners): no failure in any of the 30 runs of the sign-off run of this work (schematic). `make ripple-phases` runs all 20 phases with the read margin on each plateau (docs/blocks.md): slow 1.11 V, 20 phases, no failure, least margin 2.47 mV; fast 1.29 V, 20 phases, no failure, least margin 2.29 mV (schematic, seed 1, with the NOR SR latch). |
 | DR3 | no settling strobe at the switch-over from calibration to reads | FSM: cal drops on the final code's edge and done rises one strobe later. The path and ripple benches count the first read after done, at CM 0.35 V. | Built. The path is met at typical, slow and fast without mismatch (the path rows of the sign-off run, schematic). |
 | DR4 | pair headroom of 100 mV is only 3.1 UT at 105 C | headroom bench: the pair's VSD at CM 0 V and the tail's at CM 0.35 V (own rows `headroom_pair`, `headroom_tail`, at least 130 mV). The offset bench reads at CM 0 V at fast. | Built. Pair 152 mV at fast (the design aim is 160), tail 278 mV at slow (`signoff sim ... headroom`, schematic). Crossings not run yet. |
