@@ -6,6 +6,7 @@
 #   make sim SEED=3                  the same on one mismatch sample (the trim then has an offset to cancel)
 #   make offset CORNER=slow SEED=2   the offset before and after the trim, on one mismatch sample
 #   make ripple-phases               the ripple bench at all 20 phases, slow 1.11 V and fast 1.29 V (JOBS=2)
+#   make mc N=10000                  the model's Monte Carlo at tt, slow and fast (mk/model.mk)
 #   make test                        the project's own tests (pytest)
 #
 # make sim and make test install what they need: a venv with numpy, scipy, pytest, gdstk and matplotlib,
@@ -46,6 +47,7 @@ venv: $(VENV)/.done
 include mk/cosim.mk
 include mk/layout.mk
 include mk/blocks.mk
+include mk/model.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
@@ -72,7 +74,7 @@ test: venv cosim layout
 	$(PY) -m pytest -q tests
 
 # --- not built yet -----------------------------------------------------------------------------
-mc datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 clean:

@@ -64,6 +64,7 @@ the first search votes the sign again at code 0 (half unit off) and, if that maj
 TS and searches once more; the final code drops the half unit; sat when the magnitude ends at 31.
 
     python -m kamsa.model bench [--corner tt] [--out DIR]
+    python -m kamsa.model dac [--corner tt] [--seed N] [--out DIR]
 
 The model bench (a command bench of sign-off, cell = the five cells; outside sign-off with kamsa.spice's
 header and the schematics in circuits/): at the corner, the block benches above give the parameters;
@@ -83,6 +84,12 @@ model's prediction (it widens itself when the trip point lies beyond). It prints
     the parameters               gain, gm_us, lsb_mv, bitK_lsb, half_lsb, sigmas, noise_mv, ...
 
 and its time (wall and the ngspice processes' CPU).
+
+The DAC weights' bench (dac; a command bench of sign-off, cell kamsa_trimdac) runs benches/dac.sp alone
+at the corner (with a mismatch sample where sign-off gives one) and prints the model's bit weights
+(bitK_pos_lsb, bitK_neg_lsb: W_k / lsb) and DR5's carry DNL of those weights, carry_dnl_lsb: the larger
+magnitude of (W_4^+ - sum_k<4 W_k^+) / lsb - 1 and (sum_k<4 W_k^- - W_4^-) / lsb - 1 (carry_dnl_p_lsb,
+carry_dnl_m_lsb), the step from 15 to 16 (-15 to -16) that the model's code currents take.
 """
 
 import argparse
@@ -750,19 +757,62 @@ def bench(setup, corner):
     return code
 
 
+def carry_dnl(currents):
+    """DR5's carry DNL of the weights that the model takes from the DAC bench's 63 code currents: the step
+    15 -> 16 from the weights, (W_4^+ - sum_k<4 W_k^+) / lsb - 1, and -15 -> -16, (sum_k<4 W_k^- - W_4^-)
+    / lsb - 1, lsb = (I(31) - I(-31)) / 62; (positive side, negative side, the larger magnitude)."""
+    currents = np.asarray(currents, float)
+    if currents.shape != (63,) or not np.all(np.isfinite(currents)):
+        raise ModelError("the DAC bench's currents are not 63 finite values")
+    lsb = (currents[62] - currents[0]) / 62.0
+    if not lsb > 0:
+        raise ModelError(f"the DAC's current does not rise from code -31 to +31 (lsb {lsb:g}): swapped sign?")
+    w_pos = np.array([currents[31 + 2 ** k] - currents[31] for k in range(5)])
+    w_neg = np.array([currents[31 - 2 ** k] - currents[31] for k in range(5)])
+    positive = (w_pos[4] - w_pos[:4].sum()) / lsb - 1.0
+    negative = (w_neg[:4].sum() - w_neg[4]) / lsb - 1.0
+    return positive, negative, max(abs(positive), abs(negative))
+
+
+def dac_bench(setup, corner):
+    """The DAC weights' bench: benches/dac.sp at the corner (one run; a run that fails is run again with
+    the bench's retry, as kamsa/dacstep.py does), the model's bit weights and their carry DNL (DR5)."""
+    kit = Kit(setup, corner)
+    temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_DIR") else spice.corner(corner)["temp"]
+    try:
+        found = kit.run("dac.sp", temp)
+    except ModelError as error:
+        print(f"* dac.sp failed ({str(error)[:200]}); run again with retry = 1")
+        found = kit.run("dac.sp", temp, [("retry", 1)])
+    currents = dacstep.currents(found)
+    positive, negative, worst = carry_dnl(currents)
+    lsb = (currents[62] - currents[0]) / 62.0
+    for k in range(5):
+        print(f"bit{k}_pos_lsb = {(currents[31 + 2 ** k] - currents[31]) / lsb:.5g}")
+        print(f"bit{k}_neg_lsb = {(currents[31] - currents[31 - 2 ** k]) / lsb:.5g}")
+    print(f"lsb_na = {lsb:.5g}")
+    print(f"carry_dnl_p_lsb = {positive:.5g}")
+    print(f"carry_dnl_m_lsb = {negative:.5g}")
+    print(f"carry_dnl_lsb = {worst:.5g}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the model bench: the model's parameters, its offsets against the column's")
-    parser.add_argument("what", choices=("bench",))
+    parser = argparse.ArgumentParser(description="the model bench (bench) and the DAC weights' bench (dac)")
+    parser.add_argument("what", choices=("bench", "dac"))
     parser.add_argument("--corner", default="tt", help="outside sign-off: the corner")
+    parser.add_argument("--seed", type=int, help="outside sign-off, dac only: a mismatch sample")
     parser.add_argument("--out", help="outside sign-off: the run folder")
     args = parser.parse_args(argv)
     try:
         if os.environ.get("SIGNOFF_DIR"):
             setup, corner = trim.Setup.from_signoff(), os.environ.get("SIGNOFF_CORNER", "tt")
         else:
-            folder = args.out or spice.ROOT / "build" / "sim" / f"model-{args.corner}"
-            setup, corner = trim.Setup.standalone(args.corner, None, folder), args.corner
-        return bench(setup, corner)
+            if args.seed and args.what == "bench":
+                raise ModelError("the model bench runs at no mismatch sample")
+            folder = args.out or spice.ROOT / "build" / "sim" / (f"model-{args.what}-{args.corner}" + (f"-s{args.seed}" if args.seed else ""))
+            setup, corner = trim.Setup.standalone(args.corner, args.seed, folder), args.corner
+        return bench(setup, corner) if args.what == "bench" else dac_bench(setup, corner)
     except (trim.BenchError, spice.SimError, ValueError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
