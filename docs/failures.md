@@ -467,3 +467,22 @@ in the next searches. Cost: two strobes a side, four when the context read lay f
 column's settling of a large step in 48 ns at fast. At 6 % it would take about 0.36 mV from a read of 3
 mV that follows a read of the other sign (a 6 mV step); that was not measured directly, and the path,
 ripple and shift benches read every such read right.
+
+## Model
+
+**fold.sp's gain read 25.2, twice the column's 12.6.** Its two operating points put +0.5 mV and then
+-0.5 mV between the bitlines, a difference of 1 mV, and the deck divided by 0.5 mV. Fix: divided by 1 mV;
+tests/test_model.py runs the deck's own measurement lines on a stand-in of known gain (10), transresistance
+(100 kOhm at FP, minus that at FN) and replica slopes, so that a factor of 2 or a swapped sign fails.
+
+**fold.sp's second operating point lost the first's node voltages.** Each `op` in a .control block makes
+a plot of its own, so `let` vectors of the first (v(xcol.vbn) and the rest, which set the replicas'
+terminals) were not found after the second ("vector vbn is not available"). Fix: the values are kept as
+variables (`set name = "$&vector"`) and used as `$name`.
+
+**The DAC block bench's LSB is not the column's.** benches/dac.sp takes VBP from a stand-in of the bias
+leg (a 2u/2u PMOS diode at 1 uA); in the column kamsa_bias sets VBP 2.4 mV lower (tt, schematic: 0.7136
+V), and a unit there carries 15.28 nA against 14.87 nA at the bench's VBP, 2.7 % more (fold.sp's replica of
+a unit at both). Taken as it is, the bench's LSB would put the model 0.2 mV off the column at code 31.
+Fix: the model scales the DAC bench's currents by k_bias, the ratio of fold.sp's unit replica at the
+column's VBP to the same replica at the DAC bench's VBP (kamsa/model.py, equation 3).
