@@ -221,3 +221,26 @@ def test_fold_deck_measurement_lines(tmp_path):
     # the unit at the DAC bench's VBP, 10 mV higher: 15 nA - 0.17 uS x 10 mV
     assert got["i_unit_dacbias_na"] == pytest.approx(13.3, rel=1e-6)
     assert got["vd0_mv"] == pytest.approx(0.0, abs=1e-9) and got["vbp_v"] == pytest.approx(0.71)
+
+
+def test_carry_dnl_of_the_weights_known_answers():
+    linear = np.arange(-31, 32) * 15e-9
+    assert model.carry_dnl(linear) == pytest.approx((0.0, 0.0, 0.0), abs=1e-12)
+    # bit 4 one unit short on both sides (the fault trimdac_bit4_unit_short): 15 -> 16 is no step at all;
+    # lsb = 30 units / 31, so the DNL is -1 exactly
+    short = linear.copy()
+    short[31 + 16:] -= 15e-9
+    short[:31 - 15] += 15e-9
+    positive, negative, worst = model.carry_dnl(short)
+    assert positive == pytest.approx(-1.0) and negative == pytest.approx(-1.0) and worst == pytest.approx(1.0)
+    # bit 4 a fifth of a unit long on the negative side only: +0.2 LSB there, 0 on the other (both orders)
+    long = linear.copy()
+    long[:31 - 15] -= 0.2 * 15e-9
+    positive, negative, worst = model.carry_dnl(long)
+    lsb = (long[62] - long[0]) / 62
+    assert positive == pytest.approx(15e-9 / lsb - 1) and negative == pytest.approx(1.2 * 15e-9 / lsb - 1)
+    assert worst == pytest.approx(abs(negative))
+    with pytest.raises(model.ModelError):
+        model.carry_dnl(-linear)                 # falling from -31 to +31: a swapped sign
+    with pytest.raises(model.ModelError):
+        model.carry_dnl(linear[:62])             # a code missing
