@@ -70,8 +70,8 @@ The model bench (a command bench of sign-off, cell = the five cells; outside sig
 header and the schematics in circuits/): at the corner, the block benches above give the parameters;
 the whole column with the code held on the DAC's pins (kamsa.trim's Searcher on benches/trip.sp, the
 offset bench's measurement: bisection from below and from above to 5 uV, with its context reads) gives
-the trip point at codes 0, +-1, +-16 and +-31 at CM 0.15 V, each search narrowed to +-80 uV around the
-model's prediction (it widens itself when the trip point lies beyond). It prints, as name = number:
+the trip point at codes 0, +-1, +-16 and +-31 at CM 0.15 V, each search narrowed to +-10 uV around the
+model's prediction (it widens itself when the trip point lies beyond; WIDTH). It prints, as name = number:
 
     err_mv                       max over the seven codes of |vos_model - vos_tran| (row model_match);
                                  vos_tran is minus the middle of the trip points from below and above
@@ -112,11 +112,19 @@ CIRCUITS = spice.ROOT / "circuits"
 CELLS = trim.CELLS
 CM = 0.15                                   # the calibration level: the searches' common mode
 CODES = (-31, -16, -1, 0, 1, 16, 31)        # the codes of the row model_match
-WIDTH = trim.NEXT_WIDTH                     # +-80 uV around the model's prediction, 4 halvings to 5 uV
+# Each code's search: +-10 uV around the model's prediction (2 halvings to the 5 uV step), from above
+# +-10 uV around the trip point from below, 2 strobes of lead in its own transient; the bisection moves a
+# bracket outward by itself where the trip point lies beyond it. The first run at tt (extracted core)
+# searched +-80 uV, +-40 uV from above and a lead of 4: 43 strobes a code, 15.7 minutes in all, and the
+# model lay within 6.3 uV of every code's trip point.
+WIDTH = 2 * trim.OFFSET_STEP
+ABOVE_SPAN = 2
+LEAD = 2
 SUPPLY_CODE = 16                            # the code whose trip point is searched again at the stepped supply
 CALIBRATE_AT, RUN_AT = 27.0, 105.0          # the stretch row drift: calibrate at 27 C, run at 105 C
 DRIFT_N, DRIFT_SEED = 2000, 1               # its Monte Carlo
-LATCH_RAMPS = ((4e-3, 17), (32e-3, 33))     # latch trip point: +-2 mV in 0.25 mV steps, else +-16 mV in 1 mV
+LATCH_RAMPS = ((2e-3, 17), (8e-3, 17), (32e-3, 33))   # latch trip point: +-1 mV in 0.125 mV steps (+-5 uV at the
+#                                           input), else +-4 mV, else +-16 mV
 DECK_TIMEOUT = 900                          # s, one block deck
 
 
@@ -690,7 +698,7 @@ def column_lines(searcher, setup, predicted):
         guess = -predicted[code]              # the trip point is minus the offset
         searcher.hold_code(code)
         searcher.begin(CM, guess - WIDTH)
-        found = searcher.locate(CM, guess, WIDTH, trim.OFFSET_STEP)
+        found = searcher.locate(CM, guess, WIDTH, trim.OFFSET_STEP, lead=LEAD, above_span=ABOVE_SPAN)
         tran[code] = found.offset
         if code == SUPPLY_CODE:
             found16 = found
@@ -702,7 +710,7 @@ def column_lines(searcher, setup, predicted):
     searcher.set_supply(level)
     searcher.begin(CM, found16.below - WIDTH)
     first = searcher.edge + 1
-    moved = searcher.locate(CM, found16.below, WIDTH, trim.OFFSET_STEP, both=False)
+    moved = searcher.locate(CM, found16.below, WIDTH, trim.OFFSET_STEP, both=False, lead=LEAD)
     trim.supply_check(searcher.mean_supply(first, searcher.edge), level, f"{level:g} V")
     sens = (-moved.below + found16.below) / (level - setup.vdd)
     lines += [f"vdd_step_v = {level:.4g}", f"trip_c{tag(SUPPLY_CODE)}_stepped_below_uv = {round(moved.below * 1e6, 3):.6g}",

@@ -599,18 +599,18 @@ class Searcher:
             raise Beyond(f"the bracket {lo * 1e3:.4g} .. {hi * 1e3:.4g} mV runs beyond {centre * 1e3:.4g} "
                          f"+-{REACH * 1e3:g} mV")
 
-    def locate(self, common, guess, width, resolution, both=True):
-        """A trip point at a common mode: from below by bisection in guess +- width (moved outward while
-        the trip point lies beyond it), then (both) from above in its result +- ABOVE_SPAN resolution steps
-        (moved outward too, for a band wider than that)."""
+    def locate(self, common, guess, width, resolution, both=True, lead=LEAD, above_span=ABOVE_SPAN):
+        """A trip point at a common mode: `lead` strobes at its first value, then from below by bisection
+        in guess +- width (moved outward while the trip point lies beyond it), then (both) from above in
+        its result +- above_span resolution steps (moved outward too, for a band wider than that)."""
         self.guess = guess
-        self.hold(common, guess - width, LEAD)
+        self.hold(common, guess - width, lead)
         self.margins.setdefault(common, self.headroom())
         low, high = self.side(common, guess - width, guess + width, resolution, above=False)
         below = 0.5 * (low + high)
         if not both:
             return Found(below, None, resolution)
-        span = ABOVE_SPAN * resolution
+        span = above_span * resolution
         low, high = self.side(common, below - span, below + span, resolution, above=True)
         return Found(below, 0.5 * (low + high), resolution)
 
