@@ -70,7 +70,7 @@ The model bench (a command bench of sign-off, cell = the five cells; outside sig
 header and the schematics in circuits/): at the corner, the block benches above give the parameters;
 the whole column with the code held on the DAC's pins (kamsa.trim's Searcher on benches/trip.sp, the
 offset bench's measurement: bisection from below and from above to 5 uV, with its context reads) gives
-the trip point at codes 0, +-1, +-16 and +-31 at CM 0.15 V, each search narrowed to +-10 uV around the
+the trip point at codes 0, +-1, +-16 and +-31 at CM 0.15 V, each search narrowed to +-20 uV around the
 model's prediction (it widens itself when the trip point lies beyond; WIDTH). It prints, as name = number:
 
     err_mv                       max over the seven codes of |vos_model - vos_tran| (row model_match);
@@ -112,12 +112,15 @@ CIRCUITS = spice.ROOT / "circuits"
 CELLS = trim.CELLS
 CM = 0.15                                   # the calibration level: the searches' common mode
 CODES = (-31, -16, -1, 0, 1, 16, 31)        # the codes of the row model_match
-# Each code's search: +-10 uV around the model's prediction (2 halvings to the 5 uV step), from above
+# Each code's search: +-20 uV around the model's prediction (3 halvings to the 5 uV step), from above
 # +-10 uV around the trip point from below, 2 strobes of lead in its own transient; the bisection moves a
 # bracket outward by itself where the trip point lies beyond it. The first run at tt (extracted core)
 # searched +-80 uV, +-40 uV from above and a lead of 4: 43 strobes a code, 15.7 minutes in all, and the
-# model lay within 6.3 uV of every code's trip point.
-WIDTH = 2 * trim.OFFSET_STEP
+# model lay within 6.3 uV of every code's trip point. With +-10 uV and the latch's trip point read in
+# finer steps it lay up to 16 uV off (the latch bench's trip point moves by 0.19 mV at its inputs with
+# the ramp's step), and the widened brackets took 33 strobes a code (10.6 minutes); on the searches'
+# model path of tests/test_trim.py, +-20 uV takes 26 reads for any error up to 18 uV, +-10 uV 24 to 28.
+WIDTH = 4 * trim.OFFSET_STEP
 ABOVE_SPAN = 2
 LEAD = 2
 SUPPLY_CODE = 16                            # the code whose trip point is searched again at the stepped supply
