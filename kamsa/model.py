@@ -120,6 +120,8 @@ CODES = (-31, -16, -1, 0, 1, 16, 31)        # the codes of the row model_match
 # finer steps it lay up to 16 uV off (the latch bench's trip point moves by 0.19 mV at its inputs with
 # the ramp's step), and the widened brackets took 33 strobes a code (10.6 minutes); on the searches'
 # model path of tests/test_trim.py, +-20 uV takes 26 reads for any error up to 18 uV, +-10 uV 24 to 28.
+# The column took 27 to 41 strobes a code with +-20 uV (tt, slow, fast; 9.5 to 12.3 minutes a corner,
+# docs/model.md).
 WIDTH = 4 * trim.OFFSET_STEP
 ABOVE_SPAN = 2
 LEAD = 2

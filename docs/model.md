@@ -1,0 +1,75 @@
+# The model of errors and noise: records
+
+kamsa/model.py is the column's model of input-referred errors and noise; its module docstring holds
+the equations, each parameter's block bench and what the model leaves out. These are the records of its
+runs: the model bench against the transistors, `make mc`, and the DAC weights' bench with its planted
+fault. Every figure below says whether it comes from the model or the transistors, and on which netlists.
+
+## The model bench: model against transistors
+
+Command: `signoff sim signoff/kamsa.toml model --corner CORNER` (2026-12-27, the commit "Model bench: each
+code's search within +-20 uV ..."), with the bench's entry in kamsa.toml. Sign-off's netlists: kamsa_preamp,
+kamsa_bias and kamsa_latch extracted (capacitance only), kamsa_trimdac and kamsa_calsw on the schematic.
+No mismatch sample. vos_model is the model (parameters from the block benches at the corner); vos_tran is
+the whole column with the code held, minus the middle of its trip points from below and from above (the
+offset bench's searches, 5 uV), at CM 0.15 V. The bands of decision memory (trip point from below minus
+from above) read 2.5 uV at every code at tt, 2.5 to 7.5 uV at slow and 2.5 to 12.5 uV at fast.
+
+| code | tt model / transistors (mV) | slow model / transistors | fast model / transistors |
+|---|---|---|---|
+| -31 | -8.0053 / -8.0165 | -5.9863 / -6.0000 | -10.630 / -10.611 |
+| -16 | -4.0968 / -4.1081 | -3.0560 / -3.0698 | -5.4636 / -5.4498 |
+| -1 | -0.21412 / -0.22287 | -0.14303 / -0.15178 | -0.33626 / -0.32001 |
+| 0 | 0.044393 / 0.035643 | 0.050952 / 0.042202 | 0.0050693 / 0.021319 |
+| +1 | 0.30291 / 0.29416 | 0.24493 / 0.23618 | 0.3464 / 0.36265 |
+| +16 | 4.1856 / 4.1769 | 3.1579 / 3.1467 | 5.4737 / 5.4900 |
+| +31 | 8.0941 / 8.0778 | 6.0882 / 6.0719 | 10.640 / 10.656 |
+| err_mv (row model_match, 0.3 mV) | 0.01625 | 0.01625 | 0.01875 |
+| drift_mv (stretch row drift, 1.5 mV; model) | 0.686 | 0.728 | 0.617 |
+| time, one core (blocks + column) | 637 s (76 + 559) | 737 s (149 + 585) | 570 s (74 + 493) |
+
+The model's parameters at those runs (model, from the block benches on the same netlists): gain 12.62 /
+13.44 / 11.93 at tt / slow / fast; gm 59.1 / 72.5 / 49.1 uS; one LSB 0.2585 / 0.1940 / 0.3413 mV at the
+input; k_bias 1.025 / 1.012 / 1.039 (the DAC bench's unit current to the column's); noise 0.149 / 0.127 /
+0.170 mV rms; the latch's trip point at its inputs -0.560 / -0.685 / -0.060 mV. Drift: the LSB is 0.2585
+mV at 27 C and 0.3095 mV at 105 C (tt's process and supply), the gain 12.62 and 14.62.
+
+Where the model misses, it misses by about the same amount at every code (9 to 16 uV): most of it is the
+latch's trip point. latch.sp's ramp read it at -0.370 mV in 0.25 mV steps and at -0.560 mV in 0.125 mV
+steps at tt (at the latch's inputs: 15 uV at the column's input), so the latch bench's reading depends on
+its ramp and the column's own strobes see another one. The first run at tt, with searches of +-80 uV and
+the latch read in 0.25 mV steps, gave err_mv = 0.00625 mV (the same transistors' trip points to 1 uV) and
+took 944 s: 43 strobes a code against 27 to 41 now (+-20 uV; a run of +-10 uV took 27 to 33 and the
+same 10.6 minutes at tt).
+
+Time: 9.5 to 12.3 minutes of one core a corner, against the aim of 8. The block benches take 74 to 149 s
+(at slow three temperatures: -40, 27 and 105 C); each code's search 27 to 41 strobes at about 2.6 s a
+strobe (trtol 1, reltol 1e-4: the offset bench's numerics), and the supply's search 16 to 22. On a model
+path (tests/test_trim.py's Comparator) the searches need 24 reads a code at the least, whatever the
+bracket: half of them are context reads. Not tried: the searches at trtol 5 and reltol 1e-3, which would
+take about half the time points and are not the offset bench's measurement.
+
+## make mc N=10000
+
+Command: `make mc N=10000 MC_CORNERS=tt JOBS=1`, then `make mc N=10000 MC_CORNERS="slow fast" JOBS=1`
+(2026-12-27; seed 1; the model's block benches on the schematics in circuits/; the latch's offset sigma
+from its block bench over seeds 1 to 10). Model figures, 10000 samples a corner.
+
+| corner | raw sigma / worst | residual sigma / worst | within 1.2 mV | wrong votes | saturated | read error rate, +-3 mV | latch sigma at its inputs | time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.826 / 3.38 mV | 0.138 / 0.573 mV | 1.0 | 18281 of 191784 | 0 | 2.3e-44 | 5.87 mV | 246 s |
+| slow | 0.759 / 3.18 mV | 0.114 / 0.453 mV | 1.0 | 19713 of 190377 | 0 | 1.1e-63 | 4.97 mV | 254 s |
+| fast | 0.868 / 3.45 mV | 0.166 / 0.646 mV | 1.0 | 17069 of 193686 | 0 | 3.0e-33 | 6.38 mV | 256 s |
+
+The codes spread over -12..12 (tt), -14..16 (slow), -9..10 (fast). About one vote in ten is wrong (noise
+0.18 mV rms against steps that end within half an LSB), and 5 % of the samples repeat their search after
+a re-vote at code 0. The offset bench's raw offsets on the extracted core, 5 samples a corner, read 0.17 to
+0.85 mV (README): inside the model's spread.
+
+## The DAC weights' bench and its fault
+
+`python -m kamsa.model dac` prints the weights that the model takes from benches/dac.sp and DR5's carry
+DNL of them. With a [[bench]] dac_weights and a row dac_carry (at most 0.25 LSB, 5 samples) added to
+copies of kamsa.toml: `signoff sim signoff/kamsa.toml dac_weights --corner tt --samples 5` read 0.0075 to
+0.096 LSB on a copy of this work, and 0.914 to 1.002 LSB (all five samples over the bar) on a copy with
+tests/faults/trimdac_bit4_unit_short.patch applied (bit 4 one unit short). Slow and fast not run.
