@@ -486,3 +486,17 @@ V), and a unit there carries 15.28 nA against 14.87 nA at the bench's VBP, 2.7 %
 a unit at both). Taken as it is, the bench's LSB would put the model 0.2 mV off the column at code 31.
 Fix: the model scales the DAC bench's currents by k_bias, the ratio of fold.sp's unit replica at the
 column's VBP to the same replica at the DAC bench's VBP (kamsa/model.py, equation 3).
+
+**The model bench took 15.7 minutes of one core at tt (aim 8).** Its first run searched each code's trip
+point from +-80 uV around the model's prediction, from above +-40 uV, after a lead of 4 strobes: 43
+strobes a code at about 2.6 s each (the offset bench's numerics, trtol 1 and reltol 1e-4). Fix: +-20 uV
+around the prediction (the model lay within 6 to 19 uV of every code at tt, slow and fast, extracted
+core), +-10 uV from above, a lead of 2 (kamsa.trim's Searcher.locate takes both): 27 to 41 strobes a code,
+9.5 to 12.3 minutes a corner. Not met: the aim of 8 minutes; half of each search's strobes are its
+context reads (docs/model.md).
+
+**The latch bench's trip point moved with its ramp's step.** benches/latch.sp (no mismatch, extracted
+latch, tt) read -0.370 mV with a ramp of 0.25 mV a strobe and -0.560 mV with 0.125 mV a strobe, more than
+a step apart; the model takes it through the gain, so err_mv moved from 6 to 16 uV between the two. Not
+mended: it is 15 uV at the column's input against the row's 0.3 mV; the model now reads it in 0.125 mV
+steps (kamsa/model.py, LATCH_RAMPS).
