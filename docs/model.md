@@ -49,6 +49,9 @@ path (tests/test_trim.py's Comparator) the searches need 24 reads a code at the 
 bracket: half of them are context reads. Not tried: the searches at trtol 5 and reltol 1e-3, which would
 take about half the time points and are not the offset bench's measurement.
 
+Outside sign-off, `python -m kamsa.model bench --corner tt` (every block on its schematic, the same
+commit): err_mv 0.01625 mV, drift_mv 0.609 mV, 432 s of one core.
+
 ## make mc N=10000
 
 Command: `make mc N=10000 MC_CORNERS=tt JOBS=1`, then `make mc N=10000 MC_CORNERS="slow fast" JOBS=1`
