@@ -46,6 +46,7 @@ venv: $(VENV)/.done
 include mk/cosim.mk
 include mk/layout.mk
 include mk/blocks.mk
+include mk/datasheet.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
@@ -72,7 +73,7 @@ test: venv cosim layout
 	$(PY) -m pytest -q tests
 
 # --- not built yet -----------------------------------------------------------------------------
-mc datasheet:
+mc:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 clean:
