@@ -1,0 +1,7 @@
+# A datasheet case (hand-written)
+
+A small tree of the shapes that kamsa/datasheet.py reads, for tests/test_datasheet.py; every number is
+made up, chosen so that each figure that the generator computes has a known answer (the test names it).
+results/ is a sign-off output folder (RESULTS), mc/ the folder of `make mc`, tdec/ of `make tdec`,
+ripple_phases/ of `make ripple-phases`. The ripple run's waveform (ripple.txt) is written by the test
+itself from a known decision sequence.
