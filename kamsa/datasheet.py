@@ -45,6 +45,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -130,7 +131,11 @@ def parse_where(text, where):
 
 def read_values(results):
     """The rows of RESULTS/kamsa/spec/values.csv: [dict(row, corner, sample, at, value, unit, netlist)]."""
-    path = need(Path(results) / "kamsa" / "spec" / "values.csv", "the sign-off's figures")
+    return read_values_from(need(Path(results) / "kamsa" / "spec" / "values.csv", "the sign-off's figures"))
+
+
+def read_values_from(path):
+    """The rows of a sign-off's values.csv."""
     lines = path.read_text().strip().split("\n")
     header = ["row", "where", "value", "unit", "netlist"]
     if not lines or lines[0].strip().split(",") != header:
@@ -287,7 +292,7 @@ def phase_summary(rows):
     """{(corner, vdd): dict(runs, fails, codes, high, high_k, low, low_k)}: the least margin on each
     plateau and its phase."""
     found = {}
-    for key in sorted({(row["corner"], row["vdd"]) for row in rows}):
+    for key in sorted({(row["corner"], row["vdd"]) for row in rows}, key=lambda key: (corner_order(key[0]), key[1])):
         mine = [row for row in rows if (row["corner"], row["vdd"]) == key]
         high = worst_index([row["high"] for row in mine], True)
         low = worst_index([row["low"] for row in mine], True)
@@ -391,7 +396,18 @@ def png(figure):
     return data
 
 
+def plain_ticks(minor=False):
+    """Tick labels as plain numbers (1, 10, 100) on a log axis; none on its minor ticks."""
+    from matplotlib.ticker import FuncFormatter
+    return FuncFormatter(lambda value, _: "" if minor else f"{value:g}")
+
+
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+
+def corner_order(name):
+    """Sort key: tt, slow, fast, then any other corner by name."""
+    return (list(COLOURS).index(name) if name in COLOURS else len(COLOURS), name)
 
 
 # --- sections ---------------------------------------------------------------------------------------
@@ -401,7 +417,8 @@ class Inputs:
         self.results, self.mc, self.tdec, self.phases = (Path(args.results), Path(args.mc), Path(args.tdec),
                                                          Path(args.phases))
         self.ripple_run = args.ripple_run
-        self.pending = Path(args.pending)
+        self.signoff = Path(args.signoff)
+        self.pending = self.signoff / "pending"
         self._values = None
 
     @property
@@ -435,17 +452,21 @@ def section_offset(inputs, curves):
              "| share within 1.2 mV | saturated | transistor samples: before, after trim (mV) |", "|---|---|---|---|---|---|---|"]
     for column, (key, label, limit) in enumerate((("raw_mv", "before trim", None), ("residual_mv", "after trim", 1.2))):
         axes = figure.add_subplot(1, 2, column + 1)
+        axes.set_yscale("log")
+        top = max(float(np.max(np.abs(model[key]))) for model in models.values())
+        marked = [row["value"] for row in samples["raw" if key == "raw_mv" else "cal"]]
+        edges = np.linspace(0, max(top, max(marked, default=0), limit or 0) * 1.05, 61)
         for corner, model in models.items():
-            magnitude = np.abs(model[key])
-            axes.hist(magnitude, bins=60, range=(0, max(1.5, float(np.max(magnitude)))) if limit else None,
-                      histtype="step", color=COLOURS.get(corner), label=f"model, {corner}")
+            axes.hist(np.abs(model[key]), bins=edges, histtype="step", color=COLOURS.get(corner), label=f"model, {corner}")
             marks = [row["value"] for row in samples["raw" if key == "raw_mv" else "cal"] if row["corner"] == corner]
-            axes.plot(marks, [0.5] * len(marks), "v", color=COLOURS.get(corner), markersize=7,
+            axes.plot(marks, [0.7] * len(marks), "v", color=COLOURS.get(corner), markersize=7,
                       label=f"transistors, {corner}")
+        axes.set_ylim(bottom=0.5)
+        axes.yaxis.set_major_formatter(plain_ticks())
+        axes.yaxis.set_minor_formatter(plain_ticks(minor=True))
         if limit:
             axes.axvline(limit, color="k", linestyle="--", linewidth=1)
-            axes.text(limit, axes.get_ylim()[1] * 0.9, " limit", fontsize=8)
-        axes.set_yscale("log")
+            axes.text(limit, 0.55, " limit", fontsize=8)
         axes.set_xlabel(f"|offset| {label} (mV, input-referred)")
         axes.set_ylabel("samples")
         axes.legend(fontsize=6, ncol=2)
@@ -476,7 +497,7 @@ def section_trim_code(inputs, curves):
     codes = [-31, -16, -1, 0, 1, 16, 31]
     lines = ["| run | " + " | ".join(f"code {code:+d}" if code else "code 0" for code in codes) + " | worst difference (mV) |",
              "|---|" + "---|" * (len(codes) + 1)]
-    for name, found in runs.items():
+    for name, found in sorted(runs.items(), key=lambda item: corner_order(item[0].split("_")[0])):
         model, tran = [], []
         for tag in MODEL_CODES:
             for kind, into in (("model", model), ("tran", tran)):
@@ -522,7 +543,9 @@ def section_tdec(inputs, curves):
     axes.text(differences[0], 3.0, " limit 3 ns", fontsize=8, va="bottom")
     axes.set_xscale("log")
     axes.set_xlabel("input difference |BL - BLREF| (mV)")
-    axes.set_ylabel("worst decision time, STROBE to DOUT (ns)")
+    axes.set_ylabel("decision time, worst (ns)")
+    axes.set_xticks(differences, [fmt(vid) for vid in differences])
+    axes.minorticks_off()
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8)
     curves["ds_tdec.png"] = png(figure)
@@ -536,6 +559,16 @@ def section_tdec(inputs, curves):
                       f"at three supplies: `make tdec` ({shown(inputs.tdec)}, record of {stamp(inputs.tdec / 'tdec.csv')}; "
                       f"{header}), on {view}, at tt and 27 C with no mismatch and the trim code at 0.{note} "
                       "Worst decision time (ns):", ""] + lines)
+
+
+def deck_figure(folder, name):
+    """A figure that a command bench's own deck printed into its ngspice log (NAME.log beside NAME.sp in
+    the run folder), the last one found; None when no deck printed it."""
+    values = []
+    for log in sorted(Path(folder).glob("*.log")):
+        if log.name != "command.log" and log.with_suffix(".sp").is_file():
+            values += spice.figures(log.read_text()).get(name, [])
+    return values[-1] if values else None
 
 
 def find_ripple_run(inputs):
@@ -569,11 +602,12 @@ def section_calibration(inputs, curves):
     bottom.set_ylabel("trim code (LSB)")
     bottom.grid(alpha=0.3)
     curves["ds_calibration.png"] = png(figure)
-    phase = found.get("phase_deg", [math.nan])[-1]
+    phase = deck_figure(folder, "phase_deg")
     return "\n".join(["![calibration under the supply ripple](ds_calibration.png)", "",
                       f"Figure: the supply (top) and the trim code (bottom) from reset release to DONE, in the ripple "
-                      f"bench's run {folder.name} of the {inputs.signoff_run()} (the extracted core; ripple phase "
-                      f"{fmt(phase)} deg): RST_N rose at {fmt(trace['release'] * 1e6)} us, DONE at "
+                      f"bench's run {folder.name} of the {inputs.signoff_run()} (the extracted core; "
+                      + (f"ripple phase {fmt(phase)} deg" if phase is not None else "its deck printed no ripple phase")
+                      + f"): RST_N rose at {fmt(trace['release'] * 1e6)} us, DONE at "
                       f"{fmt(trace['done'] * 1e6)} us ({fmt((trace['done'] - trace['release']) * 1e6)} us, "
                       f"{trace['strobes']} strobes), final code {int(trace['codes'][trace['strobes'] - 1])}. The code is "
                       "replayed from DOUT at each falling STROBE edge through the FSM's sequence (rtl/kamsa_cal.sv), "
@@ -598,7 +632,8 @@ def section_phases(inputs, curves):
         lines.append(f"| {corner}, {fmt(vdd)} V | {found['runs']} of {found['phases']} | {found['fails']} | "
                      f"{', '.join(str(code) for code in found['codes'])} | {fmt(found['high'])} (phase {found['high_k']}) | "
                      f"{fmt(found['low'])} (phase {found['low_k']}) |")
-    axes.set_xlabel("ripple phase (k / 20 of its period)")
+    axes.set_xlabel(f"ripple phase k (k / {rows[0]['phases']} of its period)")
+    axes.set_xticks(sorted({row["k"] for row in rows}))
     axes.set_ylabel("least read margin (mV, input-referred)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -615,7 +650,7 @@ def section_phases(inputs, curves):
 def psrr_table(runs):
     """{corner: {cm tag: (worst psrr, its run, bound)}} from the offset bench's runs; the worst is the least."""
     found = {}
-    for corner in sorted({name.split("_")[0] for name in runs}):
+    for corner in sorted({name.split("_")[0] for name in runs}, key=corner_order):
         mine = {name: figures for name, figures in runs.items() if name.split("_")[0] == corner}
         found[corner] = {}
         for tag, _ in COMMONS:
@@ -654,7 +689,7 @@ def section_supply(inputs, curves):
         for tag, _ in COMMONS:
             if tag in found:
                 value, name, having, count = found[tag]
-                cells.append(f"{fmt(value)} ({name}; {having} of {count} samples gave one)")
+                cells.append(f"{fmt(value)} ({name}" + (f"; only {having} of {count} runs gave one)" if having < count else ")"))
             else:
                 cells.append("no figure")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
@@ -693,8 +728,128 @@ def report_verdict(report, path):
     return verdict
 
 
+def read_config(path):
+    """A sign-off configuration (signoff/NAME.toml) with the files that it includes (paths from the
+    project's root, the folder above signoff/): (its [[spec]] rows in order, the cells that it names a
+    layout for, the cells of its [library])."""
+    path = need(path, "a sign-off configuration")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise Garbled(f"{shown(path)}: not TOML ({error})") from None
+    included = table.get("include", [])
+    rows, layouts = [], set()
+    for other in [included] if isinstance(included, str) else included:
+        more, drawn, _ = read_config(path.resolve().parent.parent / other)
+        rows += more
+        layouts |= drawn
+    rows += table.get("spec", [])
+    library = table.get("library", {})
+    cells = list(library.get("cells", []))
+    layouts |= {cell["name"] for cell in table.get("cell", []) if "layout" in cell}
+    if "layout" in library:
+        layouts |= set(cells)
+    for row in rows:
+        if "name" not in row or "figure" not in row:
+            raise Garbled(f"{shown(path)}: a [[spec]] row without a name or a figure")
+    return rows, layouts, cells
+
+
+def limit_text(row):
+    least, most = row.get("min"), row.get("max")
+    if least is not None and most is not None:
+        return f"{least:g} to {most:g}"
+    if most is not None:
+        return f"at most {most:g}"
+    if least is not None:
+        return f"at least {least:g}"
+    return "none"
+
+
+def row_worst(row, values):
+    """(worst value, its where) of a row's figures in values.csv: the one with the least margin (the
+    least for a lower limit, the greatest for an upper one, the nearer end for both); (None, range
+    text) for a row with no limit, (None, None) for a row with no figure."""
+    mine = rows_named(values, row["name"])
+    if not mine:
+        return None, None
+    if row.get("min") is None and row.get("max") is None:
+        return None, f"{fmt(min(r['value'] for r in mine))} to {fmt(max(r['value'] for r in mine))}"
+    index = worst_index([margin(r["value"], row.get("min"), row.get("max")) for r in mine], lower_is_worse=True)
+    return mine[index]["value"], mine[index]["where"]
+
+
+def sign_off_rows(name, results, config, pending, view):
+    """The table lines of one configuration's rows: limit, worst figure, margin, view and status, from
+    RESULTS/NAME/report.json and values.csv; the worst is held to the report's own figure."""
+    path = need(Path(results) / name / "report.json", f"the sign-off report of {name}")
+    report = read_json(path, f"the sign-off report of {name}")
+    try:
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        figures = report["figures"]
+    except (KeyError, TypeError):
+        raise Garbled(f"{shown(path)}: no checks.spec.items or figures") from None
+    values = read_values_of(results, name)
+    rows, _, _ = read_config(config)
+    lines = []
+    for row in rows:
+        item = items.get(row["name"])
+        worst, where = row_worst(row, values)
+        reported = figures.get(f"spec.{row['name']}")
+        if worst is not None and reported is not None and not math.isclose(worst, reported, rel_tol=1e-6, abs_tol=1e-9):
+            raise Garbled(f"{shown(path)}: row {row['name']}: values.csv's worst is {worst:g}, the report's {reported:g}")
+        key = f"{name}:spec:{row['name']}"
+        reason = pending.get(key) or (item or {}).get("pending")
+        found = margin(worst, row.get("min"), row.get("max")) if worst is not None else None
+        if item is None and not row.get("stretch"):
+            raise Garbled(f"{shown(path)}: no item for the row {row['name']}")
+        if item is not None:
+            status = {"pass": "met", "fail": "unmet" if where is not None else "no figure"}.get(item.get("status"),
+                                                                                             item.get("status", ""))
+        else:
+            status = ("not measured" if where is None else "printed" if found is None else
+                      "met" if found >= 0 else "unmet")
+        if row.get("stretch"):
+            status = f"stretch (gates nothing): {status}"
+        if reason:
+            status = f"{status}; pending: {reason}"
+        bench = row["figure"].split(".")[0]
+        shown_view = {"model": "model against transistors" if row["name"] == "model_match" else "model",
+                      "logic": "logic (RTL)", "flow": "logic (routed)"}.get(bench, view)
+        figure = (f"{fmt(worst)} ({where})" if worst is not None else where or "no figure")
+        unit = row.get("unit", "")
+        limit = limit_text(row) + (f" {unit}" if limit_text(row) != "none" else "")
+        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit} | {figure} | "
+                     f"{fmt(found) + ' ' + unit if found is not None else ''} | {shown_view} | {status} |")
+    return report_verdict(report, path), lines
+
+
+def read_values_of(results, name):
+    if name == "kamsa":
+        return read_values(results)
+    return read_values_from(need(Path(results) / name / "spec" / "values.csv", f"the figures of {name}"))
+
+
 def section_table(inputs, curves):
-    raise Missing("the sign-off table: not written yet")
+    pending = read_pending(inputs.pending)
+    _, layouts, cells = read_config(inputs.signoff / "kamsa.toml")
+    drawn = [cell for cell in cells if cell in layouts]
+    schematic = [cell for cell in cells if cell not in layouts]
+    verdict, lines = sign_off_rows("kamsa", inputs.results, inputs.signoff / "kamsa.toml", pending, "extracted core")
+    head = ["| row | about | limit | worst figure (where) | margin | view | status |", "|---|---|---|---|---|---|---|"]
+    text = [f"The column's configuration (signoff/kamsa.toml), {inputs.signoff_run()}: verdict {verdict}. The "
+            "worst figure is the least of a row with a lower limit and the greatest otherwise, over corners, "
+            "samples and conditions (values.csv), and equals the report's own; the margin is how far it lies "
+            f"inside the limit (negative: outside). The extracted core: {', '.join(drawn)} as extracted from their "
+            f"layouts (capacitance only), {', '.join(schematic)} on the schematic (signoff/kamsa.toml); since two "
+            "cells are schematics the sign-off's own lines call every figure \"on the schematic\". Rows of "
+            "signoff/pending are marked pending.", ""] + head + lines
+    for block in BLOCKS:
+        config = inputs.signoff / f"{block}.toml"
+        verdict, lines = sign_off_rows(block, inputs.results, config, pending, f"extracted {block}")
+        text += ["", f"{block} (signoff/{block}.toml), report.json of "
+                 f"{stamp(inputs.results / block / 'report.json')}: verdict {verdict}.", ""] + head + lines
+    return "\n".join(text)
 
 
 def section_sources(inputs, curves):
@@ -726,7 +881,8 @@ def build(template, inputs, allow_missing=False):
         try:
             texts[name] = SECTIONS[name](inputs, mine)
         except Missing as error:
-            missing.append(str(error))
+            if str(error) not in missing:
+                missing.append(str(error))
             texts[name] = f"*Not filled: {error}.*"
             continue
         curves.update(mine)
@@ -734,7 +890,9 @@ def build(template, inputs, allow_missing=False):
         raise Missing("\n".join(missing))
     body = PLACE.sub(lambda match: texts[match[1]], template)
     head = ["<!-- Generated by `make datasheet` (kamsa/datasheet.py) from docs/datasheet.in.md and the results "
-            "that it names; do not edit: edit the template or the generator. -->", ""]
+            "that it names; do not edit: edit the template or the generator. -->", "",
+            "*Generated by `make datasheet` (kamsa/datasheet.py) from docs/datasheet.in.md and the results named "
+            "in each section; do not edit.*", ""]
     if missing:
         head += ["**Incomplete:** made with `ALLOW_MISSING=1`; these inputs were missing:", ""]
         head += [f"- {line}" for line in missing] + [""]
@@ -748,7 +906,8 @@ def main(argv=None):
     parser.add_argument("--tdec", default=str(ROOT / "build" / "tdec"))
     parser.add_argument("--phases", default=str(ROOT / "build" / "ripple_phases"))
     parser.add_argument("--ripple-run", default="tt*1.11*sample_1", help="the ripple run folder's name (a glob)")
-    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--signoff", default=str(ROOT / "signoff"),
+                        help="the folder of the sign-off's configurations and its pending list")
     parser.add_argument("--template", default=str(ROOT / "docs" / "datasheet.in.md"))
     parser.add_argument("--out", default=str(ROOT / "docs" / "datasheet.md"))
     parser.add_argument("--allow-missing", action="store_true",
