@@ -330,6 +330,7 @@ def test_whole_datasheet_from_the_case(tmp_path):
     assert "hold their final difference from 48 ns before each strobe, the first read after DONE included" \
         in " ".join(text.split())
     assert "final code -22" in text and "72 strobes" in text
+    assert "| the three drawn blocks | 13187 |" in text           # 6411.768 + 5581.7216 + 1193.4238
     names = sorted(path.name for path in out.parent.glob("ds_*.png"))
     assert names == ["ds_calibration.png", "ds_offset.png", "ds_phases.png", "ds_tdec.png", "ds_trim_code.png"]
     assert all(0 < (out.parent / name).stat().st_size <= ds.PNG_LIMIT for name in names)

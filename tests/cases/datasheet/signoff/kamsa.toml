@@ -1,5 +1,5 @@
 # A hand-written case of the column's configuration: the limits above and one row of its own.
-include = "signoff/kamsa.limits.toml"
+include = "signoff/kamsa_limits.toml"
 
 [library]
 cells = ["kamsa_bias", "kamsa_preamp", "kamsa_trimdac", "kamsa_calsw", "kamsa_latch"]
