@@ -454,6 +454,9 @@ def section_offset(inputs, curves):
     for key, rows in samples.items():
         if not rows:
             raise Missing(f"the offset bench's samples: values.csv has no row {'offset_raw' if key == 'raw' else 'offset'}")
+    absent = [shown(inputs.mc / f"{corner}.json") for corner in MC_CORNERS if not (inputs.mc / f"{corner}.json").exists()]
+    if absent:
+        raise Missing(f"the model's Monte Carlo (make mc): {', '.join(absent)} {'is' if len(absent) == 1 else 'are'} missing")
     models = {corner: read_mc(inputs.mc, corner) for corner in MC_CORNERS}
     figure = new_figure(3.6)
     lines = ["| corner | N (seed) | before trim: sigma, largest abs (mV) | after trim: sigma, largest abs, 99.9 % (mV) "
@@ -477,7 +480,7 @@ def section_offset(inputs, curves):
             axes.text(limit, 0.55, " limit", fontsize=8)
         axes.set_xlabel(f"|offset| {label} (mV, input-referred)")
         axes.set_ylabel("samples")
-        axes.legend(fontsize=6, ncol=2)
+        axes.legend(fontsize=6, ncol=2, loc="upper right")
     curves["ds_offset.png"] = png(figure)
     for corner, model in models.items():
         raw, cal = spread(model["raw_mv"]), spread(model["residual_mv"])
