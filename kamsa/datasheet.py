@@ -8,8 +8,10 @@ It simulates nothing and runs nothing that the sign-off runs: it reads
   MC       `make mc`'s folder (build/mc): CORNER.json for tt, slow and fast
   TDEC     `make tdec`'s folder (build/tdec): tdec.csv, the decision time against input and supply
   PHASES   `make ripple-phases`'s folder (build/ripple_phases): phases.md
+  SIGNOFF  the sign-off's configurations and pending list (signoff/): kamsa.toml with the limits that it
+           includes, kamsa_preamp.toml, kamsa_bias.toml, kamsa_latch.toml, pending
 and, in the project, docs/datasheet.in.md (the text that is not generated, with one {{NAME}} line for
-each generated section), signoff/pending and the layout pictures docs/layout_*.png.
+each generated section) and the layout pictures docs/layout_*.png.
 
 Sections (the template's {{NAME}} lines) and what each reads:
   SOURCES      where every figure came from: RESULTS/kamsa/report.json (and its date), MC, TDEC, PHASES
@@ -25,8 +27,9 @@ Sections (the template's {{NAME}} lines) and what each reads:
   SUPPLY       supply current (values.csv row idd), supply rejection at each common mode (the offset
                bench's run folders, psrr_cmN_db), noise (values.csv row noise)
   AREA         the drawn blocks' areas (RESULTS/kamsa_BLOCK/report.json) and their layouts (docs/layout_*.png)
-  TABLE        every row of the sign-off with its limit, figure, margin and view (report.json), the rows
-               of signoff/pending marked as pending
+  TABLE        every row of the sign-off, the column's and each drawn block's, with its limit (SIGNOFF's
+               configurations), its worst figure (values.csv, held to report.json's own), margin, view and
+               status (report.json), the rows of the pending list marked as pending
 
 A missing input stops the target with one line naming it (exit 1) and writes nothing; with
 --allow-missing each section whose input is missing says so in the datasheet, the datasheet lists them at
@@ -34,7 +37,8 @@ its top, and its curve is not drawn (an old one is removed). A garbled input (an
 key or column, counts that disagree) always stops it.
 
     python -m kamsa.datasheet [--results build/signoff] [--mc build/mc] [--tdec build/tdec]
-                              [--phases build/ripple_phases] [--ripple-run GLOB] [--allow-missing]
+                              [--phases build/ripple_phases] [--signoff signoff] [--ripple-run GLOB]
+                              [--template docs/datasheet.in.md] [--out docs/datasheet.md] [--allow-missing]
 """
 
 import argparse
@@ -868,11 +872,17 @@ def section_table(inputs, curves):
 def section_sources(inputs, curves):
     path = inputs.report_path()
     report = read_json(path, "the sign-off's report")
-    return "\n".join([f"- Sign-off: {shown(inputs.results)}, report.json of {stamp(path)}, verdict: "
-                      f"{report_verdict(report, path)}",
-                      f"- Model: `make mc`, {shown(inputs.mc)}",
-                      f"- Decision time: `make tdec`, {shown(inputs.tdec)}",
-                      f"- Ripple phases: `make ripple-phases`, {shown(inputs.phases)}"])
+    def record(files):
+        there = [file for file in files if file.exists()]
+        return ", ".join(f"{shown(file)} ({stamp(file)})" for file in there) + (
+            ("; " if there else "") + "missing: " + ", ".join(shown(file) for file in files if not file.exists())
+            if len(there) < len(files) else "")
+    return "\n".join([f"- The sign-off: `signoff run` on signoff/kamsa.toml and the drawn blocks' configurations, "
+                      f"{shown(inputs.results)}, report.json of {stamp(path)}, verdict {report_verdict(report, path)}",
+                      "- The model's Monte Carlo: `make mc`, " + record([inputs.mc / f"{c}.json" for c in MC_CORNERS]),
+                      "- The decision-time sweep: `make tdec`, " + record([inputs.tdec / "tdec.csv"]),
+                      "- The ripple phases: `make ripple-phases`, " + record([inputs.phases / "phases.md"]),
+                      f"- The configurations and the pending list: {shown(inputs.signoff)}"])
 
 
 SECTIONS = {"SOURCES": section_sources, "OFFSET": section_offset, "TRIM_CODE": section_trim_code,
