@@ -22,13 +22,15 @@ The reads are those after DONE's first rise after RST_N's rise (DONE may glitch 
 
 import argparse
 import concurrent.futures
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kamsa import path_post, spice, waves
+from kamsa import path_post, spice, trim, waves
 
 CASES = (("slow", 1.11), ("fast", 1.29))
 SEED = 1
@@ -122,8 +124,51 @@ def run_one(corner, vdd, k, phases):
     out.mkdir(parents=True, exist_ok=True)
     template = out / "ripple.sp"
     template.write_text(deck(k / phases))
-    log = spice.run(template, where, out, SEED, expected=("code", "phase_deg"))
+    log = run_deck(template, where, out)
     return judge(out, corner, vdd, k, int(spice.figures(log)["code"][-1]))
+
+
+EXPECTED = ("code", "phase_deg")
+
+
+def ngspice_batch(path):
+    """(exit code, log) of one batch run of a deck in its own folder, one thread."""
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(path.parent))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True, text=True,
+                          timeout=1800)
+    return done.returncode, done.stdout + done.stderr
+
+
+def run_deck(template, where, out, execute=ngspice_batch):
+    """The deck's log (kamsa.spice.run). A run that stops with "timestep too small" is run again with each of
+    kamsa.trim's RETRIES in turn, as the ripple bench's runs are (kamsa/shift.py): the deck that
+    kamsa.spice.run wrote (ripple.sp) copied as ripple_NAME.sp with steps of at most 1 ns, then trtol 1,
+    then also 4 ns steps, then chgtol 1e-16 (which can't be set on this deck, whose header has an .option
+    line of its own: that retry is a SimError that says so); the stalled log is kept as run_stalled.log,
+    each retry's as run_NAME.log, and the passing one becomes run.log. Any other fault, or a stall of
+    every retry, is a SimError. (The deck's first run takes its own trtol 5 and 5 ns steps; at fast 1.29 V, schematic,
+    seed 1, every phase stalled on the supply's ramp at 0.43 us with them.)"""
+    try:
+        return spice.run(template, where, out, SEED, expected=EXPECTED)
+    except spice.SimError:
+        log = out / "run.log"
+        if not log.is_file() or not trim.STALL.search(log.read_text()):
+            raise
+    deck = out / "ripple.sp"
+    (out / "run.log").replace(out / "run_stalled.log")
+    for suffix, xtrtol, step, chgtol in trim.RETRIES:
+        try:
+            copy = trim.retried(deck, suffix, xtrtol, step, chgtol)
+        except trim.BenchError as error:
+            raise spice.SimError(f"{deck} stalled, and its retry {suffix} can't be made: {error}") from None
+        code, text = execute(copy)
+        (out / f"run_{suffix}.log").write_text(text)
+        if trim.STALL.search(text):
+            continue
+        spice.check_log(text, EXPECTED, code, f"ngspice on {copy}")
+        (out / "run.log").write_text(text)
+        return text
+    raise spice.SimError(f"{deck}: timestep too small in the first run and in every retry ({', '.join(r[0] for r in trim.RETRIES)})")
 
 
 def rejudge(corner, vdd, k, phases):

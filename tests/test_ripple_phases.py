@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from kamsa import ripple_phases, waves
+from kamsa import ripple_phases, spice, waves
 
 STEP = 0.05e-9
 
@@ -78,3 +78,45 @@ def test_a_done_glitch_while_vdd_ramps_is_not_the_end_of_calibration(tmp_path):
     path.write_text(path.read_text().replace("v(rst_n)", "v(rst_x)"))
     with pytest.raises(waves.WaveError):
         ripple_phases.reads_start(path)
+
+
+STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 4.2884e-07\ntran simulation(s) aborted\n"
+GOOD_LOG = "code = 1\nphase_deg = 18\n"
+
+
+def stalled_first_run(out):
+    def first(template, where, folder, seed, expected=()):
+        (folder / "ripple.sp").write_text("title\n.option klu\n.control\nset xtrtol=5\ntran 1n 10.82u 0 5n\n.endc\n.end\n")
+        (folder / "run.log").write_text(STALL_LOG)
+        raise spice.SimError("timestep too small")
+    return first
+
+
+def test_a_stalled_run_is_run_again_with_the_retries(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple_phases.spice, "run", stalled_first_run(tmp_path))
+    seen = []
+
+    def execute(path):
+        seen.append(path.name)
+        return (0, GOOD_LOG) if path.name == "ripple_trtol.sp" else (1, STALL_LOG)
+    assert ripple_phases.run_deck(tmp_path / "ripple.sp", {}, tmp_path, execute) == GOOD_LOG
+    assert seen == ["ripple_fine.sp", "ripple_trtol.sp"]
+    assert "tran 1n 10.82u 0 1n" in (tmp_path / "ripple_fine.sp").read_text()
+    assert "set xtrtol=1" in (tmp_path / "ripple_trtol.sp").read_text()
+    assert (tmp_path / "run.log").read_text() == GOOD_LOG
+    assert (tmp_path / "run_stalled.log").read_text() == STALL_LOG
+
+
+def test_a_run_that_stalls_at_every_retry_or_fails_otherwise_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple_phases.spice, "run", stalled_first_run(tmp_path))
+    with pytest.raises(spice.SimError):
+        ripple_phases.run_deck(tmp_path / "ripple.sp", {}, tmp_path, lambda path: (1, STALL_LOG))
+    with pytest.raises(spice.SimError, match="missing figure: phase_deg"):
+        ripple_phases.run_deck(tmp_path / "ripple.sp", {}, tmp_path, lambda path: (0, "code = 1\n"))
+
+    def other(template, where, folder, seed, expected=()):
+        (folder / "run.log").write_text("Error: unknown subckt\n")
+        raise spice.SimError("unknown subckt")
+    monkeypatch.setattr(ripple_phases.spice, "run", other)
+    with pytest.raises(spice.SimError, match="unknown subckt"):
+        ripple_phases.run_deck(tmp_path / "ripple.sp", {}, tmp_path, lambda path: (0, GOOD_LOG))
