@@ -394,7 +394,13 @@ def png(figure):
     figure.tight_layout()
     figure.savefig(buffer, format="png", metadata={"Software": None})
     plt.close(figure)
-    data = buffer.getvalue()
+    # a palette of 64 colours (Pillow, which matplotlib brings): a line plot needs no more, and its PNG is
+    # a third of the RGBA one's size
+    from PIL import Image
+    buffer.seek(0)
+    small = io.BytesIO()
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(small, format="png", optimize=True)
+    data = small.getvalue()
     if len(data) > PNG_LIMIT:
         raise Garbled(f"a curve came out at {len(data)} bytes, over {PNG_LIMIT}: too many points to draw small")
     return data
@@ -616,7 +622,8 @@ def section_calibration(inputs, curves):
     curves["ds_calibration.png"] = png(figure)
     phase = deck_figure(folder, "phase_deg")
     return "\n".join(["![calibration under the supply ripple](ds_calibration.png)", "",
-                      f"Figure: the supply (top) and the trim code (bottom) from reset release to DONE, in the ripple "
+                      f"Figure: the supply (top) and the trim code after each strobe, each magnitude bit's trial included "
+                      f"(bottom), from reset release to DONE, in the ripple "
                       f"bench's run {folder.name} of the {inputs.signoff_run()}, on {inputs.column_view()}, at "
                       + (f"a ripple phase of {fmt(phase)} deg" if phase is not None else "a ripple phase that its deck did not print")
                       + f". RST_N rose at {fmt(trace['release'] * 1e6)} us, DONE at "
