@@ -10,7 +10,7 @@
 #        of the calibration curve (a glob; default tt*1.11*sample_1).
 #   make tdec [TDEC_CELLS=extracted|schematic] [RESULTS=dir]
 #        the decision time against input difference and supply at tt (kamsa/tdec.py on benches/tdec.sp):
-#        15 short ngspice runs, one thread each, JOBS (at most 2) at once, about 10 to 20 s of CPU each;
+#        15 short ngspice runs, one thread each, JOBS (at most 2) at once (2 min of CPU in all, extracted);
 #        on the extracted core from RESULTS' offset runs (default) or on the schematics.
 
 RESULTS ?= $(BUILD)/signoff
