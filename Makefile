@@ -50,6 +50,7 @@ include mk/blocks.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 # --- tables and sizes --------------------------------------------------------------------------
 tables: venv
@@ -74,10 +75,6 @@ ripple-phases: venv cosim
 # --- tests -------------------------------------------------------------------------------------
 test: venv cosim layout
 	$(PY) -m pytest -q tests
-
-# --- not built yet -----------------------------------------------------------------------------
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 clean:
 	rm -rf $(BUILD)
