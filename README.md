@@ -33,7 +33,10 @@ and the calibration switches, which are not drawn yet, on the schematic.
 Files: circuits/ holds one block a file (kamsa_bias, kamsa_preamp, kamsa_trimdac, kamsa_calsw,
 kamsa_latch) and kamsa_col.spice, which wires them into the column; rtl/kamsa_cal.sv is the FSM and
 rtl/kamsa_cal_cosim.v its d_cosim wrapper; benches/ holds the ngspice decks; kamsa/ the Python that
-sizes, runs and measures; signoff/ the sign-off configuration and the pending list.
+sizes, runs and measures, with the model of the column's errors and noise (kamsa/model.py, kamsa/mc.py);
+rtl/kamsa_col_beh.sv is a behavioural model of the whole column for an SoC's simulations; benches/logic/
+holds the FSM's bench around the model; flow/ takes the FSM through the stock OpenROAD flow; signoff/
+the sign-off configuration and the pending list.
 
 ## Results
 
@@ -97,6 +100,10 @@ signed off.
     make offset CORNER=slow SEED=2        # the offset before and after the trim, on one sample
     make layout                           # draws kamsa_preamp, kamsa_bias, kamsa_latch into build/layout/
     make layout-png                       # the layouts' pictures in docs/
+    make mc N=10000                       # the model's Monte Carlo at tt, slow and fast (build/mc/CORNER.json)
+    make datasheet                        # docs/datasheet.md and its curves, from the sign-off's results and make mc
+    make logic                            # the FSM's bench around the model of the column, with its reset test
+    make flow                             # kamsa_cal through the stock OpenROAD flow (ihp-sg13g2), timed and checked
 
 Each figure that make sim and make offset print comes with its meaning, its limit and a verdict; a
 supply or temperature outside the specification, a garbled L or a seed that is no sample is refused at
@@ -112,10 +119,13 @@ at codes 0, 9 and 31), `make dac` (the DAC's steps and carry DNL over 20 seeds),
 (the latch's own offset over seeds), `make crossings` (each block's shortest bench at the corners
 between and beyond sign-off's three: docs/crossings.md) and `make ripple-phases` (the ripple bench at 20
 phases of the ripple at slow 1.11 V and fast 1.29 V, with the read margin on each plateau). `make mc`
-and `make datasheet` are not built yet: they stop with a message and exit 2.
+runs the model's block benches at each corner and then N samples of the model (docs/model.md);
+`make datasheet` reads the sign-off's results (build/signoff/) and make mc's, and stops with one line
+naming what is missing.
 
 The project needs these tools of the machine: ngspice 45 (with d_cosim and vlnggen), Verilator, Icarus
-Verilog, KLayout's Python module ($PYTHON_EXE, for the kit's PCells), the IHP SG13G2 kit under
+Verilog, Yosys (with read_slang), OpenROAD and OpenSTA with OpenROAD-flow-scripts ($FLOW_HOME, platform
+ihp-sg13g2), KLayout and its Python module ($PYTHON_EXE, for the kit's PCells), the IHP SG13G2 kit under
 $PDK_ROOT, python3 with venv, and `signoff`, the project's sign-off command. `signoff run
 signoff/kamsa.toml` runs every bench at the typical, slow and fast corners, with mismatch samples where
 the rows ask, and holds each figure to the specification; signoff/kamsa_preamp.toml, kamsa_bias.toml
