@@ -505,3 +505,33 @@ latch, tt) read -0.370 mV with a ramp of 0.25 mV a strobe and -0.560 mV with 0.1
 a step apart; the model takes it through the gain, so err_mv moved from 6 to 16 uV between the two. Not
 mended: it is 15 uV at the column's input against the row's 0.3 mV; the model now reads it in 0.125 mV
 steps (kamsa/model.py, LATCH_RAMPS).
+
+## Logic, flow and datasheet
+
+**OpenSTA 3.1.0 crashed on `sta::max_fanout_violation_count`** (exit 139) in the flow's checks. Fix:
+flow/sta.tcl reads `report_check_types -max_slew -max_capacitance -max_fanout -violators` instead.
+
+**The first flow run stopped looking for the synthesised netlist under the wrong name.** The stock flow
+writes it as 1_2_yosys.v. Fix: flow/run.sh checks that name.
+
+**Synthesis recoded the FSM's state one-hot** (33 flip-flops against the RTL's 29), so the flow's check
+that every flip-flop of the RTL reaches the netlist could not hold. Fix: SYNTH_ARGS = -nofsm keeps the
+RTL's encoding (flow/config.mk).
+
+**check_setup warned that rst_n had no input delay.** Fix: flow/kamsa_cal.sdc gives it an input delay of
+0 and a false path, with a comment on why an asynchronous release costs at most one strobe of the wait.
+
+**Icarus refused the behavioural model's bench:** `before` is a SystemVerilog keyword. Renamed. The
+bench sampled DOUT exactly 3 ns after the edge, racing the model's own update at 3 ns: it samples at
+3.001 ns.
+
+**`make ripple-phases` could not finish.** It ran the ripple deck with no retry: all 20 fast phases
+stopped with "timestep too small" on the supply's ramp at 0.43 us, and slow phases 10, 14 and 17 at 2.2 to
+3.3 us. Fix: a stalled run runs again with kamsa.trim's RETRIES, as the ripple bench's runs do; 23 runs
+passed at 1 ns steps, 5 of them at trtol 1. The last retry (chgtol 1e-16) cannot be applied to this deck,
+which has two `.option` lines, and fails with a message saying so. Then 40 of 40 runs, no failure, least
+margin 2.33 mV at slow and 2.394 mV at fast (schematic, seed 1; 47.5 minutes on 2 cores).
+
+**The datasheet's generator took the wrong worst for a row with two limits** (the greatest preamplifier
+gain, 13.44, where the report has 11.93). Its own check against the sign-off's report caught it. Fix: the
+worst is the value with the least margin.
