@@ -40,23 +40,28 @@ the sign-off configuration and the pending list.
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit "pending: the band row goes ..." (2026-12-27, empty
-HOME, 8 cores: 51.8 minutes, rc 0; short tests and code edits in other checkouts ran beside it for its
-first three quarters). kamsa ended SIGNOFF OPEN with only pending items open (the six rows of parts not
-built yet: model_match, logic_bench, logic_reset and the three flow rows); kamsa_preamp, kamsa_bias and
-kamsa_latch each SIGNOFF PASS. The column's rows are judged on the extracted core: kamsa_preamp,
-kamsa_bias and kamsa_latch as drawn (`make layout`) and extracted by the sign-off (capacitance only),
-with the trim DAC and the calibration switches, which are not drawn yet, on the schematic. (The
-sign-off's own lines say "on the schematic" for every bench, since two of the five cells are
-schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V,
-bcs passives; "samples" are fixed-seed mismatch samples. No figure comes from a model, which is not
-built yet. The last column is the earlier whole CI run, also on the extracted core (commit "Trip deck
-back to trtol 1 ...", 66 minutes), before this work changed the trim DAC's netlist (its units grouped,
+From the whole `.ci/run` on a clean clone of commit "README: the model, the logic's bench and flow, the
+datasheet ..." (2026-12-27, empty HOME, 8 cores, nothing else running: 49.8 minutes, rc 0). kamsa
+ended SIGNOFF PASS (every row of the specification and every own row met, the five planted faults
+caught); kamsa_preamp, kamsa_bias and kamsa_latch each SIGNOFF PASS. The pending list (signoff/pending)
+still holds the project's own open items: the sign-off's cost, the drawn preamplifier's bandwidth, the
+crossings' last cases, the model's terms, background recalibration, and the checks of passives. The
+column's rows are judged on the extracted core: kamsa_preamp, kamsa_bias and kamsa_latch as drawn (`make
+layout`) and extracted by the sign-off (capacitance only), with the trim DAC and the calibration
+switches, which are not drawn yet, on the schematic. (The sign-off's own lines say "on the schematic"
+for every bench, since two of the five cells are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C,
+1.08 V, wcs passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples.
+model_match compares the model (kamsa/model.py, parameters from block benches on the same netlists at
+the corner) with the extracted column; drift is the model's alone. The transistor figures of this run
+are those of the whole CI run before it (commit "pending: the band row goes ...", 51.8 minutes, SIGNOFF
+OPEN with the six rows of parts then not built), which the last column gives with the run before that
+(commit "Trip deck back to trtol 1 ...", 66 minutes): the netlists and benches of the transistor rows
+did not change between the last two. Between the earlier two, the trim DAC's netlist (its units grouped,
 its steering without NOR gates), the reads' judging (every read over its whole hold) and the offset
-bench (the worse direction, psrr at three common modes in the offset bench's own run); the kit draws
-mismatch in netlist order, so the samples' draws differ between the two runs.
+bench (the worse direction, psrr at three common modes in the offset bench's own run) changed; the kit
+draws mismatch in netlist order, so the samples' draws differ there.
 
-| row | limit | extracted core (this CI run) | extracted core (earlier CI run) | status |
+| row | limit | extracted core (this CI run) | extracted core (the CI run of 2026-12-26, "Trip deck back to trtol 1 ...") | status |
 |---|---|---|---|---|
 | function, function_tt, decide: path failures, wrong decisions at +-3 mV (every read judged over its whole hold) | 0 | 0 at tt, slow, fast | 0 (one instant a read) | met |
 | t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.45 ns (slow) | 1.45 ns (slow) | met |
@@ -76,20 +81,30 @@ mismatch in netlist order, so the samples' draws differ between the two runs.
 | cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 50.3, 58.2 deg | 50.4, 58.2 deg | met |
 | startup: bias and preamplifier settled | 2 us | 1.26 us (slow) | 1.26 us (slow) | met |
 | noise (stretch) | 0.3 mV rms | 0.170 mV (fast) | 0.171 mV (fast) | met |
-| model_match, drift, logic_bench, logic_reset, flow_* | | not built | not built | pending |
+| model_match: model against transistors, input-referred offset at codes 0, +-1, +-16, +-31, CM 0.15 V | 0.3 mV | 0.019 mV (fast); 0.016 at tt and slow | not built | met |
+| drift (stretch, model): calibrated at 27 C, read at 105 C | 1.5 mV | 0.728 mV (slow's process and supply) | not built | met |
+| dac_carry (own row, DR5): carry DNL of the DAC weights that the model takes, 5 samples a corner | 0.25 LSB | 0.109 LSB (slow, sample 1) | not built | met |
+| logic_bench, logic_reset: the FSM around the model of the column, Icarus; unknown outputs | 0 | 0, 0 (six parameter sets, 345 calibrations each) | not built | met |
+| flow_setup, flow_hold: routed kamsa_cal, slow and fast Liberty, 5 % derate | 0 ns | setup 8.989 ns (slow), hold 0.098 ns (fast) | not built | met |
+| flow_violations: router DRC, antennas, placement, slew/cap/fanout, check_setup, flip-flops | 0 | 0 | not built | met |
 
-Retries in this run (each run's log says so): five ripple runs and one shift run stopped once with
-"timestep too small" and passed at steps of at most 1 ns (the shift run then at trtol 1), and the offset
-run of tt sample 1 passed on its second run, whole, with steps of at most 1 ns.
+Retries in the CI run before this one (each run's log says so): five ripple runs and one shift run
+stopped once with "timestep too small" and passed at steps of at most 1 ns (the shift run then at trtol
+1), and the offset run of tt sample 1 passed on its second run, whole, with steps of at most 1 ns.
 
 The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
 13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
 0.78 to 0.85 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
 0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted
-faults: cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan alike, fails
-cmfb_pm on the extracted preamplifier (-180 deg); trimdac_sign_swapped, the trim DAC's sign steering
-swapped, fails function_tt (39 of the path's reads wrong, the code saturated at -31). Nothing here is
-signed off.
+faults of this run: cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan
+alike, fails cmfb_pm on the extracted preamplifier (-180 deg); trimdac_sign_swapped, the trim DAC's sign
+steering swapped, fails function_tt (39 of the path's reads wrong, the code saturated at -31);
+trimdac_bit4_unit_short, bit 4 of the DAC one unit short, fails dac_carry (0.90 to 0.99 LSB, every
+sample); majority_as_or, the FSM's majority of three written as an OR, fails logic_bench (694
+failures); and the layout slip layout_pair_finger fails kamsa_preamp's LVS.
+
+The model's Monte Carlo (`make mc N=10000`, seed 1) and the datasheet (docs/datasheet.md, `make
+datasheet` from this run's results) are described in docs/model.md and the datasheet.
 
 ## Commands
 
@@ -158,35 +173,41 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 ## Bench and CI times
 
 Times of the sign-off benches' runs in the `.ci/run` named under Results (one ngspice thread a run, up to
-8 runs at once on 8 cores), from the run folders' file times:
+8 runs at once on 8 cores, nothing else running), from the run folders' file times:
 
 | bench | runs | a run (median, longest) | all runs |
 |---|---|---|---|
-| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 11.4 min, 13.2 | 195 min |
-| ripple + ripple_planted (trtol 5) | 30 + 2 | 2.8 min, 5.6 | 94 min |
-| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 1.8 min, 4.2 | 27 min |
-| path (trtol 1) | 3 | 2.6 min, 2.7 | 8 min |
-| startup | 3 | 1.8 min, 2.4 | 6 min |
-| cmfb, noise, headroom | 5, 3, 3 | 0.1 min | 1 min |
-| faults (cm_sense_inverted: cmfb at 3 corners; trimdac_sign_swapped: path at tt) | 3 + 1 | | 3 min |
+| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 9.8 min, 11.9 | 171 min |
+| ripple + ripple_planted (trtol 5) | 30 + 2 | 2.5 min, 5.0 | 85 min |
+| model (block benches, then the column at 7 codes held, trtol 1) | 3 | 11.0 min, 13.1 | 34 min |
+| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 1.5 min, 3.4 | 24 min |
+| path (trtol 1) | 3 | 2.3 min, 2.4 | 7 min |
+| startup | 3 | 1.6 min, 2.1 | 5 min |
+| flow (ORFS on 2 cores, then OpenSTA and checks) | 1 | 1.7 min | 3.4 core-min |
+| dac_weights | 15 | 0.2 min, 0.3 | 3 min |
+| cmfb, noise, headroom, logic | 5, 3, 3, 1 | 0.1 min or less | 1 min |
+| faults (cmfb at 3 corners; path at tt; dac_weights 15 runs; logic) | 3 + 1 + 15 + 1 | | 5.5 min |
 
-The sum is 333 core-minutes over 80 runs of the rows and the faults' four reruns, against the aim of
-200: not met (pending: ci_time). The earlier CI run named under
-Results summed 465 core-minutes over 95 runs (offset 197, ripple 142, psrr 66, shift 38, the rest 22):
-the psrr bench's 15 runs are gone (R15), the trim DAC's 231 MOS are 124 (units grouped, steering
-without NOR gates), the ripple and shift decks take steps of up to 5 ns with a retry at 1 ns, and the
-offset bench calibrates at trtol 5 in a transient of its own; the offset bench now also runs psrr's
-three searches and each side's confirming reads, so its runs did not get shorter. The whole `.ci/run`:
-`make test` 73 s (292 tests), the column's sign-off 47 minutes of checks and 2.5 of faults, the three
-blocks' configurations about 1 minute: 51.8 minutes on 8 cores, with other work beside it for its first
-three quarters (the aim is 40 minutes: not met). On 2 cores the sign-off alone would take the sum over
-two cores, about 2.8 hours (less the share that 8 runs at once cost each other), beyond CI's 120-minute
-stop. `make sim` takes about 3 minutes a corner.
+The sum is 338 core-minutes over 101 runs of the rows and the faults' 20 reruns, against the aim of
+200: not met (pending: ci_time). The CI run before it, without the model, dac_weights, logic and flow
+benches, summed 333 core-minutes (with other work on the machine for its first three quarters); the run
+before that 465 core-minutes over 95 runs (offset 197, ripple 142, psrr 66, shift 38, the rest 22): the
+psrr bench's 15 runs are gone (R15), the trim DAC's 231 MOS are 124 (units grouped, steering without
+NOR gates), the ripple and shift decks take steps of up to 5 ns with a retry at 1 ns, and the offset
+bench calibrates at trtol 5 in a transient of its own; the offset bench now also runs psrr's three
+searches and each side's confirming reads, so its runs did not get shorter. The whole `.ci/run`: `make
+test` 96 s (419 tests), the column's sign-off 45 minutes of checks and 2.4 of faults, the three blocks'
+configurations about 1 minute: 49.8 minutes on 8 cores (the aim is 40 minutes: not met). On 2 cores the
+sign-off alone would take the sum over two cores, about 2.8 hours (less the share that 8 runs at once
+cost each other), beyond CI's 120-minute stop. `make sim` takes about 3 minutes a corner; `make mc
+N=10000` about 4 minutes a corner.
 
 ## Documents
 
 docs/review.md is the design-review table (DR1 to DR8 of the plan's review, R1 to R13 of the review of
 the first whole path, and R14 to R18 of the review of the extracted column, with the test or run that
 shows each); docs/layout.md the drawn core; docs/blocks.md and docs/crossings.md the block benches'
-records; doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps
+records; docs/model.md the model's records (its bench against the transistors, make mc); docs/logic.md
+the logic's bench, the routed FSM and the behavioural column model against the path; docs/datasheet.md
+the datasheet, generated by make datasheet from docs/datasheet.in.md; doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps
 each design failure met, with its cause and fix.
