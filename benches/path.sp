@@ -2,9 +2,12 @@ KAMSA path: the whole column with its calibration FSM, from VDD = 0 to reads at 
 * VDD ramps from 0 to {vdd} in 1 us; RST_N is released at VDD's 90 % crossing (0.9 us). The FSM
 * (rtl/kamsa_cal.sv, under Verilator through d_cosim) calibrates with the inputs shorted to VCAL, then
 * every strobe reads +3 or -3 mV, in a fixed pseudo-random order with runs of at most four of one sign, at
-* common modes 0.35, 0, 0.35, 0.175 and 0 V (benches/path_stim.spice; the first read after done is at 0.35 V, and every read after a change of
+* common modes 0.35, 0, 0.35, 0.175 and 0 V; then a recovery section: at 0.35, 0 and 0.175 V, reads of
+* +350, -350, +50 and -50 mV, each followed by a +-3 mV read of the other sign and one more +-3 mV read
+* (benches/path_stim.spice; the first read after done is at 0.35 V, and every read after a change of
 * common mode counts). The waveforms go to path.txt; kamsa/path_post.py judges every read (DR8) and
-* prints fails, errors, t_dec_ns, reads and t_cal_us. The deck prints idd_ua and code.
+* prints fails, errors, t_dec_ns, reads, t_cal_us and the reads after a large one apart
+* (after_large_reads, after_large_fails). The deck prints idd_ua and code.
 *
 * Bench sources are outside the column, each with a real source impedance and real edges
 * (benches/inc/sources.spice); the FSM's hook-up is benches/inc/fsm.spice.
@@ -37,7 +40,7 @@ XCOL vdd_col 0 ibias bl blr vcal strobe cal ts th tm0 tm1 tm2 tm3 tm4 dout doutb
 set xtrtol=1
 save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 sat vicol#branch vibias#branch
 * largest step 5 ns: at tt the same figures as with 1 ns (t_dec_ns 0.85006 against 0.85007), 9 % faster
-tran 1n 8.05u 0 5n
+tran 1n 9.85u 0 5n
 * supply current of the column (VDD pin and IBIAS), 20 MHz strobe, over nine whole strobe periods at CM
 * 0.175 V: from 2 ns after edge 144 (7.212 us, the first read at 0.175 V) to 2 ns after edge 153 (7.662
 * us), where the input steps to CM 0 V for edge 154 (benches/path_stim.spice); no common-mode step inside
@@ -45,13 +48,13 @@ meas tran i_col avg i(vicol) from=7.212u to=7.662u
 meas tran i_bias avg i(vibias) from=7.212u to=7.662u
 let idd_ua = (i_col + i_bias) * 1e6
 * the trim code that the FSM left: sign-magnitude from the buffered pins
-meas tran ts_end find v(ts) at=8.0u
-meas tran m4 find v(tm4) at=8.0u
-meas tran m3 find v(tm3) at=8.0u
-meas tran m2 find v(tm2) at=8.0u
-meas tran m1 find v(tm1) at=8.0u
-meas tran m0 find v(tm0) at=8.0u
-meas tran sat_end find v(sat) at=8.0u
+meas tran ts_end find v(ts) at=9.8u
+meas tran m4 find v(tm4) at=9.8u
+meas tran m3 find v(tm3) at=9.8u
+meas tran m2 find v(tm2) at=9.8u
+meas tran m1 find v(tm1) at=9.8u
+meas tran m0 find v(tm0) at=9.8u
+meas tran sat_end find v(sat) at=9.8u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let code = (1 - 2 * (ts_end gt half)) * (16 * (m4 gt half) + 8 * (m3 gt half) + 4 * (m2 gt half) + 2 * (m1 gt half) + (m0 gt half))
 let sat_flag = sat_end gt half

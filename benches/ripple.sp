@@ -3,9 +3,11 @@ KAMSA ripple: calibration and 100 reads under a 60 mVpp, 33 MHz supply ripple wi
 * carries a square wave of +-30 mV at 33 MHz with 0.5 ns edges (a pulse source in series with the ramp).
 * The ripple's phase against the strobe is drawn from the mismatch sample's seed (uniform over one ripple
 * period). RST_N is released at VDD's 90 % crossing; the FSM calibrates under the ripple; then the 100
-* reads after done, +3 and -3 mV in a fixed pseudo-random order (runs of at most four) at common modes that step between 0, 0.175 and 0.35 V
-* (benches/ripple_stim.spice), must all be right within 3 ns: kamsa/path_post.py --count 100 prints fails,
-* errors, t_dec_ns and t_cal_us. The deck prints code and the ripple's phase.
+* reads after done, +3 and -3 mV in a fixed pseudo-random order (runs of at most four) at common modes that step between 0, 0.175 and 0.35 V,
+* with a recovery section among them (edges 114 to 149: reads of +-350 and +-50 mV, each followed by a
+* +-3 mV read of the other sign, at 0.35, 0 and 0.175 V; benches/ripple_stim.spice), must all be right
+* within 3 ns: kamsa/path_post.py --count 112 (the 100 reads at +-3 mV and the section's 12 large ones)
+* prints fails, errors, t_dec_ns and t_cal_us. The deck prints code and the ripple's phase.
 
 .include $ROOT/circuits/kamsa_col.spice
 .include $ROOT/benches/ripple_stim.spice
@@ -44,13 +46,13 @@ save vdd strobe dout done rst_n bl_s blr_s ts tm4 tm3 tm2 tm1 tm0 phase
 * edge) and passed with 1 ns and with 4 ns; in a whole CI run 5 of 30 runs stalled at 5 ns, and three of
 * them, run again with 1 ns steps, passed. kamsa/shift.py runs a stalled deck again (kamsa/trim.py,
 * RETRIES: steps of at most 1 ns, then trtol 1, then also 4 ns steps, then chgtol 1e-16; docs/failures.md)
-tran 1n 10.82u 0 5n
-meas tran ts_end find v(ts) at=10.8u
-meas tran m4 find v(tm4) at=10.8u
-meas tran m3 find v(tm3) at=10.8u
-meas tran m2 find v(tm2) at=10.8u
-meas tran m1 find v(tm1) at=10.8u
-meas tran m0 find v(tm0) at=10.8u
+tran 1n 11.37u 0 5n
+meas tran ts_end find v(ts) at=11.35u
+meas tran m4 find v(tm4) at=11.35u
+meas tran m3 find v(tm3) at=11.35u
+meas tran m2 find v(tm2) at=11.35u
+meas tran m1 find v(tm1) at=11.35u
+meas tran m0 find v(tm0) at=11.35u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let code = (1 - 2 * (ts_end gt half)) * (16 * (m4 gt half) + 8 * (m3 gt half) + 4 * (m2 gt half) + 2 * (m1 gt half) + (m0 gt half))
 meas tran phase_deg find v(phase) at=1u

@@ -17,6 +17,9 @@ its edge, which the waveform must reach). This script prints
     t_dec_ns   worst decision time of the reads, STROBE pin to DOUT, ns
     fails      reads wrong or late (a read that is both counted once), + the missing reads, + 1 when
                calibration did not finish
+    after_large_reads   the judged reads that follow a large read (|BL - BLREF| above LARGE_V, 10 mV, at
+               its edge; the benches' recovery sections, benches/gen_stim.py), and after_large_fails
+               those of them that are wrong or late: a part of the reads above, printed apart
 
     python -m kamsa.path_post [DIR] [--file path.txt] [--stop 8.0e-6] [--reads 40] [--count N] [--start T]
 
@@ -34,6 +37,8 @@ from pathlib import Path
 import numpy as np
 
 from kamsa import reads, waves
+
+LARGE_V = 10e-3      # a read of more than this difference is a large one (the benches' are 50 and 350 mV)
 
 
 def calibration(path, data):
@@ -66,7 +71,8 @@ def figures(path, stop, least_reads, count=None, start=0.0):
     found = {}
     if done.size == 0:
         # calibration did not finish: one failure for it, and every expected read is missing, so wrong
-        found.update(t_cal_us=math.nan, reads=0, errors=expected, late=0, t_dec_ns=math.nan, fails=expected + 1)
+        found.update(t_cal_us=math.nan, reads=0, errors=expected, late=0, t_dec_ns=math.nan, fails=expected + 1,
+                     after_large_reads=0, after_large_fails=0)
         return found
     found["t_cal_us"] = (done[0] - released) * 1e6
     first = max(done[0], start)
@@ -77,14 +83,28 @@ def figures(path, stop, least_reads, count=None, start=0.0):
         edges = waves.crossings(time, data["v(strobe)"] - supply / 2, 0.0, rising=True)
         edges = edges[(edges > first) & (edges + reads.LAST_S <= time[-1])]
         if edges.size == 0:
-            found.update(reads=0, errors=count, late=0, t_dec_ns=math.nan, fails=count)
+            found.update(reads=0, errors=count, late=0, t_dec_ns=math.nan, fails=count, after_large_reads=0,
+                         after_large_fails=0)
             return found
         stop = min(stop, float(edges[min(count, edges.size) - 1]) + 25e-9)
     judged = reads.check(time, data["v(strobe)"], data["v(dout)"], data["vin"], supply, first, stop)
     missing = max(expected - judged.reads, 0)
     found.update(reads=judged.reads, errors=judged.errors + missing, late=judged.late, t_dec_ns=judged.t_dec_ns)
     found["fails"] = judged.fails + missing          # a read both wrong and late counts once
+    found.update(after_large(time, data["vin"], judged))
     return found
+
+
+def after_large(time, vin, judged):
+    """{after_large_reads, after_large_fails}: the judged reads whose read before (the judged edge before
+    them) had |vin| above LARGE_V at its edge, and those of them that are wrong or late."""
+    edges = list(judged.edges)
+    if not edges:
+        return {"after_large_reads": 0, "after_large_fails": 0}
+    sizes = np.abs(waves.at(time, vin, edges))
+    failed = set(judged.wrong_at) | set(judged.late_at)
+    followers = [edges[n] for n in range(1, len(edges)) if sizes[n - 1] > LARGE_V]
+    return {"after_large_reads": len(followers), "after_large_fails": sum(edge in failed for edge in followers)}
 
 
 def main(argv=None):
@@ -104,7 +124,7 @@ def main(argv=None):
     except waves.WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us"):
+    for name in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us", "after_large_reads", "after_large_fails"):
         value = found[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

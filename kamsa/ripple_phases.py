@@ -3,13 +3,15 @@
 The ripple deck (benches/ripple.sp) draws its ripple's phase from the sample's seed. Here the phase is
 set in turn to k/20 of the ripple's period, k = 0 to 19, at slow 1.11 V and at fast 1.29 V (the ripple
 rows' supplies), on one mismatch sample each (seed 1), and each run is judged as the ripple row judges
-it (kamsa.path_post: calibration, then 100 reads at +-3 mV, all right within 3 ns).
+it (kamsa.path_post: calibration, then 112 reads, 100 at +-3 mV and the 12 large reads of the bench's
+recovery section, all right within 3 ns).
 
 The read margin on each plateau: the ripple is a square wave, so each read's strobe edge finds the supply
 on its high plateau, on its low plateau, or within 1 ns of one of its edges. At each strobe edge after
 DONE, the preamplifier's output difference v(outp) - v(outn), taken 0.2 ns before the edge at the
 STROBE pin, is the latch's input. On each plateau, its gain from the bitlines is the difference between
-its means over the +3 mV and the -3 mV reads, over 6 mV; each read's margin is its output difference in
+its means over the +3 mV and the -3 mV reads (the large reads of the recovery section are left out of
+the margins: |BL - BLREF| above twice the 3 mV), over 6 mV; each read's margin is its output difference in
 the direction of the expected decision over that gain, in mV at the input: 3 mV for a path with no
 offset, less the residual offset and the ripple's error on that plateau. The latch's own offset is not
 in it. Printed: each run's code and failures, and the least margin on each plateau; a table goes to
@@ -38,7 +40,7 @@ PERIOD = 30.3e-9            # the ripple's period in benches/ripple.sp
 BEFORE = 0.2e-9             # the output difference is read this long before each strobe edge
 NEAR_EDGE = 1e-9            # a strobe edge this close to a ripple edge is on neither plateau
 INPUT = 3e-3                # the reads' input difference, V
-STOP, COUNT = 10.8e-6, 100  # as the ripple row's post
+STOP, COUNT = 11.35e-6, 112  # as the ripple row's post: 100 reads at +-3 mV and 12 large ones
 OUT = spice.ROOT / "build" / "ripple_phases"
 
 
@@ -77,10 +79,12 @@ def plateau_margins(path, first, stop=STOP, input_v=INPUT):
     turns = time[1:][above[1:] != above[:-1]]
     result = {}
     diff = waves.at(time, data["v(xcol.outp)"] - data["v(xcol.outn)"], edges - BEFORE)
-    sign = np.sign(waves.at(time, data["vin"], edges - BEFORE))
+    vin = waves.at(time, data["vin"], edges - BEFORE)
+    sign = np.where(np.abs(vin) <= 2 * input_v, np.sign(vin), 0.0)      # 0: a large read, left out
     level = waves.at(time, supply, edges)
     near = np.array([turns.size and np.min(np.abs(turns - edge)) < NEAR_EDGE for edge in edges], dtype=bool)
-    for name, chosen in (("high", (level >= middle) & ~near), ("low", (level < middle) & ~near)):
+    small = sign != 0
+    for name, chosen in (("high", (level >= middle) & ~near & small), ("low", (level < middle) & ~near & small)):
         pos, neg = chosen & (sign > 0), chosen & (sign < 0)
         if not pos.any() or not neg.any():
             raise PhaseError(f"{path}: the {name} plateau holds no read of one sign")

@@ -8,13 +8,14 @@ also 4 ns steps, then chgtol 1e-16), and then judges the reads with kamsa.path_p
 
     shift    trimmed at one end of the supply range, reading +-3 mV at the other: the reads from 6.3 us
              (after the supply's move) to 8.5 us, at least 40 of them
-    path     --deck path.sp --file path.txt --stop 8.0e-6 --reads 40 (as the path bench)
-    ripple   --deck ripple.sp --file ripple.txt --stop 10.8e-6 --count 100 (as the ripple bench)
+    path     --deck path.sp --file path.txt --stop 9.8e-6 --reads 40 (as the path bench)
+    ripple   --deck ripple.sp --file ripple.txt --stop 11.35e-6 --count 112 (as the ripple bench)
 
 A planted offset (sign-off's at = {plant_lsb = [...]}, SIGNOFF_PLANT_LSB; --plant outside it) adds the bench's
 own current source IPLANT out of the column's folding node FP (kamsa.trim.Setup.plant_lines): plant_lsb DAC
 units, which the calibration must undo with a code near plant_lsb. It prints fails, errors, late, reads,
-t_dec_ns, t_cal_us and code (and plant_lsb when planted); a failed simulation or an unreadable waveform
+t_dec_ns, t_cal_us, after_large_reads, after_large_fails
+(kamsa.path_post) and code (and plant_lsb when planted); a failed simulation or an unreadable waveform
 exits non-zero.
 
     python -m kamsa.shift [--corner tt] [--vdd 1.11] [--seed N] [--plant N] [--out DIR]     (outside sign-off)
@@ -36,7 +37,7 @@ def bench(setup, deck="shift.sp", file="shift.txt", start=START, stop=STOP, read
     figures = path_post.figures(setup.folder / file, stop, reads, count=count, start=start)
     if setup.plant:
         print(f"plant_lsb = {setup.plant:g}")
-    for name in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us"):
+    for name in ("fails", "errors", "late", "reads", "t_dec_ns", "t_cal_us", "after_large_reads", "after_large_fails"):
         value = figures[name]
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"code = {int(round(found['code'][-1]))}")

@@ -144,7 +144,7 @@ def main(argv=None):
           + "; schematic netlists (circuits/), FSM under Verilator; about 3 minutes")
     try:
         log = spice.run(spice.ROOT / "benches" / "path.sp", where, out, args.seed)
-        found = path_post.figures(Path(out) / "path.txt", 8.0e-6, 40)
+        found = path_post.figures(Path(out) / "path.txt", 9.8e-6, 40)
     except (spice.SimError, waves.WaveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -168,6 +168,8 @@ def main(argv=None):
     print(f"sat = {found['sat']}  # 1 when the code ended at +-31: an offset beyond the trim's range")
     print(f"late = {found['late']}  # reads whose DOUT came later than the limit")
     print(f"reads = {found['reads']}  # reads taken after DONE")
+    print(f"after_large_fails = {found['after_large_fails']}  # of the {found['after_large_reads']} reads at +-3 mV "
+          "right after a read of +-50 or +-350 mV of the other sign, those wrong or late (counted in fails too)")
     print(f"# run folder: {out}")
     if failed:
         print(f"verdict: NOT MET ({', '.join(failed)}) at {args.corner}, {where['vdd']:g} V, {where['temp']:g} C "

@@ -25,7 +25,7 @@ import gen_stim  # noqa: E402
 BENCH = ROOT / "tests" / "tb_kamsa_col_beh.sv"
 SOURCES = [BENCH, ROOT / "rtl" / "kamsa_col_beh.sv", ROOT / "rtl" / "kamsa_cal.sv"]
 RECORD = CASES / "path_record_tt.txt"
-EDGES = 160                  # the path bench's strobes
+EDGES = 196                  # the path bench's strobes
 RELEASE_NS = 900.0           # RST_N's source rises at 0.9 us (benches/path.sp)
 LSB_MV = 0.25                # the model's default trim step (27 C)
 T_HOLD_NS, T_DEC_NS = 0.5, 3.0

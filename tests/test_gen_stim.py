@@ -52,11 +52,55 @@ def test_committed_stimulus_files_are_the_generators_output(name):
 
 def test_lines_keep_both_bitlines_within_0_to_035_v():
     schedule = gen_stim.SCHEDULES["path"][0]
-    for k in (0, 130, 150, 158):
+    for k in (0, 130, 150, 158, 165, 175, 190):
         for plus in (True, False):
-            bl, blr = gen_stim.lines(schedule, k, plus)
-            assert 0.0 <= min(bl, blr) and max(bl, blr) <= 0.35 + 1e-12
-            assert (bl - blr) == pytest.approx(3e-3 if plus else -3e-3)
+            for size in (3e-3, 50e-3, 350e-3):
+                bl, blr = gen_stim.lines(schedule, k, plus, size)
+                assert 0.0 <= min(bl, blr) and max(bl, blr) <= 0.35 + 1e-12
+                assert (bl - blr) == pytest.approx(size if plus else -size)
+    # a 50 mV read sits at its common mode where it can, and against 0 or 0.35 V where it can't
+    assert gen_stim.lines(schedule, 190, True, 50e-3) == pytest.approx((0.2, 0.15))       # CM 0.175 V
+    assert gen_stim.lines(schedule, 175, False, 50e-3) == pytest.approx((0.0, 0.05))      # CM 0 V
+    assert gen_stim.lines(schedule, 165, True, 50e-3) == pytest.approx((0.35, 0.3))       # CM 0.35 V
+    assert gen_stim.lines(schedule, 175, True, 350e-3) == pytest.approx((0.35, 0.0))
+
+
+@pytest.mark.parametrize("name", ["path", "ripple"])
+def test_each_large_read_is_followed_by_a_3_mv_read_of_the_other_sign_at_each_common_mode(name):
+    schedule, large, edges = gen_stim.SCHEDULES[name]
+    sign = gen_stim.read_signs(large, edges)
+    seen = set()
+    for k, difference in large.items():
+        assert sign[k] == (difference > 0) and sign[k + 1] != sign[k]
+        assert k + 1 not in large and k + 2 not in large           # two +-3 mV reads follow each
+        level = gen_stim.common_mode(schedule, k + 1)
+        assert level == gen_stim.common_mode(schedule, k)
+        bl, blr = gen_stim.read_lines(schedule, large, sign, k + 1)
+        assert bl - blr == pytest.approx(-3e-3 if difference > 0 else 3e-3)
+        seen.add((level, round(difference * 1e3)))
+    # both signs of 350 and 50 mV at each of the three common modes
+    assert seen == {(level, size) for level in (0.0, 0.175, 0.35) for size in (350, -350, 50, -50)}
+    assert runs(sign) <= gen_stim.RUN
+
+
+def test_a_forced_sign_takes_a_draw_so_the_others_keep_the_sequence():
+    plain = gen_stim.signs(60)
+    forced = gen_stim.signs(60, forced={10: not plain[10]})
+    assert forced[10] != plain[10]
+    assert forced[:10] == plain[:10]
+    # after it, the run rule may flip a sign where the forced one joins a run, and nowhere else
+    assert sum(a != b for a, b in zip(forced[11:], plain[11:])) <= 1
+
+
+def test_the_ripple_sections_large_reads_lie_where_every_calibration_counts_them():
+    # done rises by edge 113 at the latest (95 strobes from reset's release at edge 18) and no earlier
+    # than edge 90 (72 strobes): the 112 reads after it take in every large read
+    schedule, large, edges = gen_stim.SCHEDULES["ripple"]
+    for done in (90, 113):
+        counted = range(done + 1, done + 113)
+        assert all(k in counted for k in large)
+        assert sum(k not in large for k in counted) == 100
+        assert done + 112 < edges
 
 
 def test_steps_follow_the_pwl_of_each_line():
@@ -66,7 +110,9 @@ def test_steps_follow_the_pwl_of_each_line():
     for when, bl, blref in found[1:]:
         k = (when - gen_stim.T0 - gen_stim.SWITCH) / gen_stim.PERIOD
         assert abs(k - round(k)) < 1e-6                         # 2 ns after a strobe edge
-        assert abs(abs(bl - blref) - gen_stim.STEP) < 1e-9      # +-3 mV always
+        read = round(k) + 1                                     # the edge of the read that it sets
+        size = abs(gen_stim.SCHEDULES["path"][1].get(read, gen_stim.STEP))
+        assert abs(abs(bl - blref) - size) < 1e-9               # +-3 mV but for the large reads
     for index in (0, 1):                                        # each line's value after each PWL edge
         points = gen_stim.pwl(*gen_stim.SCHEDULES["path"], index)
         for n in range(1, len(points), 2):

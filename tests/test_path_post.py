@@ -10,10 +10,11 @@ from kamsa import path_post, waves
 PERIOD = 50e-9
 
 
-def run(path, done_at=4.5e-6, release=0.9e-6, wrong=(), slow=(), end=8.05e-6, glitch=True, moved=None):
+def run(path, done_at=4.5e-6, release=0.9e-6, wrong=(), slow=(), end=8.05e-6, glitch=True, moved=None, large=None):
     """VDD ramps to 1.2 V in 1 us; STROBE rises at 10 ns + k 50 ns; reads alternate from done on.
 
     moved: (time, supply) at which VDD steps to another level after calibration, as in the shift bench.
+    large: {read's edge index: |difference| in V} for reads larger than 3 mV (of the read's own sign).
     """
     time = np.unique(np.concatenate([np.arange(0, end, 0.5e-9)]))
     vdd = np.minimum(time / 1e-6, 1.0) * 1.2
@@ -28,6 +29,8 @@ def run(path, done_at=4.5e-6, release=0.9e-6, wrong=(), slow=(), end=8.05e-6, gl
         done[time < 0.2e-6] = vdd[time < 0.2e-6]
     k = np.floor((time - 10e-9 - 2e-9) / PERIOD) + 1          # the read that the input is set for
     vin = np.where(k % 2 == 0, 3e-3, -3e-3)
+    for n, size in (large or {}).items():
+        vin = np.where(k == n, size if n % 2 == 0 else -size, vin)
     dout = np.zeros_like(time)
     edges = 10e-9 + PERIOD * np.arange(0, int(end / PERIOD) + 1)
     level = 0.0
@@ -54,6 +57,20 @@ def test_known_run(tmp_path):
     assert found["reads"] == 70                                     # edges at 4.51 .. 7.96 us
     assert (found["errors"], found["late"], found["fails"]) == (0, 0, 0)
     assert found["t_dec_ns"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_reads_after_a_large_read_are_counted_apart(tmp_path):
+    # the edge of index n rises at 10 ns + n 50 ns: large reads at edges 100 and 110, the read after the
+    # first (101) wrong, and 120 wrong after a 3 mV read; 9 mV at edge 130 is not a large read
+    found = path_post.figures(run(tmp_path / "p.txt", large={100: 350e-3, 110: 50e-3, 130: 9e-3}, wrong=(101, 120)),
+                              8.0e-6, 40)
+    assert found["after_large_reads"] == 2
+    assert found["after_large_fails"] == 1
+    assert found["fails"] == 2 and found["errors"] == 2
+    swapped = path_post.figures(run(tmp_path / "q.txt", large={100: 350e-3, 110: 50e-3}, wrong=(111,)), 8.0e-6, 40)
+    assert (swapped["after_large_reads"], swapped["after_large_fails"]) == (2, 1)
+    plain = path_post.figures(run(tmp_path / "r.txt"), 8.0e-6, 40)
+    assert (plain["after_large_reads"], plain["after_large_fails"]) == (0, 0)
 
 
 def test_wrong_and_late_reads_count(tmp_path):

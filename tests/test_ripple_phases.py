@@ -8,7 +8,7 @@ from kamsa import ripple_phases, spice, waves
 STEP = 0.05e-9
 
 
-def write(path, offset_high, offset_low, gain=12.0, t_end=3e-6, columns=True):
+def write(path, offset_high, offset_low, gain=12.0, t_end=3e-6, columns=True, large=()):
     time = np.arange(0, t_end, STEP)
     ripple_high = np.mod(time - 3e-9, 30.3e-9) < 15.15e-9
     vdd = 1.11 + np.where(ripple_high, 0.03, -0.03)
@@ -17,8 +17,10 @@ def write(path, offset_high, offset_low, gain=12.0, t_end=3e-6, columns=True):
     # the input changes sign a strobe at a time, half a period before each rising edge
     index = np.floor((time - 10e-9 + 25e-9) / 50e-9).astype(int)
     vin = np.where(np.mod(index * 7 + index // 3, 2) == 0, 3e-3, -3e-3)
+    for n in large:                              # a read of 350 mV of its own sign, saturating the output
+        vin = np.where(index == n, np.sign(vin) * 0.35, vin)
     offset = np.where(ripple_high, offset_high, offset_low)
-    diff = gain * (vin + offset)
+    diff = np.clip(gain * (vin + offset), -1.1, 1.1)
     names = ["time", "v(vdd)", "v(strobe)", "vin", "v(xcol.outp)", "v(xcol.outn)"]
     data = [time, vdd, strobe, vin, 0.6 + diff / 2, 0.6 - diff / 2]
     if not columns:
@@ -35,6 +37,16 @@ def test_known_margins_on_each_plateau(tmp_path):
     assert found["high"][0] == pytest.approx(2.5, abs=0.01)
     assert found["low"][0] == pytest.approx(2.7, abs=0.01)
     assert found["high"][2] == pytest.approx(12, rel=0.01)
+
+
+def test_large_reads_are_left_out_of_the_gain_and_the_margins(tmp_path):
+    found = ripple_phases.plateau_margins(write(tmp_path / "g.txt", 0.5e-3, -0.3e-3, large=(10, 11, 20, 31)), 0.1e-6,
+                                          stop=3e-6)
+    assert found["high"][0] == pytest.approx(2.5, abs=0.01)
+    assert found["low"][0] == pytest.approx(2.7, abs=0.01)
+    assert found["high"][2] == pytest.approx(12, rel=0.01)
+    plain = ripple_phases.plateau_margins(write(tmp_path / "h.txt", 0.5e-3, -0.3e-3), 0.1e-6, stop=3e-6)
+    assert found["high"][1] + found["low"][1] == plain["high"][1] + plain["low"][1] - 4
 
 
 def test_plateaus_in_the_other_order(tmp_path):

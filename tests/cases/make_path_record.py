@@ -32,7 +32,7 @@ sys.path.insert(0, str(HERE.parent.parent))
 
 from kamsa import path_post, reads, waves  # noqa: E402
 
-STOP = 8.0e-6     # the path bench's reads end here (signoff/kamsa.toml: path_post --stop 8.0e-6)
+STOP = 9.8e-6     # the path bench's reads end here (signoff/kamsa.toml: path_post --stop 9.8e-6)
 
 
 def record(folder, log_name="run.log", wave="path.txt", stop=STOP):
