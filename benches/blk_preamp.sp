@@ -22,7 +22,7 @@ XTLO lo vdd 0 sg13g2_tielo
 XBLO zero lo vdd 0 sg13g2_buf_1
 
 XBI vdd 0 ibias vbn vbnc vbp kamsa_bias
-XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmg cmg kamsa_preamp
+XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmg cmg zero kamsa_preamp
 XDA vdd 0 vbp zero zero zero zero zero zero zero fp fn kamsa_trimdac
 XLA vdd 0 outp outn zero q qb kamsa_latch
 

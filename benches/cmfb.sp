@@ -42,7 +42,7 @@ XBCAL cal hi vdd 0 sg13g2_buf_1
 XBLO code0 lo vdd 0 sg13g2_buf_1
 XSW vdd 0 bl blr vcal cal inp inn kamsa_calsw
 XBI vdd 0 ibias vbn vbnc vbp kamsa_bias
-XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmo cmg kamsa_preamp
+XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmo cmg code0 kamsa_preamp
 XDA vdd 0 vbp code0 code0 code0 code0 code0 code0 code0 fp fn kamsa_trimdac
 XLA vdd 0 outp outn code0 q qb kamsa_latch
 XLDQ q_l q vdd 0 sg13g2_buf_1

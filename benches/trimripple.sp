@@ -82,7 +82,7 @@ XBLO zero lo vdd 0 sg13g2_buf_1
 * the blocks, wired as kamsa_col wires them (CMO and CMG joined)
 XSW vdd 0 bl blr vcal calp inp inn kamsa_calsw
 XBI vdd 0 ibias vbn vbnc vbp kamsa_bias
-XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmg cmg kamsa_preamp
+XPA vdd 0 inp inn outp outn fp fn vbn vbnc vbp cmg cmg zero kamsa_preamp
 XDA vdd 0 vbp ts zero tm0 tm1 tm2 tm3 tm4 fp fn kamsa_trimdac
 XLA vdd 0 outp outn zero q qb kamsa_latch
 CWINP inp 0 4f

@@ -1,7 +1,7 @@
 * kamsa_col: one column's KAMSA sense path, the five leaf cells wired (hand-written).
 * Included by the decks; it is not a sign-off cell itself (a listed parent would hide its children's
 * layouts). BL/BLREF -> kamsa_calsw -> kamsa_preamp (biased by kamsa_bias, trimmed at its folding nodes by
-* kamsa_trimdac) -> kamsa_latch -> DOUT. The calibration FSM (rtl/kamsa_cal.sv) drives CAL, TS, TH and
+* kamsa_trimdac) -> kamsa_latch -> DOUT. STROBE drives the latch and the preamplifier's equalizer. The calibration FSM (rtl/kamsa_cal.sv) drives CAL, TS, TH and
 * TM0..TM4 from outside, through kit buffers; DOUT = 1 means BL above BLREF at the strobe.
 *
 * The capacitors C* below are estimated wire loads, not devices: about 0.2 fF/um of Metal2 over the
@@ -16,7 +16,7 @@
 .subckt kamsa_col VDD VSS IBIAS BL BLREF VCAL STROBE CAL TS TH TM0 TM1 TM2 TM3 TM4 DOUT DOUTB
 XSW VDD VSS BL BLREF VCAL CAL INP INN kamsa_calsw
 XBI VDD VSS IBIAS VBN VBNC VBP kamsa_bias
-XPA VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMG CMG kamsa_preamp
+XPA VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMG CMG STROBE kamsa_preamp
 XDA VDD VSS VBP TS TH TM0 TM1 TM2 TM3 TM4 FP FN kamsa_trimdac
 XLA VDD VSS OUTP OUTN STROBE DOUT DOUTB kamsa_latch
 * estimated wire loads (no devices): switch to pair 20 um, pair to latch 15 um, DAC to folding nodes 30 um

@@ -5,8 +5,19 @@
 * nodes, where the trim DAC injects its current. INP above INN gives OUTP above OUTN.
 * CMO (the CM amplifier's output) and CMG (the loads' gates) are one net, joined by the level above: the
 * pair of pins is the CM loop's break point, where the cmfb bench measures its loop gain.
-* Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA.
-.subckt kamsa_preamp VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMO CMG
+* Equalizer: while STROBE is high, from about 2 ns after its rising edge (after the latch has decided on
+* its isolated gates) to about 2 ns after its falling edge, a switch shorts FP to FN and another OUTP to
+* OUTN; the preamplifier then amplifies the next read from a zero difference for the last 23 ns before
+* the next strobe. Without it, a read of more than about 40 mV sends one side's whole pair current into
+* its folding node, 1 uA above what that node's sink takes: the node rises by 0.35 V and cuts its
+* cascode off, the outputs swing nearly rail to rail (OUTP 1.19 V, OUTN 0.09 V at tt), and its pair
+* device, its drain near its source, kicks charge back into its gate as the node comes back: a +-3 mV
+* read right after a read of 50 mV or more of the other sign was decided wrong at every corner. With
+* STROBE low the switches are open and the block is the continuous-time amplifier above (the .ac, .noise
+* and DC benches hold STROBE low).
+* Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA; the
+* equalizer's inverters draw only their switching current (about 0.1 uA at 20 MHz).
+.subckt kamsa_preamp VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMO CMG STROBE
 * tail: 4 uA, twice the bias block's 4/2 VBP diode (2 um fingers as it); gm/ID about 11 keeps VSD(sat)
 * near 0.15 V at slow
 XMT S VBP VDD VDD sg13_lv_pmos w=8u l=2u ng=4
@@ -58,4 +69,25 @@ XMOZ CMO Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 * 1.08 V, 105 C (its gain rises to 38 dB there); 20, 24 and 28 um gave 44, 53 and 60 deg at ss 105 C and
 * 52, 61 and 67 deg at ff 1.08 V (benches/cmfb.sp, schematic). 26 um keeps the start-up at 1.21 us (slow).
 XCG CMO VDD cap_cmim w=26u l=26u
+* equalizer's timing: STROBE -> EA (a minimum inverter, the STROBE pin's only load here, about 1.5 fF)
+* -> EB -> EQB (two slow inverters, L = 1.5 um: about 1.5 ns together) -> EQ (a minimum inverter). EQ
+* (high: FP-FN shorted) and EQB (low: OUTP-OUTN shorted) follow STROBE about 2 ns late on both edges, so
+* the switches close after the latch's decision (1.5 ns at slow, extracted, strobe pin to DOUT; its pair's
+* gates are isolated from OUTP/OUTN from the strobe's edge until after its reset) and open 2 ns after
+* STROBE falls
+XE0N EA STROBE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XE0P EA STROBE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+XE1N EB EA VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
+XE1P EB EA VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1
+XE2N EQB EB VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
+XE2P EQB EB VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1
+XE3N EQ EQB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XE3P EQ EQB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+* FP-FN: an NMOS (the nodes sit at 0.15 V, 0.9 V of VGS when on: a few kOhm against the folding nodes'
+* 37 kOhm); minimum length and 0.5 um wide for little channel charge at its opening (about 0.5 fC, split
+* between the two nodes alike)
+XEF FP EQ FN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* OUTP-OUTN: a PMOS (the outputs sit near 1 V, where an NMOS with its gate at VDD barely conducts);
+* a few kOhm against the outputs' 190 kOhm
+XEO OUTP EQB OUTN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends kamsa_preamp
