@@ -129,10 +129,19 @@ def test_known_codes(tmp_path, vos_mv, code, sat, done):
 
 
 def test_offset_beyond_the_range_reads_wrong(tmp_path):
-    """20 mV leaves 12.25 mV after code -31: every -3 mV read gives 1."""
+    """20 mV leaves 12.25 mV after code -31: every -3 mV read gives 1, and so does every +-50 mV read of the
+    recovery section (-50 + 12.25 < 0 only for the reads below -12.25 mV: those read 0)."""
     found = run_model(tmp_path, path_rows(), vos_mv=20.0)
     assert found["sat"] == 1
-    assert {r["at49"] for r in after_done(found)} == {"1"}
+    rows = path_rows()
+    difference = {round(t * 1e9, 3): bl - blref for t, bl, blref in rows}
+    seen = set()
+    for read in after_done(found):
+        set_at = max(t for t in difference if t <= read["t"])
+        expected = "1" if difference[set_at] * 1e3 + 12.25 > 0 else "0"
+        assert read["at49"] == expected, read
+        seen.add((round(difference[set_at] * 1e3), read["at49"]))
+    assert (-3, "1") in seen and (-50, "0") in seen and (-350, "0") in seen
 
 
 def late_rows(before_ns):
