@@ -26,13 +26,17 @@
 //   cal, trim_s, trim_h, trim_m   the FSM's calibration switch and trim code, for debugging.
 //
 // Input setup (the README's step 4): bl - blref must hold its final value from T_SETUP_NS (48 ns)
-// before each strobe, the first read after done included. The model takes the time of the last change
-// of the difference (an event on either input that moves it); a decision whose input changed less than
-// T_SETUP_NS before its rising edge is X. The switch-over from VCAL to the bitlines counts as such a
-// change: cal falls on the falling edge that sets the final code, so the read on the next rising edge
-// (25 ns later) is X, and done rises one strobe later. An input that moves both lines alike (a common
-// mode step) and leaves the difference as it was is not flagged. X on dout never reaches the FSM's
-// code: after cal falls the FSM no longer reads dout, and during calibration the inputs are shorted.
+// before each strobe, the first read after done included. The read before may be of any difference
+// within the lines' 0 to 0.35 V: the column's preamplifier is equalized between reads, and its path
+// bench decides +-3 mV reads right after reads of +-50 and +-350 mV of the other sign (its recovery
+// section), so the model decides every read from its own difference alone. The model takes the time of
+// the last change of the difference (an event on either input that moves it); a decision whose input
+// changed less than T_SETUP_NS before its rising edge is X. The switch-over from VCAL to the bitlines
+// counts as such a change: cal falls on the falling edge that sets the final code, so the read on the
+// next rising edge (25 ns later) is X, and done rises one strobe later. An input that moves both lines
+// alike (a common mode step) and leaves the difference as it was is not flagged. X on dout never
+// reaches the FSM's code: after cal falls the FSM no longer reads dout, and during calibration the
+// inputs are shorted.
 //
 // The offset: VOS_MV is the column's raw input-referred offset (a mismatch sample's); the trim cancels
 // it in steps of LSB_MV (0.2 mV at -40 C, 0.25 at 27 C, 0.32 at 105 C) by the same sign-magnitude code

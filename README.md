@@ -24,9 +24,12 @@ and the calibration switches, which are not drawn yet, on the schematic.
                               +---------------------------------------+
  IBIAS 2 uA -> kamsa_bias --> | kamsa_preamp: PMOS pair in weak inv., |--OUTP/OUTN--> kamsa_latch --> DOUT
    VBN, VBNC, VBP             | NMOS sinks and cascodes, triode PMOS  |   (StrongARM,      |
-                              | loads under a common-mode loop        |    SR latch)       |
-                              +---------------------------------------+        ^          |
-                                                                     STROBE ---+          v
+                              | loads under a common-mode loop; FP-FN |    SR latch)       |
+                              | and OUTP-OUTN equalized while STROBE  |        ^           |
+                              | is high (from 2 ns after each edge)   |        |           |
+                              +---------------------------------------+        |           |
+                                                  ^                            |           |
+                                                  +-------------------- STROBE +           v
  RST_N, STROBE ------------------------------------------------------------> kamsa_cal (SystemVerilog)
 ```
 
