@@ -1,10 +1,13 @@
 """The model's Monte Carlo over mismatch and the noise of every vote, at each corner (`make mc N=10000`).
 
 At each corner the block benches of kamsa/model.py give the parameters (kamsa.model.measure: dac.sp,
-fold.sp, blk_preamp.sp, noise.sp, latch.sp, at the corner's process, supply and temperature, the
-schematics in circuits/), and the latch's own offset sigma comes from its block bench over mismatch
-seeds (kamsa/latch_offset.py: benches/latch.sp with a 32 mV ramp in 1 mV steps, each seed's trip point;
-the sample sigma) in place of the model's kit estimate of its input pair alone. Then, for n samples of
+fold.sp, blk_preamp.sp, strobe_gain.sp, noise.sp, latch.sp, at the corner's process, supply and
+temperature, the schematics in circuits/), and the latch's own offset sigma comes from its block bench
+over mismatch seeds (kamsa/latch_offset.py: benches/latch.sp with a 32 mV ramp in 1 mV steps, each
+seed's trip point; the sample sigma) in place of the model's kit estimate of its input pair alone. As
+in the model's (1), the latch's trip point and that sigma are taken to the input through A_s, the gain
+at the strobe with the preamplifier's equalizer running (strobe_gain.sp), not the DC gain A, and the
+equalizer's d_eq enters with them. Then, for n samples of
 one fixed seed (numpy's default generator; the mismatch draws first, in kamsa.model.draws' order, then
 each vote's noise in the order of the search):
 
@@ -121,7 +124,8 @@ def summary(record):
     raw, residual = np.array(record["raw_mv"]), np.array(record["residual_mv"])
     p = record["params"]
     return [f"# {record['corner']}: n = {record['n']}, seed = {record['seed']} ({record['seconds']:.0f} s); "
-            f"gain {p['gain']:.4g}, lsb {p['lsb_mv']:.4g} mV, noise {p['noise_mv']:.4g} mV rms, "
+            f"gain {p['gain']:.4g} (at the strobe {p['gain_strobe']:.4g}), lsb {p['lsb_mv']:.4g} mV, "
+            f"noise {p['noise_mv']:.4g} mV rms, "
             f"sigma_raw (model, latch from {p['sigma_latch_seeds']:g} seeds) {p['sigma_raw_mv']:.4g} mV",
             f"{record['corner']}_raw_sigma_mv = {raw.std(ddof=1):.4g}",
             f"{record['corner']}_raw_worst_mv = {np.max(np.abs(raw)):.4g}",

@@ -3,9 +3,10 @@
 The offset of the path (V, input-referred, positive when the path reads 1 from a negative input up;
 minus its trip point, as kamsa/offset.py) at a signed trim code C, with the half unit h (0 or 1), is
 
-    vos(C, h) = vos_sys - vos_latch / A + dVT_pair + dV_latch / A
+    vos(C, h) = vos_sys + (d_eq - vos_latch) / A_s + dVT_pair + dV_latch / A_s
                 + (I_tail / gm) artanh((dI_dac(C, h) + I_mm) / I_tail)                        (1)
 
+    d_eq      = y_0 - A_s vos_sys                                                              (1a)
     gm        = A / Z_t                                                                        (2)
     I_tail    = 2 I_side
     dI_dac(C, h) = k_bias [ sum_k b_k(|C|) W_k^sgn(C) (1 + e_k) + h H^TS (1 + e_h) ]           (3)
@@ -19,10 +20,26 @@ so the pair's differential current equals the current at the folding nodes; a pa
 gives I_tail tanh(v gm / I_tail) for an input v, hence the artanh in (1), whose slope at 0 is 1 / gm
 (at code 31 it adds 0.4 % to the code's offset). I_side is one side's current (fold.sp's replica).
 
-vos_sys = vd0 / A is the column's own output difference at zero input and code 0 (fold.sp: no mismatch,
-so it is what the circuit's asymmetry leaves, the DAC's leakage at code 0 included); vos_latch is the
-latch's trip point at its inputs (benches/latch.sp with a ramp, as kamsa/latch_offset.py reads it), a
-1 on Q needing INP - INN above it, so it enters with a minus sign.
+vos_sys = vd0 / A is the column's own output difference at zero input and code 0, at DC (fold.sp: no
+mismatch, so it is what the circuit's asymmetry leaves, the DAC's leakage at code 0 included).
+
+The latch's terms. While STROBE is high the preamplifier's equalizer shorts FP to FN and OUTP to OUTN
+(from about 2 ns after each rising edge to about 2 ns after the falling edge), so at a strobe the latch
+sees what the preamplifier built up in the 23 ns since the switches opened, not its DC output: for an
+input v held at the bitline sources, OUTP - OUTN at the strobe is A_s (v + vos_pre) + d_eq, where
+vos_pre is the preamplifier's own input-referred offset at DC (every term of (1) but the latch's), A_s
+< A the gain at the strobe and d_eq whatever difference the switches' opening leaves there (their
+charge, the two switches' timing, the layout's asymmetry). The latch decides 1 where that exceeds its
+trip point vos_latch, so the column's trip point is v = (vos_latch - d_eq) / A_s - vos_pre: the latch's
+terms of (1) divide by A_s. The other terms act at the folding nodes and the outputs (the pair's, the
+sinks' and the loads' mismatch, the DAC's current) and build up at the strobe through the same nodes as
+the input's own current, so their input-referred values are those at DC. A_s and y_0, the intercept
+(OUTP - OUTN at the strobe at zero input, code 0, no mismatch), come from benches/strobe_gain.sp (the
+column with the bench's strobe source running; BL - BLREF = +d, then -d, d = 1 mV, 4 strobes each, the
+outputs read 0.2 ns before the STROBE pin's last 2 rising edges of each level; strobe_figures); d_eq
+(1a) is what y_0 holds beyond A_s vos_sys. vos_latch is the latch's trip point at its inputs
+(benches/latch.sp with a ramp, as kamsa/latch_offset.py reads it), a 1 on Q needing INP - INN above
+it; dV_latch its mismatch, at its inputs too.
 
 The trim DAC (3): b_k(|C|) is bit k of the magnitude, W_k^+ = I(2^k) - I(0) and W_k^- = I(-2^k) - I(0)
 each bit's own weight (A, differential I(FP) - I(FN); W^- < 0) from the DAC block bench (benches/dac.sp,
@@ -46,9 +63,10 @@ gm_sink, I_sink, g_load (dI/dVSG of a triode load), I_load, gm_unit and I_unit c
 replicas, bench devices of the column's sizes at their twins' terminal voltages. dV_latch's sigma is
 A_VT sqrt(2 / (W L)) of the latch's input pair alone (kit), a lower bound: `make latch-offset` read
 6.4 mV at tt where the pair gives 3.5 mV (docs/blocks.md); `make mc` takes the latch's sigma from its
-own block bench runs over mismatch seeds instead (kamsa/mc.py). Not modelled: the cascodes' and the CM
-loop's mismatch (the cascodes' through the drain conductance of the sinks and the pair, small at 0.15 V;
-the CM loop's acts on the common mode), and the switches' leakage beyond the DAC bench's.
+own block bench runs over mismatch seeds instead (kamsa/mc.py); either is divided by A_s in (1). Not
+modelled: the cascodes' and the CM loop's mismatch (the cascodes' through the drain conductance of the
+sinks and the pair, small at 0.15 V; the CM loop's acts on the common mode), the equalizer switches'
+mismatch (d_eq is the nominal circuit's), and the switches' leakage beyond the DAC bench's.
 
 Noise: each vote adds a Gaussian of sigma vn (benches/noise.sp: the preamplifier's input-referred noise
 with the latch as load, an estimate from .noise; the latch's own noise in its decision is not in it). A
@@ -80,8 +98,9 @@ model's prediction (it widens itself when the trip point lies beyond; WIDTH). It
                                  fixed-seed Monte Carlo samples of the model, each calibrated at 27 C by
                                  the FSM's search (noise-free votes) and its code held at 105 C; the
                                  parameters at 27 and at 105 C from the block benches at the corner's
-                                 process and supply (fold, dac and blk_preamp at each; latch at each too)
-    the parameters               gain, gm_us, lsb_mv, bitK_lsb, half_lsb, sigmas, noise_mv, ...
+                                 process and supply (fold, dac, blk_preamp, strobe_gain and latch at each)
+    the parameters               gain, gain_strobe, y0_strobe_mv, d_eq_mv, gm_us, lsb_mv, bitK_lsb,
+                                 half_lsb, sigmas, noise_mv, vos_latch_mv, ...
 
 and its time (wall and the ngspice processes' CPU).
 
@@ -131,6 +150,13 @@ DRIFT_N, DRIFT_SEED = 2000, 1               # its Monte Carlo
 LATCH_RAMPS = ((2e-3, 17), (8e-3, 17), (32e-3, 33))   # latch trip point: +-1 mV in 0.125 mV steps (+-5 uV at the
 #                                           input), else +-4 mV, else +-16 mV
 DECK_TIMEOUT = 900                          # s, one block deck
+# benches/strobe_gain.sp: BL - BLREF = +d, then -d, each held for STROBE_LEAD + STROBE_COUNT strobes, the
+# last STROBE_COUNT read. At tt (schematic) the reads from the third strobe of a level on held within 0.2
+# uV at the outputs (the deck's header); a level whose reads spread by more than STROBE_SETTLE of the
+# half step between the levels (11 uV at the outputs at tt, 1 uV at the input) has not settled
+STROBE_D, STROBE_LEAD, STROBE_COUNT = 1e-3, 2, 2
+STROBE_SETTLE = 1e-3
+STROBE_LATE = 2e-9                          # the STROBE pin's rising crossing: within 2 ns after the source's
 
 
 class ModelError(trim.BenchError):
@@ -283,6 +309,8 @@ class Params:
     temp: float
     gain: float             # A, blk_preamp.sp at 1 kHz
     f3db_mhz: float
+    gain_strobe: float      # A_s, strobe_gain.sp: OUTP - OUTN at the strobe per volt of input
+    y0_strobe_v: float      # y_0, strobe_gain.sp: OUTP - OUTN at the strobe at zero input, code 0
     gain_dc: float          # fold.sp's own, a check of A
     zt_ohm: float           # Z_t, fold.sp: (zt_fp - zt_fn) / 2
     vd0_v: float            # fold.sp: OUTP - OUTN at zero input, code 0
@@ -299,6 +327,7 @@ class Params:
     half0_a: float          # half unit with TS = 0 (into FN), magnitude, A
     half1_a: float          # with TS = 1 (into FP)
     vbp_dac: float
+    strobe_points: float = math.nan  # strobe_gain.sp's time points (its cost)
     vn_rms_v: float = math.nan      # noise.sp; nan where not run
     vos_latch_v: float = math.nan   # latch.sp, at the latch's inputs; nan where not run
     latch_step_v: float = math.nan
@@ -340,6 +369,11 @@ class Params:
     def vos_sys_v(self):
         return self.vd0_v / self.gain
 
+    @property
+    def d_eq_v(self):
+        """(1a): d_eq = y_0 - A_s vos_sys, at the outputs."""
+        return self.y0_strobe_v - self.gain_strobe * self.vos_sys_v
+
     # mismatch sigmas, input-referred where named _v, relative where named rel
     def sigmas(self):
         """{term: input-referred sigma, V} of (1) and (4), first order; the DAC's separately (unit_rel)."""
@@ -350,7 +384,7 @@ class Params:
                 "sink_beta": self.i_sink * sigma_beta(c["nmos"], s.sink) / self.gm,
                 "load_vt": self.g_load * sigma_vt(c["pmos"], s.load) / self.gm,
                 "load_beta": self.i_load * sigma_beta(c["pmos"], s.load) / self.gm,
-                "latch": self.sigma_latch_v / self.gain}
+                "latch": self.sigma_latch_v / self.gain_strobe}
 
     def unit_variance(self, series):
         """(a2, w2) of a stack of `series` unit devices: var(e) = a2 / m + w2 for a group of m."""
@@ -430,11 +464,11 @@ def offset(p, sign, magnitude, half=False, z=None):
         mismatch = p.gm * sum(sig[name] * z[:, TERMS.index(name)] for name in
                               ("pair_beta", "sink_vt", "sink_beta", "load_vt", "load_beta"))
         voltage = sig["pair_vt"] * z[:, TERMS.index("pair_vt")] + sig["latch"] * z[:, TERMS.index("latch")]
-    latch = 0.0 if math.isnan(p.vos_latch_v) else p.vos_latch_v / p.gain
+    latch = 0.0 if math.isnan(p.vos_latch_v) else p.vos_latch_v
     ratio = (current + mismatch) / p.i_tail
     if np.any(np.abs(ratio) >= 1):
         raise ModelError("the folding nodes' current exceeds the pair's tail current")
-    return p.vos_sys_v - latch + voltage + p.i_tail / p.gm * np.arctanh(ratio)
+    return p.vos_sys_v + (p.d_eq_v - latch) / p.gain_strobe + voltage + p.i_tail / p.gm * np.arctanh(ratio)
 
 
 def code_offset(p, code, z=None):
@@ -545,6 +579,8 @@ class Kit:
     def __init__(self, setup, corner):
         self.setup, self.corner = setup, corner
         self.base = Path(setup.header).read_text()
+        self.cpu = {}           # s of ngspice CPU by deck, over every temperature
+
 
     def deck(self, template, temp, params=()):
         folder = self.setup.folder / f"{Path(template).stem}_t{temp:g}"
@@ -565,11 +601,13 @@ class Kit:
         path = self.deck(template, temp, params)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         env.setdefault("SPICE_USERINIT_DIR", str(self.setup.folder))
+        before = children_cpu()
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env, capture_output=True,
                                   text=True, timeout=DECK_TIMEOUT)
         except subprocess.TimeoutExpired:
             raise ModelError(f"ngspice took more than {DECK_TIMEOUT} s on {path}") from None
+        self.cpu[Path(template).stem] = self.cpu.get(Path(template).stem, 0.0) + children_cpu() - before
         text = done.stdout + done.stderr
         (path.parent / "run.log").write_text(text)
         try:
@@ -591,6 +629,54 @@ def one(found, name, where):
 FOLD = ("vd0_mv", "gain_dc", "zt_fp_mohm", "zt_fn_mohm", "i_sink_na", "gm_sink_us", "i_pair_na", "gm_pair_us",
         "i_load_na", "g_load_us", "i_unit_na", "gm_unit_us", "i_unit_dacbias_na", "vfp_v", "vbp_v")
 DAC = ("lsb_na", "i_half_na", "i_th_p1_lsb", "i_th_m1_lsb", "vbp_v")
+
+
+def strobe_names(count=STROBE_COUNT):
+    """strobe_gain.sp's figures for 2 count reads."""
+    return tuple(f"sg_{what}{k}_{unit}" for k in range(1, 2 * count + 1)
+                 for what, unit in (("vin", "mv"), ("vout", "mv"), ("edge", "ns"))) + ("sg_points",)
+
+
+def strobe_figures(found, count=STROBE_COUNT, d=STROBE_D, lead=STROBE_LEAD):
+    """(A_s, y_0 in V) from benches/strobe_gain.sp's figures: the line through the two levels' mean reads,
+    its slope per volt of BL - BLREF and its value at zero input. Each read must lie at its own rising
+    edge (the strobe source's edge k at T0 + k PERIOD, the pin within STROBE_LATE after it; the counted
+    ones of the first level are k = lead .. lead + count - 1, of the second 2 lead + count .. 2 (lead +
+    count) - 1), at its level's input (+d, then -d, within 1 %), and within STROBE_SETTLE of its level's
+    other reads; +d must read above -d. Anything else, a figure missing or printed twice among them, is a
+    ModelError."""
+    where = "strobe_gain.sp"
+    if count < 2:
+        raise ModelError("the strobe bench's settling check needs two reads a level")
+    if found.get(f"sg_vin{2 * count + 1}_mv"):
+        raise ModelError(f"{where} printed more than the {2 * count} reads asked for")
+    levels = []
+    for level, (sign, first) in enumerate(((1, lead), (-1, 2 * lead + count))):
+        vins, vouts = [], []
+        for j in range(count):
+            k = level * count + j + 1
+            vin = one(found, f"sg_vin{k}_mv", where) * 1e-3
+            vout = one(found, f"sg_vout{k}_mv", where) * 1e-3
+            late = one(found, f"sg_edge{k}_ns", where) * 1e-9 - (trim.T0 + (first + j) * trim.PERIOD)
+            if not 0 <= late <= STROBE_LATE:
+                raise ModelError(f"{where}: read {k} lies {late * 1e9:.4g} ns after the strobe source's edge {first + j}, "
+                                 f"not within {STROBE_LATE * 1e9:g} ns: not that strobe's rising edge")
+            if abs(vin - sign * d) > 0.01 * d:
+                raise ModelError(f"{where}: read {k} has BL - BLREF = {vin * 1e3:.6g} mV, not {sign * d * 1e3:g} mV")
+            vins.append(vin)
+            vouts.append(vout)
+        levels.append((sum(vins) / count, sum(vouts) / count, max(vouts) - min(vouts)))
+    (vp, yp, spread_p), (vm, ym, spread_m) = levels
+    if not yp > ym:
+        raise ModelError(f"{where}: OUTP - OUTN reads {yp * 1e3:.6g} mV at +d and {ym * 1e3:.6g} mV at -d: "
+                         "+d must read above -d (swapped sign?)")
+    half = (yp - ym) / 2
+    for name, spread in (("+d", spread_p), ("-d", spread_m)):
+        if spread > STROBE_SETTLE * half:
+            raise ModelError(f"{where}: the reads at {name} spread by {spread * 1e6:.4g} uV, more than "
+                             f"{STROBE_SETTLE:g} of the half step {half * 1e3:.4g} mV: not settled")
+    gain = (yp - ym) / (vp - vm)
+    return gain, yp - gain * vp
 
 
 def dac_figures(found):
@@ -640,8 +726,12 @@ def measure(kit, temp, sizes, coeff, full=True):
     currents, half0, half1, vbp_dac = dac_figures(kit.run("dac.sp", temp))
     fold = fold_figures(kit.run("fold.sp", temp, sizes.replica_params() + [("vbp_dac", f"{vbp_dac:.9g}")], FOLD))
     pre = kit.run("blk_preamp.sp", temp, expected=("gain", "f3db_mhz"))
+    strobe = kit.run("strobe_gain.sp", temp, [("d", f"{STROBE_D:g}"), ("nlead", STROBE_LEAD), ("ncount", STROBE_COUNT)],
+                     strobe_names())
+    gain_strobe, y0 = strobe_figures(strobe)
     p = Params(corner=kit.corner, process=kit.setup.process, vdd=kit.setup.vdd, temp=temp,
                gain=one(pre, "gain", "blk_preamp.sp"), f3db_mhz=one(pre, "f3db_mhz", "blk_preamp.sp"),
+               gain_strobe=gain_strobe, y0_strobe_v=y0,
                gain_dc=fold["gain_dc"], zt_ohm=0.5e6 * (fold["zt_fp_mohm"] - fold["zt_fn_mohm"]), vd0_v=fold["vd0_mv"] * 1e-3,
                i_side=fold["i_pair_na"] * 1e-9, gm_pair=fold["gm_pair_us"] * 1e-6, i_sink=fold["i_sink_na"] * 1e-9,
                gm_sink=fold["gm_sink_us"] * 1e-6, i_load=fold["i_load_na"] * 1e-9, g_load=fold["g_load_us"] * 1e-6,
@@ -653,6 +743,10 @@ def measure(kit, temp, sizes, coeff, full=True):
         raise ModelError(f"blk_preamp.sp: gain = {p.gain:g}")
     if abs(p.gain_dc - p.gain) > 0.02 * p.gain:
         raise ModelError(f"the gain at DC (fold.sp, {p.gain_dc:.4g}) and at 1 kHz (blk_preamp.sp, {p.gain:.4g}) differ by more than 2 %")
+    if p.gain_strobe > 1.02 * p.gain:
+        raise ModelError(f"the gain at the strobe (strobe_gain.sp, {p.gain_strobe:.4g}) exceeds the DC gain ({p.gain:.4g}): "
+                         "the outputs settle from the equalizer's zero towards their DC value")
+    p.strobe_points = one(strobe, "sg_points", "strobe_gain.sp")
     if full:
         p.vn_rms_v = one(kit.run("noise.sp", temp, expected=("vn_rms_mv",)), "vn_rms_mv", "noise.sp") * 1e-3
         p.vos_latch_v, p.latch_step_v = latch_trip(kit, temp)
@@ -663,7 +757,10 @@ def parameter_lines(p, suffix=""):
     """The model's parameters as figures (name = number)."""
     sig = p.sigmas()
     raw = math.sqrt(sum(value ** 2 for value in sig.values()))
-    lines = [f"gain{suffix} = {p.gain:.5g}", f"f3db{suffix}_mhz = {p.f3db_mhz:.4g}", f"gm{suffix}_us = {p.gm * 1e6:.5g}",
+    lines = [f"gain{suffix} = {p.gain:.5g}", f"gain_strobe{suffix} = {p.gain_strobe:.5g}",
+             f"y0_strobe{suffix}_mv = {p.y0_strobe_v * 1e3:.5g}", f"d_eq{suffix}_mv = {p.d_eq_v * 1e3:.5g}",
+             f"eq_term{suffix}_mv = {p.d_eq_v / p.gain_strobe * 1e3:.5g}",
+             f"f3db{suffix}_mhz = {p.f3db_mhz:.4g}", f"gm{suffix}_us = {p.gm * 1e6:.5g}",
              f"gm_pair{suffix}_us = {p.gm_pair * 1e6:.5g}", f"i_tail{suffix}_ua = {p.i_tail * 1e6:.5g}",
              f"lsb{suffix}_mv = {p.lsb_v * 1e3:.5g}", f"lsb{suffix}_na = {p.lsb_a * 1e9:.5g}", f"k_bias{suffix} = {p.k_bias:.5g}"]
     for k in range(5):
@@ -676,7 +773,10 @@ def parameter_lines(p, suffix=""):
     if not math.isnan(p.vn_rms_v):
         lines.append(f"noise{suffix}_mv = {p.vn_rms_v * 1e3:.4g}")
     if not math.isnan(p.vos_latch_v):
-        lines += [f"vos_latch{suffix}_mv = {p.vos_latch_v * 1e3:.4g}", f"latch_step{suffix}_mv = {p.latch_step_v * 1e3:.4g}"]
+        lines += [f"vos_latch{suffix}_mv = {p.vos_latch_v * 1e3:.4g}", f"latch_step{suffix}_mv = {p.latch_step_v * 1e3:.4g}",
+                  f"latch_term{suffix}_mv = {-p.vos_latch_v / p.gain_strobe * 1e3:.5g}"]
+    if not math.isnan(p.strobe_points):
+        lines.append(f"strobe_points{suffix} = {p.strobe_points:g}")
     return lines
 
 
@@ -723,6 +823,12 @@ def column_lines(searcher, setup, predicted):
     return tran, lines, sens
 
 
+def children_cpu():
+    """CPU of this process's waited-for children (the ngspice runs), s."""
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return kids.ru_utime + kids.ru_stime
+
+
 def cpu_seconds():
     """CPU of this process and its waited-for children (the ngspice runs), s."""
     own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -745,19 +851,21 @@ def bench(setup, corner):
             at[extra].vos_latch_v, at[extra].latch_step_v = latch_trip(kit, extra)
     worst, _, _ = drift(at[CALIBRATE_AT], at[RUN_AT])
     blocks = time.monotonic() - start
+    deck_cpu = [f"cpu_{name}_s = {seconds:.4g}" for name, seconds in sorted(kit.cpu.items())]
     predicted = {code: float(code_offset(p, code)) for code in CODES}
     header = [f"* model at {corner}: {setup.process}, {setup.vdd:g} V, {own:g} C; block benches at "
               + ", ".join(f"{temp:g} C" for temp in sorted(at))]
     model_lines = parameter_lines(p)
     for temp, name in ((CALIBRATE_AT, "t27"), (RUN_AT, "t105")):
         model_lines += [f"lsb_{name}_mv = {at[temp].lsb_v * 1e3:.5g}", f"gain_{name} = {at[temp].gain:.5g}",
+                        f"gain_strobe_{name} = {at[temp].gain_strobe:.5g}", f"d_eq_{name}_mv = {at[temp].d_eq_v * 1e3:.5g}",
                         f"sigma_raw_{name}_mv = {math.sqrt(sum(v ** 2 for v in at[temp].sigmas().values())) * 1e3:.4g}"]
 
     def body(searcher):
         column_start = time.monotonic()
         tran, lines, _ = column_lines(searcher, setup, predicted)
         err = worst_error(predicted, tran)
-        out = header + model_lines + lines
+        out = header + model_lines + deck_cpu + lines
         for code in CODES:
             out += [f"vos_model_c{tag(code)}_mv = {predicted[code] * 1e3:.5g}", f"vos_tran_c{tag(code)}_mv = {tran[code] * 1e3:.5g}"]
         out += [f"err_mv = {err * 1e3:.4g}", f"drift_mv = {worst * 1e3:.4g}", f"drift_samples = {DRIFT_N}",

@@ -7,6 +7,7 @@ codes, sat and the strobe of done must agree case by case. A missing tool fails 
 """
 
 import json
+import math
 import re
 import shutil
 import subprocess
@@ -116,7 +117,22 @@ def test_read_error_rate_known_answers():
 def test_summary_and_record_keys(tmp_path):
     record = {"corner": "tt", "n": 2, "seed": 1, "seconds": 1.0, "raw_mv": [1.0, -2.0], "residual_mv": [0.1, -0.3],
               "within_1p2_share": 1.0, "wrong_votes": 3, "votes": 36, "saturated": 0, "read_error_rate_3mv": 1e-9,
-              "params": {"gain": 12.0, "lsb_mv": 0.26, "noise_mv": 0.18, "sigma_raw_mv": 0.7, "sigma_latch_seeds": 10}}
+              "params": {"gain": 12.0, "gain_strobe": 11.2, "lsb_mv": 0.26, "noise_mv": 0.18, "sigma_raw_mv": 0.7,
+                         "sigma_latch_seeds": 10}}
     lines = mc.summary(record)
+    assert "(at the strobe 11.2)" in lines[0] and "gain 12 " in lines[0]
     assert "tt_residual_worst_mv = 0.3" in lines and "tt_raw_worst_mv = 2" in lines
     assert "tt_wrong_votes = 3 of 36" in lines
+
+
+def test_latch_sigma_goes_to_the_input_through_the_gain_at_the_strobe():
+    # test_model's model (A = 10, A_s = 8) with a latch sigma of 80 mV at its inputs, far above the rest: the
+    # raw offset's spread is 80 mV / 8 = 10 mV (8 mV were it divided by A)
+    from test_model import params
+    p = params()
+    p.sigma_latch_v, p.vn_rms_v = 80e-3, 0.2e-3
+    rest = math.sqrt(sum(value ** 2 for name, value in p.sigmas().items() if name != "latch"))
+    result = mc.run(p, 20000, 1)
+    raw = np.array(result["raw_mv"])
+    assert raw.std() == pytest.approx(math.hypot(10.0, rest * 1e3), rel=0.03)
+    assert model.parameter_lines(p)[1] == "gain_strobe = 8"

@@ -22,10 +22,12 @@ KIT_TEXT = """* ngspice mismatch parameters
 
 
 def params(**change):
-    """A model of known figures: A = 10, Z_t = 100 kOhm (gm = 100 uS), I_side = 1 uA (I_tail 2 uA), a DAC of
-    exactly 10 nA a unit, half units of 5 nA, no systematic offset; the sizes and the kit's coefficients real."""
+    """A model of known figures: A = 10, A_s = 8 at the strobe, Z_t = 100 kOhm (gm = 100 uS), I_side = 1 uA
+    (I_tail 2 uA), a DAC of exactly 10 nA a unit, half units of 5 nA, no systematic offset, no intercept at
+    the strobe; the sizes and the kit's coefficients real."""
     codes = np.arange(-31, 32) * 10e-9
-    values = dict(corner="tt", process="tt", vdd=1.2, temp=27.0, gain=10.0, f3db_mhz=20.0, gain_dc=10.0, zt_ohm=1e5,
+    values = dict(corner="tt", process="tt", vdd=1.2, temp=27.0, gain=10.0, f3db_mhz=20.0, gain_strobe=8.0, y0_strobe_v=0.0,
+                  gain_dc=10.0, zt_ohm=1e5,
                   vd0_v=0.0, i_side=1e-6, gm_pair=1e-4, i_sink=3e-6, gm_sink=4e-5, i_load=1e-6, g_load=3e-6, i_unit=10e-9,
                   gm_unit=0.115e-6, k_bias=1.0, code_a=codes, half0_a=5e-9, half1_a=5e-9, vbp_dac=0.7,
                   coeff=model.kit_mismatch(KIT_TEXT), sizes=model.Sizes.read())
@@ -44,9 +46,17 @@ def test_offset_known_answers():
     # the half unit against TS: -0.5 LSB with TS = 0, +0.5 LSB with TS = 1 (at code 0)
     assert float(model.offset(p, False, 0, True)) == pytest.approx(-0.05e-3, rel=1e-4)
     assert float(model.offset(p, True, 0, True)) == pytest.approx(0.05e-3, rel=1e-4)
-    # the column's own output offset divides by the gain; the latch's trip point enters with a minus sign
-    q = params(vd0_v=1e-3, vos_latch_v=2e-3)
-    assert float(model.code_offset(q, 0)) == pytest.approx(0.1e-3 - 0.2e-3)
+    # the latch's trip point enters with a minus sign, divided by the gain at the strobe (8), not the DC gain
+    assert float(model.code_offset(params(vos_latch_v=2e-3), 0)) == pytest.approx(-0.25e-3)
+    assert float(model.code_offset(params(vos_latch_v=2e-3), 10)) == pytest.approx(1.000834e-3 - 0.25e-3, rel=1e-6)
+    # an intercept at the strobe with no DC offset is all d_eq: +0.8 mV at the outputs reads 1 earlier, +0.1 mV
+    assert float(model.code_offset(params(y0_strobe_v=0.8e-3), 0)) == pytest.approx(0.1e-3)
+    # the column's own DC output offset divides by the DC gain (0.1 mV), and (1a) takes A_s times that out of
+    # y_0: d_eq = 0.5 mV - 8 x 0.1 mV = -0.3 mV; vos = 0.1 mV + (-0.3 mV - 2 mV) / 8 = (y_0 - vos_latch) / A_s
+    q = params(vd0_v=1e-3, vos_latch_v=2e-3, y0_strobe_v=0.5e-3)
+    assert q.vos_sys_v == pytest.approx(0.1e-3) and q.d_eq_v == pytest.approx(-0.3e-3)
+    assert float(model.code_offset(q, 0)) == pytest.approx(0.1e-3 + (-0.3e-3 - 2e-3) / 8)
+    assert float(model.code_offset(q, 0)) == pytest.approx((0.5e-3 - 2e-3) / 8)
     # k_bias scales the DAC's bench currents over to the column's bias
     assert float(model.code_offset(params(k_bias=1.1), 10)) == pytest.approx(2e-2 * math.atanh(0.055))
 
@@ -70,6 +80,8 @@ def test_sigmas_from_the_kit_and_the_sizes():
     sig = p.sigmas()
     assert sig["pair_vt"] == pytest.approx(2.2e-3 * math.sqrt(2 / 101.4))
     assert sig["sink_vt"] == pytest.approx(3.9e-3 * math.sqrt(2 / 39.6) * 0.4)        # gm_sink / gm = 40 / 100
+    # the latch's sigma at its inputs, divided by the gain at the strobe (8)
+    assert sig["latch"] == pytest.approx(p.sigma_latch_v / 8) and p.sigma_latch_v > 0
     # the unit: ((11.5 x 2.2 mV)^2 + 0.33 %^2) / 10.5 um^2 + ((4 nm / 0.35 um)^2 + (2 nm / 10 um)^2) / 3
     unit = math.sqrt(((11.5 * 2.2e-3) ** 2 + 0.0033 ** 2) / 10.5 + ((4e-9 / 0.35e-6) ** 2 + (2e-9 / 10e-6) ** 2) / 3)
     assert p.unit_rel == pytest.approx(unit)
@@ -244,3 +256,90 @@ def test_carry_dnl_of_the_weights_known_answers():
         model.carry_dnl(-linear)                 # falling from -31 to +31: a swapped sign
     with pytest.raises(model.ModelError):
         model.carry_dnl(linear[:62])             # a code missing
+
+
+def strobe_text(gain=9.0, y0=0.3e-3, d=1e-3, late=0.12e-9, lead=2, count=2, change=None):
+    """strobe_gain.sp's figures for OUTP - OUTN = gain (BL - BLREF) + y0 at every read (mV, ns)."""
+    found = {"sg_points": [1000.0]}
+    for level, (sign, first) in enumerate(((1, lead), (-1, 2 * lead + count))):
+        for j in range(count):
+            k = level * count + j + 1
+            vin = sign * d
+            found[f"sg_vin{k}_mv"] = [vin * 1e3]
+            found[f"sg_vout{k}_mv"] = [(gain * vin + y0) * 1e3]
+            found[f"sg_edge{k}_ns"] = [(10e-9 + (first + j) * 50e-9 + late) * 1e9]
+    for name, value in (change or {}).items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = [value]
+    return found
+
+
+def test_strobe_reader_known_answers():
+    gain, y0 = model.strobe_figures(strobe_text())
+    assert gain == pytest.approx(9.0, rel=1e-9) and y0 == pytest.approx(0.3e-3, rel=1e-9)
+    # a negative intercept and another d: the line through both levels, not the +d level over d
+    gain, y0 = model.strobe_figures(strobe_text(gain=11.2, y0=-0.05e-3, d=2e-3), d=2e-3)
+    assert gain == pytest.approx(11.2, rel=1e-9) and y0 == pytest.approx(-0.05e-3, rel=1e-9)
+    # the reads of a level averaged: +-4 uV about 9 mV at +d (within 0.1 % of the half step) move nothing
+    gain, y0 = model.strobe_figures(strobe_text(y0=0.0, change={"sg_vout1_mv": 9.004, "sg_vout2_mv": 8.996}))
+    assert gain == pytest.approx(9.0) and y0 == pytest.approx(0.0, abs=1e-12)
+
+
+def test_strobe_reader_refuses_what_it_cannot_take():
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(gain=-9.0))                            # +d reads below -d: a swapped sign
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vin1_mv": -1.0}))          # a read at -d among the +d ones
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vin3_mv": 0.5}))           # half the difference
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(late=25.12e-9))                        # the falling edges
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(), lead=1)                             # not the strobes of the lead asked for
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vout4_mv": -9.02}))        # the -d level not settled (20 uV)
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vout2_mv": None}))         # a read missing
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vout3_mv": math.nan}))     # garbled
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vin5_mv": 1.0}))           # more reads than asked for
+    bad = strobe_text()
+    bad["sg_vout1_mv"] = [9.3, 9.4]                                             # printed twice, differently
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(bad)
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(count=1), count=1)                     # no settling check with one read
+
+
+# strobe_gain.sp's own measurement lines and level timing (its .param, .csparam and bitline source lines) on
+# a stand-in of known answers: STROBE rising through 0.6 V at 10.3 ns + k x 50 ns; OUTP - OUTN = 9 (BL_S -
+# BLR_S) + 1 mV x a saw that rises from 0 at 10 ns before each rising edge to 1 at 10 ns after it and is 0
+# at the falling edges. The read 0.2 ns before the edge sees 0.49 of it: y_0 = 0.49 mV, 0.5 mV at the edge
+STROBE_STAND_IN = """strobe_gain stand-in
+.param vdd=1.2
+{lines}
+VSTR strobe 0 PULSE(0 1.2 10.2n 0.2n 0.2n 24.8n 50n)
+VSAW saw 0 PULSE(0 1 0.3n 20n 0.1n 1p 50n)
+BOP xcol.outp 0 V = 0.6 + 4.5 * (v(bl_s) - v(blr_s)) + 1m * v(saw)
+BON xcol.outn 0 V = 0.6 - 4.5 * (v(bl_s) - v(blr_s))
+.control
+{control}
+.endc
+.end
+"""
+
+
+def test_strobe_deck_measurement_lines(tmp_path):
+    deck = (spice.ROOT / "benches" / "strobe_gain.sp").read_text()
+    control = re.search(r"(?s)\n\.control\n(.*?)\n\.endc", deck)[1]
+    lines = re.findall(r"(?im)^(?:\.param|\.csparam|VBLS|VBLRS)\s.*$", deck)
+    assert len([line for line in lines if line.upper().startswith(("VBLS", "VBLRS"))]) == 2
+    (tmp_path / "t.sp").write_text(STROBE_STAND_IN.replace("{lines}", "\n".join(lines)).replace("{control}", control))
+    done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = spice.check_log(done.stdout + done.stderr, model.strobe_names(), done.returncode)
+    assert [found[f"sg_edge{k}_ns"][-1] for k in range(1, 5)] == pytest.approx([110.3, 160.3, 310.3, 360.3], abs=1e-3)
+    gain, y0 = model.strobe_figures(found)
+    assert gain == pytest.approx(9.0, rel=1e-4) and y0 == pytest.approx(0.49e-3, abs=2e-7)
