@@ -30,7 +30,7 @@ KAMSA strobe_gain: the preamplifier's gain at the strobe with the equalizer runn
 * figure measures, so the steps are kept short: at tt the gain at the strobe read 11.41 with steps of at
 * most 5 ns (the column searches' largest), 11.37 at 5 ns and trtol 1, 11.27 at 2 ns, 11.238 at 1 ns
 * (11.238 with reltol 1e-5 too) and 11.230 at 0.5 ns.
-* Run time (one thread): about 1400 time points, 15 s at tt, for 2 x (2 + 2) strobes.
+* Run time (one thread): about 1400 time points, 10 s at tt, for 2 x (2 + 2) strobes.
 
 .include $ROOT/circuits/kamsa_col.spice
 .option klu method=gear reltol=1e-4 rshunt=1e12

@@ -506,6 +506,18 @@ a step apart; the model takes it through the gain, so err_mv moved from 6 to 16 
 mended: it is 15 uV at the column's input against the row's 0.3 mV; the model now reads it in 0.125 mV
 steps (kamsa/model.py, LATCH_RAMPS).
 
+**The model took the latch's trip point through the DC gain after the equalizer came in.** With the
+equalizer the latch sees, at each strobe, what the preamplifier built up in the 23 ns since the switches
+opened, not its DC output; the model still divided the latch's trip point and its sigma by A (12.6 at tt).
+Fix: benches/strobe_gain.sp measures the gain at the strobe A_s and the intercept y_0 with the strobe
+running, and the model's latch terms divide by A_s, with the equalizer's own d_eq (kamsa/model.py, (1)
+and (1a)).
+
+**strobe_gain.sp's first cut read A_s 1.5 % high.** With steps of at most 5 ns (the column searches'
+largest) the outputs' slow rise after the equalizer opens was integrated coarsely: 11.41 at tt
+(schematic) against 11.27 at 2 ns, 11.238 at 1 ns (the same with reltol 1e-5) and 11.230 at 0.5 ns. Fix:
+steps of at most 1 ns (about 1400 time points, 9 s of one core at tt).
+
 ## Logic, flow and datasheet
 
 **OpenSTA 3.1.0 crashed on `sta::max_fanout_violation_count`** (exit 139) in the flow's checks. Fix:

@@ -5,7 +5,52 @@ the equations, each parameter's block bench and what the model leaves out. These
 runs: the model bench against the transistors, `make mc`, and the DAC weights' bench with its planted
 fault. Every figure below says whether it comes from the model or the transistors, and on which netlists.
 
+## The model bench with the equalizer: gain at the strobe (schematic, tt)
+
+Command: `signoff sim signoff/kamsa.toml model --corner tt --schematic -j 1` (2026-12-27, commit 99541ee,
+"Model: the latch's terms through the gain at the strobe A_s ..."), with the bench's entry in kamsa.toml.
+Every cell on its schematic (`--schematic`: the drawn preamplifier does not hold the equalizer yet and
+is being redrawn). No mismatch sample. The model now takes the latch's trip point and
+sigma to the input through A_s, the gain at the strobe from benches/strobe_gain.sp, with the
+equalizer's d_eq (kamsa/model.py, (1) and (1a)); vos_model is the model, vos_tran the transistors (the
+whole column with the code held, minus the middle of its trip points from below and from above, 5 uV,
+CM 0.15 V).
+
+| code | model (mV) | transistors (mV) | model - transistors (uV) | band (uV) |
+|---|---|---|---|---|
+| -31 | -8.0665 | -8.0478 | -18.7 | 12.5 |
+| -16 | -4.1581 | -4.1394 | -18.7 | 12.5 |
+| -1 | -0.27538 | -0.25913 | -16.3 | 17.5 |
+| 0 | -0.016862 | -0.00061185 | -16.3 | 17.5 |
+| +1 | 0.24166 | 0.25791 | -16.3 | 17.5 |
+| +16 | 4.1244 | 4.1431 | -18.7 | 12.5 |
+| +31 | 8.0328 | 8.0466 | -13.8 | 12.5 |
+
+err_mv (row model_match, at most 0.3 mV): 0.01875 mV. drift_mv (stretch row drift, model): 0.5885 mV.
+
+The new parameters (model, from the block benches on the schematics): gain at the strobe A_s 11.237
+(DC gain A 12.618: A_s / A = 0.891); intercept at the strobe y_0 0.0003 mV and d_eq 0.0003 mV at the
+outputs (0.027 uV at the input); vos_sys -1.2e-8 mV; the latch's trip point 0.1898 mV at its inputs
+(latch.sp, 0.125 mV steps), -0.0169 mV at the column's input through A_s (-0.0150 mV it would be through
+A); the latch's kit sigma 0.310 mV at the column's input (0.276 mV through A); sigma_raw 0.761 mV. At 27
+and 105 C: A_s 11.237 and 11.538 (A 12.618 and 14.62), d_eq 0.0003 and 0.0006 mV. The other parameters:
+gm 59.09 uS, one LSB 0.2585 mV at the input, k_bias 1.025, noise 0.183 mV rms.
+
+On the schematic the latch's term is small (0.19 mV at its inputs), so taking it through A_s in place of A
+moves the prediction by 1.8 uV, and d_eq is nil (the two switches are symmetric in the schematic; the
+drawn preamplifier's asymmetry is what d_eq is for). The model lies 14 to 19 uV below the transistors
+at every code, about the whole of the latch's term (-16.9 uV): the latch bench's trip point is not the
+one that the column's strobes meet (as before the equalizer, when it moved with the latch bench's ramp
+step). The bands of decision memory read 12.5 to 17.5 uV (the earlier run below, extracted core and
+no equalizer, read 2.5 uV at tt).
+
+Cost: strobe_gain.sp ran at 27 and 105 C, 1382 and 1327 time points, 19.0 s of one core in all (the
+model bench's 742 s: block benches 102 s, column 637 s). At slow, whose own temperature is a third,
+it runs three times (not run here).
+
 ## The model bench: model against transistors
+
+_Predates the equalizer (commit 739cdd6): the preamplifier had none, and the model took the latch's terms through the DC gain A._
 
 Command: `signoff sim signoff/kamsa.toml model --corner CORNER` (2026-12-27, the commit "Model bench: each
 code's search within +-20 uV ..."), with the bench's entry in kamsa.toml. Sign-off's netlists: kamsa_preamp,
@@ -54,6 +99,8 @@ commit): err_mv 0.01625 mV, drift_mv 0.609 mV, 432 s of one core.
 
 ## make mc N=10000
 
+_Predates the equalizer (commit 739cdd6): the preamplifier had none, and the model took the latch's terms through the DC gain A._
+
 Command: `make mc N=10000 MC_CORNERS=tt JOBS=1`, then `make mc N=10000 MC_CORNERS="slow fast" JOBS=1`
 (2026-12-27; seed 1; the model's block benches on the schematics in circuits/; the latch's offset sigma
 from its block bench over seeds 1 to 10). Model figures, 10000 samples a corner.
@@ -70,6 +117,8 @@ a re-vote at code 0. The offset bench's raw offsets on the extracted core, 5 sam
 0.85 mV (README): inside the model's spread.
 
 ## The DAC weights' bench and its fault
+
+_Predates the equalizer (commit 739cdd6); benches/dac.sp is the DAC alone, which the equalizer does not touch._
 
 `python -m kamsa.model dac` prints the weights that the model takes from benches/dac.sp and DR5's carry
 DNL of them. With a [[bench]] dac_weights and a row dac_carry (at most 0.25 LSB, 5 samples) added to
