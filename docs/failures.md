@@ -68,6 +68,36 @@ diode with a keeper of about 4 units, so every off switch sits at VGS <= -0.11 V
 was first taken as off-switch leakage. Fix: the two are measured and reported apart; the off paths are
 T-switches and stacks of two minimum devices (0.37 nA into the input at fast).
 
+**A +-3 mV read right after a read of 50 mV or more of the other sign was decided wrong.** No bench
+had such a read: every read of the path, ripple and shift stimuli was +-3 mV, so the largest step of
+difference that the column saw was 6 mV. With a recovery section in the path and ripple stimuli (reads
+of +-350 and +-50 mV, each followed by a +-3 mV read of the other sign and one more, at CM 0.35, 0 and
+0.175 V; benches/gen_stim.py), the path on the extracted core (`signoff sim signoff/kamsa.toml path
+--corner tt,slow,fast`, the commit "Path and ripple stimuli: a recovery section ...") gave fails = 13 of
+103 reads at each corner: all 12 reads right after a large one, and the second read after +350 mV at CM
+0.35 V; the ripple bench at slow, 1.11 V, samples 1 and 2, 12 and 9 of 112. Cause, from an experiment's
+driver on the same extracted netlists (not a bench: tt, code 0 held, no mismatch, CM 0.175 V, STROBE from
+the bench's kit inverters): in a read above about 40 mV one side of the pair carries more than the 3 uA
+that its folding node's sink takes, so that node rises (FP from 0.155 to 0.51 V in a +100 mV read), its
+cascode turns off and the outputs swing to 1.19 and 0.09 V. After the input steps to -3 mV, FP takes
+about 25 ns to come down and OUTN rises through its triode load alone: 1 ns before the next strobe OUTP -
+OUTN still read +321 mV (stiff bitlines) against -37.5 mV for a settled -3 mV read. Behind the bench's
+10 kOhm onto 100 fF the inputs do not settle either: the pair device whose drain had risen to near its
+source gives charge back to its gate as its folding node comes down, and 1 ns before the strobe after a
++350 mV read INP - INN read -0.63 mV for a -3 mV read. Fix: an equalizer in kamsa_preamp; while STROBE is
+high, from about 2 ns after each rising edge (after the latch has decided on its isolated gates) to
+about 2 ns after the falling edge, an NMOS switch shorts FP to FN and a PMOS switch OUTP to OUTN. The
+same driver with a first form of it (1 um switches beside the extracted preamplifier): every read right at
+tt, slow and fast and CM 0, 0.175 and 0.35 V, after reads of 30, 50 and 350 mV of the other sign; OUTP -
+OUTN 1 ns before the strobe at least 22.9 mV the right way on every +-3 mV read (fast, CM 0 V), and INP -
+INN within 0.13 mV of the source's difference (slow, CM 0.35 V, after 350 mV). The cost: the preamplifier now builds each read up
+for about 23 ns, so a 3 mV read gives about 28 mV at the strobe at tt against 37.5 mV settled (the
+model's gain at the strobe, benches/strobe_gain.sp: 11.24 against 12.62 at 1 kHz on the schematic).
+That first form closed its switches 0.04 to 0.14 ns after the latch's isolation signal crossed VDD/2,
+as its own inverters (L = 0.5 um) were fast; the two slow inverters (L = 1.5 um) close them after the
+latch's decision at every corner (1.7 to 2.0 ns after the strobe source's edge on the schematic, against
+decisions 0.5 to 1.0 ns after it).
+
 ## Benches and measurements
 
 **The whole-path run took 6 minutes.** Fix: `.option method=gear reltol=1e-3 rshunt=1e12` in the path,
