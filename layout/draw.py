@@ -4,16 +4,20 @@
 #
 # Devices are the kit's PCells, made one at a time by layout/pcells.py under $PYTHON_EXE (a Python with
 # the klayout module). A block is rows of devices with a channel of tracks under, between and over them.
-# Each device's gate leaves upwards, its source downwards (both the other way in a row drawn upside
-# down), its drain the way its table says. Layers, one job each: Metal1 inside a device; Metal2 joins a
-# device's drain fingers and makes short jogs; Metal3 runs vertically from a terminal to its net's
-# track; Metal4 tracks run horizontally, one a net in each channel, in the order that the block's table
-# gives (nets of the row under the channel lowest, nets of both rows in the middle). A net in more than
-# one channel is joined by a Metal3 spine, placed where it clears every column, near the middle of the
-# net's columns; a block's spine_pairs are placed first, two nets' spines mirrored about the rows'
-# middle (matched nets crossing a matched pair's tracks). Ports are labelled on their Metal4 track (pin and text layers). Each Metal3 column
-# takes the first free x of its candidates (the terminal's own strips, then places over a Metal2 jog);
-# a terminal with none free stops the script with an error.
+# Each device's gate leaves upwards, its source downwards (both the other way in a row drawn upside down;
+# the table may send the source either way), its drain the way its table says; a one-finger switch may be
+# drawn as its own mirror image (sym), both its nets out alike. Rows are centred on the widest, or lined
+# up with its left or right end; a row may stand beside the rows over a channel (a MIM beside small rows),
+# its terminals all down into that channel. Layers, one job each: Metal1 inside a device; Metal2 joins a
+# device's drain fingers and makes short jogs; Metal3 runs vertically from a terminal to its net's track;
+# Metal4 tracks run horizontally, one a net in each channel, in the order that the block's table gives
+# (nets of the row under the channel lowest, nets of both rows in the middle). A net in more than one
+# channel is joined by a Metal3 spine, placed where it clears every column, near the middle of the net's
+# columns; a block's spine_pairs are placed first, two nets' spines mirrored about the rows' middle
+# (matched nets crossing a matched pair's tracks); a table may also want a spine at an x (spine_at) or
+# near its net's columns in one channel (spine_near). Ports are labelled on their Metal4 track (pin and
+# text layers). Each Metal3 column takes the first free x of its candidates (the terminal's own strips,
+# then places over a Metal2 jog); a terminal with none free stops the script with an error.
 import argparse
 import datetime
 import importlib
@@ -47,8 +51,9 @@ class Term:
     """A net leaving a device: candidate x positions, start y and metal, direction (up to the channel
     over the row, or down to the one under it)."""
 
-    def __init__(self, net, xs, y, layer, up):
+    def __init__(self, net, xs, y, layer, up, at=None):
         self.net, self.xs, self.y, self.layer, self.up = net, xs, y, layer, up
+        self.at = at        # the one x its column may take (a sym switch's), on its own metal
 
 
 class Device:
@@ -60,7 +65,8 @@ class Device:
         """(net, up) for each terminal, known before the device is drawn."""
         n, f = self.nets, self.kw.get('flip', False)
         if self.kind in ('nmos', 'pmos'):
-            return [(n['G'], not f), (n['S'], f), (n['D'], self.kw.get('dup', True))]
+            sup = self.kw.get('sup')
+            return [(n['G'], not f), (n['S'], f if sup is None else sup), (n['D'], self.kw.get('dup', True))]
         if self.kind in ('ptap1', 'ntap1'):
             return [(n['T'], self.kw.get('up', False))]
         if self.kind == 'rhigh':
@@ -71,8 +77,13 @@ class Device:
         raise ValueError(self.kind)
 
 
-def mos(kind, w, l, ng, d, g, s, dup=True, mirror=False):
-    return Device(kind, dict(D=d, G=g, S=s), w=w, l=l, ng=ng, dup=dup, mirror=mirror)
+def mos(kind, w, l, ng, d, g, s, dup=True, mirror=False, sup=None, sym=None):
+    """sup: the source's way out (True up, False down; None: down, up in a flipped row). sym (um): a
+    one-finger switch drawn as its own mirror image, so that its two nets see it alike: source and drain
+    each leave on Metal1 under the device, out sideways to a Metal3 column sym um either side of the
+    finger's middle (the source's on the side of the even strip), the gate's contact and column over
+    the finger's middle; each column takes that place or none."""
+    return Device(kind, dict(D=d, G=g, S=s), w=w, l=l, ng=ng, dup=dup, mirror=mirror, sup=sup, sym=sym)
 
 
 def nmos(w, l, ng, d, g, s, **kw):
@@ -111,12 +122,33 @@ class Block:
         self.gap = GAP              # between neighbouring devices; a wider gap gives more columns
         self.ends = []              # (net, x, y) of the vias at the ends of the columns
         self.spine_pairs = []       # (net a, net b, wanted x of a's spine from the rows' middle)
+        self.spine_at = {}          # net -> wanted x of its spine from the rows' middle, or 'right' (as
+                                    # far right as the rows allow)
+        self.spine_near = {}        # net -> channel: its spine near the middle of its columns there
+        self.align = {}             # row index -> (side, shift): see row
+        self.beside = {}            # row index -> index of an earlier row it stands beside (see row)
 
-    def row(self, polarity, devices, flip=False):
-        """A row of devices, left to right; flip=True draws it upside down."""
+    def row(self, polarity, devices, flip=False, align=None, shift=0.0, beside=None):
+        """A row of devices, left to right; flip=True draws it upside down. Rows are centred on the
+        widest; align 'left' or 'right' lines this one up with the widest row's left or right end
+        instead, and shift (um) moves it to the right from there. beside (an earlier row's index): this
+        row stands on the channel under that row, beside it and the rows between (none may overlap it in
+        x), and its terminals all go down into that channel."""
         for d in devices:
             d.kw['flip'] = flip
+        if align is not None or shift:
+            self.align[len(self.rows)] = (align, shift)
+        if beside is not None:
+            self.beside[len(self.rows)] = beside
         self.rows.append((polarity, devices))
+
+    def channel(self, r, up):
+        """The channel that a terminal of row r going up (or down) reaches."""
+        if r in self.beside:
+            if up:
+                sys.exit(f'draw: {self.name}: row {r} stands beside row {self.beside[r]}: nothing may go up')
+            return self.beside[r]
+        return r + 1 if up else r
 
     # ---- drawing primitives ----------------------------------------------------------------------
     def rect(self, layer, x0, y0, x1, y1):
@@ -235,24 +267,42 @@ class Block:
                 if fx1 - fx0 >= 0.16:
                     fc = (fx0 + fx1) / 2
                     R(CONT, X(fc - 0.08), Y(top + 0.27), X(fc + 0.08), Y(top + 0.43))
+            mid = (s[0] + s[-1]) / 2
+            sym = d.kw.get('sym')
+            if sym is not None and ng != 1:
+                sys.exit(f'draw: {self.key(d)[0]}: a sym switch has one finger')
             if fingers[0][1] - fingers[0][0] < 0.16:
-                R(CONT, X(s[0] - 0.08), Y(top + 0.27), X(s[0] + 0.08), Y(top + 0.43))
+                xc = s[0] if sym is None else mid
+                R(CONT, X(xc - 0.08), Y(top + 0.27), X(xc + 0.08), Y(top + 0.43))
             R(M1, X(s[0] - 0.15), Y(top + 0.18), X(s[-1] + 0.15), Y(top + 0.52))
-            # sources, the even strips: Metal1 down to a bar under the device (over it, flipped)
-            ev = list(range(0, ng + 1, 2))
-            for i in ev:
-                R(M1, X(s[i] - 0.08), Y(-0.20), X(s[i] + 0.08), Y(0.05))
-            R(M1, X(s[ev[0]] - 0.08), Y(-0.50), X(s[ev[-1]] + 0.08), Y(-0.20))
-            # drains, the odd strips: Via1 at the foot of each (a pad of 0.09 um2), a Metal2 bar across
-            yd = Y(0.15)
-            od = list(range(1, ng + 1, 2))
-            for i in od:
-                R(M1, X(s[i] - 0.16), yd - 0.145, X(s[i] + 0.16), yd + 0.145)
-                self.box(V1, X(s[i]), yd, VIA, VIA)
-            R(M2, X(s[od[0]] - 0.25), yd - 0.145, X(s[od[-1]] + 0.25), yd + 0.145)
-            d.terms = [Term(n['G'], [X(s[i]) for i in ev], Y(top + 0.35), M1, not flip),
-                       Term(n['S'], [X(s[i]) for i in ev], Y(-0.35), M1, flip),
-                       Term(n['D'], [X(s[i]) for i in od], yd, M2, d.kw.get('dup', True))]
+            sup = d.kw.get('sup')
+            s_up = flip if sup is None else sup
+            if sym is not None:
+                # source and drain alike: each strip down to Metal1 under the device, out to its column
+                for xi, xc in ((s[0], mid - sym), (s[1], mid + sym)):
+                    R(M1, X(xi - 0.08), Y(-0.20), X(xi + 0.08), Y(0.05))
+                    R(M1, X(min(xi - 0.08, xc - 0.145)), Y(-0.505), X(max(xi + 0.08, xc + 0.145)),
+                      Y(-0.195))
+                xg, xs, xd = (snap(X(mid + k * sym)) for k in (0, -1, 1))
+                d.terms = [Term(n['G'], [xg], Y(top + 0.35), M1, not flip, xg),
+                           Term(n['S'], [xs], Y(-0.35), M1, s_up, xs),
+                           Term(n['D'], [xd], Y(-0.35), M1, d.kw.get('dup', True), xd)]
+            else:
+                # sources, the even strips: Metal1 down to a bar under the device (over it, flipped)
+                ev = list(range(0, ng + 1, 2))
+                for i in ev:
+                    R(M1, X(s[i] - 0.08), Y(-0.20), X(s[i] + 0.08), Y(0.05))
+                R(M1, X(s[ev[0]] - 0.08), Y(-0.50), X(s[ev[-1]] + 0.08), Y(-0.20))
+                # drains, the odd strips: Via1 at the foot of each (a pad of 0.09 um2), a Metal2 bar across
+                yd = Y(0.15)
+                od = list(range(1, ng + 1, 2))
+                for i in od:
+                    R(M1, X(s[i] - 0.16), yd - 0.145, X(s[i] + 0.16), yd + 0.145)
+                    self.box(V1, X(s[i]), yd, VIA, VIA)
+                R(M2, X(s[od[0]] - 0.25), yd - 0.145, X(s[od[-1]] + 0.25), yd + 0.145)
+                d.terms = [Term(n['G'], [X(s[i]) for i in ev], Y(top + 0.35), M1, not flip),
+                           Term(n['S'], [X(s[i]) for i in ev], Y(-0.35), M1, s_up),
+                           Term(n['D'], [X(s[i]) for i in od], yd, M2, d.kw.get('dup', True))]
         elif d.kind in ('ptap1', 'ntap1'):
             c = 0.39 if d.kind == 'ptap1' else 0.5
             d.terms = [Term(n['T'], [X(c)], Y(c), M1, d.kw.get('up', False))]
@@ -287,7 +337,7 @@ class Block:
         for r, (_, devs) in enumerate(self.rows):
             for d in devs:
                 for net, up in d.exits():
-                    c = r + 1 if up else r
+                    c = self.channel(r, up)
                     if net not in chan[c]:
                         chan[c].append(net)
                     side[c][net] = side[c].get(net, 0) | (1 if up else 2)
@@ -307,6 +357,8 @@ class Block:
         y = 0.0
         track_y = {}
         row_y = []
+        row_start = {}
+        top = 0.0
         for r in range(nrow + 1):
             nets = chan[r]
             y += CH_MARGIN
@@ -319,9 +371,14 @@ class Block:
                 hi = max(e[3] for e in ext)
                 if self.rows[r][1][0].kw.get('flip'):
                     lo, hi = -hi, -lo
+                if r in self.beside:
+                    row_y.append(row_start[self.beside[r]] - lo)
+                    top = max(top, row_start[self.beside[r]] + hi - lo)
+                    continue
+                row_start[r] = y
                 row_y.append(y - lo)
                 y += hi - lo
-        self.height = y
+        self.height = max(y, top)
         self.track_y = track_y
         # devices
         # rows centred on the widest, so that a block's middle lines up from row to row
@@ -331,11 +388,22 @@ class Block:
         width = x_rows
         for r, (pol, devs) in enumerate(self.rows):
             x = snap(x_rows + (max(widths) - widths[r]) / 2)
+            if r in self.align:
+                side, shift = self.align[r]
+                x = {'left': x_rows, 'right': x_rows + max(widths) - widths[r]}.get(side, x) + shift
+                x = snap(x)
             for d in devs:
                 e = self.extent(d)
                 self.draw_device(d, x, row_y[r])
                 x += e[1] - e[0] + self.gap
             width = max(width, x - self.gap)
+            for k in range(self.beside.get(r, r), r):
+                a0 = min(d.span[0] for d in devs)
+                a1 = max(d.span[1] for d in devs)
+                b0 = min(d.span[0] for d in self.rows[k][1])
+                b1 = max(d.span[1] for d in self.rows[k][1])
+                if a0 < b1 + self.gap and b0 < a1 + self.gap:
+                    sys.exit(f'draw: {self.name}: row {r} overlaps row {k}, which it stands beside')
             if pol == 'p':
                 x0 = min(d.span[0] for d in devs)
                 x1 = max(d.span[1] for d in devs)
@@ -348,7 +416,7 @@ class Block:
         for r, (_, devs) in enumerate(self.rows):
             for d in devs:
                 for t in d.terms:
-                    c = r + 1 if t.up else r
+                    c = self.channel(r, t.up)
                     ty = track_y[(c, t.net)]
                     x, x0 = self.pick(t, ty, d, f'{self.name}: {d.kind} {d.nets}')
                     if x == x0:
@@ -407,6 +475,14 @@ class Block:
             ys = [track_y[k] for k in keys]
             xs = [x for k in keys if k in spans for x in spans[k]]
             mid = sum(xs) / len(xs) if xs else right
+            at = self.spine_at.get(n)
+            if at == 'right':
+                mid = self.width
+            elif at is not None:
+                mid = middle + at
+            elif n in self.spine_near:
+                xs = spans[(self.spine_near[n], n)]
+                mid = sum(xs) / len(xs)
             cands = sorted((snap(1.0 + i * 0.05) for i in range(int((self.width - 2.0) / 0.05))),
                            key=lambda x: abs(x - mid))
             r = None
@@ -453,9 +529,11 @@ class Block:
     def pick(self, t, ty, d, what):
         """The first candidate x whose Metal3 column keeps its spacing to the columns already drawn:
         the terminal's own strips first, then (over a Metal2 jog) places inside the device's extent
-        and up to the middle of the gaps beside it."""
+        and up to the middle of the gaps beside it; a sym switch's terminal has its one place."""
         cands = [(x, x) for x in t.xs]
-        if t.layer in (M1, M2) and d.kind in ('nmos', 'pmos', 'ntap1', 'ptap1'):
+        if t.at is not None:
+            cands = [(t.at, t.at)]
+        elif t.layer in (M1, M2) and d.kind in ('nmos', 'pmos', 'ntap1', 'ptap1'):
             reach = max(0.0, self.gap / 2 - 0.35)       # into the gap, half of it at most
             lo, hi = d.span[0] + 0.25 - reach, d.span[1] - 0.25 + reach
             n = int((hi - lo) / 0.3)
