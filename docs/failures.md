@@ -242,6 +242,34 @@ The slow corner keeps 33 ps of margin. The input pair is no longer common-centro
 each a two-finger device): a process gradient across the pair now adds offset that the old ABBA placement
 cancelled; it is not measured, and the power-up trim takes it out with the rest of the column's offset.
 
+**The equalizer's PMOS at the end of the loads' row stopped make layout** (draw: "no free Metal3 column
+for OUTP", at XEO). With four devices more, that row became the widest; every row was centred on it
+again, the loads moved 5.5 um left against the input pair, and XEO's OUTP column fell on the VDD column
+of the pair's left dummy. Fix: the inverters in two rows of their own, lined up with the block's left end
+(layout/draw.py: align), the loads' row as it was but for XEO.
+
+**Those two rows under the MIM made the preamplifier 8062 um2 as drawn (6779 before).** Two rows of 15
+um of devices and their channels took 11.7 um of height across the whole block. Fix: the MIM stands
+beside them on channel 4 (draw.py: beside): 7105 um2 drawn, 6881 um2 as lvs measures it.
+
+**EQB carried 9.9 fF, a 51 um track driven by XE2 (L = 1.5 um, the chain's slow stage)**, with the
+inverters at the block's right end beside EQ's spine. Fix: the inverters at the left, by XEO: EQB 5.9
+fF, and 4.5 fF once EQ's track no longer ran beside it in their channel; the long run is EQ's (13.5 fF),
+driven by the minimum inverter XE3.
+
+**First extraction with the equalizer: EQ 0.71 / 0.68 fF onto FP / FN, EQB 0.089 / 0.067 fF onto OUTP /
+OUTN.** The switches were drawn as any MOS: source out under the device, drain over a Metal2 bar at its
+foot, the gate's contact over the source strip, the three columns 0.45 um apart. Fix: each switch drawn
+as its own mirror image (draw.py: sym), both nets out on Metal1 under it, the gate's contact and column
+over the finger's middle, XEF's columns 0.9 um either side: 0.270 / 0.257 and 0.056 / 0.054 fF. What is
+left on EQ: its track in channel 2 starts at the gate's column, so FP's column crosses it and FN's does
+not.
+
+**OUTN 12.1 fF against OUTP 10.4 fF with the equalizer.** VBN's spine, placed after OUTN's, took the next
+free place, 0.45 um beside it (1.69 fF onto OUTN, 1.02 onto OUTP). Fix: VBN's spine at a place of the
+table's own between OUTP's and OUTN's (layout/preamp.py: spine_at): OUTP 10.4, OUTN 10.9 fF (10.2 and
+10.8 in the final floorplan).
+
 ## Benches and their cost
 
 **The offset and psrr benches stopped giving figures after the strict log check.** A `stop when` pause

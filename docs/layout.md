@@ -33,16 +33,35 @@ docs/layout_latch.png and docs/layout_bias.png from them.
 
 ## Floorplans
 
-kamsa_preamp (73.7 um x 92.0 um; 6412 um2 as signoff's lvs measures it), rows from the bottom:
-CM amplifier's sinks, pairs and mirror with the CM reference sink; the sinks M3/M4 as six single
-fingers interleaved A B A | B A B between dummies, with the cascodes M5/M6 in the middle; the input pair
-as ABBA (M1A M2A | tie | M2B M1B) between dummies, then the tail; the loads M7/M8 between dummies, the CM
-reference and the CM amplifier's PMOS; the CM loop's MIM (26 x 26 um, grown from 10 x 10 um for the CM
-loop's phase margin at the hot crossings: docs/failures.md) on top. The sinks cannot be exactly
-common-centroid in one row with three fingers a side (their centroids lie one finger pitch apart); the
-pair is. FP and FN meet in one channel (pair drains down, sink drains and cascode sources up), on tracks
-of equal length with two empty slots between them and one outside each; OUTP and OUTN likewise. Dummies
-have all terminals on one supply.
+kamsa_preamp before the equalizer (73.7 um x 92.0 um; 6412 um2 as signoff's lvs measures it), rows from
+the bottom: CM amplifier's sinks, pairs and mirror with the CM reference sink; the sinks M3/M4 as six
+single fingers interleaved A B A | B A B between dummies, with the cascodes M5/M6 in the middle; the
+input pair as ABBA (M1A M2A | tie | M2B M1B) between dummies, then the tail; the loads M7/M8 between
+dummies, the CM reference and the CM amplifier's PMOS; the CM loop's MIM (26 x 26 um, grown from 10 x 10
+um for the CM loop's phase margin at the hot crossings: docs/failures.md) on top. The sinks cannot be
+exactly common-centroid in one row with three fingers a side (their centroids lie one finger pitch
+apart); the pair is. FP and FN meet in one channel (pair drains down, sink drains and cascode sources
+up), on tracks of equal length with two empty slots between them and one outside each; OUTP and OUTN
+likewise. Dummies have all terminals on one supply.
+
+kamsa_preamp with the equalizer (77.8 um x 91.4 um as drawn; 6881 um2 as signoff's lvs measures it): the
+FP-FN switch XEF at the right end of the sink row beside the last finger, both its nets up to channel 2
+(FP and FN 2.2 um longer each), and a dummy of its size at the left end; the OUTP-OUTN switch XEO between
+the loads M7 and M8 (OUTP and OUTN 0.4 um longer). Both are drawn as their own mirror images (draw.py's
+sym), their two nets out alike either side of the gate's column. The inverters stand in two short rows
+at the top left (NMOS, then PMOS upside down, their nets in the channel between), beside the MIM. EQB,
+driven by XE2 (L = 1.5 um), reaches XEO in 11 um; EQ, driven by the minimum inverter XE3, runs under the
+MIM's VDD plate, down the block's right edge and into channel 2 on its lowest track, under VSS, to XEF.
+No inverter net couples to INP or INN; EQ and EQB couple to FP/FN and OUTP/OUTN only at their own switch
+(EQ 0.270 / 0.257 fF onto FP / FN, EQB 0.056 / 0.054 fF onto OUTP / OUTN). `signoff run
+signoff/kamsa_preamp.toml` (2026-12-27, SIGNOFF PASS), blk_preamp extracted with STROBE low: gain 12.62,
+13.44 and 11.92 V/V, f3db 14.07, 15.47 and 12.66 MHz at tt, slow and fast (14.1, 15.5 and 12.7 before
+the equalizer; on the schematic, `signoff sim ... blk_preamp --schematic`, 18.9, 20.6 and 17.2 with it,
+19.5, 21.2 and 17.7 without). Extracted,
+the equalizer switches later than on the schematic (that deck with STROBE pulsed, 25 ns high in 50 ns;
+an experiment's driver, not a bench): STROBE's rise to EQ's 2.46 / 2.86 / 2.30 ns at tt / slow / fast
+(schematic 1.67 / 1.88 / 1.62), its fall to EQ's 2.13 / 2.60 / 2.02 ns (1.20 / 1.35 / 1.25), EQB 0.2 to
+0.8 ns ahead of EQ: still after the latch's decision (1.5 ns at slow), and open at most 1.25 ns later.
 
 kamsa_latch (28.2 um x 42.3 um as drawn; 1193 um2 as signoff's lvs measures it), three rows, bottom
 first (layout/latch.py's header has the whole list):
@@ -81,6 +100,7 @@ minute on this machine (DRC 16 to 27 s, LVS and extraction about 2 s, the block 
 | block | drc (kit deck) | lvs | wiring (signoff pex) | block row | verdict |
 |---|---|---|---|---|---|
 | kamsa_preamp | no violation (again with the 26 um MIM) | 28 devices, 13 ports match (again with the 26 um MIM) | 226 fF (10 um MIM) | preamp_gain 11.93 to 13.44 V/V (limits 10, 20) | PASS |
+| kamsa_preamp with the equalizer (2026-12-27) | no violation | 38 devices, 14 ports match | 266 fF | preamp_gain 11.92 to 13.44 V/V | PASS |
 | kamsa_latch | no violation | 62 devices, 7 ports match | 105 fF (212 channel-routed) | latch_t_dec 0.994 (tt), 1.467 (slow), 0.811 ns (fast), limit 1.5 ns (channel-routed: 2.04 / 3.00 / 1.67) | PASS |
 | kamsa_bias | no violation | 18 devices, 6 ports match | 125 fF | bias_startup 0.85 to 0.91 us (limit 2 us) | PASS |
 
@@ -94,6 +114,7 @@ Wiring on the nets that matter, from the extracted netlists of those runs (fF, t
 | block | nets |
 |---|---|
 | kamsa_preamp | FP 16.7, FN 16.6 (2.0 between them); OUTP 11.6, OUTN 11.1 (1.9 between them); INP 22.1, INN 22.1; CMO 13.4 |
+| kamsa_preamp with the equalizer | FP 16.95, FN 16.86 (2.38 between them); OUTP 10.21, OUTN 10.76 (2.28 between them); INP 22.08, INN 21.98; CMO 15.5; EQ 13.5, EQB 4.5, EA 3.2, EB 2.6, STROBE 1.9 |
 | kamsa_latch | OM 3.61, OP 3.58; GP 3.36, GN 3.34; EN 5.88 (0.30 / 0.31 of it onto OM / OP, 0.05 / 0.06 onto GP / GN); ISB onto GP / GN 0.19 / 0.17; NA 4.15, NB 4.25; X 1.92, Y 1.92; Q 2.71, QB 2.74 |
 | kamsa_latch, channel-routed | OM 14.7, OP 17.0 (3.7 between them); GP 10.4, GN 11.2 (1.6 between them); EN 17.8; NA 12.6, NB 12.4 (3.3 between them); X 4.9, Y 5.4; Q 13.4, QB 18.8 (11.7 of it to OMB, whose spine runs beside it) |
 | kamsa_bias | VBN 8.3, VBNC 9.9, VBP 20.5, IBIAS 54.1 |
