@@ -7,8 +7,8 @@
 * pair of pins is the CM loop's break point, where the cmfb bench measures its loop gain.
 * Equalizer: while STROBE is high, from about 2 ns after its rising edge (after the latch has decided on
 * its isolated gates) to about 2 ns after its falling edge, a switch shorts FP to FN and another OUTP to
-* OUTN; the preamplifier then amplifies the next read from a zero difference for the last 23 ns before
-* the next strobe. Without it, a read of more than about 40 mV sends one side's whole pair current into
+* OUTN; the preamplifier then amplifies the next read from a zero difference for the last 22 to 23 ns
+* before the next strobe. Without it, a read of more than about 40 mV sends one side's whole pair current into
 * its folding node, 1 uA above what that node's sink takes: the node rises by 0.35 V and cuts its
 * cascode off, the outputs swing nearly rail to rail (OUTP 1.19 V, OUTN 0.09 V at tt), and its pair
 * device, its drain near its source, kicks charge back into its gate as the node comes back: a +-3 mV
@@ -71,10 +71,11 @@ XMOZ CMO Z VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XCG CMO VDD cap_cmim w=26u l=26u
 * equalizer's timing: STROBE -> EA (a minimum inverter, the STROBE pin's only load here, about 1.5 fF)
 * -> EB -> EQB (two slow inverters, L = 1.5 um: about 1.5 ns together) -> EQ (a minimum inverter). EQ
-* (high: FP-FN shorted) and EQB (low: OUTP-OUTN shorted) follow STROBE about 2 ns late on both edges, so
-* the switches close after the latch's decision (1.5 ns at slow, extracted, strobe pin to DOUT; its pair's
-* gates are isolated from OUTP/OUTN from the strobe's edge until after its reset) and open 2 ns after
-* STROBE falls
+* (high: FP-FN shorted) and EQB (low: OUTP-OUTN shorted) follow STROBE late on both edges: EQ rises 1.6
+* to 1.9 ns after STROBE on the schematic and 2.3 to 2.9 ns drawn (extracted; tt, slow, fast), and falls
+* 1.2 to 1.4 ns and 2.0 to 2.6 ns after it, so the switches close after the latch's decision (1.5 ns at
+* slow, extracted, strobe pin to DOUT; its pair's gates are isolated from OUTP/OUTN from the strobe's
+* edge until after its reset) and leave the preamplifier about 22 to 23 ns before the next strobe
 XE0N EA STROBE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XE0P EA STROBE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XE1N EB EA VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1
