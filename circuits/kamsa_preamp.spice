@@ -16,7 +16,8 @@
 * STROBE low the switches are open and the block is the continuous-time amplifier above (the .ac, .noise
 * and DC benches hold STROBE low).
 * Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA; the
-* equalizer's inverters draw only their switching current (about 0.1 uA at 20 MHz).
+* equalizer's inverters draw only while they switch: the column's supply current rose from 19.23 to 20.55
+* uA with them (path bench, tt, 20 MHz, extracted).
 .subckt kamsa_preamp VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMO CMG STROBE
 * tail: 4 uA, twice the bias block's 4/2 VBP diode (2 um fingers as it); gm/ID about 11 keeps VSD(sat)
 * near 0.15 V at slow
