@@ -31,7 +31,7 @@ says so.
 | BL | analog input | 0 to 0.35 V | the bitline; the benches drive it through 10 kOhm onto 100 fF |
 | BLREF | analog input | 0 to 0.35 V | the reference bitline, as BL; the read is BL - BLREF, at least 3 mV either way |
 | VCAL | reference input | 0.15 V | the calibration level; the benches drive it through 1 kOhm onto 1 pF |
-| STROBE | clock input | CMOS, 0 to VDD | 20 MHz, 50 % duty; each rising edge starts a decision (the latch evaluates while STROBE is high and resets while it is low); the FSM samples on the falling edge |
+| STROBE | clock input | CMOS, 0 to VDD | 20 MHz, 50 % duty; each rising edge starts a decision (the latch evaluates while STROBE is high and resets while it is low); the FSM samples on the falling edge; the preamplifier's outputs and folding nodes are shorted while STROBE is high, from 2 to 3 ns after each edge (drawn, extracted), so each read is amplified in the 22 to 23 ns before its strobe |
 | RST_N | input | CMOS, 0 to VDD, active low, asynchronous | may rise as early as VDD's 90 % crossing; low at any time restarts the calibration |
 | DOUT | output | CMOS, 0 to VDD | 1 when BL is above BLREF at the strobe; valid within 3 ns of STROBE's rising edge (the limit of the row t_decide) and held until the next one; the benches load it with a kit buffer |
 | DOUTB | output | CMOS | the complement of DOUT |
