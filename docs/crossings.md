@@ -63,3 +63,12 @@ figures: every preamplifier figure met (missed = 0). `python -m kamsa.crossings 
 an error: the start-up bench at ff_lowv_hot ends with "timestep too small" at 1.32 us, at the node of
 the bench's own reference current source (pref); the bias block's other crossings were not recorded in
 that run. Not mended yet (signoff/pending).
+
+## With the preamplifier's equalizer
+
+The same command on the netlist with the equalizer (`python -m kamsa.crossings --only preamp --jobs 2`,
+schematic, 2026-12-27; both benches hold STROBE low, so the switches are open and add only their
+capacitance): the CM loop's phase margin 54.8 deg at ss_hot, 85.0 at ff_cold, 65.7 at ff_lowv_hot, 85.8
+at sf_cold, 80.1 at sf_hot, 84.0 at fs_cold, 74.2 at fs_hot, 82.2 at tt_wcs and 80.4 at tt_bcs; the
+pair's VSD at CM 0 V least at ff_lowv_hot, 132.7 mV, the tail's at CM 0.35 V least at ss_hot, 368.3 mV:
+every preamplifier figure met (missed = 0). The other blocks' crossings were not run again.
