@@ -150,11 +150,13 @@ DRIFT_N, DRIFT_SEED = 2000, 1               # its Monte Carlo
 LATCH_RAMPS = ((2e-3, 17), (8e-3, 17), (32e-3, 33))   # latch trip point: +-1 mV in 0.125 mV steps (+-5 uV at the
 #                                           input), else +-4 mV, else +-16 mV
 DECK_TIMEOUT = 900                          # s, one block deck
-# benches/strobe_gain.sp: BL - BLREF = +d, then -d, each held for STROBE_LEAD + STROBE_COUNT strobes, the
-# last STROBE_COUNT read. At tt (schematic) the reads from the third strobe of a level on held within 0.2
-# uV at the outputs (the deck's header); a level whose reads spread by more than STROBE_SETTLE of the
-# half step between the levels (11 uV at the outputs at tt, 1 uV at the input) has not settled
-STROBE_D, STROBE_LEAD, STROBE_COUNT = 1e-3, 2, 2
+# benches/strobe_gain.sp: BL - BLREF = +d for STROBE_FIRST + STROBE_COUNT strobes, then -d for STROBE_LEAD +
+# STROBE_COUNT, the last STROBE_COUNT of each read. At tt (schematic) the reads from the third strobe of a
+# level on held within 0.2 uV at the outputs; at ss, 27 C (extracted) +d still settled from the operating
+# point by 17, 9 and 2.6 uV a strobe from the third strobe on (the deck's header); a level whose reads
+# spread by more than STROBE_SETTLE of the half step between the levels (11 uV at the outputs at tt, 1 uV
+# at the input) has not settled
+STROBE_D, STROBE_FIRST, STROBE_LEAD, STROBE_COUNT = 1e-3, 5, 2, 2
 STROBE_SETTLE = 1e-3
 STROBE_LATE = 2e-9                          # the STROBE pin's rising crossing: within 2 ns after the source's
 
@@ -637,12 +639,12 @@ def strobe_names(count=STROBE_COUNT):
                  for what, unit in (("vin", "mv"), ("vout", "mv"), ("edge", "ns"))) + ("sg_points",)
 
 
-def strobe_figures(found, count=STROBE_COUNT, d=STROBE_D, lead=STROBE_LEAD):
+def strobe_figures(found, count=STROBE_COUNT, d=STROBE_D, lead=STROBE_LEAD, first_lead=STROBE_FIRST):
     """(A_s, y_0 in V) from benches/strobe_gain.sp's figures: the line through the two levels' mean reads,
     its slope per volt of BL - BLREF and its value at zero input. Each read must lie at its own rising
     edge (the strobe source's edge k at T0 + k PERIOD, the pin within STROBE_LATE after it; the counted
-    ones of the first level are k = lead .. lead + count - 1, of the second 2 lead + count .. 2 (lead +
-    count) - 1), at its level's input (+d, then -d, within 1 %), and within STROBE_SETTLE of its level's
+    ones of the first level are k = first_lead .. first_lead + count - 1, of the second first_lead + count
+    + lead .. first_lead + lead + 2 count - 1), at its level's input (+d, then -d, within 1 %), and within STROBE_SETTLE of its level's
     other reads; +d must read above -d. Anything else, a figure missing or printed twice among them, is a
     ModelError."""
     where = "strobe_gain.sp"
@@ -651,7 +653,7 @@ def strobe_figures(found, count=STROBE_COUNT, d=STROBE_D, lead=STROBE_LEAD):
     if found.get(f"sg_vin{2 * count + 1}_mv"):
         raise ModelError(f"{where} printed more than the {2 * count} reads asked for")
     levels = []
-    for level, (sign, first) in enumerate(((1, lead), (-1, 2 * lead + count))):
+    for level, (sign, first) in enumerate(((1, first_lead), (-1, first_lead + count + lead))):
         vins, vouts = [], []
         for j in range(count):
             k = level * count + j + 1
@@ -726,7 +728,7 @@ def measure(kit, temp, sizes, coeff, full=True):
     currents, half0, half1, vbp_dac = dac_figures(kit.run("dac.sp", temp))
     fold = fold_figures(kit.run("fold.sp", temp, sizes.replica_params() + [("vbp_dac", f"{vbp_dac:.9g}")], FOLD))
     pre = kit.run("blk_preamp.sp", temp, expected=("gain", "f3db_mhz"))
-    strobe = kit.run("strobe_gain.sp", temp, [("d", f"{STROBE_D:g}"), ("nlead", STROBE_LEAD), ("ncount", STROBE_COUNT)],
+    strobe = kit.run("strobe_gain.sp", temp, [("d", f"{STROBE_D:g}"), ("nfirst", STROBE_FIRST), ("nlead", STROBE_LEAD), ("ncount", STROBE_COUNT)],
                      strobe_names())
     gain_strobe, y0 = strobe_figures(strobe)
     p = Params(corner=kit.corner, process=kit.setup.process, vdd=kit.setup.vdd, temp=temp,

@@ -258,10 +258,10 @@ def test_carry_dnl_of_the_weights_known_answers():
         model.carry_dnl(linear[:62])             # a code missing
 
 
-def strobe_text(gain=9.0, y0=0.3e-3, d=1e-3, late=0.12e-9, lead=2, count=2, change=None):
+def strobe_text(gain=9.0, y0=0.3e-3, d=1e-3, late=0.12e-9, lead=2, count=2, change=None, first_lead=5):
     """strobe_gain.sp's figures for OUTP - OUTN = gain (BL - BLREF) + y0 at every read (mV, ns)."""
     found = {"sg_points": [1000.0]}
-    for level, (sign, first) in enumerate(((1, lead), (-1, 2 * lead + count))):
+    for level, (sign, first) in enumerate(((1, first_lead), (-1, first_lead + count + lead))):
         for j in range(count):
             k = level * count + j + 1
             vin = sign * d
@@ -298,6 +298,10 @@ def test_strobe_reader_refuses_what_it_cannot_take():
         model.strobe_figures(strobe_text(late=25.12e-9))                        # the falling edges
     with pytest.raises(model.ModelError):
         model.strobe_figures(strobe_text(), lead=1)                             # not the strobes of the lead asked for
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(), first_lead=2)                       # the first level's lead, likewise
+    with pytest.raises(model.ModelError):
+        model.strobe_figures(strobe_text(change={"sg_vout2_mv": 9.3168}))       # +d not settled by 16.8 uV, as at ss 27 C
     with pytest.raises(model.ModelError):
         model.strobe_figures(strobe_text(change={"sg_vout4_mv": -9.02}))        # the -d level not settled (20 uV)
     with pytest.raises(model.ModelError):
@@ -340,6 +344,7 @@ def test_strobe_deck_measurement_lines(tmp_path):
     (tmp_path / "t.sp").write_text(STROBE_STAND_IN.replace("{lines}", "\n".join(lines)).replace("{control}", control))
     done = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     found = spice.check_log(done.stdout + done.stderr, model.strobe_names(), done.returncode)
-    assert [found[f"sg_edge{k}_ns"][-1] for k in range(1, 5)] == pytest.approx([110.3, 160.3, 310.3, 360.3], abs=1e-3)
+    # strobes 6, 7 (edges 5, 6) at +d after 5 of lead; 10, 11 (edges 9, 10) at -d after 2
+    assert [found[f"sg_edge{k}_ns"][-1] for k in range(1, 5)] == pytest.approx([260.3, 310.3, 460.3, 510.3], abs=1e-3)
     gain, y0 = model.strobe_figures(found)
     assert gain == pytest.approx(9.0, rel=1e-4) and y0 == pytest.approx(0.49e-3, abs=2e-7)
