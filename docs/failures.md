@@ -576,6 +576,16 @@ largest) the outputs' slow rise after the equalizer opens was integrated coarsel
 (schematic) against 11.27 at 2 ns, 11.238 at 1 ns (the same with reltol 1e-5) and 11.230 at 0.5 ns. Fix:
 steps of at most 1 ns (about 1400 time points, 9 s of one core at tt).
 
+**The model bench stopped at slow in the first whole CI run with the equalizer.** `.ci/run` on a clean
+clone of commit "Crossings: the preamplifier's with its equalizer ..." (2026-12-27, 65.7 minutes): every
+row met but model_match and the stretch row drift at slow, which had no figure, since strobe_gain.sp at
+ss, 27 C (the drift's run at the slow corner's process) read +10.6082 and +10.5914 mV at +d, 16.8 uV
+apart against its settling check's 11 uV. The column was still settling from its operating point, where
+the equalizer had not run: the same deck with 3 and 4 strobes of lead read 10.5824 and 10.5798 mV, while
+-d held within 0.3 uV from its third strobe on. Fix: five strobes of lead at +d (two at -d, as before):
+10.5798 / 10.5796 mV at ss 27 C, 10.5612 / 10.5601 mV at ss -40 C, about 1900 time points, 19 s of one
+core (the CI run's header and netlists, the model's own Kit).
+
 ## Logic, flow and datasheet
 
 **OpenSTA 3.1.0 crashed on `sta::max_fanout_violation_count`** (exit 139) in the flow's checks. Fix:

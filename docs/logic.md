@@ -54,18 +54,23 @@ run (`make flow-png`).
 ## Behavioural model of the column against the transistor path
 
 rtl/kamsa_col_beh.sv, checked by tests/test_col_beh.py (Icarus) on the path bench's own stimulus
-(benches/gen_stim.py, each change taken at the start of its 0.1 ns source edge). The transistor figures
-are tests/cases/path_record_tt.txt, written by tests/cases/make_path_record.py from one run:
-`signoff sim signoff/kamsa.toml path --corner tt` (kamsa_preamp, kamsa_bias and kamsa_latch extracted,
-capacitance only; kamsa_trimdac and kamsa_calsw on the schematic; no mismatch sample; 3.1 minutes):
-fails 0, 67 reads, t_dec_ns 0.992, t_cal_us 3.735, code 0 with TS = 1.
+(benches/gen_stim.py, each change taken at the start of its 0.1 ns source edge; with its recovery
+section: reads of +-350 and +-50 mV, each followed by a +-3 mV read of the other sign). The transistor
+figures are tests/cases/path_record_tt.txt, written by tests/cases/make_path_record.py from one run:
+`signoff sim signoff/kamsa.toml path --corner tt` (kamsa_preamp with its equalizer, kamsa_bias and
+kamsa_latch extracted, capacitance only; kamsa_trimdac and kamsa_calsw on the schematic; no mismatch
+sample; 2026-12-27, commit "Preamplifier: the equalizer's delays as drawn ..."): fails 0, 103 reads (12
+of them right after a large read), t_dec_ns 1.012, t_cal_us 3.735, code 0 with TS = 0.
 
 | figure | path run (tt, extracted core) | model |
 |---|---|---|
-| code, sign | 0, TS = 1 | 0, TS = 1 (offset +0.0625 mV: a quarter LSB on the side that the path's sign votes took) |
+| code, sign | 0, TS = 0 | 0, TS = 0 (offset -0.0625 mV: a quarter LSB on the side that the path's sign votes took) |
 | DONE's falling edge after RST_N's release | 75 | 75 |
-| t_cal | 3.7352 us | 3.7349 us (the pins' own delays) |
-| reads after DONE | 67, all right | the same 67 levels; the same reads move DOUT and hold it, but for the first read after DONE, which follows the switch-over's read (X in the model) |
-| DOUT decision time | 0.850 to 0.992 ns | old value to 0.5 ns, X, new value from 3 ns |
+| t_cal | 3.7353 us | within 1 ns of it (the pins' own delays) |
+| reads after DONE | 103, all right | the same 103 levels; the same reads move DOUT and hold it, but for the first read after DONE, which follows the switch-over's read (X in the model) |
+| DOUT decision time | 0.720 to 1.012 ns | old value to 0.5 ns, X, new value from 3 ns |
+
+The record before the equalizer (the same bench without its recovery section, 67 reads, t_dec_ns 0.850
+to 0.992 ns) gave the same agreement.
 
 Compared at tt only: the path's decision times at slow and fast are not in the record.
