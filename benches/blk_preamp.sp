@@ -1,6 +1,7 @@
 KAMSA blk_preamp: differential gain and bandwidth of kamsa_preamp, loaded by the latch
 * The preamplifier with its own bias block (IBIAS 2 uA from a bench PMOS mirror), the trim DAC at code 0
-* on its folding nodes and the latch on its outputs (STROBE low, its reset phase): the block as it works
+* on its folding nodes and the latch on its outputs (STROBE low: the latch's reset phase, the
+* preamplifier's equalizer open): the block as it works
 * in the column, with its CM loop closed (CMO and CMG joined). The inputs sit at 0.15 V (the calibration
 * level) from bench sources through 10 kOhm; an AC difference of 1 V (0.5 V a side, opposite) drives
 * them. gain is |v(outp) - v(outn)| / |v(inp) - v(inn)| at 1 kHz, measured at the block's pins;

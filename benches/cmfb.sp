@@ -13,7 +13,7 @@ KAMSA cmfb: loop gain and phase margin of the preamplifier's common-mode loop
 *
 * Each block is loaded as in the column: the calibration switches on the inputs (CAL = 1, inputs at
 * VCAL = 0.15 V), the trim DAC at code 0 on the folding nodes, the latch on the outputs (STROBE low,
-* its reset phase, its output Q driving a kit buffer as DOUT does in the column) and the column's
+* its reset phase, the preamplifier's equalizer open; its output Q driving a kit buffer as DOUT does in the column) and the column's
 * estimated wire loads, the inputs' included. The bitlines come through 10 kOhm onto 100 fF, as in every
 * column bench.
 

@@ -1,5 +1,6 @@
 KAMSA headroom: the input pair's and the tail's VSD at both ends of the input common mode (DR4)
-* The column at its operating point with the switches passing the bitlines (CAL = 0, code 0, STROBE low)
+* The column at its operating point with the switches passing the bitlines (CAL = 0, code 0, STROBE low:
+* the preamplifier's equalizer open)
 * at an input common mode of 0 V and of 0.35 V (alterparam). The pair's VSD is smallest at CM 0 V, where
 * its source sits lowest over the folding nodes; the tail's at CM 0.35 V, where the source sits highest.
 * Prints pair_vsd_mv (at CM 0 V, the smaller of the two sides) and tail_vsd_mv (at CM 0.35 V), and both

@@ -1,7 +1,7 @@
 KAMSA noise: input-referred noise of the preamplifier with the latch as its load, an estimate from .noise
 * ngspice has no periodic noise analysis, and its devices are silent in transient, so this is an estimate:
 * .noise of the column at its operating point (CAL = 0, code 0, STROBE low: the latch in its reset phase
-* loads the outputs), output noise v(outp, outn) integrated from 100 Hz to 10 GHz (the preamplifier's
+* loads the outputs, and the preamplifier's equalizer is open), output noise v(outp, outn) integrated from 100 Hz to 10 GHz (the preamplifier's
 * own bandwidth limits it; the latch samples the outputs at the strobe), divided by the low-frequency
 * gain from the bitline difference. The latch's own noise during its decision is not in it. The bitlines
 * come through 10 kOhm onto 100 fF (kit rppd and MIM), as in every column bench: the kit's rppd makes

@@ -8,16 +8,15 @@
 * Equalizer: while STROBE is high, from about 2 ns after its rising edge (after the latch has decided on
 * its isolated gates) to about 2 ns after its falling edge, a switch shorts FP to FN and another OUTP to
 * OUTN; the preamplifier then amplifies the next read from a zero difference for the last 22 to 23 ns
-* before the next strobe. Without it, a read of more than about 40 mV sends one side's whole pair current into
-* its folding node, 1 uA above what that node's sink takes: the node rises by 0.35 V and cuts its
-* cascode off, the outputs swing nearly rail to rail (OUTP 1.19 V, OUTN 0.09 V at tt), and its pair
-* device, its drain near its source, kicks charge back into its gate as the node comes back: a +-3 mV
-* read right after a read of 50 mV or more of the other sign was decided wrong at every corner. With
-* STROBE low the switches are open and the block is the continuous-time amplifier above (the .ac, .noise
-* and DC benches hold STROBE low).
-* Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA; the
-* equalizer's inverters draw only while they switch: the column's supply current rose from 19.23 to 20.55
-* uA with them (path bench, tt, 20 MHz, extracted).
+* before the next strobe. It is there for reads larger than about 40 mV: one side's pair current then
+* exceeds its folding node's sink by up to 1 uA, the node rises by up to 0.35 V and cuts its cascode off,
+* the outputs swing nearly rail to rail, and the pair device whose drain rose gives charge back to its
+* gate as the node comes down; unlimited, that swing outlasts a strobe period, and the next +-3 mV read
+* of the other sign is decided wrong. With STROBE low the switches are open and the block is the
+* continuous-time amplifier above (the .ac, .noise and DC benches hold STROBE low).
+* Currents: tail 4 uA; cascode branches 2 x 1 uA; CM reference 0.5 uA; CM amplifier 2 uA: 8.5 uA. The
+* equalizer's inverters draw current only while they switch: about 1.3 uA of the column's supply current
+* at 20 MHz (path bench, tt, extracted: 20.55 uA with them, 19.23 uA without).
 .subckt kamsa_preamp VDD VSS INP INN OUTP OUTN FP FN VBN VBNC VBP CMO CMG STROBE
 * tail: 4 uA, twice the bias block's 4/2 VBP diode (2 um fingers as it); gm/ID about 11 keeps VSD(sat)
 * near 0.15 V at slow

@@ -4,7 +4,10 @@ Records of the block benches and sweeps that run outside sign-off, each with the
 All figures come from the schematic netlists in circuits/ (ngspice 45, the kit's sg13_lv models, no
 layout, no extraction), at the corners of signoff/kamsa.limits.toml: tt (27 C, 1.2 V), slow (ss,
 -40 C, 1.08 V, wcs passives), fast (ff, 105 C, 1.32 V, bcs passives). "Before" means the netlists of
-the commit before this record (f2115f5); "after" the netlists as they are now.
+the commit before this record (f2115f5); "after" the netlists as they are now. The records here
+were made before the preamplifier got its equalizer (2026-12-27) and were not run again with it, but for
+the ripple phases (their last paragraph); the trim-ripple bench holds STROBE low, so its preamplifier's
+equalizer would stay open, and the DAC and latch benches hold no preamplifier.
 
 ## Trim error under supply ripple
 

@@ -5,6 +5,39 @@ the equations, each parameter's block bench and what the model leaves out. These
 runs: the model bench against the transistors, `make mc`, and the DAC weights' bench with its planted
 fault. Every figure below says whether it comes from the model or the transistors, and on which netlists.
 
+## The model bench with the equalizer, extracted core (the whole CI run)
+
+From the whole `.ci/run` named in the README's Results (commit "strobe_gain.sp: five strobes of lead at
++d ...", 2026-12-27): kamsa_preamp with its equalizer, kamsa_bias and kamsa_latch extracted (capacitance
+only), kamsa_trimdac and kamsa_calsw on the schematic; no mismatch sample. vos_model is the model
+(parameters from the block benches on the same netlists at the corner), vos_tran the column with the
+code held (minus the middle of its trip points from below and from above, 5 uV, CM 0.15 V).
+
+| code | tt model / transistors (mV) | slow model / transistors | fast model / transistors |
+|---|---|---|---|
+| -31 | -8.0330 / -8.0867 | -5.9822 / -6.0159 | -10.650 / -10.671 |
+| -16 | -4.1245 / -4.1658 | -3.0519 / -3.0832 | -5.4836 / -5.4949 |
+| -1 | -0.24181 / -0.27056 | -0.13892 / -0.16267 | -0.35627 / -0.36252 |
+| 0 | 0.016708 / -0.012042 | 0.055054 / 0.031304 | -0.014943 / -0.018693 |
+| +1 | 0.27522 / 0.24647 | 0.24903 / 0.22528 | 0.32638 / 0.32013 |
+| +16 | 4.1579 / 4.1142 | 3.1620 / 3.1333 | 5.4537 / 5.4425 |
+| +31 | 8.0664 / 8.0076 | 6.0923 / 6.0535 | 10.620 / 10.594 |
+| err_mv (row model_match, 0.3 mV) | 0.05875 | 0.03875 | 0.02625 |
+| drift_mv (stretch row drift, 1.5 mV; model) | 0.566 | 0.657 | 0.561 |
+
+The parameters (model, from the block benches on the extracted netlists): the gain at the strobe A_s
+9.563 / 10.659 / 8.487 at tt / slow / fast against the DC gain 12.62 / 13.44 / 11.92; the intercept at
+the strobe y_0 -0.400 / -0.098 / -0.187 mV at the outputs, so d_eq -0.400 / -0.098 / -0.187 mV there
+and -0.042 / -0.009 / -0.022 mV at the input; the latch's trip point -0.560 / -0.685 / -0.060 mV at its
+inputs, +0.059 / +0.064 / +0.007 mV at the column's input through A_s; one LSB 0.2585 / 0.1940 / 0.3413
+mV; noise 0.149 / 0.128 / 0.171 mV rms. strobe_gain.sp: about 2000 time points a run, 36 / 46 / 32 s of
+one core over its two or three temperatures.
+
+At tt the model lies 29 uV above the transistors at codes 0 and +-1 and 41 to 59 uV above them at +-16
+and +-31 (at slow 24 to 39 uV, at fast 4 to 26 uV): a part that grows with the code's magnitude, not
+with its sign, which the model's terms do not hold; it was 9 to 16 uV at every code before the
+equalizer. Not traced.
+
 ## The model bench with the equalizer: gain at the strobe (schematic, tt)
 
 Command: `signoff sim signoff/kamsa.toml model --corner tt --schematic -j 1` (2026-12-27, commit 99541ee,

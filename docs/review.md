@@ -63,3 +63,9 @@ closes it. Figures marked "CI run" are from the whole `.ci/run` named in the REA
 | R16 | vos_cal_mv was the mean of the trip points approached from below and from above | kamsa/trim.py prints at each common mode the offset of the worse direction (Found.worse) and both trip points (trip_cmN_below_uv, trip_cmN_above_uv); vos_cal_mv is the worst over the three common modes and both directions, as the locked row's text now says. tests/test_trim.py: the worse direction in either order and across 0, and the row's figure against the mean on unequal bands. | Built. In the whole CI run named in the README's Results: vos_cal_mv 0.1625 mV at worst (fast, sample 5), the worse direction at each common mode. |
 | R17 | words that claimed more than was run | make sim and make offset now call vos_raw_mv what it is (code 0 held, CM 0.15 V, from below only) and give the LSB as 0.26 mV at typical (kamsa/sim.py); path.sp's supply current is the mean over nine whole strobe periods at CM 0.175 V (7.212 to 7.662 us), and its comment says where the window ends (the step to CM 0 V for edge 154). DR6, DR7, DR8 and the note on the drawn latch in this file are corrected from the code and the run logs. R2's figures: 0.076 / 0.121 mV are the single runs on the extracted preamplifier and bias of `signoff sim --at plant_lsb=...` (commit "README: results from the schematic CI run ..."), as R2's row says; the README of commit "README: results and times from the green clean-clone CI run" put them under that run's schematic column, which was wrong; that run's own planted figures are not in the repository. The README's count of runs is taken from the time table of this work's CI run. | Corrected. |
 | R18 | no planted fault reached the column's read checker | [[fault]] trimdac_sign_swapped (tests/faults/trimdac_sign_swapped.patch): the trim DAC's sign steering swapped, so the DAC adds to the offset that the FSM's sign vote asked it to oppose and the SAR keeps every bit; the schematic alone carries it (the DAC is not drawn). fails = "spec:function_tt": the path bench at tt, whose reads are judged by kamsa/reads.py. | Built. With the patch applied to a copy: `signoff sim signoff/kamsa.toml path --corner tt`: fails 39 of 70 reads, code -31 (saturated), no crash; without it, fails 0. In the whole CI run named in the README's Results the fault was caught the same way (fails 39, code -31). The earlier one-instant checker gives the same counts on both waveforms: this slip is caught by any read checker, not by the whole-hold judging alone (the latch's nodes reset about 0.3 ns after each decision, so an output taken from one of them would be wrong long before 20 ns). |
+
+## A read after a larger difference (R19)
+
+| ID | finding | test or run | status |
+|---|---|---|---|
+| R19 | +-3 mV reads right after +-50 or +-350 mV reads of the other sign were wrong: the preamplifier's swing outlasted the strobe | recovery sections in the path and ripple stimuli; the preamplifier's equalizer | met in the whole CI run |
