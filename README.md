@@ -43,68 +43,80 @@ the sign-off configuration and the pending list.
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit "README: the model, the logic's bench and flow, the
-datasheet ..." (2026-12-27, empty HOME, 8 cores, nothing else running: 49.8 minutes, rc 0). kamsa
-ended SIGNOFF PASS (every row of the specification and every own row met, the five planted faults
-caught); kamsa_preamp, kamsa_bias and kamsa_latch each SIGNOFF PASS. The pending list (signoff/pending)
-still holds the project's own open items: the sign-off's cost, the drawn preamplifier's bandwidth, the
-crossings' last cases, the model's terms, background recalibration, and the checks of passives. The
-column's rows are judged on the extracted core: kamsa_preamp, kamsa_bias and kamsa_latch as drawn (`make
-layout`) and extracted by the sign-off (capacitance only), with the trim DAC and the calibration
+From the whole `.ci/run` on a clean clone of commit "strobe_gain.sp: five strobes of lead at +d ..."
+(2026-12-27, empty HOME, 8 cores, nothing else running: 72.7 minutes, rc 0). kamsa ended SIGNOFF PASS
+(every row of the specification and every own row met, the five planted faults caught); kamsa_preamp,
+kamsa_bias and kamsa_latch each SIGNOFF PASS. The pending list (signoff/pending) still holds the
+project's own open items: the sign-off's cost, the drawn preamplifier's bandwidth, the crossings' last
+cases, the model's terms, background recalibration, and the checks of passives. The column's rows are
+judged on the extracted core: kamsa_preamp (with its equalizer), kamsa_bias and kamsa_latch as drawn
+(`make layout`) and extracted by the sign-off (capacitance only), with the trim DAC and the calibration
 switches, which are not drawn yet, on the schematic. (The sign-off's own lines say "on the schematic"
 for every bench, since two of the five cells are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C,
 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples.
 model_match compares the model (kamsa/model.py, parameters from block benches on the same netlists at
-the corner) with the extracted column; drift is the model's alone. The transistor figures of this run
-are those of the whole CI run before it (commit "pending: the band row goes ...", 51.8 minutes, SIGNOFF
-OPEN with the six rows of parts then not built), which the last column gives with the run before that
-(commit "Trip deck back to trtol 1 ...", 66 minutes): the netlists and benches of the transistor rows
-did not change between the last two. Between the earlier two, the trim DAC's netlist (its units grouped,
-its steering without NOR gates), the reads' judging (every read over its whole hold) and the offset
-bench (the worse direction, psrr at three common modes in the offset bench's own run) changed; the kit
-draws mismatch in netlist order, so the samples' draws differ there.
+the corner) with the extracted column; drift is the model's alone. The path and ripple stimuli now hold
+a recovery section: reads of +-350 and +-50 mV, each followed by a +-3 mV read of the other sign, at CM
+0.35, 0 and 0.175 V (benches/gen_stim.py); the path judges 103 reads at each corner (12 of them right
+after a large read) and each ripple run exactly 112 (100 at +-3 mV and the 12 large ones). The last
+column is the whole CI run before the preamplifier's equalizer (commit "README: the model, the logic's
+bench and flow, the datasheet ...", 49.8 minutes), whose stimuli had no large read: on its circuit the
+recovery section fails (`signoff sim`, extracted core: path fails = 13 of 103 reads at tt, slow and
+fast; ripple at slow 1.11 V, samples 1 and 2, 12 and 9 of 112; docs/failures.md). The kit draws mismatch
+in netlist order, and the preamplifier's netlist changed, so the samples' draws differ between the two
+runs. A first whole run of this work (commit "Crossings: the preamplifier's with its equalizer ...",
+65.7 minutes) gave the same figures but for the model bench at slow, which stopped on its own settling
+check (mended: docs/failures.md, Model).
 
-| row | limit | extracted core (this CI run) | extracted core (the CI run of 2026-12-26, "Trip deck back to trtol 1 ...") | status |
+| row | limit | extracted core, with the equalizer (this CI run) | extracted core, before it (the CI run of "README: the model, ...") | status |
 |---|---|---|---|---|
-| function, function_tt, decide: path failures, wrong decisions at +-3 mV (every read judged over its whole hold) | 0 | 0 at tt, slow, fast | 0 (one instant a read) | met |
-| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.45 ns (slow) | 1.45 ns (slow) | met |
-| t_cal: calibration after reset release | 5 us | 3.74 us (slow) | 3.74 us (slow) | met |
-| idd: supply current, 20 MHz strobe, tt (mean over nine strobe periods at CM 0.175 V) | 50 uA | 19.2 uA | 19.4 uA | met |
-| offset: after trim, worst of CM 0, 0.175, 0.35 V and of both directions of approach, 5 samples a corner | 1.2 mV | 0.1625 mV (fast, sample 5) | 0.221 mV (fast, sample 5; the mean of the two directions) | met |
-| offset_raw: before trim (code 0, CM 0.15 V, from below; reported) | none | 0.05 to 1.47 mV | 0.17 to 0.85 mV | printed |
-| band (own row, R3): trip from below minus from above, widest CM | 20 uV | 12.5 uV (fast, samples 1, 3, 5); the other 12 samples 2.5 uV | 42.5 uV (fast, sample 1) | met |
-| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.0475 / 0.100 mV (codes -31 / 19) | 0.041 / 0.096 mV | met |
+| function, function_tt, decide: path failures, wrong decisions (every read judged over its whole hold) | 0 | 0 at tt, slow, fast (103 reads; the 12 after a large read right) | 0 (67 reads, all +-3 mV) | met |
+| t_decide: strobe pin to DOUT, 3 mV | 3 ns | 1.48 ns (slow) | 1.45 ns (slow) | met |
+| t_cal: calibration after reset release | 5 us | 3.74 us | 3.74 us (slow) | met |
+| idd: supply current, 20 MHz strobe, tt (mean over nine strobe periods at CM 0.175 V) | 50 uA | 20.6 uA | 19.2 uA | met |
+| offset: after trim, worst of CM 0, 0.175, 0.35 V and of both directions of approach, 5 samples a corner | 1.2 mV | 0.2725 mV (fast, sample 4) | 0.1625 mV (fast, sample 5) | met |
+| offset_raw: before trim (code 0, CM 0.15 V, from below; reported) | none | 0.21 to 1.85 mV | 0.05 to 1.47 mV | printed |
+| band (own row, R3): trip from below minus from above, widest CM | 20 uV | 17.5 uV (fast, sample 4); fast 7.5 to 12.5 on the others, 2.5 at tt and slow but 7.5 on one sample each | 12.5 uV (fast, samples 1, 3, 5); the other 12 samples 2.5 uV | met |
+| offset_planted_slow / _fast (own rows, R2): planted -31 / +20 units | 1.2 mV | 0.070 / 0.145 mV (codes -31 / 19) | 0.0475 / 0.100 mV | met |
 | headroom_pair / _tail (own rows, DR4) | 130 mV | pair 152 mV (fast), tail 278 mV (slow) | 152, 278 mV | met |
 | the same at the planted codes, slow / fast | 130 mV | pair 369 / 152 mV, tail 278 / 656 mV | 369 / 152, 278 / 656 mV | met |
-| ripple: 60 mVpp ripple, calibration and 100 reads, 30 runs | 0 | 0 | 0 | met |
+| ripple: 60 mVpp ripple, calibration and 112 reads (100 at +-3 mV), 30 runs | 0 | 0 (the 12 after a large read right in every run) | 0 (100 reads) | met |
 | ripple_planted_slow / _fast (own rows) | 0 | 0 / 0 | 0 / 0 | met |
-| psrr: DC supply (60 mV step) to input-referred offset, worst of CM 0, 0.175, 0.35 V | 40 dB | 52.3 dB (slow, sample 3); the 17 runs 52.3 to 78.1 dB, each CM 0 repeat within one 5 uV step | 49.4 dB (slow, sample 3; CM 0.15 V only, a bench of its own) | met |
+| psrr: DC supply (60 mV step) to input-referred offset, worst of CM 0, 0.175, 0.35 V | 40 dB | 54.2 dB (slow, sample 3); the 15 samples 54.2 to 68.5 dB | 52.3 dB (slow, sample 3) | met |
 | supply_shift (tt, 5 samples), _slow, _fast (own rows) | 0 | 0, 0, 0 | 0, 0, 0 | met |
-| cmfb_pm: CM loop's phase margin | 45 deg | 78.4 deg (slow) | 78.4 deg (slow) | met |
-| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 50.3, 58.2 deg | 50.4, 58.2 deg | met |
-| startup: bias and preamplifier settled | 2 us | 1.26 us (slow) | 1.26 us (slow) | met |
-| noise (stretch) | 0.3 mV rms | 0.170 mV (fast) | 0.171 mV (fast) | met |
-| model_match: model against transistors, input-referred offset at codes 0, +-1, +-16, +-31, CM 0.15 V | 0.3 mV | 0.019 mV (fast); 0.016 at tt and slow | not built | met |
-| drift (stretch, model): calibrated at 27 C, read at 105 C | 1.5 mV | 0.728 mV (slow's process and supply) | not built | met |
-| dac_carry (own row, DR5): carry DNL of the DAC weights that the model takes, 5 samples a corner | 0.25 LSB | 0.109 LSB (slow, sample 1) | not built | met |
-| logic_bench, logic_reset: the FSM around the model of the column, Icarus; unknown outputs | 0 | 0, 0 (six parameter sets, 345 calibrations each) | not built | met |
-| flow_setup, flow_hold: routed kamsa_cal, slow and fast Liberty, 5 % derate | 0 ns | setup 8.989 ns (slow), hold 0.098 ns (fast) | not built | met |
-| flow_violations: router DRC, antennas, placement, slew/cap/fanout, check_setup, flip-flops | 0 | 0 | not built | met |
+| cmfb_pm: CM loop's phase margin | 45 deg | 79.1 deg (slow) | 78.4 deg (slow) | met |
+| cmfb_pm_ss_hot, cmfb_pm_ff_low_supply (own rows, crossings) | 45 deg | 51.2, 59.2 deg | 50.3, 58.2 deg | met |
+| startup: bias and preamplifier settled | 2 us | 1.21 us (slow) | 1.26 us (slow) | met |
+| noise (stretch; .noise with STROBE low, the equalizer open) | 0.3 mV rms | 0.171 mV (fast) | 0.170 mV (fast) | met |
+| model_match: model against transistors, input-referred offset at codes 0, +-1, +-16, +-31, CM 0.15 V | 0.3 mV | 0.059 mV (tt); 0.039 at slow, 0.026 at fast | 0.019 mV (fast); 0.016 at tt and slow | met |
+| drift (stretch, model): calibrated at 27 C, read at 105 C | 1.5 mV | 0.657 mV (slow's process and supply) | 0.728 mV | met |
+| dac_carry (own row, DR5): carry DNL of the DAC weights that the model takes, 5 samples a corner | 0.25 LSB | 0.109 LSB (slow, sample 1) | 0.109 LSB | met |
+| logic_bench, logic_reset: the FSM around the model of the column, Icarus; unknown outputs | 0 | 0, 0 (six parameter sets, 345 calibrations each) | 0, 0 | met |
+| flow_setup, flow_hold: routed kamsa_cal, slow and fast Liberty, 5 % derate | 0 ns | setup 8.989 ns (slow), hold 0.098 ns (fast) | the same | met |
+| flow_violations: router DRC, antennas, placement, slew/cap/fanout, check_setup, flip-flops | 0 | 0 | 0 | met |
 
-Retries in the CI run before this one (each run's log says so): five ripple runs and one shift run
-stopped once with "timestep too small" and passed at steps of at most 1 ns (the shift run then at trtol
-1), and the offset run of tt sample 1 passed on its second run, whole, with steps of at most 1 ns.
+The preamplifier's equalizer: while STROBE is high, from 2.3 to 2.9 ns after its rising edge (drawn,
+extracted) to 2.0 to 2.6 ns after its falling edge, it shorts FP to FN and OUTP to OUTN, so each read is
+amplified from a zero difference in the 22 to 23 ns before its strobe. The model's gain at the strobe
+(benches/strobe_gain.sp, extracted) is 9.56 / 10.66 / 8.49 at tt / slow / fast against the DC gain of
+12.62 / 13.44 / 11.92: the latch's offset and its own decision memory weigh that much more at the input,
+which is likely why the band at fast grew from 12.5 to 17.5 uV at worst (not shown by a bench).
 
-The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (gain 11.9 to
-13.4 V/V, DRC and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up
-0.78 to 0.85 us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 /
-0.811 ns at tt / slow / fast against its 1.5 ns budget, drawn as one core without channels). The planted
-faults of this run: cm_sense_inverted, a slip made in the preamplifier's schematic and its floorplan
-alike, fails cmfb_pm on the extracted preamplifier (-180 deg); trimdac_sign_swapped, the trim DAC's sign
-steering swapped, fails function_tt (39 of the path's reads wrong, the code saturated at -31);
-trimdac_bit4_unit_short, bit 4 of the DAC one unit short, fails dac_carry (0.90 to 0.99 LSB, every
-sample); majority_as_or, the FSM's majority of three written as an OR, fails logic_bench (694
-failures); and the layout slip layout_pair_finger fails kamsa_preamp's LVS.
+Retries in this CI run (each run's log says so): five ripple runs (one of them twice) and two shift runs
+stopped with "timestep too small" and passed at steps of at most 1 ns (or on their second retry), and
+three fast offset runs (samples 1, 3 and 4, the last twice) passed on a second or third run, whole.
+
+The drawn blocks, each in its own configuration (extracted): kamsa_preamp SIGNOFF PASS (with its
+equalizer: 38 devices; gain 11.92 to 13.44 V/V and f-3dB 14.07 / 15.47 / 12.66 MHz with STROBE low, DRC
+and LVS clean, its planted layout slip caught by LVS), kamsa_bias SIGNOFF PASS (start-up 0.78 to 0.85
+us), kamsa_latch SIGNOFF PASS (DRC and LVS clean; decision time at 36 mV 0.994 / 1.467 / 0.811 ns at tt
+/ slow / fast against its 1.5 ns budget). The planted faults of this run: cm_sense_inverted, a slip made
+in the preamplifier's schematic and its floorplan alike, fails cmfb_pm on the extracted preamplifier
+(-180 deg); trimdac_sign_swapped, the trim DAC's sign steering swapped, fails function_tt (44 of the
+path's 106 reads wrong, the code saturated at +31); trimdac_bit4_unit_short, bit 4 of the DAC one unit
+short, fails dac_carry (0.90 to 1.01 LSB, every sample); majority_as_or, the FSM's majority of three
+written as an OR, fails logic_bench (694 failures); and the layout slip layout_pair_finger fails
+kamsa_preamp's LVS.
 
 The model's Monte Carlo (`make mc N=10000`, seed 1) and the datasheet (docs/datasheet.md, `make
 datasheet` from this run's results) are described in docs/model.md and the datasheet.
@@ -180,36 +192,37 @@ Times of the sign-off benches' runs in the `.ci/run` named under Results (one ng
 
 | bench | runs | a run (median, longest) | all runs |
 |---|---|---|---|
-| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 9.8 min, 11.9 | 171 min |
-| ripple + ripple_planted (trtol 5) | 30 + 2 | 2.5 min, 5.0 | 85 min |
-| model (block benches, then the column at 7 codes held, trtol 1) | 3 | 11.0 min, 13.1 | 34 min |
-| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 1.5 min, 3.4 | 24 min |
-| path (trtol 1) | 3 | 2.3 min, 2.4 | 7 min |
-| startup | 3 | 1.6 min, 2.1 | 5 min |
-| flow (ORFS on 2 cores, then OpenSTA and checks) | 1 | 1.7 min | 3.4 core-min |
+| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 15.4 min, 18.4 | 256 min |
+| ripple + ripple_planted (trtol 5; 228 strobes) | 30 + 2 | 4.8 min, 10.1 | 162 min |
+| model (block benches, then the column at 7 codes held, trtol 1) | 3 | 12.4 min, 13.1 | 37 min |
+| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 2.1 min, 3.9 | 32 min |
+| path (trtol 1; 196 strobes) | 3 | 5.3 min, 5.8 | 16 min |
+| startup | 3 | 2.3 min, 2.8 | 7 min |
+| flow (ORFS on 2 cores, then OpenSTA and checks) | 1 | 2.0 min | 4 core-min |
 | dac_weights | 15 | 0.2 min, 0.3 | 3 min |
 | cmfb, noise, headroom, logic | 5, 3, 3, 1 | 0.1 min or less | 1 min |
-| faults (cmfb at 3 corners; path at tt; dac_weights 15 runs; logic) | 3 + 1 + 15 + 1 | | 5.5 min |
+| faults (cmfb at 3 corners; path at tt; dac_weights 15 runs; logic) | 3 + 1 + 15 + 1 | | 6 min |
 
-The sum is 338 core-minutes over 101 runs of the rows and the faults' 20 reruns, against the aim of
-200: not met (pending: ci_time). The CI run before it, without the model, dac_weights, logic and flow
-benches, summed 333 core-minutes (with other work on the machine for its first three quarters); the run
-before that 465 core-minutes over 95 runs (offset 197, ripple 142, psrr 66, shift 38, the rest 22): the
-psrr bench's 15 runs are gone (R15), the trim DAC's 231 MOS are 124 (units grouped, steering without
-NOR gates), the ripple and shift decks take steps of up to 5 ns with a retry at 1 ns, and the offset
-bench calibrates at trtol 5 in a transient of its own; the offset bench now also runs psrr's three
-searches and each side's confirming reads, so its runs did not get shorter. The whole `.ci/run`: `make
-test` 96 s (419 tests), the column's sign-off 45 minutes of checks and 2.4 of faults, the three blocks'
-configurations about 1 minute: 49.8 minutes on 8 cores (the aim is 40 minutes: not met). On 2 cores the
-sign-off alone would take the sum over two cores, about 2.8 hours (less the share that 8 runs at once
-cost each other), beyond CI's 120-minute stop. `make sim` takes about 3 minutes a corner; `make mc
-N=10000` about 4 minutes a corner.
+The sum is about 524 core-minutes over 101 runs of the rows and the faults' 20 reruns, against the aim
+of 200: not met (pending: ci_time). The first whole run of this work, with the same netlists, benches
+and retries but for the model bench's stop at slow, summed 443 core-minutes (offset 227, ripple 125,
+shift 35, model 28, path 15): two runs of the same work differ by about 16 % on this machine. The CI
+run before the equalizer summed 338 core-minutes (offset 171, ripple and ripple_planted 85, model 34,
+shift 24, path 7): the path has 22 % more strobes and the ripple 6 % (their recovery sections), and the
+equalizer costs time points (the path at tt, extracted, run alone with the same stimulus: 29139 time
+points against 25321 without it, 15 % more), and its ten MOS are 3 % of the column's. The whole
+`.ci/run`: `make test` 138 s (429 tests), the column's sign-off 66.8 minutes of checks and 3.1 of faults,
+the three blocks' configurations about 1 minute: 72.7 minutes on 8 cores (the aim is 40 minutes: not
+met). On 2 cores the sign-off alone would take the sum over two cores, about 4.4 hours (less the share
+that 8 runs at once cost each other), beyond CI's 120-minute stop. The path bench on the schematic (as
+`make sim` runs it) took 3.0 minutes at slow beside two other runs (`signoff sim ... path --schematic`);
+`make mc N=10000` took 148 to 153 s a corner (two jobs, beside five runs of `make ripple-phases`).
 
 ## Documents
 
 docs/review.md is the design-review table (DR1 to DR8 of the plan's review, R1 to R13 of the review of
-the first whole path, and R14 to R18 of the review of the extracted column, with the test or run that
-shows each); docs/layout.md the drawn core; docs/blocks.md and docs/crossings.md the block benches'
+the first whole path, R14 to R18 of the review of the extracted column, and R19, the read after a larger
+difference, with the test or run that shows each); docs/layout.md the drawn core; docs/blocks.md and docs/crossings.md the block benches'
 records; docs/model.md the model's records (its bench against the transistors, make mc); docs/logic.md
 the logic's bench, the routed FSM and the behavioural column model against the path; docs/datasheet.md
 the datasheet, generated by make datasheet from docs/datasheet.in.md; doc/design_review.rst holds the cases of the second review of the plan; docs/failures.md keeps

@@ -315,3 +315,19 @@ schematic, seed 1): every phase at both corners, no failure.
 
 The slow corner's codes and margins are the same as in the first run (the margin is read on the
 preamplifier's outputs, before the latch); at fast the calibration now ends at code 1 at every phase.
+
+Run again with the preamplifier's equalizer and the ripple bench's recovery section (`make ripple-phases
+JOBS=5` in the clean clone of the whole CI run named in the README's Results, 2026-12-27, beside `make
+mc`; schematic, seed 1; each run judged on its 112 reads after DONE, the 12 large ones left out of the
+margins): every phase at both corners, no failure. Every fast run's first run stalled with "timestep too
+small" at 0.576 us, on the supply's ramp, and four slow runs' at 2.3 to 3.0 us; each passed on its
+retries (kamsa.trim's RETRIES).
+
+| corner | phases run | failures | codes | least margin, high plateau | least margin, low plateau |
+|---|---|---|---|---|---|
+| slow, 1.11 V | 20 of 20 | 0 | 0, 1, 2 | 2.106 mV (phase 6) | 2.181 mV (phase 6) |
+| fast, 1.29 V | 20 of 20 | 0 | 1 | 1.959 mV (phase 3) | 2.063 mV (phase 5) |
+
+The least margins are those of the +-3 mV reads right after a large read: at fast phase 3 the least
+margin over those reads is 1.98 mV and over the others 2.23 mV, and at slow phase 6 2.14 against 2.41 mV
+(one gain over both plateaus here; a one-off reading of those runs' waveforms, not in the repository).

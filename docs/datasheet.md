@@ -23,10 +23,10 @@ says so.
 
 ## Sources
 
-- The sign-off: `signoff run` on signoff/kamsa.toml and the drawn blocks' configurations, build/signoff, report.json of 2026-12-27 03:15 UTC, verdict PASS
-- The model's Monte Carlo: `make mc`, build/mc/tt.json (2026-12-27 03:19 UTC), build/mc/slow.json (2026-12-27 03:22 UTC), build/mc/fast.json (2026-12-27 03:24 UTC)
-- The decision-time sweep: `make tdec`, build/tdec/tdec.csv (2026-12-27 03:19 UTC)
-- The ripple phases: `make ripple-phases`, build/ripple_phases/phases.md (2026-12-27 03:41 UTC)
+- The sign-off: `signoff run` on signoff/kamsa.toml and the drawn blocks' configurations, build/signoff, report.json of 2026-12-27 14:55 UTC, verdict PASS
+- The model's Monte Carlo: `make mc`, build/mc/tt.json (2026-12-27 15:03 UTC), build/mc/slow.json (2026-12-27 15:05 UTC), build/mc/fast.json (2026-12-27 15:08 UTC)
+- The decision-time sweep: `make tdec`, build/tdec/tdec.csv (2026-12-27 15:10 UTC)
+- The ripple phases: `make ripple-phases`, build/ripple_phases/phases.md (2026-12-27 15:35 UTC)
 - The configurations and the pending list: signoff
 
 ## Pins
@@ -39,7 +39,7 @@ says so.
 | BL | analog input | 0 to 0.35 V | the bitline; the benches drive it through 10 kOhm onto 100 fF |
 | BLREF | analog input | 0 to 0.35 V | the reference bitline, as BL; the read is BL - BLREF, at least 3 mV either way |
 | VCAL | reference input | 0.15 V | the calibration level; the benches drive it through 1 kOhm onto 1 pF |
-| STROBE | clock input | CMOS, 0 to VDD | 20 MHz, 50 % duty; each rising edge starts a decision (the latch evaluates while STROBE is high and resets while it is low); the FSM samples on the falling edge |
+| STROBE | clock input | CMOS, 0 to VDD | 20 MHz, 50 % duty; each rising edge starts a decision (the latch evaluates while STROBE is high and resets while it is low); the FSM samples on the falling edge; the preamplifier's outputs and folding nodes are shorted while STROBE is high, from 2 to 3 ns after each edge (drawn, extracted), so each read is amplified in the 22 to 23 ns before its strobe |
 | RST_N | input | CMOS, 0 to VDD, active low, asynchronous | may rise as early as VDD's 90 % crossing; low at any time restarts the calibration |
 | DOUT | output | CMOS, 0 to VDD | 1 when BL is above BLREF at the strobe; valid within 3 ns of STROBE's rising edge (the limit of the row t_decide) and held until the next one; the benches load it with a kit buffer |
 | DOUTB | output | CMOS | the complement of DOUT |
@@ -73,83 +73,83 @@ recalibration yet.
 
 ![offset before and after trim](ds_offset.png)
 
-Figure: the magnitude of the input-referred offset before trim (left) and after it (right), the model's histogram over N samples a corner (`make mc`, build/mc, tt seed 1, slow seed 1, fast seed 1: the model) with the offset bench's mismatch samples marked (triangles; sign-off run build/signoff (report.json of 2026-12-27 03:15 UTC), on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic)). The bench prints the magnitude, after trim the worst of CM 0, 0.175 and 0.35 V and of both directions of approach; the model's residual is its own definition (make mc's record).
+Figure: the magnitude of the input-referred offset before trim (left) and after it (right), the model's histogram over N samples a corner (`make mc`, build/mc, tt seed 1, slow seed 1, fast seed 1: the model) with the offset bench's mismatch samples marked (triangles; sign-off run build/signoff (report.json of 2026-12-27 14:55 UTC), on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic)). The bench prints the magnitude, after trim the worst of CM 0, 0.175 and 0.35 V and of both directions of approach; the model's residual is its own definition (make mc's record).
 
 | corner | N (seed) | before trim: sigma, largest abs (mV) | after trim: sigma, largest abs, 99.9 % (mV) | share within 1.2 mV | saturated | transistor samples: before, after trim (mV) |
 |---|---|---|---|---|---|---|
-| tt | 10000 (1) | 0.826, 3.38 | 0.138, 0.573, 0.445 | 1 | 0 | 0.07, 0.27, 1.31, 0.83, 1.07; 0.0775, 0.0175, 0.0425, 0.05, 0.0425 |
-| slow | 10000 (1) | 0.759, 3.18 | 0.114, 0.453, 0.375 | 1 | 0 | 0.17, 0.11, 1.23, 0.85, 1.11; 0.045, 0.0775, 0.055, 0.0725, 0.08 |
-| fast | 10000 (1) | 0.868, 3.45 | 0.166, 0.646, 0.526 | 1 | 0 | 0.05, 0.37, 1.47, 0.81, 1.11; 0.0587, 0.04, 0.13, 0.125, 0.163 |
+| tt | 10000 (1) | 0.859, 3.43 | 0.137, 0.517, 0.421 | 1 | 0 | 0.85, 1.37, 0.71, 0.45, 1.31; 0.0725, 0.075, 0.0525, 0.198, 0.0275 |
+| slow | 10000 (1) | 0.777, 3.21 | 0.113, 0.425, 0.377 | 1 | 0 | 1.01, 1.15, 0.95, 0.71, 1.31; 0.0425, 0.0175, 0.0175, 0.08, 0.065 |
+| fast | 10000 (1) | 0.923, 3.53 | 0.167, 0.631, 0.524 | 1 | 0 | 0.75, 1.85, 0.57, 0.21, 1.45; 0.0675, 0.223, 0.105, 0.273, 0.158 |
 
 ## Offset against trim code
 
 ![offset against trim code](ds_trim_code.png)
 
-Figure: input-referred offset against the trim code held, the model (lines) against the transistors (points): the model bench's runs in the sign-off run build/signoff (report.json of 2026-12-27 03:15 UTC). Each cell of the table: model / transistors, mV.
+Figure: input-referred offset against the trim code held, the model (lines) against the transistors (points): the model bench's runs in the sign-off run build/signoff (report.json of 2026-12-27 14:55 UTC). Each cell of the table: model / transistors, mV.
 
 | run | code -31 | code -16 | code -1 | code 0 | code +1 | code +16 | code +31 | worst difference (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -8.005 / -8.017 | -4.097 / -4.108 | -0.2141 / -0.2229 | 0.04439 / 0.03564 | 0.3029 / 0.2942 | 4.186 / 4.177 | 8.094 / 8.078 | 0.0163 (code +31) |
-| slow | -5.986 / -6 | -3.056 / -3.07 | -0.143 / -0.1518 | 0.05095 / 0.0422 | 0.2449 / 0.2362 | 3.158 / 3.147 | 6.088 / 6.072 | 0.0163 (code +31) |
-| fast | -10.63 / -10.61 | -5.464 / -5.45 | -0.3363 / -0.32 | 0.005069 / 0.02132 | 0.3464 / 0.3626 | 5.474 / 5.49 | 10.64 / 10.66 | 0.019 (code -31) |
+| tt | -8.033 / -8.087 | -4.125 / -4.166 | -0.2418 / -0.2706 | 0.01671 / -0.01204 | 0.2752 / 0.2465 | 4.158 / 4.114 | 8.066 / 8.008 | 0.0588 (code +31) |
+| slow | -5.982 / -6.016 | -3.052 / -3.083 | -0.1389 / -0.1627 | 0.05505 / 0.0313 | 0.249 / 0.2253 | 3.162 / 3.133 | 6.092 / 6.053 | 0.0388 (code +31) |
+| fast | -10.65 / -10.67 | -5.484 / -5.495 | -0.3563 / -0.3625 | -0.01494 / -0.01869 | 0.3264 / 0.3201 | 5.454 / 5.442 | 10.62 / 10.59 | 0.026 (code +31) |
 
 ## Decision time
 
 ![decision time against input difference and supply](ds_tdec.png)
 
-Figure: the worst decision time of 8 reads, each toggling DOUT, against the input difference, at three supplies, on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic), at tt and 27 C with no mismatch and the trim code at 0: `make tdec`, its record build/tdec/tdec.csv written on 2026-12-27 03:19 UTC (benches/tdec.sp at tt, 27 C, no mismatch, code 0, CM 0.175 V; cells: the extracted core as the sign-off simulated it (/work/ci_run5/build/signoff/kamsa/spec/offset/tt_sample_1/cells.spice)). Worst decision time (ns):
+Figure: the worst decision time of 8 reads, each toggling DOUT, against the input difference, at three supplies, on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic), at tt and 27 C with no mismatch and the trim code at 0: `make tdec`, its record build/tdec/tdec.csv written on 2026-12-27 15:10 UTC (benches/tdec.sp at tt, 27 C, no mismatch, code 0, CM 0.175 V; cells: the extracted core as the sign-off simulated it (/work/ci19b/build/signoff/kamsa/spec/offset/tt_sample_1/cells.spice)). Worst decision time (ns):
 
 | VDD (V) | +-0.3 mV | +-1 mV | +-3 mV | +-10 mV | +-30 mV |
 |---|---|---|---|---|---|
-| 1.08 | 1.25 | 1.22 | 1.21 | 1.2 | 1.14 |
-| 1.2 | 0.998 | 0.989 | 0.982 | 0.954 | 0.907 |
-| 1.32 | 0.844 | 0.82 | 0.802 | 0.783 | 0.763 |
+| 1.08 | 1.33 | 1.27 | 1.17 | 1.14 | 1.12 |
+| 1.2 | 1.06 | 1.03 | 0.956 | 0.947 | 0.919 |
+| 1.32 | 0.843 | 0.824 | 0.808 | 0.797 | 0.771 |
 
 ## Calibration under supply ripple
 
 ![calibration under the supply ripple](ds_calibration.png)
 
-Figure: the supply (top) and the trim code after each strobe, each magnitude bit's trial included (bottom), from reset release to DONE, in the ripple bench's run tt_vdd_1.11_sample_1 of the sign-off run build/signoff (report.json of 2026-12-27 03:15 UTC), on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic), at a ripple phase of 219.2 deg. RST_N rose at 0.9001 us, DONE at 4.485 us (3.585 us, 72 strobes), final code 3. The code is replayed from DOUT at each falling STROBE edge through the FSM's sequence (rtl/kamsa_cal.sv), since the waveform file holds no trim pins; the replay's last code is the run's printed code and its DONE rises in the same strobe period as the waveform's, or the datasheet is not made.
+Figure: the supply (top) and the trim code after each strobe, each magnitude bit's trial included (bottom), from reset release to DONE, in the ripple bench's run tt_vdd_1.11_sample_1 of the sign-off run build/signoff (report.json of 2026-12-27 14:55 UTC), on the extracted core (kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic), at a ripple phase of 219.2 deg. RST_N rose at 0.9001 us, DONE at 4.635 us (3.735 us, 75 strobes), final code 0. The code is replayed from DOUT at each falling STROBE edge through the FSM's sequence (rtl/kamsa_cal.sv), since the waveform file holds no trim pins; the replay's last code is the run's printed code and its DONE rises in the same strobe period as the waveform's, or the datasheet is not made.
 
 
 ## Read margin over the ripple's phases
 
 ![read margin over the ripple phases](ds_phases.png)
 
-Figure: the least read margin on each plateau of the ripple at each of its 20 phases against the strobe: `make ripple-phases` (build/ripple_phases, record of 2026-12-27 03:41 UTC; seed 1, the schematic netlists): the preamplifier's output difference 0.2 ns before each strobe, in the direction of the expected decision, over the gain on that plateau; 3 mV for a path with no offset.
+Figure: the least read margin on each plateau of the ripple at each of its 20 phases against the strobe: `make ripple-phases` (build/ripple_phases, record of 2026-12-27 15:35 UTC; seed 1, the schematic netlists): the preamplifier's output difference 0.2 ns before each strobe, in the direction of the expected decision, over the gain on that plateau; 3 mV for a path with no offset.
 
 | corner, supply | phases run | failures | codes | least margin, high plateau (mV) | least margin, low plateau (mV) |
 |---|---|---|---|---|---|
-| slow, 1.11 V | 20 of 20 | 0 | -2, -1 | 2.377 (phase 4) | 2.33 (phase 0) |
-| fast, 1.29 V | 20 of 20 | 0 | -1 | 2.441 (phase 11) | 2.394 (phase 19) |
+| slow, 1.11 V | 20 of 20 | 0 | 0, 1, 2 | 2.106 (phase 6) | 2.181 (phase 6) |
+| fast, 1.29 V | 20 of 20 | 0 | 1 | 1.959 (phase 3) | 2.063 (phase 5) |
 
 ## Supply current, supply rejection and noise
 
 | figure | corner | value | how |
 |---|---|---|---|
-| supply current, 20 MHz strobe | tt | 19.23 uA | path bench, extracted core |
-| input-referred noise (an estimate from .noise) | tt | 0.1486 mV rms | noise bench, extracted core |
-| input-referred noise (an estimate from .noise) | slow | 0.1274 mV rms | noise bench, extracted core |
-| input-referred noise (an estimate from .noise) | fast | 0.1704 mV rms | noise bench, extracted core |
+| supply current, 20 MHz strobe | tt | 20.55 uA | path bench, extracted core |
+| input-referred noise (an estimate from .noise) | tt | 0.1488 mV rms | noise bench, extracted core |
+| input-referred noise (an estimate from .noise) | slow | 0.1277 mV rms | noise bench, extracted core |
+| input-referred noise (an estimate from .noise) | fast | 0.1708 mV rms | noise bench, extracted core |
 
 The extracted core: kamsa_bias, kamsa_preamp, kamsa_latch extracted from their layouts, capacitance only; kamsa_trimdac, kamsa_calsw on the schematic.
 
-Supply rejection, DC supply to input-referred offset, at each common mode: the worst (least) of the offset bench's mismatch samples (runs in the sign-off run build/signoff (report.json of 2026-12-27 03:15 UTC); the supply stepped by 60 mV inside the range at the calibrated code). 81.6 dB is the bound that the 5 uV resolution gives.
+Supply rejection, DC supply to input-referred offset, at each common mode: the worst (least) of the offset bench's mismatch samples (runs in the sign-off run build/signoff (report.json of 2026-12-27 14:55 UTC); the supply stepped by 60 mV inside the range at the calibrated code). 81.6 dB is the bound that the 5 uV resolution gives.
 
 | corner | CM 0 V (dB) | CM 0.175 V (dB) | CM 0.35 V (dB) |
 |---|---|---|---|
-| tt | 52.49 (tt_sample_3) | 52.64 (tt_sample_3) | 52.49 (tt_sample_3) |
-| slow | 52.49 (slow_sample_3) | 52.34 (slow_sample_3) | 52.49 (slow_sample_3) |
-| fast | 53.45 (fast_sample_3) | 53.28 (fast_sample_3) | 53.12 (fast_sample_3) |
+| tt | 57.78 (tt_sample_2) | 58.06 (tt_sample_2) | 57.78 (tt_sample_2) |
+| slow | 54.93 (slow_sample_3) | 54.74 (slow_sample_3) | 54.16 (slow_sample_3) |
+| fast | 55.35 (fast_sample_2) | 55.14 (fast_sample_2) | 55.35 (fast_sample_2) |
 
 ## Area and layout
 
 | block | area (um2, as the block's sign-off measures it) | its sign-off | layout |
 |---|---|---|---|
-| kamsa_preamp | 6411.8 | PASS (report.json of 2026-12-27 03:15 UTC) | layout_preamp.png |
-| kamsa_bias | 5581.7 | PASS (report.json of 2026-12-27 03:15 UTC) | layout_bias.png |
-| kamsa_latch | 1193.4 | PASS (report.json of 2026-12-27 03:15 UTC) | layout_latch.png |
-| the three drawn blocks | 13187 | | |
+| kamsa_preamp | 6881.1 | PASS (report.json of 2026-12-27 14:55 UTC) | layout_preamp.png |
+| kamsa_bias | 5581.7 | PASS (report.json of 2026-12-27 14:55 UTC) | layout_bias.png |
+| kamsa_latch | 1193.4 | PASS (report.json of 2026-12-27 14:55 UTC) | layout_latch.png |
+| the three drawn blocks | 13656 | | |
 
 docs/layout.md holds the floorplans and checks of the drawn blocks. The trim DAC and the calibration switches are not drawn.
 
@@ -168,25 +168,25 @@ Figure: kamsa_latch as drawn (`make layout`, rendered by `make layout-png`).
 
 ## Sign-off rows
 
-The column's configuration (signoff/kamsa.toml), sign-off run build/signoff (report.json of 2026-12-27 03:15 UTC): verdict PASS. The worst figure is the least of a row with a lower limit and the greatest otherwise, over corners, samples and conditions (values.csv), and equals the report's own; the margin is how far it lies inside the limit (negative: outside). The extracted core: kamsa_bias, kamsa_preamp, kamsa_latch as extracted from their layouts (capacitance only), kamsa_trimdac, kamsa_calsw on the schematic (signoff/kamsa.toml); since two cells are schematics the sign-off's own lines call every figure "on the schematic". Rows of signoff/pending are marked pending.
+The column's configuration (signoff/kamsa.toml), sign-off run build/signoff (report.json of 2026-12-27 14:55 UTC): verdict PASS. The worst figure is the least of a row with a lower limit and the greatest otherwise, over corners, samples and conditions (values.csv), and equals the report's own; the margin is how far it lies inside the limit (negative: outside). The extracted core: kamsa_bias, kamsa_preamp, kamsa_latch as extracted from their layouts (capacitance only), kamsa_trimdac, kamsa_calsw on the schematic (signoff/kamsa.toml); since two cells are schematics the sign-off's own lines call every figure "on the schematic". Rows of signoff/pending are marked pending.
 
 | row | about | limit | worst figure (where) | margin | view | status |
 |---|---|---|---|---|---|---|
 | function_tt | Whole path with its logic at typical: calibration, then reads at ±3 mV over CM 0 to 0.35 V; failures | at most 0 count | 0 (tt) | 0 count | extracted core | met |
 | function | Whole path with its logic: calibration, then reads at ±3 mV over CM 0 to 0.35 V; failures | at most 0 count | 0 (tt) | 0 count | extracted core | met |
 | decide | Wrong decisions for a ±3 mV input at CM 0 to 0.35 V, on transistors | at most 0 count | 0 (tt) | 0 count | extracted core | met |
-| t_decide | Decision time from strobe for a 3 mV input, worst read | at most 3 ns | 1.45 (slow) | 1.55 ns | extracted core | met |
-| t_cal | Calibration complete after reset release, on transistors with the logic | at most 5 us | 3.735 (slow) | 1.265 us | extracted core | met |
-| idd | Supply current with the latch strobed at 20 MHz, at typical | at most 50 uA | 19.23 (tt) | 30.77 uA | extracted core | met |
-| offset | Offset after calibration, worst sample, worst of CM 0, 0.175 and 0.35 V and of both directions of approach | at most 1.2 mV | 0.1625 (fast sample 5) | 1.037 mV | extracted core | met |
-| offset_raw | Offset before trim, worst sample (reported; no limit) | none | 0.05 to 1.47 |  | extracted core | stretch (gates nothing): printed |
+| t_decide | Decision time from strobe for a 3 mV input, worst read | at most 3 ns | 1.484 (slow) | 1.516 ns | extracted core | met |
+| t_cal | Calibration complete after reset release, on transistors with the logic | at most 5 us | 3.735 (tt) | 1.265 us | extracted core | met |
+| idd | Supply current with the latch strobed at 20 MHz, at typical | at most 50 uA | 20.55 (tt) | 29.45 uA | extracted core | met |
+| offset | Offset after calibration, worst sample, worst of CM 0, 0.175 and 0.35 V and of both directions of approach | at most 1.2 mV | 0.2725 (fast sample 4) | 0.9275 mV | extracted core | met |
+| offset_raw | Offset before trim, worst sample (reported; no limit) | none | 0.21 to 1.85 |  | extracted core | stretch (gates nothing): printed |
 | ripple | 60 mVpp 33 MHz ripple with 0.5 ns edges from reset release: calibration, then 100 strobes at ±3 mV; failures | at most 0 count | 0 (tt vdd=1.11 sample 1) | 0 count | extracted core | met |
-| psrr | Rejection from DC supply to input-referred offset, worst sample, worst of CM 0, 0.175 and 0.35 V | at least 40 dB | 52.34 (slow sample 3) | 12.34 dB | extracted core | met |
-| cmfb_pm | Phase margin of the preamplifier's common-mode loop | at least 45 deg | 78.42 (slow) | 33.42 deg | extracted core | met |
-| startup | Bias and preamplifier settled after VDD rises, with no help | at most 2 us | 1.26 (slow) | 0.7398 us | extracted core | met |
-| model_match | Model against transistors: input-referred offset at trim codes 0, ±1, ±16 and ±31, worst | at most 0.3 mV | 0.01875 (fast) | 0.2812 mV | model against transistors | met |
-| drift | Offset drift after calibrating at 27 C and running at 105 C, on the model | at most 1.5 mV | 0.7281 (slow) | 0.7719 mV | model | stretch (gates nothing): met |
-| noise | Input-referred noise, an estimate from .noise | at most 0.3 mV | 0.1704 (fast) | 0.1296 mV | extracted core | stretch (gates nothing): met |
+| psrr | Rejection from DC supply to input-referred offset, worst sample, worst of CM 0, 0.175 and 0.35 V | at least 40 dB | 54.16 (slow sample 3) | 14.16 dB | extracted core | met |
+| cmfb_pm | Phase margin of the preamplifier's common-mode loop | at least 45 deg | 79.08 (slow) | 34.08 deg | extracted core | met |
+| startup | Bias and preamplifier settled after VDD rises, with no help | at most 2 us | 1.21 (slow) | 0.7898 us | extracted core | met |
+| model_match | Model against transistors: input-referred offset at trim codes 0, ±1, ±16 and ±31, worst | at most 0.3 mV | 0.05875 (tt) | 0.2412 mV | model against transistors | met |
+| drift | Offset drift after calibrating at 27 C and running at 105 C, on the model | at most 1.5 mV | 0.6574 (slow) | 0.8426 mV | model | stretch (gates nothing): met |
+| noise | Input-referred noise, an estimate from .noise | at most 0.3 mV | 0.1708 (fast) | 0.1292 mV | extracted core | stretch (gates nothing): met |
 | logic_bench | Self-checking bench of the calibration FSM around the model; failures | at most 0 count | 0 (tt) | 0 count | logic (RTL) | met |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 count | 0 (tt) | 0 count | logic (RTL) | met |
 | flow_setup | Worst setup slack of the routed FSM, slow and fast corners, 5% derate | at least 0 ns | 8.989 (tt) | 8.989 ns | logic (routed) | met |
@@ -195,38 +195,38 @@ The column's configuration (signoff/kamsa.toml), sign-off run build/signoff (rep
 | supply_shift | Trimmed at 1.11 V and reading at 1.29 V, or back: wrong or late reads at +-3 mV, on mismatch samples | at most 0 count | 0 (tt vdd=1.11 sample 1) | 0 count | extracted core | met |
 | headroom_pair | Input pair's VSD at an input common mode of 0 V (DR4) | at least 130 mV | 152.3 (fast) | 22.33 mV | extracted core | met |
 | headroom_tail | Tail's VSD at an input common mode of 0.35 V (DR4) | at least 130 mV | 278.3 (slow) | 148.3 mV | extracted core | met |
-| band | Band of decision memory: distance of the trip points approached from below and from above, widest of CM 0, 0.175 and 0.35 V | at most 20 uV | 12.5 (fast sample 1) | 7.5 uV | extracted core | met |
-| offset_planted_slow | Offset after calibration with a planted offset of -31 DAC units, worst of CM 0, 0.175 and 0.35 V | at most 1.2 mV | 0.0475 (slow plant_lsb=-31) | 1.152 mV | extracted core | met |
-| offset_planted_fast | Offset after calibration with a planted offset of +20 DAC units, worst of CM 0, 0.175 and 0.35 V | at most 1.2 mV | 0.1 (fast plant_lsb=20) | 1.1 mV | extracted core | met |
-| headroom_pair_planted_slow | Input pair's VSD at CM 0 V at the calibrated code, planted offset -31 units (DR4) | at least 130 mV | 369.2 (slow plant_lsb=-31) | 239.2 mV | extracted core | met |
-| headroom_pair_planted_fast | Input pair's VSD at CM 0 V at the calibrated code, planted offset +20 units (DR4) | at least 130 mV | 152.1 (fast plant_lsb=20) | 22.1 mV | extracted core | met |
+| band | Band of decision memory: distance of the trip points approached from below and from above, widest of CM 0, 0.175 and 0.35 V | at most 20 uV | 17.5 (fast sample 4) | 2.5 uV | extracted core | met |
+| offset_planted_slow | Offset after calibration with a planted offset of -31 DAC units, worst of CM 0, 0.175 and 0.35 V | at most 1.2 mV | 0.07 (slow plant_lsb=-31) | 1.13 mV | extracted core | met |
+| offset_planted_fast | Offset after calibration with a planted offset of +20 DAC units, worst of CM 0, 0.175 and 0.35 V | at most 1.2 mV | 0.145 (fast plant_lsb=20) | 1.055 mV | extracted core | met |
+| headroom_pair_planted_slow | Input pair's VSD at CM 0 V at the calibrated code, planted offset -31 units (DR4) | at least 130 mV | 369.3 (slow plant_lsb=-31) | 239.3 mV | extracted core | met |
+| headroom_pair_planted_fast | Input pair's VSD at CM 0 V at the calibrated code, planted offset +20 units (DR4) | at least 130 mV | 152.2 (fast plant_lsb=20) | 22.2 mV | extracted core | met |
 | headroom_tail_planted_slow | Tail's VSD at CM 0.35 V at the calibrated code, planted offset -31 units (DR4) | at least 130 mV | 278.3 (slow plant_lsb=-31) | 148.3 mV | extracted core | met |
 | headroom_tail_planted_fast | Tail's VSD at CM 0.35 V at the calibrated code, planted offset +20 units (DR4) | at least 130 mV | 656.3 (fast plant_lsb=20) | 526.3 mV | extracted core | met |
-| ripple_planted_slow | 60 mVpp 33 MHz ripple, calibration and 100 reads at +-3 mV, planted offset -31 units; failures | at most 0 count | 0 (slow plant_lsb=-31 vdd=1.11) | 0 count | extracted core | met |
-| ripple_planted_fast | 60 mVpp 33 MHz ripple, calibration and 100 reads at +-3 mV, planted offset +20 units; failures | at most 0 count | 0 (fast plant_lsb=20 vdd=1.29) | 0 count | extracted core | met |
+| ripple_planted_slow | 60 mVpp 33 MHz ripple, calibration and 112 reads (100 at +-3 mV, 12 of +-50 or +-350 mV), planted offset -31 units; failures | at most 0 count | 0 (slow plant_lsb=-31 vdd=1.11) | 0 count | extracted core | met |
+| ripple_planted_fast | 60 mVpp 33 MHz ripple, calibration and 112 reads (100 at +-3 mV, 12 of +-50 or +-350 mV), planted offset +20 units; failures | at most 0 count | 0 (fast plant_lsb=20 vdd=1.29) | 0 count | extracted core | met |
 | supply_shift_slow | Trimmed at 1.11 V and reading at 1.29 V, or back, planted offset -31 units: wrong or late reads | at most 0 count | 0 (slow plant_lsb=-31 vdd=1.11) | 0 count | extracted core | met |
 | supply_shift_fast | Trimmed at 1.11 V and reading at 1.29 V, or back, planted offset +20 units: wrong or late reads | at most 0 count | 0 (fast plant_lsb=20 vdd=1.11) | 0 count | extracted core | met |
-| cmfb_pm_ss_hot | Phase margin of the preamplifier's CM loop, ss at 1.08 V and 105 C (a crossing) | at least 45 deg | 50.28 (slow temp=105) | 5.285 deg | extracted core | met |
-| cmfb_pm_ff_low_supply | Phase margin of the preamplifier's CM loop, ff at 1.08 V and 105 C (a crossing) | at least 45 deg | 58.17 (fast vdd=1.08) | 13.17 deg | extracted core | met |
+| cmfb_pm_ss_hot | Phase margin of the preamplifier's CM loop, ss at 1.08 V and 105 C (a crossing) | at least 45 deg | 51.24 (slow temp=105) | 6.243 deg | extracted core | met |
+| cmfb_pm_ff_low_supply | Phase margin of the preamplifier's CM loop, ff at 1.08 V and 105 C (a crossing) | at least 45 deg | 59.17 (fast vdd=1.08) | 14.17 deg | extracted core | met |
 | dac_carry | Carry DNL of the trim DAC's weights that the model takes, 15 -> 16 and -15 -> -16, worst (DR5) | at most 0.25 LSB | 0.1093 (slow sample 1) | 0.1407 LSB | extracted core | met |
 
-kamsa_preamp (signoff/kamsa_preamp.toml), report.json of 2026-12-27 03:15 UTC: verdict PASS.
+kamsa_preamp (signoff/kamsa_preamp.toml), report.json of 2026-12-27 14:55 UTC: verdict PASS.
 
 | row | about | limit | worst figure (where) | margin | view | status |
 |---|---|---|---|---|---|---|
-| preamp_gain | Preamplifier's differential gain at 1 kHz, latch as load, CM loop closed | 10 to 20 V/V | 11.93 (fast) | 1.925 V/V | extracted kamsa_preamp | met |
+| preamp_gain | Preamplifier's differential gain at 1 kHz, latch as load, CM loop closed | 10 to 20 V/V | 11.92 (fast) | 1.922 V/V | extracted kamsa_preamp | met |
 | lub | LU.b: parts of N+ Activ outside an NWell more than 20 um from a substrate tie | at most 0 count | 0 (tt) | 0 count | extracted kamsa_preamp | met |
 | wide_spacing | Wide-line spacing of Metal1 to Metal5 and TopMetal2: pairs under the rule | at most 0 count | 0 (tt) | 0 count | extracted kamsa_preamp | met |
 
-kamsa_bias (signoff/kamsa_bias.toml), report.json of 2026-12-27 03:15 UTC: verdict PASS.
+kamsa_bias (signoff/kamsa_bias.toml), report.json of 2026-12-27 14:55 UTC: verdict PASS.
 
 | row | about | limit | worst figure (where) | margin | view | status |
 |---|---|---|---|---|---|---|
-| bias_startup | Bias alone: VBN, VBNC and VBP within 2 mV of final after VDD's 90 % crossing, ramp 1 us from 0 | at most 2 us | 0.8509 (fast) | 1.149 us | extracted kamsa_bias | met |
+| bias_startup | Bias alone: VBN, VBNC and VBP within 2 mV of final after VDD's 90 % crossing, ramp 1 us from 0 | at most 2 us | 0.8508 (fast) | 1.149 us | extracted kamsa_bias | met |
 | lub | LU.b: parts of N+ Activ outside an NWell more than 20 um from a substrate tie | at most 0 count | 0 (tt) | 0 count | extracted kamsa_bias | met |
 | wide_spacing | Wide-line spacing of Metal1 to Metal5 and TopMetal2: pairs under the rule | at most 0 count | 0 (tt) | 0 count | extracted kamsa_bias | met |
 
-kamsa_latch (signoff/kamsa_latch.toml), report.json of 2026-12-27 03:15 UTC: verdict PASS.
+kamsa_latch (signoff/kamsa_latch.toml), report.json of 2026-12-27 14:55 UTC: verdict PASS.
 
 | row | about | limit | worst figure (where) | margin | view | status |
 |---|---|---|---|---|---|---|

@@ -132,6 +132,26 @@ commit): err_mv 0.01625 mV, drift_mv 0.609 mV, 432 s of one core.
 
 ## make mc N=10000
 
+With the equalizer: `make mc N=10000 JOBS=2` in the clean clone of the whole CI run named in the
+README's Results (2026-12-27; seed 1; the model's block benches on the schematics in circuits/, the
+gain at the strobe from benches/strobe_gain.sp; the latch's offset sigma from its block bench over seeds
+1 to 10; beside `make ripple-phases JOBS=5`). Model figures, 10000 samples a corner.
+
+| corner | gain at the strobe (DC gain) | raw sigma / worst | residual sigma / worst | within 1.2 mV | wrong votes | saturated | read error rate, +-3 mV | latch sigma at its inputs | time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.24 (12.62) | 0.859 / 3.43 mV | 0.137 / 0.517 mV | 1.0 | 18120 of 191286 | 0 | 2.0e-46 | 5.87 mV | 148 s |
+| slow | 12.26 (13.44) | 0.777 / 3.21 mV | 0.113 / 0.425 mV | 1.0 | 19599 of 189960 | 0 | 1.7e-65 | 4.97 mV | 153 s |
+| fast | 10.25 (11.92) | 0.923 / 3.53 mV | 0.167 / 0.631 mV | 1.0 | 16891 of 193266 | 0 | 6.6e-34 | 6.37 mV | 149 s |
+
+The codes spread over -12..13 (tt), -14..16 (slow), -10..10 (fast). The raw spread is wider than before
+the equalizer (the table below) because the latch's offset reaches the input through the gain at the
+strobe; the residuals lie within 0.63 mV. The offset bench's raw offsets on the extracted core, 5
+samples a corner, read 0.21 to 1.85 mV (README): inside the model's spread. The schematic's gain at the
+strobe is higher than the extracted core's (9.56 / 10.66 / 8.49 at tt / slow / fast in the model bench
+above), so on the drawn core the latch's share is larger than these figures give.
+
+### Before the equalizer
+
 _Predates the equalizer (commit 739cdd6): the preamplifier had none, and the model took the latch's terms through the DC gain A._
 
 Command: `make mc N=10000 MC_CORNERS=tt JOBS=1`, then `make mc N=10000 MC_CORNERS="slow fast" JOBS=1`
