@@ -96,7 +96,10 @@ model's gain at the strobe, benches/strobe_gain.sp: 11.24 against 12.62 at 1 kHz
 That first form closed its switches 0.04 to 0.14 ns after the latch's isolation signal crossed VDD/2,
 as its own inverters (L = 0.5 um) were fast; the two slow inverters (L = 1.5 um) close them after the
 latch's decision at every corner (1.7 to 2.0 ns after the strobe source's edge on the schematic, against
-decisions 0.5 to 1.0 ns after it).
+decisions 0.5 to 1.0 ns after it). With it drawn and extracted, in the whole CI run named in the README's
+Results: the path has no failure at tt, slow and fast (the 12 reads after a large one right at each), no
+ripple run fails (30 runs of 112 reads), and every other row holds; the band of decision memory at fast
+grew to 17.5 uV at worst (limit 20, was 12.5), and the path at tt draws 20.6 uA (was 19.2).
 
 ## Benches and measurements
 
@@ -301,6 +304,14 @@ table's own between OUTP's and OUTN's (layout/preamp.py: spine_at): OUTP 10.4, O
 10.8 in the final floorplan).
 
 ## Benches and their cost
+
+**The equalizer and the recovery sections raised the sign-off's cost from 338 to about 524 core-minutes.**
+In the whole CI run named in the README's Results the offset runs took 15.4 minutes at the median
+(against 9.8), the ripple runs 4.8 (against 2.5), the path's 5.3 (against 2.3); the first whole run of
+the same work summed 443 core-minutes, so the machine's own spread between two runs is about 16 %. The
+path's 36 strobes more (22 %) and the ripple's 12 (6 %) are the recovery sections; the equalizer's
+switching costs time points (the path at tt, extracted, alone with the same stimulus: 29139 time points
+against 25321 without it) and its ten MOS are 3 % of the column's. Not mended (pending: ci_time).
 
 **The offset and psrr benches stopped giving figures after the strict log check.** A `stop when` pause
 prints "simulation interrupted", which the project's log check (kamsa/spice.py) counts as an error. Fix:
