@@ -644,9 +644,9 @@ def strobe_figures(found, count=STROBE_COUNT, d=STROBE_D, lead=STROBE_LEAD, firs
     its slope per volt of BL - BLREF and its value at zero input. Each read must lie at its own rising
     edge (the strobe source's edge k at T0 + k PERIOD, the pin within STROBE_LATE after it; the counted
     ones of the first level are k = first_lead .. first_lead + count - 1, of the second first_lead + count
-    + lead .. first_lead + lead + 2 count - 1), at its level's input (+d, then -d, within 1 %), and within STROBE_SETTLE of its level's
-    other reads; +d must read above -d. Anything else, a figure missing or printed twice among them, is a
-    ModelError."""
+    + lead .. first_lead + lead + 2 count - 1), at its level's input (+d, then -d, within 1 %), and
+    within STROBE_SETTLE of its level's other reads; +d must read above -d. Anything else, a figure
+    missing or printed twice among them, is a ModelError."""
     where = "strobe_gain.sp"
     if count < 2:
         raise ModelError("the strobe bench's settling check needs two reads a level")
