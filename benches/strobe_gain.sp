@@ -9,8 +9,9 @@ KAMSA strobe_gain: the preamplifier's gain at the strobe with the equalizer runn
 * (from the operating point on), then -d, switched 2 ns after a rising edge of the strobe source (as the
 * path's reads: each value holds from there to the next edge, 48 ns). At +d the first nfirst strobes
 * are not counted (the column settles from its operating point, where the equalizer has not yet run, to
-* its strobed state), at -d the first nlead, then ncount strobes are: OUTP - OUTN at the column's pins 0.2 ns before the 50 % rising crossing of the
-* STROBE pin (interpolated), and BL - BLREF at the bitline nodes at the same instant. DOUT drives a kit
+* its strobed state), at -d the first nlead; then ncount strobes are: OUTP - OUTN at the column's pins
+* 0.2 ns before the 50 % rising crossing of the STROBE pin (interpolated), and BL - BLREF at the bitline
+* nodes at the same instant. DOUT drives a kit
 * buffer (the FSM's input buffer).
 *
 * Figures, k = 1 .. 2 ncount in time order (the first ncount at +d, the rest at -d):
@@ -23,18 +24,18 @@ KAMSA strobe_gain: the preamplifier's gain at the strobe with the equalizer runn
 *
 * Parameters: d (the difference, V: 1 mV), nfirst (strobes not counted at +d: 5), nlead (strobes not
 * counted at -d: 2), ncount (strobes counted at each level: 2), tmax (the largest time step: 1 ns).
-* Lead: at tt (schematic) the second strobe of all read 1 uV above the settled +11.412 mV, and the first
-* strobe after the change to -d 21 uV beyond the settled -11.412 mV, the second 2.5 uV inside it; from
-* the third on each level held within 0.2 uV over 10 strobes. But at ss, 27 C (the slow corner's process
-* at 27 C, for the drift; extracted core) the strobes 3 to 6 of all read 10.6082, 10.5914, 10.5824 and
-* 10.5798 mV at +d, still settling from the operating point, while -d held within 0.3 uV from its third
-* strobe on. So 5 strobes of lead at +d, 2 at -d, 2 counted at each.
+* Settling strobes: at tt (schematic) the second strobe of all read 1 uV above the settled +11.412 mV,
+* and the first strobe after the change to -d 21 uV beyond the settled -11.412 mV, the second 2.5 uV
+* inside it; from the third on each level held within 0.2 uV over 10 strobes. But at ss, 27 C (the slow
+* corner's process at 27 C, for the drift; extracted core) the strobes 3 to 6 of all read 10.6082,
+* 10.5914, 10.5824 and 10.5798 mV at +d, still settling from the operating point, while -d held within
+* 0.3 uV from its third strobe on. So 5 settling strobes at +d, 2 at -d, 2 counted at each.
 * Steps: the outputs' slow rise over the 23 ns between the equalizer's opening and the strobe is what the
 * figure measures, so the steps are kept short: at tt the gain at the strobe read 11.41 with steps of at
 * most 5 ns (the column searches' largest), 11.37 at 5 ns and trtol 1, 11.27 at 2 ns, 11.238 at 1 ns
 * (11.238 with reltol 1e-5 too) and 11.230 at 0.5 ns.
-* Run time (one thread): about 370 time points a strobe (1371 for 2 x (2 + 2) strobes at ss, 27 C), so
-* about 2500 for the 5 + 2 + 2 + 2 strobes.
+* Run time (one thread): 1921 to 2010 time points for the 5 + 2 + 2 + 2 strobes in the whole CI run's
+* model bench (extracted core), 32 to 46 s of one core a corner over its two or three temperatures.
 
 .include $ROOT/circuits/kamsa_col.spice
 .option klu method=gear reltol=1e-4 rshunt=1e12

@@ -150,12 +150,12 @@ DRIFT_N, DRIFT_SEED = 2000, 1               # its Monte Carlo
 LATCH_RAMPS = ((2e-3, 17), (8e-3, 17), (32e-3, 33))   # latch trip point: +-1 mV in 0.125 mV steps (+-5 uV at the
 #                                           input), else +-4 mV, else +-16 mV
 DECK_TIMEOUT = 900                          # s, one block deck
-# benches/strobe_gain.sp: BL - BLREF = +d for STROBE_FIRST + STROBE_COUNT strobes, then -d for STROBE_LEAD +
-# STROBE_COUNT, the last STROBE_COUNT of each read. At tt (schematic) the reads from the third strobe of a
-# level on held within 0.2 uV at the outputs; at ss, 27 C (extracted) +d still settled from the operating
-# point by 17, 9 and 2.6 uV a strobe from the third strobe on (the deck's header); a level whose reads
-# spread by more than STROBE_SETTLE of the half step between the levels (11 uV at the outputs at tt, 1 uV
-# at the input) has not settled
+# benches/strobe_gain.sp: BL - BLREF = +d for STROBE_FIRST + STROBE_COUNT strobes, then -d for
+# STROBE_LEAD + STROBE_COUNT, the last STROBE_COUNT of each read (the others settling strobes). At tt
+# (schematic) the reads from the third strobe of a level on held within 0.2 uV at the outputs; at ss, 27
+# C (extracted) +d still settled from the operating point by 17, 9 and 2.6 uV a strobe from the third
+# strobe on (the deck's header); a level whose reads spread by more than STROBE_SETTLE of the half step
+# between the levels (11 uV at the outputs at tt, 1 uV at the input) has not settled
 STROBE_D, STROBE_FIRST, STROBE_LEAD, STROBE_COUNT = 1e-3, 5, 2, 2
 STROBE_SETTLE = 1e-3
 STROBE_LATE = 2e-9                          # the STROBE pin's rising crossing: within 2 ns after the source's

@@ -65,8 +65,7 @@ class Device:
         """(net, up) for each terminal, known before the device is drawn."""
         n, f = self.nets, self.kw.get('flip', False)
         if self.kind in ('nmos', 'pmos'):
-            sup = self.kw.get('sup')
-            return [(n['G'], not f), (n['S'], f if sup is None else sup), (n['D'], self.kw.get('dup', True))]
+            return [(n['G'], not f), (n['S'], self.source_up()), (n['D'], self.kw.get('dup', True))]
         if self.kind in ('ptap1', 'ntap1'):
             return [(n['T'], self.kw.get('up', False))]
         if self.kind == 'rhigh':
@@ -75,6 +74,11 @@ class Device:
             up = self.kw.get('up', False)
             return [(n['TOP'], up), (n['BOT'], up)]
         raise ValueError(self.kind)
+
+    def source_up(self):
+        """A MOS's source leaves upwards: as its table's sup says, else only in a row drawn upside down."""
+        sup = self.kw.get('sup')
+        return self.kw.get('flip', False) if sup is None else sup
 
 
 def mos(kind, w, l, ng, d, g, s, dup=True, mirror=False, sup=None, sym=None):
@@ -275,8 +279,7 @@ class Block:
                 xc = s[0] if sym is None else mid
                 R(CONT, X(xc - 0.08), Y(top + 0.27), X(xc + 0.08), Y(top + 0.43))
             R(M1, X(s[0] - 0.15), Y(top + 0.18), X(s[-1] + 0.15), Y(top + 0.52))
-            sup = d.kw.get('sup')
-            s_up = flip if sup is None else sup
+            s_up = d.source_up()
             if sym is not None:
                 # source and drain alike: each strip down to Metal1 under the device, out to its column
                 for xi, xc in ((s[0], mid - sym), (s[1], mid + sym)):
@@ -397,9 +400,9 @@ class Block:
                 self.draw_device(d, x, row_y[r])
                 x += e[1] - e[0] + self.gap
             width = max(width, x - self.gap)
+            a0 = min(d.span[0] for d in devs)
+            a1 = max(d.span[1] for d in devs)
             for k in range(self.beside.get(r, r), r):
-                a0 = min(d.span[0] for d in devs)
-                a1 = max(d.span[1] for d in devs)
                 b0 = min(d.span[0] for d in self.rows[k][1])
                 b1 = max(d.span[1] for d in self.rows[k][1])
                 if a0 < b1 + self.gap and b0 < a1 + self.gap:

@@ -297,9 +297,9 @@ def test_strobe_reader_refuses_what_it_cannot_take():
     with pytest.raises(model.ModelError):
         model.strobe_figures(strobe_text(late=25.12e-9))                        # the falling edges
     with pytest.raises(model.ModelError):
-        model.strobe_figures(strobe_text(), lead=1)                             # not the strobes of the lead asked for
+        model.strobe_figures(strobe_text(), lead=1)                             # not the settling strobes asked for
     with pytest.raises(model.ModelError):
-        model.strobe_figures(strobe_text(), first_lead=2)                       # the first level's lead, likewise
+        model.strobe_figures(strobe_text(), first_lead=2)                       # the first level's settling strobes, likewise
     with pytest.raises(model.ModelError):
         model.strobe_figures(strobe_text(change={"sg_vout2_mv": 9.3168}))       # +d not settled by 16.8 uV, as at ss 27 C
     with pytest.raises(model.ModelError):
