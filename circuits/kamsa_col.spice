@@ -1,8 +1,9 @@
 * kamsa_col: one column's KAMSA sense path, the five leaf cells wired (hand-written).
 * Included by the decks; it is not a sign-off cell itself (a listed parent would hide its children's
 * layouts). BL/BLREF -> kamsa_calsw -> kamsa_preamp (biased by kamsa_bias, trimmed at its folding nodes by
-* kamsa_trimdac) -> kamsa_latch -> DOUT. STROBE drives the latch and the preamplifier's equalizer. The calibration FSM (rtl/kamsa_cal.sv) drives CAL, TS, TH and
-* TM0..TM4 from outside, through kit buffers; DOUT = 1 means BL above BLREF at the strobe.
+* kamsa_trimdac) -> kamsa_latch -> DOUT. STROBE drives the latch and the preamplifier's equalizer. CAL,
+* TS, TH and TM0..TM4 take the calibration FSM's outputs (rtl/kamsa_cal.sv) in their own polarity (cal = 1
+* at the FSM is CAL = 1 here); DOUT = 1 means BL above BLREF at the strobe.
 *
 * The capacitors C* below are estimated wire loads, not devices: about 0.2 fF/um of Metal2 over the
 * lengths that a compact floorplan gives each net between the blocks. The routes inside the drawn blocks

@@ -88,7 +88,7 @@
 * vote 30.3 uV, code 9 8.7 uV (30.7 and 8.8 uV with the NOR decode, same bench and day); without the
 * dummies 480 and 171 uV; see Block benches, trim error under supply ripple.
 *
-* Digital inputs are CMOS levels (kit buffers outside); the complements are made here by the block's
+* Digital inputs are CMOS levels in the FSM's own polarity; the complements are made here by the block's
 * own inverters (hand-written from sg13_lv devices); the switches take TS, TH and TMk as they come.
 *
 * Supply current (.op at code 0): 0.53 uA at tt, 0.49 uA at slow, 0.58 uA at fast (0.64 uA at fast

@@ -14,7 +14,7 @@ and the calibration switches, which are not drawn yet, on the schematic.
 ## Block diagram
 
 ```
-                 CAL                   TS, TH, TM4..TM0   (from the FSM, through kit inverters)
+                 CAL                   TS, TH, TM4..TM0   (the FSM's outputs in their own polarity: cal = 1 is CAL = 1)
                   |                          |
  BL    ----[series T-switch]---+-- INP --+   +--------------------+
  BLREF ----[series T-switch]---+-- INN --+   | kamsa_trimdac      |  31 PMOS units + a half unit,
@@ -178,8 +178,10 @@ then `signoff run` on each configuration in signoff/, and prints the pending lis
    one: DOUT = 1 when BL is above BLREF. SAT = 1 when the code ended at +-31 (offset beyond the range).
    Calibration takes 72 strobes (3.6 us), 95 (4.75 us) at worst.
 4. BL and BLREF must hold their final difference from 48 ns before each strobe, the first read after
-   DONE included: the preamplifier's input settles in that time, and a difference that changes later is
-   not guaranteed to be read.
+   DONE included, with each line driven no more weakly than the benches' 10 kOhm onto 100 fF; a weaker
+   source needs a longer setup. This holds after a read of any difference in 0 to 0.35 V (the path and
+   ripple benches read +-3 mV right after +-50 and +-350 mV reads of the other sign); a difference that
+   changes later is not guaranteed to be read.
 5. RST_N low at any time returns to step 1. With STROBE stopped the FSM waits.
 
 The trim is made once, at power-up, at the supply of that moment. The supply may then move anywhere in

@@ -37,7 +37,7 @@ says so.
 | DOUTB | output | CMOS | the complement of DOUT |
 | DONE | output | CMOS | rises one strobe after the final code is set, and stays high until reset |
 | SAT | output | CMOS | rises with DONE when the code ended at +-31 (the offset may exceed the trim range) |
-| CAL, TS, TH, TM4..TM0 | internal | CMOS | the FSM's drive of the column (CAL = 1: inputs shorted to VCAL; TS, TM: the sign-magnitude trim code; TH: the half unit during the search), through kit inverters |
+| CAL, TS, TH, TM4..TM0 | internal | CMOS, 0 to VDD | the FSM's outputs cal, trim_s, trim_h and trim_m[4:0] (rtl/kamsa_cal.sv), each in its own polarity: cal = 1 at the FSM is CAL = 1 at the pin, inputs shorted to VCAL; TS, TM: the sign-magnitude trim code; TH: the half unit during the search |
 
 ## Use
 
@@ -52,9 +52,13 @@ says so.
 4. From the strobe after DONE on, every strobe gives DOUT within 3 ns of its rising edge, held until
    the next one.
 5. **Setup rule: BL and BLREF must hold their final difference from 48 ns before each strobe, the first
-   read after DONE included.** The preamplifier's input settles in that time; a difference that changes
-   later is not guaranteed to be read. In the benches the input changes 2 ns after each rising STROBE
-   edge and holds for the 48 ns to the next one.
+   read after DONE included, with each line driven no more weakly than the benches' 10 kOhm onto
+   100 fF; a weaker source needs a longer setup.** The rule holds after a read of any difference in 0 to
+   0.35 V: the path and ripple benches read +-3 mV right after reads of +-50 mV (at common modes 0.35, 0
+   and 0.175 V) and +-350 mV (lines at 0 and 0.35 V) of the other sign, and the rows function and ripple
+   count each of those reads as a failure if it is wrong. A difference that changes later is not
+   guaranteed to be read. In the benches the input changes 2 ns after each rising STROBE edge and holds
+   for the 48 ns to the next one.
 6. RST_N low at any time returns to step 1. With STROBE stopped the FSM waits, and DONE stays 0.
 
 The trim is made once, at power-up, at the supply of that moment. The supply may then move anywhere in

@@ -69,3 +69,9 @@ closes it. Figures marked "CI run" are from the whole `.ci/run` named in the REA
 | ID | finding | test or run | status |
 |---|---|---|---|
 | R19 | +-3 mV reads right after +-50 or +-350 mV reads of the other sign were wrong: the preamplifier's swing outlasted the strobe | recovery sections in the path and ripple stimuli; the preamplifier's equalizer | met in the whole CI run |
+
+## The datasheet's setup rule and trim pins (R20)
+
+| ID | finding | test or run | status |
+|---|---|---|---|
+| R20 | the setup rule named no bitline source and claimed settling; the pin table said "through kit inverters" | the rule names its source and the reads the benches show; the pins take the FSM's polarity; make datasheet | documents only |
