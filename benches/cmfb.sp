@@ -11,11 +11,11 @@ KAMSA cmfb: loop gain and phase margin of the preamplifier's common-mode loop
 * gives T < 0) prints pm_deg = -180.
 * tests/test_cmfb.py runs this measurement section on a loop of known T.
 *
-* Each block is loaded as in the column: the calibration switches on the inputs (CAL = 1, inputs at
-* VCAL = 0.15 V), the trim DAC at code 0 on the folding nodes, the latch on the outputs (STROBE low,
-* its reset phase, the preamplifier's equalizer open; its output Q driving a kit buffer as DOUT does in the column) and the column's
-* estimated wire loads, the inputs' included. The bitlines come through 10 kOhm onto 100 fF, as in every
-* column bench.
+* Each block is loaded as in the column: the calibration switches on the inputs (CAL = 1, inputs at VCAL
+* = 0.15 V), the trim DAC at code 0 on the folding nodes, the latch on the outputs (STROBE low, its
+* reset phase, the preamplifier's equalizer open; its output Q driving a kit buffer as DOUT does in the
+* column) and the column's estimated wire loads, the inputs' included. The bitlines come through 10 kOhm
+* onto 100 fF, as in every column bench.
 
 * --- circuit ------------------------------------------------------------------------------------
 .include $ROOT/circuits/kamsa_bias.spice

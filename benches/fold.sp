@@ -1,10 +1,10 @@
 KAMSA fold: the column's transresistance from the folding nodes, its own offset, and replicas at its operating point
 * The block bench of the model (kamsa/model.py) for what the other block benches do not give. The column
 * (kamsa_col: switches passing the bitlines, bias, preamplifier, trim DAC at code 0, latch in its reset
-* phase with STROBE low, the preamplifier's equalizer open) at its operating point, bitlines at 0.15 V (the calibration level) through the
-* bench's 10 kOhm, DOUT loaded by the FSM's input buffer, as in every column bench. DC operating points
-* only (about ten); the column's own MOS as in the other column decks (240 with the schematic DAC), and
-* six replica MOS of the bench's own.
+* phase with STROBE low, the preamplifier's equalizer open) at its operating point, bitlines at 0.15 V
+* (the calibration level) through the bench's 10 kOhm, DOUT loaded by the FSM's input buffer, as in
+* every column bench. DC operating points only (about ten); the column's own MOS as in the other column
+* decks (240 with the schematic DAC), and six replica MOS of the bench's own.
 *
 *   vd0_mv        the output difference OUTP - OUTN at zero input (the column's own systematic offset
 *                 times the gain)

@@ -1,12 +1,13 @@
 KAMSA noise: input-referred noise of the preamplifier with the latch as its load, an estimate from .noise
-* ngspice has no periodic noise analysis, and its devices are silent in transient, so this is an estimate:
-* .noise of the column at its operating point (CAL = 0, code 0, STROBE low: the latch in its reset phase
-* loads the outputs, and the preamplifier's equalizer is open), output noise v(outp, outn) integrated from 100 Hz to 10 GHz (the preamplifier's
-* own bandwidth limits it; the latch samples the outputs at the strobe), divided by the low-frequency
-* gain from the bitline difference. The latch's own noise during its decision is not in it. The bitlines
-* come through 10 kOhm onto 100 fF (kit rppd and MIM), as in every column bench: the kit's rppd makes
-* thermal noise in .noise (tests/test_noise.py), so the figure includes the bitline's own resistance
-* noise as the preamplifier's bandwidth passes it. DOUT drives a kit buffer, as in the decks with the FSM.
+* ngspice has no periodic noise analysis, and its devices are silent in transient, so this is an
+* estimate: .noise of the column at its operating point (CAL = 0, code 0, STROBE low: the latch in its
+* reset phase loads the outputs, and the preamplifier's equalizer is open), output noise v(outp, outn)
+* integrated from 100 Hz to 10 GHz (the preamplifier's own bandwidth limits it; the latch samples the
+* outputs at the strobe), divided by the low-frequency gain from the bitline difference. The latch's own
+* noise during its decision is not in it. The bitlines come through 10 kOhm onto 100 fF (kit rppd and
+* MIM), as in every column bench: the kit's rppd makes thermal noise in .noise (tests/test_noise.py), so
+* the figure includes the bitline's own resistance noise as the preamplifier's bandwidth passes it. DOUT
+* drives a kit buffer, as in the decks with the FSM.
 * Prints vn_rms_mv (input-referred, rms), gain and the output noise.
 
 .include $ROOT/circuits/kamsa_col.spice

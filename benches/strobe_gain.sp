@@ -7,12 +7,11 @@ KAMSA strobe_gain: the preamplifier's gain at the strobe with the equalizer runn
 * edge, so at a strobe the outputs hold what the preamplifier built up in the 23 ns since the switches
 * opened. The bitlines come from the bench's sources through 10 kOhm onto 100 fF: first BL - BLREF = +d
 * (from the operating point on), then -d, switched 2 ns after a rising edge of the strobe source (as the
-* path's reads: each value holds from there to the next edge, 48 ns). At +d the first nfirst strobes
-* are not counted (the column settles from its operating point, where the equalizer has not yet run, to
-* its strobed state), at -d the first nlead; then ncount strobes are: OUTP - OUTN at the column's pins
-* 0.2 ns before the 50 % rising crossing of the STROBE pin (interpolated), and BL - BLREF at the bitline
-* nodes at the same instant. DOUT drives a kit
-* buffer (the FSM's input buffer).
+* path's reads: each value holds from there to the next edge, 48 ns). At +d the first nfirst strobes are
+* not counted (the column settles from its operating point, where the equalizer has not yet run, to its
+* strobed state), at -d the first nlead; then ncount strobes are: OUTP - OUTN at the column's pins 0.2
+* ns before the 50 % rising crossing of the STROBE pin (interpolated), and BL - BLREF at the bitline
+* nodes at the same instant. DOUT drives a kit buffer (the FSM's input buffer).
 *
 * Figures, k = 1 .. 2 ncount in time order (the first ncount at +d, the rest at -d):
 *   sg_vin<k>_mv    BL - BLREF at the read instant

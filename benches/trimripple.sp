@@ -9,8 +9,9 @@ KAMSA trim ripple: input-referred error of a cancelled trim code under a 60 mVpp
 * Mode: cal = 1 is the calibration vote (inputs shorted to VCAL = 0.15 V), cal = 0 a read (bitlines at
 * 0.15 V). The latch is the outputs' load, held in its reset phase (STROBE low through a kit buffer), so
 * that no decision's kickback moves the outputs, and the preamplifier's equalizer stays open (this bench
-* reads the continuous-time amplifier; its records in docs/blocks.md predate the equalizer); the instants of the column's strobes come from the
-* bench's strobe source (benches/inc/sources.spice), which drives no block here.
+* reads the continuous-time amplifier; its records in docs/blocks.md predate the equalizer); the
+* instants of the column's strobes come from the bench's strobe source (benches/inc/sources.spice),
+* which drives no block here.
 *
 * Sequence: operating points first: the gain from a 1 mV bitline difference (cal = 0, code 0), then the
 * bench current that cancels code -n at the DC supply (two points, one linear step: the preamplifier's
