@@ -46,27 +46,30 @@ the sign-off configuration and the pending list.
 From the whole `.ci/run` on a clean clone of commit "strobe_gain.sp: five strobes of lead at +d ..."
 (2026-12-27, empty HOME, 8 cores, nothing else running: 72.7 minutes, rc 0). kamsa ended SIGNOFF PASS
 (every row of the specification and every own row met, the five planted faults caught); kamsa_preamp,
-kamsa_bias and kamsa_latch each SIGNOFF PASS. The pending list (signoff/pending) still holds the
-project's own open items: the sign-off's cost, the drawn preamplifier's bandwidth, the crossings' last
-cases, the model's terms, background recalibration, and the checks of passives. The column's rows are
-judged on the extracted core: kamsa_preamp (with its equalizer), kamsa_bias and kamsa_latch as drawn
-(`make layout`) and extracted by the sign-off (capacitance only), with the trim DAC and the calibration
-switches, which are not drawn yet, on the schematic. (The sign-off's own lines say "on the schematic"
-for every bench, since two of the five cells are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C,
-1.08 V, wcs passives; fast: ff, 105 C, 1.32 V, bcs passives; "samples" are fixed-seed mismatch samples.
-model_match compares the model (kamsa/model.py, parameters from block benches on the same netlists at
-the corner) with the extracted column; drift is the model's alone. The path and ripple stimuli now hold
-a recovery section: reads of +-350 and +-50 mV, each followed by a +-3 mV read of the other sign, at CM
-0.35, 0 and 0.175 V (benches/gen_stim.py); the path judges 103 reads at each corner (12 of them right
-after a large read) and each ripple run exactly 112 (100 at +-3 mV and the 12 large ones). The last
-column is the whole CI run before the preamplifier's equalizer (commit "README: the model, the logic's
-bench and flow, the datasheet ...", 49.8 minutes), whose stimuli had no large read: on its circuit the
-recovery section fails (`signoff sim`, extracted core: path fails = 13 of 103 reads at tt, slow and
-fast; ripple at slow 1.11 V, samples 1 and 2, 12 and 9 of 112; docs/failures.md). The kit draws mismatch
-in netlist order, and the preamplifier's netlist changed, so the samples' draws differ between the two
-runs. A first whole run of this work (commit "Crossings: the preamplifier's with its equalizer ...",
-65.7 minutes) gave the same figures but for the model bench at slow, which stopped on its own settling
-check (mended: docs/failures.md, Model).
+kamsa_bias and kamsa_latch each SIGNOFF PASS. The whole `.ci/run` of commit "Datasheet and README: the
+setup rule names its bitline source ..." (2026-12-27, the same netlists and benches, documents and
+comments changed: 48.4 minutes, rc 0) gave the same verdicts and the same sign-off figures line for line
+(the 170 lines of values.csv), with the same retries; the bench and CI times below are that run's. The
+pending list (signoff/pending) still holds the project's own open items: the sign-off's cost, the drawn
+preamplifier's bandwidth, the crossings' last cases, the model's terms, background recalibration, and the
+checks of passives. The column's rows are judged on the extracted core: kamsa_preamp (with its
+equalizer), kamsa_bias and kamsa_latch as drawn (`make layout`) and extracted by the sign-off
+(capacitance only), with the trim DAC and the calibration switches, which are not drawn yet, on the
+schematic. (The sign-off's own lines say "on the schematic" for every bench, since two of the five cells
+are schematics.) Corners tt: 27 C, 1.2 V; slow: ss, -40 C, 1.08 V, wcs passives; fast: ff, 105 C, 1.32 V,
+bcs passives; "samples" are fixed-seed mismatch samples. model_match compares the model (kamsa/model.py,
+parameters from block benches on the same netlists at the corner) with the extracted column; drift is the
+model's alone. The path and ripple stimuli now hold a recovery section: reads of +-350 and +-50 mV, each
+followed by a +-3 mV read of the other sign, at CM 0.35, 0 and 0.175 V (benches/gen_stim.py); the path
+judges 103 reads at each corner (12 of them right after a large read) and each ripple run exactly 112
+(100 at +-3 mV and the 12 large ones). The last column is the whole CI run before the preamplifier's
+equalizer (commit "README: the model, the logic's bench and flow, the datasheet ...", 49.8 minutes),
+whose stimuli had no large read: on its circuit the recovery section fails (`signoff sim`, extracted
+core: path fails = 13 of 103 reads at tt, slow and fast; ripple at slow 1.11 V, samples 1 and 2, 12 and 9
+of 112; docs/failures.md). The kit draws mismatch in netlist order, and the preamplifier's netlist
+changed, so the samples' draws differ between the two runs. A first whole run of this work (commit
+"Crossings: the preamplifier's with its equalizer ...", 65.7 minutes) gave the same figures but for the
+model bench at slow, which stopped on its own settling check (mended: docs/failures.md, Model).
 
 | row | limit | extracted core, with the equalizer (this CI run) | extracted core, before it (the CI run of "README: the model, ...") | status |
 |---|---|---|---|---|
@@ -189,36 +192,40 @@ The trim is made once, at power-up, at the supply of that moment. The supply may
 
 ## Bench and CI times
 
-Times of the sign-off benches' runs in the `.ci/run` named under Results (one ngspice thread a run, up to
-8 runs at once on 8 cores, nothing else running), from the run folders' file times:
+Times of the sign-off benches' runs in the `.ci/run` of commit "Datasheet and README: the setup rule
+names its bitline source ..." (the second run named under Results; one ngspice thread a run, up to 8 runs
+at once on 8 cores, nothing else running), from the run folders' file times:
 
 | bench | runs | a run (median, longest) | all runs |
 |---|---|---|---|
-| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 15.4 min, 18.4 | 256 min |
-| ripple + ripple_planted (trtol 5; 228 strobes) | 30 + 2 | 4.8 min, 10.1 | 162 min |
-| model (block benches, then the column at 7 codes held, trtol 1) | 3 | 12.4 min, 13.1 | 37 min |
-| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 2.1 min, 3.9 | 32 min |
-| path (trtol 1; 196 strobes) | 3 | 5.3 min, 5.8 | 16 min |
-| startup | 3 | 2.3 min, 2.8 | 7 min |
-| flow (ORFS on 2 cores, then OpenSTA and checks) | 1 | 2.0 min | 4 core-min |
+| offset (calibration at trtol 5, then searches at trtol 1 and psrr's at the stepped supply; one process a sample) | 15 + 2 planted | 9.5 min, 10.5 | 160 min |
+| ripple + ripple_planted (trtol 5; 228 strobes) | 30 + 2 | 2.7 min, 5.2 | 94 min |
+| model (block benches, then the column at 7 codes held, trtol 1) | 3 | 9.8 min, 10.7 | 30 min |
+| shift (tt samples, and the planted rows; trtol 5) | 10 + 4 | 1.6 min, 3.5 | 26 min |
+| path (trtol 1; 196 strobes) | 3 | 3.8 min, 3.8 | 11 min |
+| startup | 3 | 1.6 min, 2.0 | 5 min |
+| flow (ORFS on 2 cores, then OpenSTA and checks) | 1 | 1.6 min | 3 core-min |
 | dac_weights | 15 | 0.2 min, 0.3 | 3 min |
 | cmfb, noise, headroom, logic | 5, 3, 3, 1 | 0.1 min or less | 1 min |
-| faults (cmfb at 3 corners; path at tt; dac_weights 15 runs; logic) | 3 + 1 + 15 + 1 | | 6 min |
+| faults (cmfb at 3 corners; path at tt; dac_weights 15 runs; logic) | 3 + 1 + 15 + 1 | | 5 min |
 
-The sum is about 524 core-minutes over 101 runs of the rows and the faults' 20 reruns, against the aim
-of 200: not met (pending: ci_time). The first whole run of this work, with the same netlists, benches
-and retries but for the model bench's stop at slow, summed 443 core-minutes (offset 227, ripple 125,
-shift 35, model 28, path 15): two runs of the same work differ by about 16 % on this machine. The CI
-run before the equalizer summed 338 core-minutes (offset 171, ripple and ripple_planted 85, model 34,
-shift 24, path 7): the path has 22 % more strobes and the ripple 6 % (their recovery sections), and the
-equalizer costs time points (the path at tt, extracted, run alone with the same stimulus: 29139 time
-points against 25321 without it, 15 % more), and its ten MOS are 3 % of the column's. The whole
-`.ci/run`: `make test` 138 s (429 tests), the column's sign-off 66.8 minutes of checks and 3.1 of faults,
-the three blocks' configurations about 1 minute: 72.7 minutes on 8 cores (the aim is 40 minutes: not
-met). On 2 cores the sign-off alone would take the sum over two cores, about 4.4 hours (less the share
-that 8 runs at once cost each other), beyond CI's 120-minute stop. The path bench on the schematic (as
-`make sim` runs it) took 3.0 minutes at slow beside two other runs (`signoff sim ... path --schematic`);
-`make mc N=10000` took 148 to 153 s a corner (two jobs, beside five runs of `make ripple-phases`).
+The sum is about 336 core-minutes over 101 runs of the rows and the faults' 20 reruns, against the aim of
+200: not met (pending: ci_time). The run of commit "strobe_gain.sp: five strobes of lead at +d ...", with
+the same netlists, benches, figures and retries, took about 520 core-minutes by the same count (offset
+256, ripple and ripple_planted 162, model 37, shift 32, path 16) and 72.7 minutes, and the first whole
+run of this work 443 core-minutes in 65.7 minutes: the same work's cost has differed by more than half
+between runs on this machine, for a cause not traced. The CI run before the equalizer summed 338
+core-minutes (offset 171, ripple and ripple_planted 85, model 34, shift 24, path 7). Since then the path
+has 22 % more strobes and the ripple 6 % (their recovery sections), the equalizer costs time points (the
+path at tt, extracted, run alone with the same stimulus: 29139 time points against 25321 without it, 15 %
+more), and its ten MOS are 3 % of the column's: a path run took 3.8 minutes at the median against 2.3.
+The whole `.ci/run`: `make test` 93 s (429 tests), the column's sign-off 43.2 minutes of checks and 3.1
+of faults, the three blocks' configurations about 1 minute: 48.4 minutes on 8 cores (the aim is 40
+minutes: not met). On 2 cores the sign-off alone would take the sum over two cores, about 2.8 hours (less
+the share that 8 runs at once cost each other), beyond CI's 120-minute stop. The path bench on the
+schematic (as `make sim` runs it) took 3.0 minutes at slow beside two other runs (`signoff sim ... path
+--schematic`); `make mc N=10000` took 148 to 153 s a corner (two jobs, beside five runs of `make
+ripple-phases`).
 
 ## Documents
 

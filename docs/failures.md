@@ -305,13 +305,17 @@ table's own between OUTP's and OUTN's (layout/preamp.py: spine_at): OUTP 10.4, O
 
 ## Benches and their cost
 
-**The equalizer and the recovery sections raised the sign-off's cost from 338 to about 524 core-minutes.**
-In the whole CI run named in the README's Results the offset runs took 15.4 minutes at the median
-(against 9.8), the ripple runs 4.8 (against 2.5), the path's 5.3 (against 2.3); the first whole run of
-the same work summed 443 core-minutes, so the machine's own spread between two runs is about 16 %. The
-path's 36 strobes more (22 %) and the ripple's 12 (6 %) are the recovery sections; the equalizer's
-switching costs time points (the path at tt, extracted, alone with the same stimulus: 29139 time points
-against 25321 without it) and its ten MOS are 3 % of the column's. Not mended (pending: ci_time).
+**The equalizer and the recovery sections made the path's runs longer; the sign-off's sum stayed near 338
+core-minutes.** In the whole CI run of commit "Datasheet and README: the setup rule names its bitline
+source ..." the sign-off's runs summed about 336 core-minutes (338 in the last run before the equalizer):
+a path run took 3.8 minutes at the median (2.3 before), for its 36 strobes more (22 %) and the
+equalizer's switching (the path at tt, extracted, alone with the same stimulus: 29139 time points against
+25321 without it), and a ripple run 2.7 (2.5 before) for its 12 more (6 %); the ten MOS are 3 % of the
+column's. Two earlier whole runs of the same work, commits "Crossings: the preamplifier's with its
+equalizer ..." and "strobe_gain.sp: five strobes of lead at +d ...", summed about 443 and 520
+core-minutes; the second gave the same 170 sign-off figures and the same retries as the run of 336, so
+the difference lies in the machine's speed between runs, for a cause not traced. Not mended (pending:
+ci_time).
 
 **The offset and psrr benches stopped giving figures after the strict log check.** A `stop when` pause
 prints "simulation interrupted", which the project's log check (kamsa/spice.py) counts as an error. Fix:
